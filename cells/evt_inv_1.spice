@@ -1,0 +1,6 @@
+* test
+.subckt evt_inv_1 A Y VDD VSS
+XN1 Y A VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1 m=1
+XP1 Y A VDD VDD sg13_hv_pmos w=1.2u
++ l=450n
+.ends

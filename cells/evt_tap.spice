@@ -1,0 +1,3 @@
+* evt_tap
+.subckt evt_tap VDD VSS
+.ends

@@ -1,0 +1,319 @@
+# Drawing: paints the placed and routed cell into the Magic cell being edited.
+
+namespace eval draw {}
+
+proc draw::fail {message} {
+    error "synth $rules::cell: draw: $message"
+}
+
+proc draw::rect {type x1 y1 x2 y2} {
+    box values [row::um $x1] [row::um $y1] [row::um $x2] [row::um $y2]
+    paint $type
+}
+
+proc draw::x {slot} {
+    return [expr {$slot * [row::get site_width]}]
+}
+
+proc draw::y {track} {
+    return [expr {$track * [row::get track_pitch]}]
+}
+
+# Rails, wells, implant and oxide bands, outline and LEF properties
+proc draw::frame {width_sites {psd_band 1}} {
+    set width [expr {$width_sites * [row::get site_width]}]
+    set height [row::get row_height]
+    set half [expr {[row::get rail_width] / 2}]
+
+    # Rails
+    rect metal1 0 [expr {-$half}] $width $half
+    rect metal1 0 [expr {$height - $half}] $width [expr {$height + $half}]
+
+    # Bands
+    rect nwell 0 [row::get nwell_bottom] $width [row::get nwell_top]
+    property MASKHINTS_THKOX "0 0 [row::um $width] [row::um $height]"
+    if {$psd_band} {
+        property MASKHINTS_PSD "0 [row::um [row::get psd_bottom]] [row::um $width] [row::um $height]"
+    }
+
+    property FIXED_BBOX "0 0 [row::um $width] [row::um $height]"
+    property LEFclass CORE
+    property LEFsite evt_hv_site
+    property LEFsymmetry "X Y"
+    return $width
+}
+
+# Diffusion rows: NMOS hangs from nmos_top, PMOS stands on pmos_bottom
+proc draw::band {row width} {
+    if {$row eq "n"} {
+        set top [row::get nmos_top]
+        return [list [expr {$top - $width}] $top]
+    }
+    set bottom [row::get pmos_bottom]
+    return [list $bottom [expr {$bottom + $width}]]
+}
+
+proc draw::diffusion_type {row} {
+    return [expr {$row eq "n" ? "hvndiff" : "hvpdiff"}]
+}
+
+proc draw::contact_type {row} {
+    return [expr {$row eq "n" ? "hvndc" : "hvpdc"}]
+}
+
+# Contact centre across: Cnt.f from the nearest gate of its region
+proc draw::contact_x {region slot} {
+    set offset [row::get contact_offset]
+    set slots [dict get $region slots]
+    if {$slot == [lindex $slots 0] && [dict get $region left] ne ""} {
+        return [expr {[x $slot] - $offset}]
+    }
+    if {$slot == [lindex $slots end] && [dict get $region right] ne ""} {
+        return [expr {[x $slot] + $offset}]
+    }
+    return [x $slot]
+}
+
+proc draw::regions {placement} {
+    set half_l [expr {[rules::get Gat.a3] / 2}]
+    set gat_d [rules::get Gat.d]
+    set reach [expr {[rules::get Cnt.a] / 2 + [rules::get Cnt.c]}]
+    foreach region [dict get $placement regions] {
+        set row [dict get $region row]
+        set type [diffusion_type $row]
+        set slots [dict get $region slots]
+        set first [lindex $slots 0]
+        set last [lindex $slots end]
+        set left_w [dict get $region left_w]
+        set right_w [dict get $region right_w]
+        set height [dict get $region height]
+
+        # Across: from gate edge to gate edge, or past the end contact
+        if {[dict get $region left] ne ""} {
+            set x1 [expr {[x [dict get $region left]] + $half_l}]
+        } else {
+            set x1 [expr {[contact_x $region $first] - $reach}]
+        }
+        if {[dict get $region right] ne ""} {
+            set x2 [expr {[x [dict get $region right]] - $half_l}]
+        } else {
+            set x2 [expr {[contact_x $region $last] + $reach}]
+        }
+
+        # A gate narrower than the region keeps the wider part Gat.d away
+        set inner1 $x1
+        set inner2 $x2
+        if {$left_w ne "" && $left_w < $height} {
+            set inner1 [expr {$x1 + $gat_d}]
+            lassign [band $row $left_w] y1 y2
+            rect $type $x1 $y1 $inner1 $y2
+        }
+        if {$right_w ne "" && $right_w < $height} {
+            set inner2 [expr {$x2 - $gat_d}]
+            lassign [band $row $right_w] y1 y2
+            rect $type $inner2 $y1 $x2 $y2
+        }
+        lassign [band $row $height] y1 y2
+        rect $type $inner1 $y1 $inner2 $y2
+    }
+}
+
+proc draw::gates {placement} {
+    set half_l [expr {[rules::get Gat.a3] / 2}]
+    set endcap [rules::get Gat.c]
+    set poly_reach [expr {[rules::get Cnt.a] / 2 + [rules::get Cnd.d]}]
+    set channel [row::get channel]
+    dict for {slot column} [dict get $placement slots] {
+        set gx [x $slot]
+        set x1 [expr {$gx - $half_l}]
+        set x2 [expr {$gx + $half_l}]
+        set bottom [expr {[y [lindex $channel 0]] - $poly_reach}]
+        set top [expr {[y [lindex $channel end]] + $poly_reach}]
+        foreach row {n p} {
+            set finger [dict get $column $row]
+            if {$finger eq ""} {
+                continue
+            }
+            lassign [band $row [dict get $finger w]] y1 y2
+            rect [diffusion_type $row] $x1 $y1 $x2 $y2
+            if {$row eq "n"} {
+                set bottom [expr {$y1 - $endcap}]
+            } else {
+                set top [expr {$y2 + $endcap}]
+            }
+        }
+        rect poly $x1 $bottom $x2 $top
+    }
+}
+
+# Metal, contacts and vias of every routed net
+proc draw::wires {placement routing} {
+    set layer_size [expr {([dict get $routing columns] + 2) * ([dict get $routing tracks] + 1)}]
+    set half_wire [expr {[rules::get M1.a] / 2}]
+    set cut [expr {[rules::get Cnt.a] / 2}]
+    set cut_end [expr {$cut + [rules::get M1.c1]}]
+    set via_half [expr {[row::get via] / 2}]
+    set via_long [expr {[row::get via_pad_long] / 2}]
+    set via_short [expr {[row::get via_pad_short] / 2}]
+    set m2_half [expr {[row::get m2_width] / 2}]
+    set m2_end [row::get m2_end]
+    set regions [dict get $placement regions]
+
+    dict for {net route} [dict get $routing routes] {
+        lassign $route nodes edges contacts
+        foreach id [dict keys $nodes] {
+            lassign [route::coordinates $id] layer slot track
+            set cx [x $slot]
+            set cy [y $track]
+            if {$layer == 0} {
+                rect metal1 [expr {$cx - $half_wire}] [expr {$cy - $half_wire}] \
+                    [expr {$cx + $half_wire}] [expr {$cy + $half_wire}]
+            }
+        }
+        foreach edge $edges {
+            lassign $edge a b
+            lassign [route::coordinates $a] layer_a slot_a track_a
+            lassign [route::coordinates $b] layer_b slot_b track_b
+            set x1 [x [expr {min($slot_a, $slot_b)}]]
+            set x2 [x [expr {max($slot_a, $slot_b)}]]
+            set y1 [y [expr {min($track_a, $track_b)}]]
+            set y2 [y [expr {max($track_a, $track_b)}]]
+            if {$layer_a != $layer_b} {
+                # Via1 with its pads
+                rect metal1 [expr {$x1 - $via_long}] [expr {$y1 - $via_short}] [expr {$x1 + $via_long}] [expr {$y1 + $via_short}]
+                rect metal2 [expr {$x1 - $m2_half}] [expr {$y1 - $m2_end}] [expr {$x1 + $m2_half}] [expr {$y1 + $m2_end}]
+                rect via1 [expr {$x1 - $via_half}] [expr {$y1 - $via_half}] [expr {$x1 + $via_half}] [expr {$y1 + $via_half}]
+            } elseif {$layer_a == 0} {
+                rect metal1 [expr {$x1 - $half_wire}] [expr {$y1 - $half_wire}] [expr {$x2 + $half_wire}] [expr {$y2 + $half_wire}]
+                if {$slot_a == $slot_b && [dict exists $contacts $a] && [dict exists $contacts $b]
+                        && [lindex [dict get $contacts $a] 0] eq "region"} {
+                    # Strap over a column of contacts, at the contacts' own x
+                    set cx [contact_x [lindex $regions [lindex [dict get $contacts $a] 1]] $slot_a]
+                    rect metal1 [expr {$cx - $cut}] [expr {$y1 - $cut_end}] [expr {$cx + $cut}] [expr {$y2 + $cut_end}]
+                }
+            } else {
+                rect metal2 [expr {$x1 - $m2_half}] [expr {$y1 - $m2_half}] [expr {$x2 + $m2_half}] [expr {$y2 + $m2_half}]
+            }
+        }
+        dict for {id where} $contacts {
+            lassign [route::coordinates $id] layer slot track
+            set cy [y $track]
+            lassign $where kind index
+            if {$kind eq "gate"} {
+                set cx [x $slot]
+                rect pc [expr {$cx - $cut}] [expr {$cy - $cut}] [expr {$cx + $cut}] [expr {$cy + $cut}]
+                rect metal1 [expr {$cx - $cut_end}] [expr {$cy - $cut}] [expr {$cx + $cut_end}] [expr {$cy + $cut}]
+            } else {
+                set region [lindex $regions $index]
+                set cx [contact_x $region $slot]
+                rect [contact_type [dict get $region row]] [expr {$cx - $cut}] [expr {$cy - $cut}] [expr {$cx + $cut}] [expr {$cy + $cut}]
+                rect metal1 [expr {$cx - $cut}] [expr {$cy - $cut_end}] [expr {$cx + $cut}] [expr {$cy + $cut_end}]
+            }
+        }
+    }
+}
+
+# Well and substrate ties of the tap cell, NW.e1 inside both side edges
+proc draw::ties {width} {
+    set inset [rules::get NW.e1]
+    set cut [expr {[rules::get Cnt.a] / 2}]
+    set reach [expr {$cut + [rules::get Cnt.c]}]
+    set cut_end [expr {$cut + [rules::get M1.c1]}]
+    set half_wire [expr {[rules::get M1.a] / 2}]
+    set x1 $inset
+    set x2 [expr {$width - $inset}]
+    set middle [expr {[row::get site_width] * round(($x1 + $x2) / 2.0 / [row::get site_width])}]
+    if {$middle - $reach < $x1 || $middle + $reach > $x2} {
+        fail "tap is too narrow for a tie contact NW.e1 inside its edges"
+    }
+    set hints {}
+    foreach row {p n} type {hvnsd hvpsd} contact {hvnsc hvpsc} rail {VDD VSS} {
+        set window [row::get [expr {$row eq "n" ? "nmos_max" : "pmos_max"}]]
+        lassign [band $row $window] y1 y2
+        rect $type $x1 $y1 $x2 $y2
+        set tracks {}
+        for {set track 1} {$track < [row::get tracks]} {incr track} {
+            set cy [y $track]
+            if {$cy - $reach >= $y1 && $cy + $reach <= $y2} {
+                lappend tracks $track
+                rect $contact [expr {$middle - $cut}] [expr {$cy - $cut}] [expr {$middle + $cut}] [expr {$cy + $cut}]
+                rect metal1 [expr {$middle - $cut}] [expr {$cy - $cut_end}] [expr {$middle + $cut}] [expr {$cy + $cut_end}]
+            }
+        }
+        if {[llength $tracks] == 0} {
+            fail "no contact fits the $rail tie"
+        }
+        # Strap to the rail
+        if {$rail eq "VDD"} {
+            set from [y [lindex $tracks 0]]
+            set to [row::get row_height]
+        } else {
+            set from 0
+            set to [y [lindex $tracks end]]
+        }
+        rect metal1 [expr {$middle - $half_wire}] $from [expr {$middle + $half_wire}] $to
+        if {$row eq "n"} {
+            set grow [rules::get pSD.c1]
+            lappend hints [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+        } else {
+            # The pSD band goes round the well tie, pSD.d1 clear of it
+            set clear [rules::get pSD.d1]
+            set band_bottom [row::get psd_bottom]
+            set height [row::get row_height]
+            if {$height - $y2 - $clear < [rules::get pSD.a]} {
+                fail "the pSD band above the well tie is under pSD.a"
+            }
+            lappend hints 0 $band_bottom [expr {$x1 - $clear}] $height \
+                [expr {$x2 + $clear}] $band_bottom $width $height \
+                0 [expr {$y2 + $clear}] $width $height \
+                0 $band_bottom $width [expr {$y1 - $clear}]
+        }
+    }
+    property MASKHINTS_PSD [join [lmap value $hints {row::um $value}]]
+}
+
+# Port labels in .subckt order: rails on the rails, signals on their pin node
+proc draw::ports {netlist routing width} {
+    set height [row::get row_height]
+    set half [expr {[row::get rail_width] / 2}]
+    set half_wire [expr {[rules::get M1.a] / 2}]
+    set gates {}
+    foreach device [dict get $netlist devices] {
+        dict set gates [dict get $device gate] 1
+    }
+    set drains {}
+    foreach device [dict get $netlist devices] {
+        dict set drains [dict get $device drain] 1
+        dict set drains [dict get $device source] 1
+    }
+    set index 0
+    foreach port [dict get $netlist ports] {
+        incr index
+        switch -- $port {
+            VDD {
+                box values 0 [row::um [expr {$height - $half}]] [row::um $width] [row::um [expr {$height + $half}]]
+                set class inout
+                set use power
+            }
+            VSS {
+                box values 0 [row::um [expr {-$half}]] [row::um $width] [row::um $half]
+                set class inout
+                set use ground
+            }
+            default {
+                set id [dict get $routing pins $port]
+                lassign [route::coordinates $id] layer slot track
+                set cx [x $slot]
+                set cy [y $track]
+                box values [row::um [expr {$cx - $half_wire}]] [row::um [expr {$cy - $half_wire}]] \
+                    [row::um [expr {$cx + $half_wire}]] [row::um [expr {$cy + $half_wire}]]
+                set class [expr {[dict exists $drains $port] ? "output" : "input"}]
+                set use signal
+            }
+        }
+        label $port c metal1
+        port make $index
+        port class $class
+        port use $use
+    }
+}

@@ -1,0 +1,156 @@
+# Netlist reader: one .subckt of hand-written SPICE, thick-oxide devices only.
+
+namespace eval netlist {
+    variable models {sg13_hv_nmos n sg13_hv_pmos p}
+    variable parameters {w l ng m}
+}
+
+proc netlist::fail {message} {
+    error "synth $rules::cell: netlist: $message"
+}
+
+# SPICE number with an optional scale suffix, in nm
+proc netlist::to_nm {text where} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)$} $text -> number suffix]} {
+        fail "$where: cannot read the value \"$text\""
+    }
+    set value $number
+    if {$suffix ne ""} {
+        set value [expr {$number * [dict get $scales [string tolower $suffix]]}]
+    }
+    return [expr {round($value * 1e9)}]
+}
+
+# Physical lines with continuations joined, as {line_number text}
+proc netlist::logical_lines {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                fail "$path:$number: continuation with nothing to continue"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+    return $lines
+}
+
+# Read cells/CELL.spice into {name ports devices}
+proc netlist::load {path cellname} {
+    variable models
+    variable parameters
+    if {![file readable $path]} {
+        fail "no netlist file $path"
+    }
+    set ports ""
+    set devices {}
+    set inside 0
+    set ended 0
+    foreach entry [logical_lines $path] {
+        lassign $entry number line
+        set where "$path:$number"
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {[lindex $words 1] eq $cellname} {
+                set ports [lrange $words 2 end]
+                set inside 1
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            if {$inside} {
+                set inside 0
+                set ended 1
+            }
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![string match {[xXmM]*} $first]} {
+            fail "$where: not a device line: $line"
+        }
+        set nodes {}
+        set values {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                if {![regexp {^([A-Za-z]\w*)=(\S+)$} $word -> key value]} {
+                    fail "$where: garbled parameter \"$word\""
+                }
+                set key [string tolower $key]
+                if {$key ni $parameters} {
+                    fail "$where: unknown parameter \"$key\""
+                }
+                dict set values $key $value
+            } elseif {[dict size $values] > 0} {
+                fail "$where: node \"$word\" after the parameters"
+            } else {
+                lappend nodes $word
+            }
+        }
+        if {[llength $nodes] != 5} {
+            fail "$where: a device needs drain, gate, source, body and model: $line"
+        }
+        lassign $nodes drain gate source body model
+        if {![dict exists $models $model]} {
+            fail "$where: device [lindex $words 0] is $model, not sg13_hv_nmos or sg13_hv_pmos"
+        }
+        foreach key {w l} {
+            if {![dict exists $values $key]} {
+                fail "$where: device [lindex $words 0] has no $key"
+            }
+        }
+        set type [dict get $models $model]
+        set device [dict create name [lindex $words 0] type $type drain $drain gate $gate \
+            source $source body $body \
+            w [to_nm [dict get $values w] $where] l [to_nm [dict get $values l] $where] \
+            ng 1 m 1 line $number]
+        foreach key {ng m} {
+            if {[dict exists $values $key]} {
+                set count [dict get $values $key]
+                if {![string is integer -strict $count] || $count < 1} {
+                    fail "$where: $key must be a whole number of 1 or more"
+                }
+                dict set device $key $count
+            }
+        }
+        set expected [expr {$type eq "n" ? "VSS" : "VDD"}]
+        if {$body ne $expected} {
+            fail "$where: body of [lindex $words 0] is $body; the row ties it to $expected"
+        }
+        lappend devices $device
+    }
+    if {!$ended} {
+        fail "$path has no complete .subckt $cellname"
+    }
+    foreach port {VDD VSS} {
+        if {$port ni $ports} {
+            fail "port $port is missing from .subckt $cellname"
+        }
+    }
+    set used {}
+    foreach device $devices {
+        foreach key {drain gate source} {
+            dict set used [dict get $device $key] 1
+        }
+    }
+    foreach port $ports {
+        if {$port ni {VDD VSS} && ![dict exists $used $port]} {
+            fail "port $port of $cellname connects to no device"
+        }
+    }
+    return [dict create name $cellname ports $ports devices $devices]
+}
