@@ -1,3 +1,3 @@
-* evt_fill_1
+* evt_fill_1: filler
 .subckt evt_fill_1 VDD VSS
 .ends

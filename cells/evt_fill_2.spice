@@ -1,3 +1,3 @@
-* evt_fill_2
+* evt_fill_2: filler
 .subckt evt_fill_2 VDD VSS
 .ends

@@ -1,3 +1,3 @@
-* evt_fill_4
+* evt_fill_4: filler
 .subckt evt_fill_4 VDD VSS
 .ends

@@ -1,6 +1,5 @@
-* test
+* evt_inv_1: inverter
 .subckt evt_inv_1 A Y VDD VSS
-XN1 Y A VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1 m=1
-XP1 Y A VDD VDD sg13_hv_pmos w=1.2u
-+ l=450n
+XN1 Y A VSS VSS sg13_hv_nmos w=0.40u l=0.45u ng=1 m=1
+XP1 Y A VDD VDD sg13_hv_pmos w=1.20u l=0.45u ng=1 m=1
 .ends

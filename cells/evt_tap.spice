@@ -1,3 +1,3 @@
-* evt_tap
+* evt_tap: well and substrate tie
 .subckt evt_tap VDD VSS
 .ends

@@ -23,9 +23,10 @@ proc place::fingers {devices} {
     foreach device $devices {
         dict with device {}
         set window [row::get [expr {$type eq "n" ? "nmos_max" : "pmos_max"}]]
-        set minimum_l [rules::get [expr {$type eq "n" ? "Gat.a3" : "Gat.a4"}]]
-        if {$l < $minimum_l} {
-            fail "line $line: $name has L = $l nm, under the minimum $minimum_l"
+        # One straight gate serves both rows, so every gate is Gat.a3 long
+        set row_l [rules::get Gat.a3]
+        if {$l != $row_l} {
+            fail "line $line: $name has L = $l nm; the row draws every gate at Gat.a3 ($row_l nm)"
         }
         set count [expr {max($ng, ($w + $window - 1) / $window)}]
         if {$count > $limit} {
@@ -308,6 +309,7 @@ proc place::finish {placement netlist} {
 }
 
 proc place::run {netlist} {
+    set rules::cell [dict get $netlist name]
     set fingers [fingers [dict get $netlist devices]]
     if {[llength $fingers] == 0} {
         return ""

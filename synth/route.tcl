@@ -395,6 +395,7 @@ proc route::conflicts {} {
 
 # Prepare the grid and route every net. Returns {columns tracks routes}
 proc route::run {placement netlist} {
+    set rules::cell [dict get $netlist name]
     variable columns [dict get $placement last_slot]
     variable tracks [row::get tracks]
     variable round_limit
@@ -429,6 +430,9 @@ proc route::run {placement netlist} {
         }
     }
 
+    if {$round_limit < 1} {
+        fail "the round limit is $round_limit; it must be 1 or more"
+    }
     set groups [groups $placement $netlist]
     dict for {net list} $groups {
         foreach group $list {

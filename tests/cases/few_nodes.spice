@@ -1,0 +1,5 @@
+* few_nodes: the NMOS has no body node
+.subckt few_nodes A Y VDD VSS
+XN1 Y A VSS sg13_hv_nmos w=0.6u l=0.45u
+XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+.ends

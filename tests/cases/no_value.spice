@@ -1,0 +1,5 @@
+* no_value: w has no value
+.subckt no_value A Y VDD VSS
+XN1 Y A VSS VSS sg13_hv_nmos w= l=0.45u
+XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+.ends

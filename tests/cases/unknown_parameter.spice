@@ -1,0 +1,5 @@
+* unknown_parameter: as is not read
+.subckt unknown_parameter A Y VDD VSS
+XN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u as=0.3p
+.ends

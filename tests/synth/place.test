@@ -1,0 +1,113 @@
+# Placement
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+synthtest::stages rules row netlist place
+
+rules::load $synthtest::tech [rules::kit_json] place
+row::load
+set max_fingers [row::get max_fingers]
+set nmos_window [row::get nmos_max]
+
+proc place_case {cell} {
+    place::run [netlist::load [synthtest::case $cell.spice] $cell]
+}
+
+# Columns
+test place-unequal-l-not-shared {a PMOS and an NMOS on one gate with unequal L never share a column} -body {
+    if {[catch {place_case unequal_l} placement]} {
+        return [expr {[regexp {\mL\M} $placement] ? "stopped on L" : "stopped: $placement"}]
+    }
+    set columns 0
+    set shared 0
+    dict for {slot column} [dict get $placement slots] {
+        if {[dict get $column gate] ne "A"} {
+            continue
+        }
+        incr columns
+        set p [dict get $column p]
+        set n [dict get $column n]
+        if {$p ne "" && $n ne "" && [dict get $p l] != [dict get $n l]} {
+            incr shared
+        }
+    }
+    return "$columns columns, $shared shared"
+} -match regexp -result {^(2 columns, 0 shared|stopped on L)$}
+
+# Stacks
+test place-stack-gate-gap {a two-high NMOS stack is drawn with its gates at least Gat.b1 apart} -body {
+    # The case must put both NMOS on one diffusion with an uncontacted middle
+    set middle {}
+    foreach region [dict get [place_case stack2] regions] {
+        if {[dict get $region row] eq "n" && [dict get $region net] eq "mid"} {
+            lappend middle [expr {[dict get $region left] ne "" && [dict get $region right] ne ""}] \
+                [dict get $region contact]
+        }
+    }
+    if {$middle ne {1 0}} {
+        return "middle region: $middle"
+    }
+
+    set folder [synthtest::scratch stack_gap [synthtest::case stack2.spice]]
+    lassign [synthtest::synth $folder stack2] code output
+    if {$code != 0} {
+        return "synth exited $code: [lindex [split [string trim $output] \n] end]"
+    }
+    set mag [file join $folder build mag stack2.mag]
+    set gates [synthtest::shapes [synthtest::mag_rects $mag hvnmos]]
+    if {[llength $gates] != 2} {
+        return "hvnmos shapes: $gates"
+    }
+    set left_edge [lindex $gates 0 2]
+    set right_edge [lindex $gates 1 0]
+    set gap [expr {$right_edge - $left_edge}]
+    set between 0
+    foreach contact [synthtest::mag_rects $mag hvndiffc] {
+        if {[lindex $contact 0] >= $left_edge && [lindex $contact 2] <= $right_edge} {
+            incr between
+        }
+    }
+    set minimum [rules::get Gat.b1]
+    list [expr {$gap >= $minimum ? "gap at least Gat.b1" : "gap $gap under Gat.b1 $minimum"}] \
+        "$between contacts between"
+} -result {{gap at least Gat.b1} {0 contacts between}}
+
+test place-gate-drawn-at-device-l {each gate is drawn at its device's L, or the run stops on L} -body {
+    set folder [synthtest::scratch drawn_length [synthtest::case unequal_l.spice]]
+    lassign [synthtest::synth $folder unequal_l] code output
+    if {$code != 0} {
+        return [expr {[regexp {\mL\M} $output] ? "stopped on L" : "stopped: $output"}]
+    }
+    set mag [file join $folder build mag unequal_l.mag]
+    set widths {}
+    foreach layer {hvnmos hvpmos} {
+        foreach shape [synthtest::shapes [synthtest::mag_rects $mag $layer]] {
+            lappend widths $layer [expr {[lindex $shape 2] - [lindex $shape 0]}]
+        }
+    }
+    return $widths
+} -match regexp -result {^(hvnmos 450 hvpmos 400|stopped on L)$}
+
+# Width limit
+test place-max-fingers-fits {a device that needs exactly max_fingers full fingers places} -body {
+    set netlist [netlist::load [synthtest::case wide_fit.spice] wide_fit]
+    set w [dict get [lindex [dict get $netlist devices] 0] w]
+    if {$w != $max_fingers * $nmos_window} {
+        return "case W is $w nm, not $max_fingers x $nmos_window"
+    }
+    set widths {}
+    dict for {slot column} [dict get [place::run $netlist] slots] {
+        lappend widths [dict get $column n w]
+    }
+    list [llength $widths] [lsort -unique $widths]
+} -result [list $max_fingers $nmos_window]
+
+test place-one-step-too-wide-stops {a device 5 nm wider than max_fingers full fingers stops as too wide for the row} -body {
+    set netlist [netlist::load [synthtest::case wide_over.spice] wide_over]
+    set w [dict get [lindex [dict get $netlist devices] 0] w]
+    if {$w != $max_fingers * $nmos_window + 5} {
+        return "case W is $w nm"
+    }
+    place::run $netlist
+} -returnCodes error -match glob -result {*XN1 (W = 2605 nm) is too wide for the row*}
+
+cleanupTests

@@ -1,0 +1,63 @@
+# Router
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+synthtest::stages rules row netlist place route
+
+rules::load $synthtest::tech [rules::kit_json] route
+row::load
+set netlist [netlist::load [synthtest::case oai21.spice] oai21]
+set placement [place::run $netlist]
+set nets [dict get $netlist ports]
+foreach device [dict get $netlist devices] {
+    lappend nets [dict get $device drain] [dict get $device gate] [dict get $device source]
+}
+set nets [lsort -unique $nets]
+set default_limit $route::round_limit
+
+# Rounds oai21 needs under the default limit
+set needed ""
+catch {set needed [dict get [route::run $placement $netlist] rounds]}
+set short [expr {[string is integer -strict $needed] ? $needed - 1 : "none"}]
+
+proc route_with_limit {limit} {
+    set saved $route::round_limit
+    set route::round_limit $limit
+    try {
+        return [route::run $::placement $::netlist]
+    } finally {
+        set route::round_limit $saved
+    }
+}
+
+test route-oai21-needs-several-rounds {oai21 routes under the default limit and needs more than one round} -body {
+    list [expr {[string is integer -strict $needed] && $needed >= 2}] [expr {$needed <= $route::round_limit}]
+} -result {1 1}
+
+test route-limit-one-fails-naming-nets {oai21 with a limit of one round stops, naming nets of the cell} -body {
+    if {![catch {route_with_limit 1} message]} {
+        return "routed"
+    }
+    if {![regexp {nets (.+) still share nodes after 1 rounds} $message -> named]} {
+        return $message
+    }
+    set foreign [lmap net $named {expr {$net in $nets ? [continue] : $net}}]
+    list [expr {[llength $named] > 0}] $foreign
+} -result {1 {}}
+
+test route-limit-at-needed-rounds-routes {oai21 routes with the round limit set to the rounds it needs} -body {
+    dict get [route_with_limit $needed] rounds
+} -result $needed
+
+test route-limit-one-round-short-fails {oai21 stops with the round limit one under the rounds it needs} -body {
+    route_with_limit $short
+} -returnCodes error -match glob -result "*nets * still share nodes after $short rounds"
+
+test route-limit-zero-stops-with-message {a round limit under one stops with the router's own message} -body {
+    route_with_limit 0
+} -returnCodes error -match glob -result {synth oai21: route: *}
+
+test route-limit-restored {the round limit is back to its default after the tests} -body {
+    set route::round_limit
+} -result $default_limit
+
+cleanupTests

@@ -1,0 +1,131 @@
+# Rule reader
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+synthtest::stages rules
+
+set kit_json [rules::kit_json]
+
+# Rule names that the stages ask rules::get for, read from their source
+proc asked_rules {stages} {
+    set names {}
+    foreach stage $stages {
+        set text [synthtest::read_file [file join $synthtest::root synth $stage.tcl]]
+        foreach call [regexp -all -indices -inline {rules::get\s+} $text] {
+            set rest [string range $text [expr {[lindex $call 1] + 1}] end]
+            switch -regexp -matchvar match -- $rest {
+                {^\{([^{}]*)\}} {
+                    lappend names [lindex $match 1]
+                }
+                {^\[expr\s+\{([^{}]*)\}\]} {
+                    foreach {quoted name} [regexp -all -inline {"([A-Za-z]\w*\.\w+)"} [lindex $match 1]] {
+                        lappend names $name
+                    }
+                }
+                {^\$name\M} {
+                    # A loop over a braced list of names
+                    if {[regexp {foreach\s+name\s+\{([^{}]*)\}\s*\{\s*set\s+r\(\$name\)\s+\[rules::get\s+\$name\]} $text -> list]} {
+                        lappend names {*}$list
+                    } else {
+                        lappend names "unread call in $stage.tcl"
+                    }
+                }
+                {^([A-Za-z][\w.]*)} {
+                    lappend names [lindex $match 1]
+                }
+                default {
+                    lappend names "unread call in $stage.tcl"
+                }
+            }
+        }
+    }
+    return [lsort -unique $names]
+}
+
+# Missing and doubled rules
+test rules-missing-statement-stops {a rule whose statement is renamed in the tech file stops the load, named} -setup {
+    set copy [synthtest::kit_copy missing_statement]
+    synthtest::edit_once [file join $copy ihp-sg13g2-drc.tech] {(Gat.c)} {(Gat.c renamed)}
+} -body {
+    rules::load [file join $copy ihp-sg13g2.tech] $kit_json missing_statement
+} -returnCodes error -match glob -result {*rule Gat.c is missing from */missing_statement/magic/ihp-sg13g2.tech}
+
+test rules-missing-source-entry-stops {a source table entry for a made-up rule stops the load, named} -setup {
+    set saved $rules::source
+    lappend rules::source TGO.z klayout
+} -body {
+    rules::load $synthtest::tech $kit_json made_up
+} -cleanup {
+    set rules::source $saved
+} -returnCodes error -match glob -result {*rule TGO.z is missing from *sg13g2_tech_default.json}
+
+test rules-doubled-unequal-stops {two thick-oxide statements under one name with different values stop} -body {
+    rules::read_magic [synthtest::case doubled_rule.tech]
+} -returnCodes error -match glob -result {*rule Act.a has two values in *doubled_rule.tech: 150 and 160}
+
+test rules-doubled-equal-reads {two thick-oxide statements under one name with one value read as that value} -body {
+    dict get [rules::read_magic [synthtest::case same_rule.tech]] Act.a
+} -result 150
+
+# Names and sources
+test rules-composite-name-filed-apart {"pSD.i1 + pSD.d1" keeps its own value apart from pSD.i1} -body {
+    set found [rules::read_magic $synthtest::tech]
+    list [dict get $found {pSD.i1 + pSD.d1}] [dict get $found pSD.i1]
+} -result {430 400}
+
+test rules-every-asked-rule-has-source {the source table names magic or klayout for every rule the stages ask for} -body {
+    set asked [asked_rules {row draw place route synth}]
+    set lacking {}
+    foreach name $asked {
+        if {![dict exists $rules::source $name] || [dict get $rules::source $name] ni {magic klayout}} {
+            lappend lacking $name
+        }
+    }
+    list [expr {"Gat.b1" in $asked && "Cnd.d" in $asked && {V1.a + 2 * M2.c} in $asked}] $lacking
+} -result {1 {}}
+
+test rules-origin-follows-table {every loaded rule has the value of the file the table names} -body {
+    rules::load $synthtest::tech $kit_json origin
+    set from(magic) [rules::read_magic $synthtest::tech]
+    set from(klayout) [rules::read_klayout $kit_json]
+    set wrong {}
+    foreach {name where} $rules::source {
+        if {[dict get $rules::origin $name] ne $where
+                || [rules::get $name] != [dict get $from($where) $name]} {
+            lappend wrong $name
+        }
+    }
+    list [dict get $rules::origin TGO.a] [dict get $rules::origin Cnt.f] $wrong
+} -result {klayout magic {}}
+
+test rules-klayout-edit-moves-klayout-rules-only {a KLayout value change reaches TGO.a and TGO.c, not Cnt.f} -setup {
+    set json [makeFile [synthtest::read_file $kit_json] edited_rules.json]
+    synthtest::edit_once $json {"Cnt_f": 0.11} {"Cnt_f": 0.09}
+    synthtest::edit_once $json {"TGO_a": 0.27} {"TGO_a": 0.3}
+    synthtest::edit_once $json {"TGO_c": 0.34} {"TGO_c": 0.35}
+} -body {
+    rules::load $synthtest::tech $json klayout_edit
+    list [rules::get Cnt.f] [rules::get TGO.a] [rules::get TGO.c]
+} -result {110 300 350}
+
+# Statements on types we never draw
+test rules-thick-oxide-cnt-f-lowered {lowering only the thick-oxide Cnt.f statement gives the lower value and no stop} -setup {
+    set copy [synthtest::kit_copy lowered_cnt_f]
+    synthtest::edit_once [file join $copy ihp-sg13g2-drc.tech] \
+        {spacing (hvndc,hvnsc,hvpdc,hvpsc)/a *poly,allfets 110} \
+        {spacing (hvndc,hvnsc,hvpdc,hvpsc)/a *poly,allfets 100}
+} -body {
+    rules::load [file join $copy ihp-sg13g2.tech] $kit_json lowered_cnt_f
+    rules::get Cnt.f
+} -result 100
+
+test rules-thin-oxide-cnt-f-ignored {lowering only the thin-oxide Cnt.f statement leaves the value} -setup {
+    set copy [synthtest::kit_copy lowered_lv_cnt_f]
+    synthtest::edit_once [file join $copy ihp-sg13g2-drc.tech] \
+        {spacing (ndc,nsc,pdc,psc,ndic,pdic)/a *poly,allfets 110} \
+        {spacing (ndc,nsc,pdc,psc,ndic,pdic)/a *poly,allfets 100}
+} -body {
+    rules::load [file join $copy ihp-sg13g2.tech] $kit_json lowered_lv_cnt_f
+    rules::get Cnt.f
+} -result 110
+
+cleanupTests

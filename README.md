@@ -1,0 +1,43 @@
+# evertemp-adders
+
+evertemp-adders is a 3.3 V standard-cell library for IHP SG13G2 built only from the kit's thick-oxide devices `sg13_hv_nmos` and `sg13_hv_pmos`. It serves a sensor-interface chip whose arithmetic runs straight from the 3.3 V supply between -40 and 125 °C, where the kit's 1.2 V cells can't go. Besides an inverter, tap and fill cells it holds full adders: the exact mirror adder (EMA) and the approximations of the mirror-adder approximation study, and later the XNOR exact adder and AXA3 with restoring outputs.
+
+Every layout is drawn by our own synthesiser in Magic 8.3 Tcl (`synth/`). It reads a hand-written netlist from `cells/`, places and routes it on the row template described in `docs/row.md`, and writes `.mag`, GDS and LEF into `build/`. Every width, space and enclosure comes from the kit's rule values, read from the tech file that Magic has loaded and from the kit's KLayout rule values.
+
+## Set-up and use
+
+The machine needs Magic, KLayout, Netgen, ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace, which the project needs and does not ship. Only a `signoff run` that ends in SIGNOFF PASS signs the library off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+
+```
+make          # synthesise every cell into build/
+make check    # everything CI runs: cells, tests, signoff run and the fault stand-in
+```
+
+`make test` runs the unit tests alone, `make lef` refreshes the committed LEF in `lef/` from a build, and `.ci/run` installs the Debian packages the project uses before it calls `make check` and prints the pending list.
+
+## Cells
+
+| Cell | Function | Devices | Size (sites) | Area (µm²) |
+| --- | --- | --- | --- | --- |
+| `evt_inv_1` | Y = !A | 2 | 4 | 8.064 |
+| `evt_tap` | well and substrate ties | 0 | 4 | 8.064 |
+| `evt_fill_1`, `_2`, `_4` | rails and bands | 0 | 1, 2, 4 | 2.016, 4.032, 8.064 |
+| `evt_ema_1` | exact full adder, mirror style | 28 | 32 | 64.512 |
+| `evt_ama2_1` | S = CI & (!A \| B), CO = A | 12 | 18 | 36.288 |
+
+Areas are signoff's `CELL.area_um2` figures from the run named in `docs/cells.md`, which also gives each cell's circuit and transistor count. The EMA's 64.5 µm² meets our 66 µm² target and is 1.27 times the 50.8 µm² of the kit's four-cell 1.2 V adder.
+
+## The kit's reference adder
+
+The kit on this machine has no `sg13g2_fa_1`. Where our adders are compared with the kit's cells, the reference adder is built from two `sg13g2_xor2_1`, one `sg13g2_and2_1` and one `sg13g2_a21o_1`.
+
+## Layout of the repository
+
+| Path | Holds |
+| --- | --- |
+| `cells/` | hand-written netlists, one `.subckt` per cell |
+| `synth/` | the synthesiser: rules, row template, netlist, placement, routing, drawing, views |
+| `lef/` | committed LEF of the site and the cells, checked against rebuilt copies |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `docs/` | row template, cells, budget and the review table |
+| `tests/` | unit tests, their cases and the fault scripts |

@@ -1,0 +1,39 @@
+# Row template
+
+Every cell sits in one row template, site `evt_hv_site`. The numbers below are fixed once in `synth/row.tcl`, and the synthesiser checks each of them against the rules it depends on before it draws anything, so a tech file with other rule values either gives the same layout or stops with the number and rule named. Rule values are the kit's, read by `synth/rules.tcl`. Positions are measured from the cell's bottom edge.
+
+## Numbers
+
+| Number | Value | Bounded by |
+| --- | --- | --- |
+| site width | 0.48 µm | a Via1 pad with its Metal1 end caps (0.29 µm) plus M1.b, the Metal2 pitch, and a contact at Cnt.f from a gate; the kit's Metal2 pitch is the same 0.48 µm |
+| row height | 4.20 µm (10 tracks) | a multiple of the 0.42 µm Metal1 pitch, at most 6.30 µm; the EMA fits at this height |
+| track pitch | 0.42 µm | a contact pad and a Via1 pad plus M1.b |
+| rails | Metal1, 0.44 µm, centred on the top and bottom edges | M1.e; the first track inside each rail carries only that rail's net |
+| NMOS window | diffusion hangs from 0.99 µm down to at most 0.34 µm (W up to 0.65 µm) | TGO.c below it; its first contact row sits on track 2 |
+| PMOS window | diffusion stands on 2.37 µm, up to 3.86 µm (W up to 1.49 µm) | TGO.c and NW.c1 above it; its first contact row sits on track 6 |
+| NWell | one band from 1.68 µm to 0.28 µm past the top edge | NW.d1 to the NMOS window, NW.c1 around the PMOS window |
+| pSD | one band from 1.68 µm to the top edge | pSD.j1 to the NMOS gates, pSD.i1 around the PMOS gates |
+| ThickGateOx | one band over the whole cell, edge to edge | TGO.a, TGO.c; TGO.e and TGO.f hold once cells abut |
+| channel tracks | tracks 3, 4 and 5 (1.26, 1.68 and 2.10 µm) | Cnt.e from both windows; the gates' poly contacts sit here |
+| pin tracks | Metal2 tracks at every interior site line, tracks 2 to 8 | Via1 with V1.c1 and M2.c1 end caps |
+| taps | `evt_tap` at both ends of every row, then no further apart than LU.a and LU.b allow (20 µm from any diffusion to its tie) | LU.a, LU.b |
+| fingers | at most 4 for one device | row width of a folded device |
+
+NWell is painted as a layer. ThickGateOx and pSD are drawn through Magic's `MASKHINTS_THKOX` and `MASKHINTS_PSD` properties, because Magic otherwise grows these layers around each device in its GDS output. The bands run from edge to edge, so cells abut in any order and flip about either axis without notches. Rows are flipped in pairs, so the NWell bands of two rows that share a VDD rail overlap.
+
+## Cell layout
+
+A cell is a run of slots on the site pitch. Slot 0 and the last slot line up with the cell's side edges and stay empty, which keeps every diffusion at least 0.33 µm inside the edge. The slots between alternate a gate and a diffusion region. A gate slot holds one straight poly gate with its PMOS above and its NMOS below. A diffusion region holds the source or drain that two neighbouring gates share, with its contacts Cnt.f from the gate. Two gates in series on one diffusion are one slot apart, 0.51 µm, which is more than Gat.b1. Where the next column's net differs from the last in either row, the diffusion breaks and one empty slot is added.
+
+The inverter, for example, is four sites wide: VDD and VSS contacts in slot 1, the gate in slot 2, the output contacts in slot 3.
+
+The routing grid has a node at every slot and track. Metal1 runs both ways, Metal2 up and down (and across only where Metal1 can't finish), and Via1 joins them. Every Metal1 shape at a node reaches at most 0.145 µm across and 0.13 µm up from it, and wires between nodes are 0.16 µm wide, so two nets on different nodes keep M1.b (the only taller pads, diffusion contacts, never sit one track apart on two nets); Metal2 nodes of two nets are never vertically adjacent, which keeps M2.b between their Via1 end caps.
+
+## The tap
+
+`evt_tap` is four sites wide. Its N+ well tie fills the PMOS window and its P+ substrate tie the NMOS window, each at least NW.e1 inside both side edges, with contacts strapped to the rails. The pSD band goes round the well tie, pSD.d1 clear of it, so the band stays continuous along the row; a pSD rectangle covers the substrate tie.
+
+## Site LEF
+
+`synth/row.tcl` writes `build/lef/evt_hv_site.lef` (CLASS CORE, SYMMETRY Y, 0.48 by 4.20 µm) on every run. The committed copy is `lef/evt_hv_site.lef`, and signoff's rebuilt check compares the two.
