@@ -29,8 +29,7 @@ lef: cells
 
 test:
 	@start=$$(date +%s); status=0; \
-	tclsh tests/synth/all.tcl || status=1; \
-	tclsh tests/faults/all.tcl || status=1; \
+	tclsh tests/all.tcl || status=1; \
 	echo "time test: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: cells
