@@ -32,7 +32,8 @@ proc place::fingers {devices} {
         if {$count > $limit} {
             fail "line $line: $name (W = $w nm) is too wide for the row: it needs $count fingers of at most $window nm, and the template allows $limit"
         }
-        set finger_w [expr {5 * round($w / (5.0 * $count))}]
+        set grid [rules::get grid]
+        set finger_w [expr {$grid * round($w / double($grid * $count))}]
         if {$finger_w < $min_width} {
             fail "line $line: $name gives fingers of $finger_w nm, under the $min_width nm a contact needs"
         }

@@ -25,7 +25,7 @@ namespace eval rules {
         pSD.a klayout  pSD.b klayout  pSD.c klayout  pSD.c1 klayout  pSD.d klayout  pSD.d1 klayout
         pSD.k klayout
         TGO.a klayout  TGO.c klayout  TGO.e klayout  TGO.f klayout
-        LU.a klayout  LU.b klayout
+        LU.a klayout  LU.b klayout  grid klayout
     }
 
     # Tile types that our layouts contain

@@ -25,7 +25,11 @@ make check    # everything CI runs: cells, tests, signoff run and the fault stan
 | `evt_ema_1` | exact full adder, mirror style | 28 | 32 | 64.512 |
 | `evt_ama2_1` | S = CI & (!A \| B), CO = A | 12 | 18 | 36.288 |
 
-Areas are signoff's `CELL.area_um2` figures from the run named in `docs/cells.md`, which also gives each cell's circuit and transistor count. The EMA's 64.5 µm² meets our 66 µm² target and is 1.27 times the 50.8 µm² of the kit's four-cell 1.2 V adder.
+Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.toml` on commit 7aa039a, 2026-12-19, 8 cores. `docs/cells.md` gives each cell's circuit and transistor count. The EMA's 64.5 µm² meets our 66 µm² target and is 1.27 times the 50.8 µm² of the kit's four-cell 1.2 V adder.
+
+## Releases
+
+A release is cut only when `signoff/pending` is empty and `make corners` has passed on the release commit with every cell in its configuration. The corner rows go back on the pending list whenever a cell or the synthesiser changes, because CI runs only the typical and the slow hot corner and the thick-oxide thresholds are highest at -40 °C.
 
 ## The kit's reference adder
 

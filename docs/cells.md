@@ -26,6 +26,10 @@ The EMA takes 64.5 µm², against 50.8 µm² for the kit's 1.2 V adder built fro
 
 AMA2 computes S = CI & (!A | B) and CO = A. An inverter on A gives `an`, and a second inverter on `an` drives CO, so CO is a restored copy of A rather than a wire from an input. A complex gate gives `sn` = !(CI & (an | B)), with CI in series with the parallel pair `an`, B in the NMOS network and CI in parallel with the series pair in the PMOS network, and an output inverter drives S. This is 12 devices against the study's 11; the one more comes from buffering CO through two inverters.
 
+## Cells to come
+
+The buffer, the tie cells, SMA and AMA1 follow, then EXA and AXA3. Every input port of EXA and AXA3 will reach transistor gates only, with inverters ahead of the pass network, so that a Liberty arc measured from an ideal source holds for a real driver; the added devices will be reported here with that reason.
+
 ## Functions
 
 The table is Table 1 of the mirror-adder approximation study for these two cells. Each netlist gave it in a schematic-level ngspice run at the typical corner (3.3 V, 27 °C) and at ss, 3.0 V, 125 °C, with four `evt_inv_1` on each output; every output settled at a rail.
