@@ -277,10 +277,6 @@ proc draw::ports {netlist routing width} {
     set height [row::get row_height]
     set half [expr {[row::get rail_width] / 2}]
     set half_wire [expr {[rules::get M1.a] / 2}]
-    set gates {}
-    foreach device [dict get $netlist devices] {
-        dict set gates [dict get $device gate] 1
-    }
     set drains {}
     foreach device [dict get $netlist devices] {
         dict set drains [dict get $device drain] 1

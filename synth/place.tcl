@@ -2,9 +2,10 @@
 #
 # A column pairs a PMOS and an NMOS that share a gate net and L under one
 # straight poly gate. Columns are ordered by a depth-first search for the
-# fewest diffusion breaks, bounded by a count of steps and tried in a fixed
-# order, so one netlist always gives one layout. Slots alternate gate and
-# diffusion on the site pitch, and a break adds one empty slot.
+# fewest diffusion breaks and then the shortest net spans, bounded by a count
+# of steps and tried in a fixed order, so one netlist always gives one layout.
+# Slots alternate gate and diffusion on the site pitch, and a break adds one
+# empty slot.
 
 namespace eval place {
     variable step_limit 20000
