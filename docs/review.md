@@ -11,7 +11,7 @@ Each finding of the plan's design review, with the test or run in this project t
 | DR5 | The relaxed-spacing fault can catch nothing | The fault lowers only the thick-oxide Cnt.f statement, the synthesiser deletes a cell's views before it starts, and `tests/faults/relaxed_tech.sh` fails unless `evt_inv_1` was rebuilt. Tests `rules-thick-oxide-cnt-f-lowered`, `views-failed-run-leaves-none`; the fault run fails drc on `evt_inv_1`/Cnt.f, which `make caught` checks while signoff's own verdict on the fault is pending (see the pending list) |
 | DR6 | ngspice can't load the kit's models | The characteriser (not built yet): its own `.spiceinit` per run folder, with a test under an empty HOME and `PDK=nokit` |
 | DR7 | `make corners` breaks the committed-view check | The characteriser and `make corners` (not built yet): extra corners in `build/lib/corners/`, `[[rebuilt]]` entries that name their files, `specify.py` opening the typical file by name |
-| DR8 | Nothing defines the site | `row.tcl` writes `build/lef/evt_hv_site.lef`, the committed copy passes signoff's rebuilt check, every cell's LEF list starts with it, and `tap = "evt_tap"`; signoff's lef check passes the site of every built cell and its drc judges every cell between taps |
+| DR8 | Nothing defines the site | `row.tcl` writes `build/lef/evt_hv_site.lef`, the committed copy passes signoff's rebuilt check, every cell's LEF list starts with it, and `tap = "evt_tap"`. Test `row-site-lef` checks the site's size, class and symmetry; signoff's lef check passes the site of every built cell and its drc judges every cell between taps |
 | DR9 | OpenROAD leaves row ends untapped | The block flow (not built yet): end caps at both ends of every row and `tapcell` at half the template's spacing, judged by signoff's routed check |
 | DR10 | Rebuilt Verilog differs after each characterisation | `specify.py` (not built yet) reads the committed typical Liberty, so signoff's rebuilt check compares like with like |
 | DR11 | Characterisation overruns its budget | The characteriser (not built yet): side states at three table points, the table size from the measured cost in `docs/budget.md` |
