@@ -6,7 +6,7 @@ CI must finish within 60 minutes on a two-core machine. The figures below are me
 | --- | --- | --- | --- |
 | set-up in `.ci/run` | 3 min | 0.05 s with every package present (apt-get is not called) | the package check of `.ci/run`, 2026-12-19, 8 cores |
 | synthesise every cell | 4 min | 13 s for the seven cells, one after another | `make cells`, commit 7aa039a, 2026-12-19, 8 cores, one Magic at a time |
-| unit tests | 2 min | 3 s (46 synthesiser and 6 fault-check tests) | `make test` on the commit that added the row tests, 2026-12-19, 8 cores |
+| unit tests | 2 min | 3 s (46 synthesiser and 6 fault-check tests) | `make test`, commit 41b6979, 2026-12-19, 8 cores |
 | `signoff run` without faults | 12 min | 26 s | `taskset -c 0,1 signoff run ... --only` every check but faults, commit 7aa039a, 2026-12-19, 2 of 8 cores |
 | `signoff run` with the fault | 12 + 7 min | 40 s | `taskset -c 0,1 signoff run signoff/evertemp.toml`, commit 7aa039a, 2026-12-19, 2 of 8 cores |
 
