@@ -51,6 +51,8 @@ proc netlist::logical_lines {path} {
 proc netlist::load {path cellname} {
     variable models
     variable parameters
+    # Later stages name this cell in their messages
+    set rules::cell $cellname
     if {![file readable $path]} {
         fail "no netlist file $path"
     }

@@ -311,7 +311,6 @@ proc place::finish {placement netlist} {
 }
 
 proc place::run {netlist} {
-    set rules::cell [dict get $netlist name]
     set fingers [fingers [dict get $netlist devices]]
     if {[llength $fingers] == 0} {
         return ""

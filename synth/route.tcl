@@ -395,7 +395,6 @@ proc route::conflicts {} {
 
 # Prepare the grid and route every net. Returns {columns tracks routes}
 proc route::run {placement netlist} {
-    set rules::cell [dict get $netlist name]
     variable columns [dict get $placement last_slot]
     variable tracks [row::get tracks]
     variable round_limit
