@@ -1,0 +1,219 @@
+"""Transient and leakage runs of one cell at one corner.
+
+A job is one ngspice process that runs a list of transients in its control
+block, each from a settled start with one input on a straight ramp and the
+others held. Every output carries the same load. A transient whose outputs have
+not settled at its stop time is run again with twice the time, at most
+RETRIES times, and then stops the run with the cell, arc and point named.
+"""
+
+from pathlib import Path
+
+from . import logic, measure, spice
+
+# Liberty thresholds, written into the header and used by every measurement
+INPUT_PCT = 50.0
+OUTPUT_PCT = 50.0
+SLEW_LOWER_PCT = 20.0
+SLEW_UPPER_PCT = 80.0
+SLEW_DERATE = 1.0
+
+RAMP_START = 0.1e-9
+SETTLE_BASE = 1e-9
+SETTLE_PER_PF = 60e-9
+SETTLED_SHARE = 0.01
+RETRIES = 3
+
+
+class Transient:
+    def __init__(self, pin, in_edge, state, slew, load):
+        self.pin = pin
+        self.in_edge = in_edge
+        self.state = dict(state)
+        self.slew = slew
+        self.load = load
+
+    def start(self):
+        return {**self.state, self.pin: 0 if self.in_edge == "rise" else 1}
+
+    def end(self):
+        return {**self.state, self.pin: 1 if self.in_edge == "rise" else 0}
+
+    def ramp(self):
+        """Full ramp in seconds from the table's slew in ns."""
+        return self.slew * 1e-9 / SLEW_DERATE / ((SLEW_UPPER_PCT - SLEW_LOWER_PCT) / 100.0)
+
+    def describe(self, cell, corner):
+        side = " ".join(f"{name}={value}" for name, value in self.state.items()) or "no side inputs"
+        return (f"{cell.name} {corner.name} {self.pin} {self.in_edge} ({side}) "
+                f"at slew {self.slew:g} ns, load {self.load * 1e3:g} fF")
+
+
+class Result:
+    def __init__(self, transient):
+        self.transient = transient
+        self.delay = {}
+        self.slew = {}
+        self.out_edge = {}
+        self.energy = 0.0
+        self.load_charge = {}
+        self.charge = 0.0
+
+
+def stop_time(transient):
+    return RAMP_START + transient.ramp() + SETTLE_BASE + SETTLE_PER_PF * transient.load
+
+
+def pwl(points):
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def input_wave(transient, name, vdd):
+    if name != transient.pin:
+        value = vdd * transient.state[name]
+        return [(0, value), (1000, value)]
+    low, high = (0.0, vdd) if transient.in_edge == "rise" else (vdd, 0.0)
+    return [(0, low), (RAMP_START, low), (RAMP_START + transient.ramp(), high), (1000, high)]
+
+
+def transient_deck(cell, corner, netlist, transients, stops, title):
+    nodes = [port.lower() for port in cell.ports]
+    lines = spice.header(title, corner, netlist)
+    lines += [
+        f"xdut {' '.join(nodes)} {cell.name}",
+        f"vvdd vdd 0 {corner.vdd:g}",
+        "vvss vss 0 0",
+    ]
+    lines += [f"vin_{name.lower()} {name.lower()} 0 pwl(0 0 1000 0)" for name in cell.inputs]
+    lines += [f"cload_{name.lower()} {name.lower()} 0 1f" for name in cell.outputs]
+    lines.append(".option " + spice.TRAN_OPTIONS.format(abstol=corner.vdd * 1e-9))
+    lines += [".control", "set wr_singlescale"]
+    for index, (transient, stop) in enumerate(zip(transients, stops)):
+        for name in cell.inputs:
+            lines.append(f"alter @vin_{name.lower()}[pwl] = [ {pwl(input_wave(transient, name, corner.vdd))} ]")
+        for name in cell.outputs:
+            lines.append(f"alter cload_{name.lower()} = {transient.load * 1e-12:.6g}")
+        step = stop / 200
+        lines.append(f"tran {step:.6g} {stop:.6g} 0 {step * 10:.6g}")
+        vectors = [f"v({transient.pin.lower()})"] + [f"v({name.lower()})" for name in cell.outputs]
+        vectors += [f"i(vin_{transient.pin.lower()})", "i(vvdd)"]
+        lines.append(f"wrdata run{index}.txt {' '.join(vectors)}")
+        lines.append("destroy all")
+    lines += [f"echo {spice.DONE}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def evaluate(cell, corner, transient, data):
+    """Measures one transient; returns a Result, or None when it has not settled."""
+    what = transient.describe(cell, corner)
+    times = data[0]
+    source = data[1]
+    waves = dict(zip(cell.outputs, data[2:2 + len(cell.outputs)]))
+    input_current = data[2 + len(cell.outputs)]
+    supply_current = data[3 + len(cell.outputs)]
+    vdd = corner.vdd
+
+    before = logic.outputs_at(cell.functions, transient.start())
+    after = logic.outputs_at(cell.functions, transient.end())
+    for name, wave in waves.items():
+        if abs(wave[0] - vdd * before[name]) > 0.1 * vdd:
+            raise measure.MeasureError(f"{what}: {name} starts at {wave[0]:.3g} V, not at {before[name]}")
+        if not measure.settled(wave, vdd * after[name], vdd, SETTLED_SHARE):
+            return None
+
+    result = Result(transient)
+    split = RAMP_START + transient.ramp() / 2
+    for name, wave in waves.items():
+        if before[name] == after[name]:
+            continue
+        edge = "rise" if after[name] else "fall"
+        try:
+            result.delay[name] = measure.delay(times, source, wave, vdd, transient.in_edge, edge,
+                                               INPUT_PCT, OUTPUT_PCT)
+            result.slew[name] = measure.slew(times, wave, vdd, edge, SLEW_LOWER_PCT, SLEW_UPPER_PCT,
+                                             SLEW_DERATE)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{what}: {name}: {error}") from None
+        result.out_edge[name] = edge
+        result.load_charge[name] = transient.load * 1e-12 * (wave[-1] - wave[0])
+        if result.delay[name] <= 0:
+            raise measure.MeasureError(f"{what}: {name} crosses before its input")
+    result.energy = measure.supply_energy(times, supply_current, vdd, split)
+    result.charge = measure.input_charge(times, input_current, split)
+    return result
+
+
+def run_transients(cell, corner, netlist, folder, transients):
+    """Runs the transients as one job; returns their results and the ngspice time."""
+    results = [None] * len(transients)
+    waiting = list(range(len(transients)))
+    seconds = 0.0
+    for attempt in range(RETRIES + 1):
+        stops = [stop_time(transients[index]) * 2 ** attempt for index in waiting]
+        run_folder = Path(folder) / f"attempt{attempt}"
+        what = f"{cell.name} {corner.name} job {Path(folder).name}"
+        deck = transient_deck(cell, corner, netlist, [transients[index] for index in waiting], stops, what)
+        _, elapsed = spice.run(run_folder, deck, what)
+        seconds += elapsed
+        still = []
+        for position, index in enumerate(waiting):
+            columns = 3 + len(cell.outputs)
+            data = spice.read_table(run_folder / f"run{position}.txt", columns,
+                                    transients[index].describe(cell, corner))
+            results[index] = evaluate(cell, corner, transients[index], data)
+            if results[index] is None:
+                still.append(index)
+        waiting = still
+        if not waiting:
+            return results, seconds
+    raise measure.MeasureError(f"{transients[waiting[0]].describe(cell, corner)}: "
+                               f"outputs not settled after {RETRIES} longer runs")
+
+
+def leakage(cell, corner, netlist, folder):
+    """Power from every source, by input vector; returns [(vector, watts)] and the time."""
+    lines = spice.header(f"{cell.name} leakage at {corner.name}", corner, netlist)
+    lines.append(".option " + spice.OP_OPTIONS)
+    states = list(logic.vectors(cell.inputs))
+    nodes = [port.lower() for port in cell.ports]
+    for index, state in enumerate(states):
+        lines.append(f".subckt state{index}")
+        lines.append(f"xdut {' '.join(nodes)} {cell.name}")
+        lines.append(f"vvdd vdd 0 {corner.vdd:g}")
+        lines.append("vvss vss 0 0")
+        for name in cell.inputs:
+            lines.append(f"vin_{name.lower()} {name.lower()} 0 {corner.vdd * state[name]:g}")
+        lines.append(".ends")
+        lines.append(f"x{index} state{index}")
+        levels = logic.outputs_at(cell.functions, state)
+        for name in cell.outputs:
+            lines.append(f".nodeset v(x{index}.{name.lower()})={corner.vdd * levels[name]:g}")
+    lines += [".control", "op"]
+    for index, state in enumerate(states):
+        terms = [f"{corner.vdd:g} * i(v.x{index}.vvdd)"]
+        terms += [f"{corner.vdd * state[name]:g} * i(v.x{index}.vin_{name.lower()})" for name in cell.inputs]
+        lines.append(f"let power{index} = -({' + '.join(terms)})")
+        lines.append(f"print power{index}")
+        for name in cell.outputs:
+            lines.append(f"let level{index}_{name.lower()} = v(x{index}.{name.lower()})")
+            lines.append(f"print level{index}_{name.lower()}")
+    lines += [f"echo {spice.DONE}", "quit", ".endc", ".end", ""]
+
+    what = f"{cell.name} {corner.name} leakage"
+    log, seconds = spice.run(folder, "\n".join(lines), what)
+    names = [f"power{index}" for index in range(len(states))]
+    names += [f"level{index}_{name.lower()}" for index in range(len(states)) for name in cell.outputs]
+    values = spice.printed(log, names, what)
+
+    found = []
+    for index, state in enumerate(states):
+        levels = logic.outputs_at(cell.functions, state)
+        for name in cell.outputs:
+            value = values[f"level{index}_{name.lower()}"]
+            if abs(value - corner.vdd * levels[name]) > 0.1 * corner.vdd:
+                raise measure.MeasureError(f"{what}: {logic.condition(state)} leaves {name} at {value:.3g} V")
+        power = values[f"power{index}"]
+        if power <= 0:
+            raise measure.MeasureError(f"{what}: {logic.condition(state)} gives {power:.3g} W")
+        found.append((state, power))
+    return found, seconds

@@ -1,0 +1,7 @@
+// case_tie: constant output, no arcs and no specify block
+`timescale 1ns/1ps
+module case_tie (Y);
+  output Y;
+
+  assign Y = 1'b1;
+endmodule

@@ -1,0 +1,77 @@
+import pytest
+
+from characterise import cells, corners, measure, simulate
+
+VDD = 3.3
+CELL = cells.Cell("evt_inv_1", ["A", "Y", "VDD", "VSS"], {"Y": "!A"}, 8.064)
+CORNER = corners.Corner("tt_3p30V_27C", "tt", VDD, 27, "build/lib/x.lib")
+TRANSIENT = simulate.Transient("A", "rise", {}, 0.2, 0.01)
+
+
+def waves(output, source=None):
+    times = [index * 1e-10 for index in range(len(output))]
+    source = source or [0, 0, VDD] + [VDD] * (len(output) - 3)
+    zeros = [0.0] * len(output)
+    return [times, source, output, zeros, zeros]
+
+
+def test_falling_output_gives_delay_and_slew():
+    # Input at 50 % at 0.15 ns, output falls linearly from 0.2 to 0.6 ns
+    result = simulate.evaluate(CELL, CORNER, TRANSIENT,
+                               waves([VDD, VDD, VDD, 0.75 * VDD, 0.5 * VDD, 0.25 * VDD, 0, 0]))
+    assert result.out_edge == {"Y": "fall"}
+    assert result.delay["Y"] == pytest.approx(0.4e-9 - 0.15e-9)
+    assert result.slew["Y"] == pytest.approx(0.6 * 0.4e-9)
+
+
+def test_output_short_of_the_rail_asks_for_a_longer_run():
+    assert simulate.evaluate(CELL, CORNER, TRANSIENT, waves([VDD, VDD, VDD, 0.5 * VDD, 0.02 * VDD])) is None
+
+
+def test_output_just_inside_the_settled_share_measures():
+    assert simulate.evaluate(CELL, CORNER, TRANSIENT, waves([VDD, VDD, VDD, 0.5 * VDD, 0.009 * VDD])) is not None
+
+
+def test_output_that_starts_at_the_wrong_rail_names_the_arc():
+    with pytest.raises(measure.MeasureError, match=r"evt_inv_1 tt_3p30V_27C A rise .*slew 0.2 ns, load 10 fF"):
+        simulate.evaluate(CELL, CORNER, TRANSIENT, waves([0, 0, 0, 0, 0]))
+
+
+def test_input_that_never_crosses_names_the_arc():
+    with pytest.raises(measure.MeasureError, match=r"evt_inv_1 .* A rise .*input never crosses"):
+        simulate.evaluate(CELL, CORNER, TRANSIENT,
+                          waves([VDD, VDD, VDD, 0.5 * VDD, 0], source=[0, 0, 0.4 * VDD, 0.4 * VDD, 0.4 * VDD]))
+
+
+def test_output_that_never_settles_stops_after_the_retries(monkeypatch, tmp_path):
+    runs = []
+
+    def fake_run(folder, deck, what):
+        runs.append(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        # The output stops at 55 % of VDD
+        rows = ["0 0 3.3 0 0", "1e-10 3.3 3.3 0 0", "2e-10 3.3 1.8 0 0", "3e-10 3.3 1.8 0 0"]
+        (folder / "run0.txt").write_text("\n".join(rows) + "\n")
+        return "", 0.0
+
+    monkeypatch.setattr(simulate.spice, "run", fake_run)
+    with pytest.raises(measure.MeasureError, match=r"evt_inv_1 .* A rise .*load 10 fF: outputs not settled"):
+        simulate.run_transients(CELL, CORNER, tmp_path / "netlist.spice", tmp_path / "job", [TRANSIENT])
+    assert len(runs) == simulate.RETRIES + 1
+
+
+def test_garbled_run_output_names_the_arc(monkeypatch, tmp_path):
+    def fake_run(folder, deck, what):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run0.txt").write_text("0 0 3.3 0 0\n1e-10 3.3 nan? 0 0\n")
+        return "", 0.0
+
+    monkeypatch.setattr(simulate.spice, "run", fake_run)
+    with pytest.raises(simulate.spice.SpiceError, match=r"evt_inv_1 .* A rise .*line 2 is not numeric"):
+        simulate.run_transients(CELL, CORNER, tmp_path / "netlist.spice", tmp_path / "job", [TRANSIENT])
+
+
+def test_stop_time_grows_with_slew_and_load():
+    short = simulate.stop_time(simulate.Transient("A", "rise", {}, 0.02, 0.001))
+    long = simulate.stop_time(simulate.Transient("A", "rise", {}, 2.0, 0.1))
+    assert long > short

@@ -1,0 +1,4 @@
+// evt_fill_4: filler, no logic
+`timescale 1ns/1ps
+module evt_fill_4 ();
+endmodule

@@ -1,0 +1,4 @@
+// evt_tap: well and substrate tie, no logic
+`timescale 1ns/1ps
+module evt_tap ();
+endmodule
