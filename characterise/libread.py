@@ -46,18 +46,23 @@ class Group:
     def _attributes(self, name):
         return [attribute for attribute in self.attributes if attribute.name == name]
 
-    def value(self, name):
-        """The value of simple attribute name, or None when the group lacks it."""
+    def _single(self, name, simple):
         found = self._attributes(name)
         if not found:
             return None
         if len(found) > 1:
             raise self.error(f"{self.label()}: attribute '{name}' is given "
                              f"{len(found)} times", found[1].line)
-        if not found[0].simple:
-            raise self.error(f"{self.label()}: '{name}' is not a simple attribute",
+        if found[0].simple != simple:
+            kind = "simple" if simple else "complex"
+            raise self.error(f"{self.label()}: '{name}' is not a {kind} attribute",
                              found[0].line)
-        return found[0].values[0]
+        return found[0]
+
+    def value(self, name):
+        """The value of simple attribute name, or None when the group lacks it."""
+        found = self._single(name, True)
+        return None if found is None else found.values[0]
 
     def require(self, name):
         value = self.value(name)
@@ -67,16 +72,7 @@ class Group:
 
     def complex(self, name):
         """The Attribute of complex attribute name, or None when the group lacks it."""
-        found = self._attributes(name)
-        if not found:
-            return None
-        if len(found) > 1:
-            raise self.error(f"{self.label()}: attribute '{name}' is given "
-                             f"{len(found)} times", found[1].line)
-        if found[0].simple:
-            raise self.error(f"{self.label()}: '{name}' is not a complex attribute",
-                             found[0].line)
-        return found[0]
+        return self._single(name, False)
 
     def find(self, name, arg=None):
         """Subgroups called name, only those whose arguments include arg if given."""

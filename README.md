@@ -6,14 +6,14 @@ Every layout is drawn by our own synthesiser in Magic 8.3 Tcl (`synth/`). It rea
 
 ## Set-up and use
 
-The machine needs Magic, KLayout, Netgen, ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace, which the project needs and does not ship. Only a `signoff run` that ends in SIGNOFF PASS signs the library off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+The machine needs Magic, KLayout, Netgen, ngspice, Icarus Verilog, Python 3.11 or later, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace, which the project needs and does not ship. Only a `signoff run` that ends in SIGNOFF PASS signs the library off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
 ```
 make          # synthesise every cell into build/
-make check    # everything CI runs: cells, tests, signoff run and the fault stand-in
+make check    # everything CI runs: cells, Liberty, Verilog, tests, study, signoff run and the fault stand-in
 ```
 
-`make test` runs the unit tests alone, `make lef` refreshes the committed LEF in `lef/` from a build, and `.ci/run` installs the Debian packages the project uses before it calls `make check` and prints the pending list.
+`make lib` extracts every cell with `signoff extract` and characterises it into `build/lib/` at the two CI corners, and `make verilog` writes the Verilog models with their `specify` delays into `build/verilog/`. `make test` runs the unit tests alone (tcltest and pytest), and `make study` checks our models against the study's tables. `make lef` refreshes the committed LEF in `lef/` from a build, and `make views` refreshes the committed LEF, Liberty and Verilog. `.ci/run` installs the Debian and Python packages the project uses before it calls `make check` and prints the pending list.
 
 ## Cells
 
@@ -26,6 +26,10 @@ make check    # everything CI runs: cells, tests, signoff run and the fault stan
 | `evt_ama2_1` | S = CI & (!A \| B), CO = A | 12 | 18 | 36.288 |
 
 Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.toml` on commit 7aa039a, 2026-12-19, 8 cores. `docs/cells.md` gives each cell's circuit and transistor count. The EMA's 64.5 µm² meets our 66 µm² target and is 1.27 times the 50.8 µm² of the kit's four-cell 1.2 V adder.
+
+## Timing and power views
+
+`lib/evt_hv_tt_3p30V_27C.lib` and `lib/evt_hv_ss_3p00V_125C.lib` are written by our characteriser from the netlists that `signoff extract` gives, with 5 × 5 tables of delay, slew and internal energy, input capacitance and leakage by state. `docs/characterise.md` describes how they are measured. `verilog/` holds a model for every cell, written by hand from the function table, whose `specify` block `characterise/specify.py` generates from the committed typical Liberty. In the run of commit f26a972, signoff's logic, liberty and arcs checks pass for `evt_inv_1`, `evt_ema_1` and `evt_ama2_1` at both CI corners, its rebuilt check passes for LEF, Liberty and Verilog, and its faults check catches A and CI swapped in AMA2.
 
 ## Releases
 
@@ -41,7 +45,9 @@ The kit on this machine has no `sg13g2_fa_1`. Where our adders are compared with
 | --- | --- |
 | `cells/` | hand-written netlists, one `.subckt` per cell |
 | `synth/` | the synthesiser: rules, row template, netlist, placement, routing, drawing, views |
-| `lef/` | committed LEF of the site and the cells, checked against rebuilt copies |
+| `characterise/` | the characteriser, the Liberty reader and the `specify` generator |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog, checked against rebuilt copies |
+| `study/` | the check of the study's Tables 1 and 2 |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `docs/` | row template, cells, budget and the review table |
-| `tests/` | unit tests, their cases and the fault scripts |
+| `docs/` | row template, cells, characterisation, the study's tables, budget and the review table |
+| `tests/` | unit tests, their cases and fixtures, and the fault patches and scripts |

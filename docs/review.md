@@ -1,6 +1,6 @@
 # Review table
 
-Each finding of the plan's design review, with the test or run in this project that would fail if the fault came back. Tests are tcltest cases in `tests/synth/` and `tests/faults/`, run by `make test`. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on the pending list.
+Each finding of the plan's design review, with the test or run in this project that would fail if the fault came back. Tests are tcltest cases in `tests/synth/` and `tests/faults/` and pytest cases in `tests/characterise/` and `tests/study/`, all run by `make test`. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on the pending list.
 
 | ID | Finding | Covered by |
 | --- | --- | --- |
@@ -9,11 +9,11 @@ Each finding of the plan's design review, with the test or run in this project t
 | DR3 | Gates in series break Gat.b1 | Gat.b1 comes from the KLayout values and `row.tcl` checks that gates one diffusion slot apart keep it. Test `place-stack-gate-gap` measures 0.51 µm in a drawn two-high stack; signoff's drc passes the EMA, whose stacks are three high |
 | DR4 | One straight gate can't be at both minimum lengths | Every netlist has L = 0.45 µm, and placement stops on any other L. Tests `place-unequal-l-not-shared`, `place-gate-drawn-at-device-l` |
 | DR5 | The relaxed-spacing fault can catch nothing | The fault lowers only the thick-oxide Cnt.f statement, the synthesiser deletes a cell's views before it starts, and `tests/faults/relaxed_tech.sh` fails unless `evt_inv_1` was rebuilt. Tests `rules-thick-oxide-cnt-f-lowered`, `views-failed-run-leaves-none`; the fault run fails drc on `evt_inv_1`/Cnt.f, which `make caught` checks while signoff's own verdict on the fault is pending (see the pending list) |
-| DR6 | ngspice can't load the kit's models | The characteriser (not built yet): its own `.spiceinit` per run folder, with a test under an empty HOME and `PDK=nokit` |
-| DR7 | `make corners` breaks the committed-view check | The characteriser and `make corners` (not built yet): extra corners in `build/lib/corners/`, `[[rebuilt]]` entries that name their files, `specify.py` opening the typical file by name |
+| DR6 | ngspice can't load the kit's models | Each characteriser run folder gets its own `.spiceinit` with absolute OSDI paths under `$PDK_ROOT/ihp-sg13g2`, and `SPICE_USERINIT_DIR` points at it. Test `test_models_load_with_empty_home_and_another_pdk` (`tests/characterise/test_spice.py`) runs a deck with an empty HOME and `PDK=nokit`; `.ci/run` runs everything with the HOME it is given |
+| DR7 | `make corners` breaks the committed-view check | The characteriser writes each corner to the file that its `lib` entry in the locked limits names, so the four extra corners land in `build/lib/corners/`. Each `[[rebuilt]]` entry for Liberty names its file, and `specify.py` opens `lib/evt_hv_tt_3p30V_27C.lib` by name. Tests `test_corners_come_from_the_locked_limits` (`test_cells.py`) and `test_only_the_typical_corner_is_read` (`test_specify.py`); signoff's rebuilt check passes for `lib/` and `verilog/`. `make corners` itself is not built yet (pending) |
 | DR8 | Nothing defines the site | `row.tcl` writes `build/lef/evt_hv_site.lef`, the committed copy passes signoff's rebuilt check, every cell's LEF list starts with it, and `tap = "evt_tap"`. Test `row-site-lef` checks the site's size, class and symmetry; signoff's lef check passes the site of every built cell and its drc judges every cell between taps |
 | DR9 | OpenROAD leaves row ends untapped | The block flow (not built yet): end caps at both ends of every row and `tapcell` at half the template's spacing, judged by signoff's routed check |
-| DR10 | Rebuilt Verilog differs after each characterisation | `specify.py` (not built yet) reads the committed typical Liberty, so signoff's rebuilt check compares like with like |
-| DR11 | Characterisation overruns its budget | The characteriser (not built yet): side states at three table points, the table size from the measured cost in `docs/budget.md` |
-| DR12 | Faults run late and whole | Each fault rebuilds its own cell only; the relaxed-spacing fault rebuilds `evt_inv_1` alone, and `docs/budget.md` gives the faults check its own line |
+| DR10 | Rebuilt Verilog differs after each characterisation | `specify.py` reads the committed typical Liberty, and the rebuilt Verilog in `build/verilog/` is made from it. Test `test_reproducible` (`test_specify.py`); signoff's rebuilt check passes the Verilog after a fresh characterisation in CI |
+| DR11 | Characterisation overruns its budget | Every side state runs at three table points and only the slowest states are swept, with signoff's tolerances and an adaptive step. The 5 × 5 table was chosen from the cost per cell in `docs/budget.md`. Tests `test_every_state_slowest_somewhere_is_swept`, `test_probe_points_are_the_corners_and_the_middle` (`test_slowest.py`); signoff's arcs check passes every delay as that of the slowest state its `when` allows |
+| DR12 | Faults run late and whole | Each fault rebuilds its own cell only. The relaxed-spacing fault rebuilds `evt_inv_1`, and the AMA2 fault patches `cells/evt_ama2_1.spice` and rebuilds and extracts `evt_ama2_1` alone with `tests/faults/rebuild_cell.sh`, which fails unless the GDS, LEF and extraction are new. signoff's faults check reports the AMA2 fault caught by logic, and `docs/budget.md` gives the faults check its own line |
 | DR13 | The exhaustive run and the budget have no margin | The exhaustive runs (not built yet): vector period from the slow Liberty, two corners as two workers; `docs/budget.md` keeps the set-up, faults and reserve lines |
