@@ -26,7 +26,7 @@ A missing netlist, an ngspice run that exits with an error or stops early, a `wr
 
 The arcs come from the Liberty function of each output (`characterise/cells.py`). For every output and input we find the side states in which the input moves the output, each with its sense. Where all such states have one sense the arc is one timing group without `when` (the inverter, the EMA carry). Where both senses occur, as for every input of the EMA sum, we write one group per sense whose `when` lists its states, and one more group without `when` marked `non_unate` that holds the worse of the two at each entry. For example the EMA's A to S arc gets `when : "(!B&!CI)|(B&CI)"` (positive unate) and `when : "(!B&CI)|(B&!CI)"` (negative unate).
 
-Each table must hold the slowest state that its `when` allows. We run every side state of every input at three points of the table (smallest slew and load, the middle entry and largest slew and load), for both input edges. The state that is slowest at any of those points is then swept over the whole table, and each entry keeps the slowest swept state there. In the EMA 17 of the 24 combinations of input, side state and edge are swept, because the slowest state of an arc often changes across the table, and a corner takes 446 distinct transients against 600 when every state is swept.
+Each table must hold the slowest state that its `when` allows. We run every side state of every input at three points of the table (smallest slew and load, the middle entry and largest slew and load), for both input edges. The state that is slowest at any of those points is then swept over the whole table, and each entry keeps the slowest swept state there. In the EMA 17 of the 24 combinations of input, side state and edge are swept, because the slowest state of an arc often changes across the table, and a corner takes 446 distinct transients against 600 when every state is swept. A state that is slowest only between the three points would be missed. To see whether that happens, we ran the EMA once with every state swept at both CI corners, on commit f26a972, by replacing the choice in `characterise/tables.py` in a scratch copy. All 1,200 delay and slew entries of each corner came out equal to those of the normal run. That run is not part of CI.
 
 ## Energy, capacitance and leakage
 
