@@ -79,16 +79,19 @@ class CellRun:
         jobs = []
         for pin, state, in_edge in wanted:
             for row, slew in enumerate(slews):
-                transients = [simulate.Transient(pin, in_edge, dict(state), slew, load) for load in loads]
-                jobs.append((f"sweep_{pin}_{in_edge}_{self.state_label(pin, state)}_{row}", transients))
+                # Probe points already ran
+                transients = [simulate.Transient(pin, in_edge, dict(state), slew, load) for load in loads
+                              if (pin, state, in_edge, slew, load) not in self.results]
+                jobs.append((f"sweep_{pin}_{in_edge}_{self.state_label(state)}_{row}", transients))
         for pin in self.cell.inputs:
             for state in self.quiet_states(pin):
                 transients = [simulate.Transient(pin, edge, state, slew, loads[0])
-                              for slew in slews for edge in EDGES]
-                jobs.append((f"quiet_{pin}_{self.state_label(pin, key(state))}", transients))
-        return jobs
+                              for slew in slews for edge in EDGES
+                              if (pin, key(state), edge, slew, loads[0]) not in self.results]
+                jobs.append((f"quiet_{pin}_{self.state_label(key(state))}", transients))
+        return [(name, transients) for name, transients in jobs if transients]
 
-    def state_label(self, pin, state):
+    def state_label(self, state):
         return "".join(str(value) for _, value in state) or "none"
 
     def quiet_states(self, pin):

@@ -13,6 +13,8 @@ import subprocess
 import time
 from pathlib import Path
 
+from . import corners
+
 # Transient tolerances as signoff's re-simulation sets them
 TRAN_OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={abstol:.4g}"
 
@@ -50,10 +52,9 @@ def spiceinit():
 
 def header(title, corner, netlist):
     models = kit() / "libs.tech" / "ngspice" / "models" / "cornerMOShv.lib"
-    section = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}[corner.process]
     return [
         f"* {title}",
-        f".lib {models} {section}",
+        f".lib {models} {corners.MODEL_SECTIONS[corner.process]}",
         f".temp {corner.temp:g}",
         f".include {Path(netlist).resolve()}",
     ]
