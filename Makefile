@@ -9,9 +9,10 @@ CELLS := evt_inv_1 evt_tap evt_fill_1 evt_fill_2 evt_fill_4 evt_ema_1 evt_ama2_1
 SYNTH := $(wildcard synth/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all cells extract lib verilog lef views test study signoff caught check pending clean
+.PHONY: all cells extract lib verilog lef views block exhaustive test study signoff caught check pending clean
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CI_CORNERS := tt_3p30V_27C ss_3p00V_125C
 
 all: cells
@@ -50,7 +51,35 @@ views: lef lib
 	$(MAKE) verilog
 	cp build/verilog/*.v verilog/
 
-test:
+# Routed block from the committed views and the cells' GDS
+BLOCK_VIEWS := lef/evt_hv_site.lef $(CELLS:%=lef/%.lef) lib/evt_hv_tt_3p30V_27C.lib
+
+block: build/block/ripple4.gds build/block/ripple4.spice
+
+build/block/ripple4.def: block/flow.tcl block/ripple4.v $(BLOCK_VIEWS)
+	@mkdir -p build/log build/block
+	@start=$$(date +%s); \
+	openroad -no_init -exit block/flow.tcl </dev/null >build/log/block.log 2>&1 \
+		|| { tail -n 20 build/log/block.log; exit 1; }; \
+	grep 'DRT-0199' build/log/block.log | tail -n 1; \
+	echo "time block flow: $$(( $$(date +%s) - start )) s"
+
+build/block/ripple4.gds: build/block/ripple4.def block/stream.py $(GDS)
+	@$(KLAYOUT_PYTHON) block/stream.py
+
+build/block/ripple4.spice: build/block/ripple4.gds block/extract.tcl
+	@$(MAGIC) block/extract.tcl </dev/null >build/log/block_extract.log 2>&1 \
+		|| { tail -n 5 build/log/block_extract.log; exit 1; }
+	@grep '^extract ripple4:' build/log/block_extract.log
+
+# All 512 vectors in Icarus and in ngspice at both CI corners
+exhaustive: block
+	@start=$$(date +%s); \
+	$(PYTHON) -m block.exhaustive || exit 1; \
+	echo "time exhaustive: $$(( $$(date +%s) - start )) s"
+
+# The path test times the extracted block
+test: build/block/ripple4.spice
 	@start=$$(date +%s); status=0; \
 	tclsh tests/all.tcl || status=1; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests || status=1; \
@@ -60,7 +89,7 @@ test:
 study:
 	@$(PYTHON) study/tables.py
 
-signoff: cells lib verilog
+signoff: cells lib verilog block
 	@start=$$(date +%s); \
 	signoff run signoff/evertemp.toml; status=$$?; \
 	echo "time signoff: $$(( $$(date +%s) - start )) s"; exit $$status
@@ -70,7 +99,7 @@ caught: signoff
 	tclsh tests/faults/caught.tcl build/signoff/evertemp/faults/relaxed_spacing/run/report.json \
 		build/signoff/evertemp/report.json drc evt_inv_1 Cnt.f
 
-check: cells lib verilog test study signoff caught
+check: cells lib verilog block exhaustive test study signoff caught
 
 pending:
 	@echo "signoff/pending:"

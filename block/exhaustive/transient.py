@@ -1,0 +1,221 @@
+"""All 512 vectors of ripple4 in one ngspice transient at one corner.
+
+Every input is a PWL source that moves at the start of a vector's period on a
+straight ramp, every output carries LOAD_PF, and wrdata writes the outputs. Each
+output is read just before the next vector's inputs move, and it counts as a
+level only within BAND of a rail.
+"""
+
+import bisect
+import re
+from pathlib import Path
+
+from characterise import corners, spice
+
+from .vectors import COUNT, operands
+
+SLEW_NS = 0.2           # 20-80 %, middle of the Liberty slew axis
+LOAD_PF = 0.01          # every output, middle of the Liberty load axis
+BAND = 0.1              # share of VDD on either side of each rail
+MAX_STEP_NS = 0.1
+READ_EARLY_NS = 0.005   # read this long before the next vector's ramp starts
+
+# wrdata writes 8 decimals by default, which merges time points less than 10 fs
+# apart late in a microsecond run, so it is asked for 12.
+DIGITS = 12
+
+INPUTS = [f"A[{bit}]" for bit in range(4)] + [f"B[{bit}]" for bit in range(4)] + ["CI"]
+OUTPUTS = [f"S[{bit}]" for bit in range(4)] + ["CO"]
+SUPPLIES = ["VDD", "VSS"]
+RESULT_BIT = {**{f"S[{bit}]": bit for bit in range(4)}, "CO": 4}
+WAVES = "outputs.txt"
+LOG_TIME = re.compile(r"\btime\s*=\s*([-+0-9.eE]+)")
+
+
+class TransientError(Exception):
+    pass
+
+
+# Netlist ports
+def ports(netlist):
+    """Port names of .subckt ripple4, in the order the netlist gives them."""
+    path = Path(netlist)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TransientError(f"cannot read netlist {path}: {error}") from None
+
+    found = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == "ripple4":
+            found = words[2:]
+            for following in lines[number + 1:]:
+                if not following.startswith("+"):
+                    break
+                found += following[1:].split()
+            break
+    if found is None:
+        raise TransientError(f"{path} has no .subckt ripple4")
+
+    expected = set(INPUTS + OUTPUTS + SUPPLIES)
+    missing = sorted(expected - set(found))
+    unknown = sorted(set(found) - expected)
+    if missing or unknown or len(found) != len(expected):
+        raise TransientError(f"{path}: .subckt ripple4 has ports {' '.join(found)}; "
+                             f"missing {missing or 'none'}, unexpected {unknown or 'none'}")
+    return found
+
+
+def node(port):
+    # Brackets would read as vector indices in the control block, so the deck uses plain names
+    return port.lower().replace("[", "").replace("]", "")
+
+
+def instance(netlist):
+    return f"xdut {' '.join(node(port) for port in ports(netlist))} ripple4"
+
+
+# Deck
+def ramp_ns():
+    return SLEW_NS / 0.6
+
+
+def level(v, port):
+    a, b, ci = operands(v)
+    if port == "CI":
+        return ci
+    word = a if port[0] == "A" else b
+    return (word >> int(port[2])) & 1
+
+
+def pwl_source(port, points, vdd):
+    """PWL source from (ns, level) points, four points a line."""
+    pairs = [f"{time:.6f}n {vdd * value:g}" for time, value in points]
+    lines = [f"vin_{node(port)} {node(port)} 0 pwl("]
+    lines += ["+ " + " ".join(pairs[start:start + 4]) for start in range(0, len(pairs), 4)]
+    lines.append("+ )")
+    return lines
+
+
+def input_points(port, period_ns):
+    points = [(0.0, level(0, port))]
+    for v in range(1, COUNT):
+        old, new = level(v - 1, port), level(v, port)
+        if new != old:
+            points += [(v * period_ns, old), (v * period_ns + ramp_ns(), new)]
+    return points
+
+
+def deck(corner, netlist, period_ns):
+    lines = spice.header(f"ripple4, {COUNT} vectors at {corner.name}, period {period_ns:g} ns, "
+                         "written by block/exhaustive/transient.py",
+                         corner, netlist)
+    lines += [instance(netlist), f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+    for port in INPUTS:
+        lines += pwl_source(port, input_points(port, period_ns), corner.vdd)
+    lines += [f"cload_{node(port)} {node(port)} 0 {LOAD_PF:g}p" for port in OUTPUTS]
+    lines.append(".option " + spice.TRAN_OPTIONS.format(abstol=corner.vdd * 1e-9))
+
+    stop = COUNT * period_ns
+    waves = " ".join(f"v({node(port)})" for port in OUTPUTS)
+    lines += [".control", "set wr_singlescale", f"set numdgt={DIGITS}",
+              f"tran {MAX_STEP_NS / 10:g}n {stop:.6f}n 0 {MAX_STEP_NS:g}n",
+              f"wrdata {WAVES} {waves}",
+              f"echo {spice.DONE}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Waveform reader
+def vector_at(seconds, period_ns):
+    return min(COUNT - 1, max(0, int(seconds * 1e9 // period_ns)))
+
+
+def read_waves(path, period_ns):
+    path = Path(path)
+    if not path.is_file():
+        raise TransientError(f"ngspice wrote no {path}, so no vector was read")
+    times, rows = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        vector = vector_at(times[-1], period_ns) if times else 0
+        where = f"{path.name} line {number}, in vector {vector}"
+        if len(words) != 1 + len(OUTPUTS):
+            raise TransientError(f"{where}: {len(words)} columns, not {1 + len(OUTPUTS)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise TransientError(f"{where}: not numeric: {line.strip()!r}") from None
+        if times and row[0] <= times[-1]:
+            raise TransientError(f"{where}: time goes back")
+        times.append(row[0])
+        rows.append(row[1:])
+    return times, rows
+
+
+def sample(times, rows, column, seconds):
+    index = bisect.bisect_left(times, seconds)
+    if times[index] == seconds or index == 0:
+        return rows[index][column]
+    share = (seconds - times[index - 1]) / (times[index] - times[index - 1])
+    return rows[index - 1][column] + share * (rows[index][column] - rows[index - 1][column])
+
+
+def results(path, vdd, period_ns, count=COUNT):
+    """Result (CO << 4) | S of each of the first count vectors in a wrdata file."""
+    times, rows = read_waves(path, period_ns)
+    results = {}
+    for v in range(count):
+        read_ns = (v + 1) * period_ns - READ_EARLY_NS
+        if not times or times[-1] < read_ns * 1e-9:
+            end = f"ends at {times[-1] * 1e9:.4g} ns" if times else "is empty"
+            raise TransientError(f"vector {v}: {Path(path).name} {end}, before the read at {read_ns:.4g} ns")
+        result = 0
+        for column, port in enumerate(OUTPUTS):
+            value = sample(times, rows, column, read_ns * 1e-9)
+            if abs(value) <= BAND * vdd:
+                bit = 0
+            elif abs(value - vdd) <= BAND * vdd:
+                bit = 1
+            else:
+                raise TransientError(f"vector {v}: {port} is at {value:.4g} V at {read_ns:.4g} ns, "
+                                     f"not within {BAND:.0%} of VDD ({vdd:g} V) of a rail")
+            result |= bit << RESULT_BIT[port]
+        results[v] = result
+    return results
+
+
+# Run
+def stopped_at(folder, period_ns):
+    """Where a failed run stopped, from the time ngspice names in its log."""
+    log = Path(folder) / "run.log"
+    found = LOG_TIME.findall(log.read_text()) if log.is_file() else []
+    for text in reversed(found):
+        try:
+            return f"stopped in vector {vector_at(float(text), period_ns)}"
+        except ValueError:
+            continue
+    return "names no time in its log, so the vector is not known"
+
+
+def run(root, corner_name, netlist, period_ns, folder):
+    try:
+        corner = corners.load(root, corner_name)
+    except corners.CornerError as error:
+        raise TransientError(str(error)) from None
+    if not Path(netlist).is_file():
+        raise TransientError(f"no netlist {netlist}")
+    if not period_ns > READ_EARLY_NS + ramp_ns():
+        raise TransientError(f"period {period_ns} ns is shorter than an input ramp")
+
+    what = f"ripple4 {corner.name}, {COUNT} vectors"
+    try:
+        spice.run(folder, deck(corner, netlist, period_ns), what)
+    except spice.SpiceError as error:
+        raise TransientError(f"{error}; the run {stopped_at(folder, period_ns)}") from None
+    try:
+        return results(Path(folder) / WAVES, corner.vdd, period_ns)
+    except TransientError as error:
+        raise TransientError(f"{what}: {error}") from None

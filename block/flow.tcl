@@ -1,0 +1,83 @@
+# ripple4: floorplan, taps, rails, placement, fill and routing on our own cells
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+set out [file join $root build block]
+file mkdir $out
+
+# Core of two rows, 90 sites wide, one row height inside the die on every side
+set site_width 0.48
+set row_height 4.20
+set sites 90
+set rows 2
+set margin_x [expr {9 * $site_width}]
+set margin_y $row_height
+
+# Taps no further apart than LU.a and LU.b allow (20 um to a tie), less a tap's width
+# and a site either side. tapcell places its first tap one distance in and then
+# every two, so it gets half the spacing; evt_tap also closes both row ends.
+set tap_spacing 36.0
+
+# Views
+read_lef [file join $kit libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+read_lef [file join $root lef evt_hv_site.lef]
+foreach lef [lsort [glob [file join $root lef evt_*.lef]]] {
+    if {[file tail $lef] ne "evt_hv_site.lef"} {
+        read_lef $lef
+    }
+}
+read_liberty [file join $root lib evt_hv_tt_3p30V_27C.lib]
+read_verilog [file join $root block ripple4.v]
+link_design ripple4
+
+# Floorplan
+set core_x [expr {$sites * $site_width}]
+set core_y [expr {$rows * $row_height}]
+initialize_floorplan -site evt_hv_site \
+    -die_area [list 0 0 [expr {$core_x + 2 * $margin_x}] [expr {$core_y + 2 * $margin_y}]] \
+    -core_area [list $margin_x $margin_y [expr {$margin_x + $core_x}] [expr {$margin_y + $core_y}]]
+
+# Tracks on the cells' own grid: Metal2 on the site lines, Metal1 on the cell tracks
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+    make_tracks $layer -x_offset 0 -x_pitch $site_width -y_offset 0 -y_pitch 0.42
+}
+
+# Taps
+tapcell -distance [expr {$tap_spacing / 2}] -tapcell_master evt_tap -endcap_master evt_tap
+
+# Rails on Metal1, joined by a Metal2 pair over the taps at each end of the rows
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -power VDD -ground VSS
+define_pdn_grid -name core -pins Metal2
+add_pdn_stripe -grid core -layer Metal1 -width 0.44 -followpins
+add_pdn_stripe -grid core -layer Metal2 -width 0.30 -spacing 0.42 -offset 0.30 \
+    -pitch [expr {$core_x - 4 * $site_width}] -starts_with POWER
+add_pdn_connect -grid core -layers {Metal1 Metal2}
+pdngen
+
+# Pins and placement
+set_routing_layers -signal Metal2-Metal5
+global_placement -density 0.75 -skip_io
+place_pins -hor_layers Metal3 -ver_layers Metal2
+global_placement -density 0.75
+detailed_placement
+check_placement -verbose
+filler_placement {evt_fill_4 evt_fill_2 evt_fill_1}
+check_placement -verbose
+
+# Routing
+set report [file join $out route_drc.rpt]
+file delete $report
+global_route
+detailed_route -or_seed 1 -output_drc $report -verbose 1
+if {[file exists $report] && [file size $report] > 0} {
+    puts stderr "block: detailed routing left violations, listed in build/block/route_drc.rpt"
+    exit 1
+}
+
+# Results
+write_db [file join $out ripple4.odb]
+write_def [file join $out ripple4.def]
+write_verilog [file join $out ripple4.v]

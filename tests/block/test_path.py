@@ -1,0 +1,143 @@
+from bisect import bisect_right
+from pathlib import Path
+
+import pytest
+
+from block.exhaustive import path, transient
+from characterise import libread
+
+ROOT = Path(__file__).resolve().parents[2]
+TYPICAL = ROOT / "lib" / "evt_hv_tt_3p30V_27C.lib"
+VERILOG = ROOT / "block" / "ripple4.v"
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    """ripple4 from the hand-written cell netlists, its ports in an order of its own."""
+    parts = [(ROOT / "cells" / f"{name}.spice").read_text()
+             for name in ("evt_inv_1", "evt_ema_1", "evt_ama2_1")]
+    parts.append("\n".join([
+        ".subckt ripple4 VDD VSS CI A[0] A[1] A[2] A[3] B[0] B[1] B[2]",
+        "+ B[3] S[0] S[1] S[2] S[3] CO",
+        "xbit0 A[0] B[0] CI c1 S[0] VDD VSS evt_ema_1",
+        "xbit1 A[1] B[1] c1 c2 S[1] VDD VSS evt_ama2_1",
+        "xbit2 A[2] B[2] c2 c3 S[2] VDD VSS evt_ama2_1",
+        "xbit3 A[3] B[3] c3 c4 S[3] VDD VSS evt_ema_1",
+        "xco_inv0 c4 c4n VDD VSS evt_inv_1",
+        "xco_inv1 c4n CO VDD VSS evt_inv_1",
+        ".ends ripple4",
+    ]))
+    netlist = tmp_path_factory.mktemp("schematic") / "ripple4.spice"
+    netlist.write_text("* ripple4 at schematic level, written by tests/block/test_path.py\n"
+                       + "\n".join(parts) + "\n")
+    return netlist
+
+
+def row(ratio):
+    return {"path": "A[2] -> CO", "edge": "rise", "ngspice_ns": ratio, "liberty_ns": 1.0, "ratio": ratio}
+
+
+# Band
+@pytest.mark.parametrize("ratio", [0.7501, 1.0, 1.3299])
+def test_ratio_inside_the_band_passes(ratio):
+    assert path.check([row(ratio)]) == [row(ratio)]
+
+
+@pytest.mark.parametrize("ratio", [0.7499, 1.3301, 0.5, 2.0])
+def test_ratio_just_past_either_limit_fails(ratio):
+    with pytest.raises(path.PathError, match=rf"A\[2\] -> CO rise: .*ratio {ratio:.3f}"):
+        path.check([row(1.0), row(ratio)])
+
+
+# Measurement
+def waves():
+    """Each input steps 0.01 to 1 ns into its window and its output 1 to 2 ns in."""
+    rows = []
+    for source, _, edge, start in path.windows():
+        column = 1 if source == "CI" else 3
+        before, after = (0.0, 3.3) if edge == "rise" else (3.3, 0.0)
+        for offset, levels in [(0.01, (before, before)), (1, (after, before)),
+                               (2, (after, after)), (5, (after, after))]:
+            row = [(start + offset) * 1e-9, 0.0, 0.0, 0.0, 0.0]
+            row[column:column + 2] = levels
+            rows.append(row)
+    return [list(column) for column in zip(*rows)]
+
+
+def test_delay_of_each_window():
+    assert path.simulated(waves(), 3.3) == pytest.approx([0.995] * 4)
+
+
+def test_output_at_the_wrong_rail_fails():
+    data = waves()
+    data[2][3] = 1.5
+    with pytest.raises(path.PathError, match=r"CI rise to S\[1\]: S\[1\] ends its window at 1.5 V"):
+        path.simulated(data, 3.3)
+
+
+def test_short_waveform_fails():
+    data = [column[:-4] for column in waves()]
+    with pytest.raises(path.PathError, match=r"ends at 15 ns, before 20 ns"):
+        path.simulated(data, 3.3)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(path.PathError, match=r"no netlist"):
+        path.compare(ROOT, "tt_3p30V_27C", tmp_path / "ripple4.spice", tmp_path / "run")
+
+
+# Real runs
+def test_schematic_paths_at_typical(schematic, tmp_path):
+    rows = path.compare(ROOT, "tt_3p30V_27C", schematic, tmp_path / "run")
+    assert [(row["path"], row["edge"]) for row in rows] == [
+        ("CI -> S[1]", "rise"), ("CI -> S[1]", "fall"), ("A[2] -> CO", "rise"), ("A[2] -> CO", "fall")]
+    for found in rows:
+        assert path.LOW <= found["ratio"] <= path.HIGH
+
+
+# Hand check of the Liberty sum
+def interpolate(table, slew, load):
+    def bracket(points, value):
+        upper = min(max(bisect_right(points, value), 1), len(points) - 1)
+        lower = upper - 1
+        return lower, upper, (value - points[lower]) / (points[upper] - points[lower])
+
+    row, next_row, across = bracket(table.index_1, slew)
+    column, next_column, down = bracket(table.index_2, load)
+    values = table.values
+    top = values[row][column] + down * (values[row][next_column] - values[row][column])
+    bottom = values[next_row][column] + down * (values[next_row][next_column] - values[next_row][column])
+    return top + across * (bottom - top)
+
+
+def stage(library, cell, pin, related, edge, slew, load):
+    """Delay and output slew of one arc, from its timing group without when."""
+    timing = [group for group in library.one("cell", cell).one("pin", pin).find("timing")
+              if group.value("related_pin") == related and group.value("when") is None]
+    assert len(timing) == 1
+    delay = interpolate(libread.table(timing[0].one(f"cell_{edge}"), library), slew, load)
+    slew = interpolate(libread.table(timing[0].one(f"{edge}_transition"), library), slew, load)
+    return delay, slew
+
+
+def capacitance(library, cell, pin, edge):
+    return float(library.one("cell", cell).one("pin", pin).require(f"{edge}_capacitance"))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_liberty_sum_of_a2_to_co_by_hand(edge):
+    library = libread.read(TYPICAL)
+    other = "fall" if edge == "rise" else "rise"
+
+    # bit2 A to CO, bit3 CI to CO, then two inverters
+    first, slew = stage(library, "evt_ama2_1", "CO", "A", edge, transient.SLEW_NS,
+                        capacitance(library, "evt_ema_1", "CI", edge))
+    second, slew = stage(library, "evt_ema_1", "CO", "CI", edge, slew,
+                         capacitance(library, "evt_inv_1", "A", edge))
+    third, slew = stage(library, "evt_inv_1", "Y", "A", other, slew,
+                        capacitance(library, "evt_inv_1", "A", other))
+    fourth, _ = stage(library, "evt_inv_1", "Y", "A", edge, slew, transient.LOAD_PF)
+
+    sums = dict(zip([(source, edge_name) for source, _, edge_name, _ in path.windows()],
+                    path.liberty(TYPICAL, VERILOG)))
+    assert sums[("A[2]", edge)] == pytest.approx(first + second + third + fourth, rel=0.02)

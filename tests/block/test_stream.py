@@ -1,0 +1,51 @@
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "block"
+
+spec = importlib.util.spec_from_file_location("stream", ROOT / "block" / "stream.py")
+stream = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(stream)
+
+
+def lefs():
+    kit = stream.kit()
+    return [kit / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"] + sorted((ROOT / "lef").glob("*.lef"))
+
+
+def test_components_of_the_routed_def():
+    names = stream.components(ROOT / "build" / "block" / "ripple4.def")
+    assert names == {"evt_ema_1", "evt_ama2_1", "evt_inv_1", "evt_tap", "evt_fill_1", "evt_fill_2", "evt_fill_4"}
+
+
+def test_def_without_components_fails():
+    with pytest.raises(stream.StreamError, match="no COMPONENTS"):
+        stream.components(CASES / "no_components.def")
+
+
+def test_missing_cell_gds_fails(tmp_path):
+    cells = tmp_path / "gds"
+    cells.mkdir()
+    for gds in (ROOT / "build" / "gds").glob("*.gds"):
+        if gds.stem != "evt_tap":
+            shutil.copy(gds, cells)
+    with pytest.raises(stream.StreamError, match="no GDS for evt_tap"):
+        stream.stream(ROOT / "build" / "block" / "ripple4.def", lefs(), cells, tmp_path / "out.gds")
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_streamed_cells_hold_their_drawn_shapes(tmp_path):
+    import klayout.db as db
+
+    out = tmp_path / "ripple4.gds"
+    stream.stream(ROOT / "build" / "block" / "ripple4.def", lefs(), ROOT / "build" / "gds", out)
+    block = db.Layout()
+    block.read(str(out))
+    drawn = db.Layout()
+    drawn.read(str(ROOT / "build" / "gds" / "evt_ema_1.gds"))
+    assert block.cell("evt_ema_1").bbox() == drawn.cell("evt_ema_1").bbox()
+    assert [cell.name for cell in block.top_cells()] == ["ripple4"]

@@ -1,0 +1,93 @@
+from pathlib import Path
+
+import pytest
+
+from block.exhaustive import transient
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "block"
+VDD = 3.3
+
+
+def read(name):
+    # Two vectors of 1 ns, read at 0.995 and 1.995 ns, band 0.33 V
+    return transient.results(CASES / name, VDD, 1.0, count=2)
+
+
+# Waveform reader
+def test_levels_just_inside_both_rails_read():
+    # Vector 0: S = 1010, CO = 0; vector 1: S = 0101, CO = 1
+    assert read("levels_inside.txt") == {0: 0b01010, 1: 0b10101}
+
+
+def test_level_just_above_the_low_band_fails():
+    with pytest.raises(transient.TransientError, match=r"^vector 0: S\[0\] is at 0.34 V"):
+        read("levels_low_outside.txt")
+
+
+def test_level_just_below_the_high_band_fails():
+    with pytest.raises(transient.TransientError, match=r"^vector 1: CO is at 2.96 V"):
+        read("levels_high_outside.txt")
+
+
+def test_short_waveform_names_the_vector():
+    with pytest.raises(transient.TransientError, match=r"^vector 1: levels_short.txt ends at 1.1 ns"):
+        read("levels_short.txt")
+
+
+def test_garbled_line_names_line_and_vector():
+    with pytest.raises(transient.TransientError, match=r"levels_garbled.txt line 5, in vector 1: not numeric"):
+        read("levels_garbled.txt")
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(transient.TransientError, match=r"wrote no .*outputs.txt"):
+        transient.results(tmp_path / "outputs.txt", VDD, 1.0, count=2)
+
+
+# Netlist ports
+def test_ports_follow_a_continued_subckt_line():
+    assert transient.ports(CASES / "ports_continued.spice")[8:] == [
+        "CI", "S[0]", "S[1]", "S[2]", "S[3]", "CO", "VDD", "VSS"]
+    assert transient.instance(CASES / "ports_continued.spice").split()[9:11] == ["ci", "s0"]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("ports_missing.spice", r"missing \['CO'\]"),
+    ("ports_plain.spice", r"unexpected \['A0'"),
+    ("ports_none.spice", r"has no .subckt ripple4"),
+    ("no_such.spice", r"cannot read netlist"),
+])
+def test_wrong_ports_fail(name, message):
+    with pytest.raises(transient.TransientError, match=message):
+        transient.ports(CASES / name)
+
+
+# Stimulus
+def test_a3_moves_once_at_vector_256():
+    points = transient.input_points("A[3]", 2.5)
+    assert points == [(0.0, 0), (640.0, 0), (640.0 + transient.ramp_ns(), 1)]
+
+
+def test_ci_moves_at_every_vector():
+    assert len(transient.input_points("CI", 2.5)) == 1 + 2 * 511
+
+
+# Failed run
+def test_failed_run_names_the_vector_from_the_log(tmp_path, monkeypatch):
+    netlist = tmp_path / "ripple4.spice"
+    netlist.write_text((CASES / "ports_continued.spice").read_text())
+
+    def fake_run(folder, deck, what):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3.1e-09, timestep = 1e-20\n")
+        raise transient.spice.SpiceError(f"{what}: ngspice says 'Timestep too small'")
+
+    monkeypatch.setattr(transient.spice, "run", fake_run)
+    with pytest.raises(transient.TransientError, match=r"Timestep too small.*stopped in vector 1$"):
+        transient.run(ROOT, "tt_3p30V_27C", netlist, 2.5, tmp_path / "run")
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(transient.TransientError, match=r"no corner nokit"):
+        transient.run(ROOT, "nokit", CASES / "ports_continued.spice", 2.5, tmp_path / "run")

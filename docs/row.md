@@ -17,7 +17,7 @@ Every cell sits in one row template, site `evt_hv_site`. The numbers below are f
 | ThickGateOx | one band over the whole cell, edge to edge | TGO.a, TGO.c; TGO.e and TGO.f hold once cells abut |
 | channel tracks | tracks 3, 4 and 5 (1.26, 1.68 and 2.10 µm) | Cnt.e from both windows; the gates' poly contacts sit here |
 | pin tracks | Metal2 tracks at every interior site line, tracks 2 to 8 | Via1 with V1.c1 and M2.c1 end caps |
-| taps | `evt_tap` at both ends of every row, then no further apart than LU.a and LU.b allow (20 µm from any diffusion to its tie) | LU.a, LU.b |
+| taps | `evt_tap` at both ends of every row, then at most 36 µm apart, left edge to left edge | LU.a and LU.b (20 µm from any diffusion to its tie), less a tap's width and a site on either side |
 | fingers | at most 4 for one device | row width of a folded device |
 
 NWell is painted as a layer. ThickGateOx and pSD are drawn through Magic's `MASKHINTS_THKOX` and `MASKHINTS_PSD` properties, because Magic otherwise grows these layers around each device in its GDS output. The bands run from edge to edge, so cells abut in any order and flip about either axis without notches. Rows are flipped in pairs, so the NWell bands of two rows that share a VDD rail overlap.
