@@ -63,14 +63,8 @@ def deck(corner, netlist):
         lines += input_source(port, corner.vdd)
     lines += [f"cload_{transient.node(port)} {transient.node(port)} 0 {transient.LOAD_PF:g}p"
               for port in transient.OUTPUTS]
-    lines.append(".option " + spice.TRAN_OPTIONS.format(abstol=corner.vdd * 1e-9))
-
-    stop = len(windows()) * WINDOW_NS
-    waves = " ".join(f"v({transient.node(port)})" for pair in PATHS for port in pair)
-    lines += [".control", "set wr_singlescale", f"set numdgt={transient.DIGITS}",
-              f"tran {MAX_STEP_NS / 10:g}n {stop:g}n 0 {MAX_STEP_NS:g}n",
-              f"wrdata {WAVES} {waves}",
-              f"echo {spice.DONE}", "quit", ".endc", ".end", ""]
+    lines += transient.transient_run(corner, len(windows()) * WINDOW_NS, MAX_STEP_NS, WAVES,
+                                     [port for pair in PATHS for port in pair])
     return "\n".join(lines)
 
 

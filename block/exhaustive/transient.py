@@ -115,15 +115,18 @@ def deck(corner, netlist, period_ns):
     for port in INPUTS:
         lines += pwl_source(port, input_points(port, period_ns), corner.vdd)
     lines += [f"cload_{node(port)} {node(port)} 0 {LOAD_PF:g}p" for port in OUTPUTS]
-    lines.append(".option " + spice.TRAN_OPTIONS.format(abstol=corner.vdd * 1e-9))
-
-    stop = COUNT * period_ns
-    waves = " ".join(f"v({node(port)})" for port in OUTPUTS)
-    lines += [".control", "set wr_singlescale", f"set numdgt={DIGITS}",
-              f"tran {MAX_STEP_NS / 10:g}n {stop:.6f}n 0 {MAX_STEP_NS:g}n",
-              f"wrdata {WAVES} {waves}",
-              f"echo {spice.DONE}", "quit", ".endc", ".end", ""]
+    lines += transient_run(corner, COUNT * period_ns, MAX_STEP_NS, WAVES, OUTPUTS)
     return "\n".join(lines)
+
+
+def transient_run(corner, stop_ns, max_step_ns, waves, ports):
+    """Options and control block: one transient, the ports' voltages written to waves."""
+    written = " ".join(f"v({node(port)})" for port in ports)
+    return [".option " + spice.TRAN_OPTIONS.format(abstol=corner.vdd * 1e-9),
+            ".control", "set wr_singlescale", f"set numdgt={DIGITS}",
+            f"tran {max_step_ns / 10:g}n {stop_ns:.6f}n 0 {max_step_ns:g}n",
+            f"wrdata {waves} {written}",
+            f"echo {spice.DONE}", "quit", ".endc", ".end", ""]
 
 
 # Waveform reader
