@@ -17,3 +17,5 @@ The plan restores only the outputs of the XNOR adders. Where an input port drive
 -----------------------------
 
 The extracted simulation of the routed block is the only proof that the block works after routing, and the plan only lists vectors where the runs disagree. Rule: the run compares every output of the block, the second chain's too once it exists, at every vector and both corners, and fails on any difference, any level between the rails and any missing vector.
+
+``make exhaustive`` now follows this rule for the block as built, with its one chain: it reads all five outputs at every vector in Icarus Verilog and at both CI corners in ngspice, and fails on any difference, any level more than 10 % of VDD from a rail and any missing vector. Tests in ``tests/block/test_transient.py`` and ``tests/block/test_cli.py`` cover the level band, a short waveform and a run that differs. The second chain's outputs join the run when that chain is added.

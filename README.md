@@ -10,7 +10,7 @@ The machine needs Magic, KLayout, Netgen, ngspice, Icarus Verilog, Python 3.11 o
 
 ```
 make          # synthesise every cell into build/
-make check    # everything CI runs: cells, Liberty, Verilog, tests, study, signoff run and the fault stand-in
+make check    # everything CI runs: cells, Liberty, Verilog, the block and its 512 vectors, tests, study, signoff run and the fault stand-in
 ```
 
 `make lib` extracts every cell with `signoff extract` and characterises it into `build/lib/` at the two CI corners, and `make verilog` writes the Verilog models with their `specify` delays into `build/verilog/`. `make test` runs the unit tests alone (tcltest and pytest), and `make study` checks our models against the study's tables. `make lef` refreshes the committed LEF in `lef/` from a build, and `make views` refreshes the committed LEF, Liberty and Verilog. `.ci/run` installs the Debian and Python packages the project uses before it calls `make check` and prints the pending list.
@@ -31,6 +31,10 @@ Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.tom
 
 `lib/evt_hv_tt_3p30V_27C.lib` and `lib/evt_hv_ss_3p00V_125C.lib` are written by our characteriser from the netlists that `signoff extract` gives, with 5 × 5 tables of delay, slew and internal energy, input capacitance and leakage by state. `docs/characterise.md` describes how they are measured. `verilog/` holds a model for every cell, written by hand from the function table, whose `specify` block `characterise/specify.py` generates from the committed typical Liberty. In the run of commit f26a972, signoff's logic, liberty and arcs checks pass for `evt_inv_1`, `evt_ema_1` and `evt_ama2_1` at both CI corners, its rebuilt check passes for LEF, Liberty and Verilog, and its faults check catches A and CI swapped in AMA2.
 
+## The routed block
+
+`ripple4` is a 4-bit ripple-carry adder with the EMA in bits 0 and 3 and AMA2 in bits 1 and 2, placed and routed by OpenROAD from our cells. `make block` runs `block/flow.tcl` (rows of `evt_hv_site`, taps, rails, placement, fill and routing), streams the result to GDS with `block/stream.py` (KLayout) and extracts it with `block/extract.tcl` (Magic). `make exhaustive` runs all 512 input vectors in Icarus Verilog on the routed netlist and in ngspice on the extraction at both CI corners, and fails on any difference between them. `docs/ripple4.md` gives the flow, signoff's routed check and the error figures, each with its run.
+
 ## Releases
 
 A release is cut only when `signoff/pending` is empty and `make corners` has passed on the release commit with every cell in its configuration. The corner rows go back on the pending list whenever a cell or the synthesiser changes, because CI runs only the typical and the slow hot corner and the thick-oxide thresholds are highest at -40 °C.
@@ -47,7 +51,8 @@ The kit on this machine has no `sg13g2_fa_1`. Where our adders are compared with
 | `synth/` | the synthesiser: rules, row template, netlist, placement, routing, drawing, views |
 | `characterise/` | the characteriser, the Liberty reader and the `specify` generator |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog, checked against rebuilt copies |
+| `block/` | the routed block `ripple4`, its flow and the exhaustive runs |
 | `study/` | the check of the study's Tables 1 and 2 |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `docs/` | row template, cells, characterisation, the study's tables, budget and the review table |
+| `docs/` | row template, cells, characterisation, the block, the study's tables, budget and the review table |
 | `tests/` | unit tests, their cases and fixtures, and the fault patches and scripts |
