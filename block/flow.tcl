@@ -5,7 +5,7 @@ set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
 set out [file join $root build block]
 file mkdir $out
 
-# Core of two rows, 90 sites wide, one row height inside the die on every side
+# Core of two rows of 90 sites, 9 sites inside the die at the sides and a row height above and below
 set site_width 0.48
 set row_height 4.20
 set sites 90
@@ -13,9 +13,9 @@ set rows 2
 set margin_x [expr {9 * $site_width}]
 set margin_y $row_height
 
-# Taps no further apart than LU.a and LU.b allow (20 um to a tie), less a tap's width
-# and a site either side. tapcell places its first tap one distance in and then
-# every two, so it gets half the spacing; evt_tap also closes both row ends.
+# The row template's tap spacing: LU.a and LU.b allow 20 um to a tie, less a tap's
+# width and a site either side. tapcell gets half of it, and evt_tap also closes
+# both row ends.
 set tap_spacing 36.0
 
 # Views
