@@ -58,9 +58,9 @@ def waves():
         before, after = (0.0, 3.3) if edge == "rise" else (3.3, 0.0)
         for offset, levels in [(0.01, (before, before)), (1, (after, before)),
                                (2, (after, after)), (5, (after, after))]:
-            row = [(start + offset) * 1e-9, 0.0, 0.0, 0.0, 0.0]
-            row[column:column + 2] = levels
-            rows.append(row)
+            point = [(start + offset) * 1e-9, 0.0, 0.0, 0.0, 0.0]
+            point[column:column + 2] = levels
+            rows.append(point)
     return [list(column) for column in zip(*rows)]
 
 
