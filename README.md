@@ -2,7 +2,7 @@
 
 evertemp-adders is a 3.3 V standard-cell library for IHP SG13G2 built only from the kit's thick-oxide devices `sg13_hv_nmos` and `sg13_hv_pmos`. It serves a sensor-interface chip whose arithmetic runs straight from the 3.3 V supply between -40 and 125 °C, where the kit's 1.2 V cells can't go. Besides an inverter, tap and fill cells it holds full adders: the exact mirror adder (EMA) and the approximations of the mirror-adder approximation study, and later the XNOR exact adder and AXA3 with restoring outputs.
 
-Every layout is drawn by our own synthesiser in Magic 8.3 Tcl (`synth/`). It reads a hand-written netlist from `cells/`, places and routes it on the row template described in `docs/row.md`, and writes `.mag`, GDS and LEF into `build/`. Every width, space and enclosure comes from the kit's rule values, read from the tech file that Magic has loaded and from the kit's KLayout rule values.
+Every layout is drawn by our own synthesiser in Magic 8.3 Tcl (`synth/`). It reads a hand-written netlist from `cells/`, places and routes it on the row template described in `doc/row.md`, and writes `.mag`, GDS and LEF into `build/`. Every width, space and enclosure comes from the kit's rule values, read from the tech file that Magic has loaded and from the kit's KLayout rule values.
 
 ## Set-up and use
 
@@ -25,15 +25,15 @@ make check    # everything CI runs: cells, Liberty, Verilog, the block and its 5
 | `evt_ema_1` | exact full adder, mirror style | 28 | 32 | 64.512 |
 | `evt_ama2_1` | S = CI & (!A \| B), CO = A | 12 | 18 | 36.288 |
 
-Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.toml` on commit 7aa039a, 2026-12-19, 8 cores. `docs/cells.md` gives each cell's circuit and transistor count. The EMA's 64.5 µm² meets our 66 µm² target and is 1.27 times the 50.8 µm² of the kit's four-cell 1.2 V adder.
+Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.toml` on commit 7aa039a, 2026-12-19, 8 cores. `doc/cells.md` gives each cell's circuit and transistor count. The EMA's 64.5 µm² meets our 66 µm² target and is 1.27 times the 50.8 µm² of the kit's four-cell 1.2 V adder.
 
 ## Timing and power views
 
-`lib/evt_hv_tt_3p30V_27C.lib` and `lib/evt_hv_ss_3p00V_125C.lib` are written by our characteriser from the netlists that `signoff extract` gives, with 5 × 5 tables of delay, slew and internal energy, input capacitance and leakage by state. `docs/characterise.md` describes how they are measured. `verilog/` holds a model for every cell, written by hand from the function table, whose `specify` block `characterise/specify.py` generates from the committed typical Liberty. In the run of commit f26a972, signoff's logic, liberty and arcs checks pass for `evt_inv_1`, `evt_ema_1` and `evt_ama2_1` at both CI corners, its rebuilt check passes for LEF, Liberty and Verilog, and its faults check catches A and CI swapped in AMA2.
+`lib/evt_hv_tt_3p30V_27C.lib` and `lib/evt_hv_ss_3p00V_125C.lib` are written by our characteriser from the netlists that `signoff extract` gives, with 5 × 5 tables of delay, slew and internal energy, input capacitance and leakage by state. `doc/characterise.md` describes how they are measured. `verilog/` holds a model for every cell, written by hand from the function table, whose `specify` block `characterise/specify.py` generates from the committed typical Liberty. In the run of commit f26a972, signoff's logic, liberty and arcs checks pass for `evt_inv_1`, `evt_ema_1` and `evt_ama2_1` at both CI corners, its rebuilt check passes for LEF, Liberty and Verilog, and its faults check catches A and CI swapped in AMA2.
 
 ## The routed block
 
-`ripple4` is a 4-bit ripple-carry adder with the EMA in bits 0 and 3 and AMA2 in bits 1 and 2, placed and routed by OpenROAD from our cells. `make block` runs `block/flow.tcl` (rows of `evt_hv_site`, taps, rails, placement, fill and routing), streams the result to GDS with `block/stream.py` (KLayout) and extracts it with `block/extract.tcl` (Magic). `make exhaustive` runs all 512 input vectors in Icarus Verilog on the routed netlist and in ngspice on the extraction at both CI corners, and fails on any difference between them. `docs/ripple4.md` gives the flow, signoff's routed check and the error figures, each with its run.
+`ripple4` is a 4-bit ripple-carry adder with the EMA in bits 0 and 3 and AMA2 in bits 1 and 2, placed and routed by OpenROAD from our cells. `make block` runs `block/flow.tcl` (rows of `evt_hv_site`, taps, rails, placement, fill and routing), streams the result to GDS with `block/stream.py` (KLayout) and extracts it with `block/extract.tcl` (Magic). `make exhaustive` runs all 512 input vectors in Icarus Verilog on the routed netlist and in ngspice on the extraction at both CI corners, and fails on any difference between them. `doc/ripple4.md` gives the flow, signoff's routed check and the error figures, each with its run.
 
 ## Releases
 
@@ -54,5 +54,5 @@ The kit on this machine has no `sg13g2_fa_1`. Where our adders are compared with
 | `block/` | the routed block `ripple4`, its flow and the exhaustive runs |
 | `study/` | the check of the study's Tables 1 and 2 |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `docs/` | row template, cells, characterisation, the block, the study's tables, budget and the review table |
+| `doc/` | row template, cells, characterisation, the block, the study's tables, budget and the review table |
 | `tests/` | unit tests, their cases and fixtures, and the fault patches and scripts |

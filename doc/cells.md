@@ -45,4 +45,4 @@ The table is Table 1 of the mirror-adder approximation study for these two cells
 | 110 | 1 0 | 1 0 |
 | 111 | 1 1 | 1 1 |
 
-Those benches ran on the schematic netlists and were not kept, so they are no check of the project. The project's check is signoff's logic check, which drives the extracted netlists through every input vector at both CI corners and compares each output with the Verilog model and the Liberty function. It passes for both cells in the run of commit f26a972. `make study` also simulates the Verilog models of both against Table 1 of the study (`docs/study.md`).
+Those benches ran on the schematic netlists and were not kept, so they are no check of the project. The project's check is signoff's logic check, which drives the extracted netlists through every input vector at both CI corners and compares each output with the Verilog model and the Liberty function. It passes for both cells in the run of commit f26a972. `make study` also simulates the Verilog models of both against Table 1 of the study (`doc/study.md`).

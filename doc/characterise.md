@@ -18,7 +18,7 @@ The numbers below are written into every Liberty header, and the measurements re
 | stop time | ramp end + 1 ns + 60 ns/pF × load, doubled at most three times until every output is within 1 % of its rail |
 | table | 5 × 5, slews 0.02, 0.06, 0.2, 0.6 and 2 ns, loads 1, 3, 10, 30 and 100 fF |
 
-The table size was chosen from the measured cost in `docs/budget.md`. A 7 × 7 grid is also defined in `characterise/tables.py` and can be asked for with `--size 7`.
+The table size was chosen from the measured cost in `doc/budget.md`. A 7 × 7 grid is also defined in `characterise/tables.py` and can be asked for with `--size 7`.
 
 A missing netlist, an ngspice run that exits with an error or stops early, a `wrdata` file that can't be read, an output that starts at the wrong rail, and an output that has not settled after the retries each stop the run. The message names the cell, the corner, the input and its edge, the side state and the table point, and no Liberty file is written.
 
