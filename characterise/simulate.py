@@ -103,6 +103,12 @@ def transient_deck(cell, corner, netlist, transients, stops, title):
     return "\n".join(lines)
 
 
+def moved_level(transient, vdd):
+    """Input level at which the input counts as having left its starting rail."""
+    share = SETTLED_SHARE if transient.in_edge == "rise" else 1 - SETTLED_SHARE
+    return vdd * share
+
+
 def evaluate(cell, corner, transient, data):
     """Measures one transient; returns a Result, or None when it has not settled."""
     what = transient.describe(cell, corner)
@@ -136,8 +142,13 @@ def evaluate(cell, corner, transient, data):
             raise measure.MeasureError(f"{what}: {name}: {error}") from None
         result.out_edge[name] = edge
         result.load_charge[name] = transient.load * 1e-12 * (wave[-1] - wave[0])
-        if result.delay[name] <= 0:
-            raise measure.MeasureError(f"{what}: {name} crosses before its input")
+
+        # A slow ramp into a fast stage can give a negative delay, which Liberty allows,
+        # but an output cannot cross before its input has left the rail
+        moved = measure.first_crossing(times, source, moved_level(transient, vdd), transient.in_edge, "input")
+        crossed = measure.last_crossing(times, wave, measure.level(vdd, OUTPUT_PCT), edge, "output")
+        if crossed <= moved:
+            raise measure.MeasureError(f"{what}: {name} crosses before its input leaves the rail")
     result.energy = measure.supply_energy(times, supply_current, vdd, split)
     result.charge = measure.input_charge(times, input_current, split)
     return result

@@ -75,3 +75,27 @@ def test_stop_time_grows_with_slew_and_load():
     short = simulate.stop_time(simulate.Transient("A", "rise", {}, 0.02, 0.001))
     long = simulate.stop_time(simulate.Transient("A", "rise", {}, 2.0, 0.1))
     assert long > short
+
+
+def test_output_ahead_of_the_input_midpoint_gives_a_negative_delay():
+    # Input passes 1 % of VDD at 0.102 ns and 50 % at 0.3 ns; output crosses 50 % at 0.25 ns
+    source = [0, 0.005 * VDD, 0.25 * VDD, 0.5 * VDD, 0.75 * VDD] + [VDD] * 5
+    output = [VDD, VDD, VDD, 0] + [0] * 6
+    result = simulate.evaluate(CELL, CORNER, TRANSIENT, waves(output, source=source))
+    assert result.delay["Y"] == pytest.approx(-0.05e-9)
+
+
+def test_output_just_before_the_input_leaves_the_rail_is_an_error():
+    # Output crosses 50 % at 0.15 ns; the input passes 1 % of VDD at 0.1503 ns
+    source = [0, 0, 0.0199 * VDD, VDD] + [VDD] * 6
+    output = [VDD, VDD, 0] + [0] * 7
+    with pytest.raises(measure.MeasureError, match=r"evt_inv_1 .* A rise .*Y crosses before its input leaves the rail"):
+        simulate.evaluate(CELL, CORNER, TRANSIENT, waves(output, source=source))
+
+
+def test_output_just_after_the_input_leaves_the_rail_measures():
+    # Output crosses 50 % at 0.15 ns; the input passes 1 % of VDD at 0.1498 ns
+    source = [0, 0, 0.0201 * VDD, VDD] + [VDD] * 6
+    output = [VDD, VDD, 0] + [0] * 7
+    result = simulate.evaluate(CELL, CORNER, TRANSIENT, waves(output, source=source))
+    assert result.delay["Y"] < 0
