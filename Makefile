@@ -9,11 +9,13 @@ CELLS := evt_inv_1 evt_tap evt_fill_1 evt_fill_2 evt_fill_4 evt_ema_1 evt_ama2_1
 SYNTH := $(wildcard synth/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all cells extract lib verilog lef views block exhaustive test study signoff caught check pending clean
+.PHONY: all cells extract lib corners compare datasheet verilog lef views block exhaustive test study signoff caught check \
+	pending clean
 
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CI_CORNERS := tt_3p30V_27C ss_3p00V_125C
+MORE_CORNERS := tt_3p30V_m40C tt_3p30V_125C ss_3p00V_m40C ff_3p60V_m40C
 
 all: cells
 
@@ -37,6 +39,32 @@ lib: extract
 	@start=$$(date +%s); \
 	$(PYTHON) -m characterise $(CI_CORNERS:%=--corner %) $(CELLS) || exit 1; \
 	echo "time lib: $$(( $$(date +%s) - start )) s"
+
+# The four corners that CI does not run, into build/lib/corners/
+corners: extract block
+	@start=$$(date +%s); \
+	$(PYTHON) -m characterise $(MORE_CORNERS:%=--corner %) $(CELLS) || exit 1; \
+	echo "time corners lib: $$(( $$(date +%s) - start )) s"
+	@mkdir -p build/corners
+	@$(PYTHON) characterise/datasheet.py corners $(CI_CORNERS:%=lib/evt_hv_%.lib) \
+		$(MORE_CORNERS:%=build/lib/corners/evt_hv_%.lib) >build/corners/table.md
+	@start=$$(date +%s); \
+	signoff run signoff/evertemp-corners.toml; status=$$?; \
+	echo "time corners signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Our adders beside the kit's four-cell adder at its 1.2 V typical corner
+KIT_CELLS := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1 sg13g2_inv_1
+
+compare: extract
+	@start=$$(date +%s); \
+	signoff extract signoff/evertemp.toml --out build/compare/signoff --to build/compare/extracted \
+		$(KIT_CELLS) >/dev/null || exit 1; \
+	$(PYTHON) -m benches.compare || exit 1; \
+	echo "time compare: $$(( $$(date +%s) - start )) s"
+
+# Datasheet from the committed Liberty and LEF, plots into build/datasheet/
+datasheet:
+	@$(PYTHON) characterise/datasheet.py sheet
 
 # Specify blocks from the committed typical Liberty
 verilog:
@@ -99,7 +127,7 @@ caught: signoff
 	tclsh tests/faults/caught.tcl build/signoff/evertemp/faults/relaxed_spacing/run/report.json \
 		build/signoff/evertemp/report.json drc evt_inv_1 Cnt.f
 
-check: cells lib verilog block exhaustive test study signoff caught
+check: cells lib verilog block exhaustive compare test study signoff caught
 
 pending:
 	@echo "signoff/pending:"

@@ -1,0 +1,2 @@
+.subckt sg13g2_xor2_1 X A B VDD VSS
+.ends
