@@ -10,10 +10,10 @@ The machine needs Magic, KLayout, Netgen, ngspice, Icarus Verilog, Python 3.11 o
 
 ```
 make          # synthesise every cell into build/
-make check    # everything CI runs: cells, Liberty, Verilog, the block and its 512 vectors, tests, study, signoff run and the fault stand-in
+make check    # everything CI runs: cells, Liberty, Verilog, the block and its 512 vectors, the comparison with the kit, tests, study, signoff run and the fault stand-in
 ```
 
-`make lib` extracts every cell with `signoff extract` and characterises it into `build/lib/` at the two CI corners, and `make verilog` writes the Verilog models with their `specify` delays into `build/verilog/`. `make test` runs the unit tests alone (tcltest and pytest), and `make study` checks our models against the study's tables. `make lef` refreshes the committed LEF in `lef/` from a build, and `make views` refreshes the committed LEF, Liberty and Verilog. `.ci/run` installs the Debian and Python packages the project uses before it calls `make check` and prints the pending list.
+`make lib` extracts every cell with `signoff extract` and characterises it into `build/lib/` at the two CI corners, and `make verilog` writes the Verilog models with their `specify` delays into `build/verilog/`. `make test` runs the unit tests alone (tcltest and pytest), and `make study` checks our models against the study's tables. `make lef` refreshes the committed LEF in `lef/` from a build, and `make views` refreshes the committed LEF, Liberty and Verilog. `make datasheet` writes `doc/datasheet.md` from the committed Liberty and LEF, with plots of delay against load in `build/datasheet/`. `make corners` characterises and signs off the four corners that CI does not run. `.ci/run` installs the Debian and Python packages the project uses (pytest and matplotlib among them) before it calls `make check` and prints the pending list.
 
 ## Cells
 
@@ -25,7 +25,7 @@ make check    # everything CI runs: cells, Liberty, Verilog, the block and its 5
 | `evt_ema_1` | exact full adder, mirror style | 28 | 32 | 64.512 |
 | `evt_ama2_1` | S = CI & (!A \| B), CO = A | 12 | 18 | 36.288 |
 
-Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.toml` on commit 7aa039a, 2026-12-19, 8 cores. `doc/cells.md` gives each cell's circuit and transistor count. The EMA's 64.5 µm² meets our 66 µm² target and is 1.27 times the 50.8 µm² of the kit's four-cell 1.2 V adder.
+Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.toml` on commit 7aa039a, 2026-12-19, 8 cores. `doc/cells.md` gives each cell's circuit and transistor count, and `doc/datasheet.md` its pin capacitances, delays and leakage. The EMA's 64.5 µm² meets our 66 µm² target and is 1.27 times the 50.8 µm² of the kit's four-cell 1.2 V adder.
 
 ## Timing and power views
 
@@ -35,13 +35,17 @@ Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.tom
 
 `ripple4` is a 4-bit ripple-carry adder with the EMA in bits 0 and 3 and AMA2 in bits 1 and 2, placed and routed by OpenROAD from our cells. `make block` runs `block/flow.tcl` (rows of `evt_hv_site`, taps, rails, placement, fill and routing), streams the result to GDS with `block/stream.py` (KLayout) and extracts it with `block/extract.tcl` (Magic). `make exhaustive` runs all 512 input vectors in Icarus Verilog on the routed netlist and in ngspice on the extraction at both CI corners, and fails on any difference between them. `doc/ripple4.md` gives the flow, signoff's routed check and the error figures, each with its run.
 
+## Corners
+
+CI characterises and signs off `tt_3p30V_27C` and `ss_3p00V_125C`. `make corners` characterises `tt_3p30V_m40C`, `tt_3p30V_125C`, `ss_3p00V_m40C` and `ff_3p60V_m40C` into `build/lib/corners/` and runs `signoff run signoff/evertemp-corners.toml`, whose locked part names those four. `doc/corners.md` gives the worst delay and the leakage of each cell at all six corners, and the verdict, with the run.
+
 ## Releases
 
 A release is cut only when `signoff/pending` is empty and `make corners` has passed on the release commit with every cell in its configuration. The corner rows go back on the pending list whenever a cell or the synthesiser changes, because CI runs only the typical and the slow hot corner and the thick-oxide thresholds are highest at -40 °C.
 
 ## The kit's reference adder
 
-The kit on this machine has no `sg13g2_fa_1`. Where our adders are compared with the kit's cells, the reference adder is built from two `sg13g2_xor2_1`, one `sg13g2_and2_1` and one `sg13g2_a21o_1`.
+The kit on this machine has no `sg13g2_fa_1`, so our adders are compared with a reference adder built from two `sg13g2_xor2_1`, one `sg13g2_and2_1` and one `sg13g2_a21o_1` at the kit's typical 1.2 V corner. `make compare` runs the benches in `benches/compare/` on both sides, and `doc/comparison.md` gives delay, energy, swing and area side by side with the run.
 
 ## Layout of the repository
 
@@ -49,10 +53,11 @@ The kit on this machine has no `sg13g2_fa_1`. Where our adders are compared with
 | --- | --- |
 | `cells/` | hand-written netlists, one `.subckt` per cell |
 | `synth/` | the synthesiser: rules, row template, netlist, placement, routing, drawing, views |
-| `characterise/` | the characteriser, the Liberty reader and the `specify` generator |
+| `characterise/` | the characteriser, the Liberty reader, the `specify` generator and the datasheet generator |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog, checked against rebuilt copies |
 | `block/` | the routed block `ripple4`, its flow and the exhaustive runs |
+| `benches/` | our own SPICE benches: the comparison with the kit's cells |
 | `study/` | the check of the study's Tables 1 and 2 |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | row template, cells, characterisation, the block, the study's tables, budget and the review table |
+| `signoff/` | the sign-off configurations (CI and corners), the locked limits and the pending list |
+| `doc/` | row template, cells, characterisation, datasheet, corners, the comparison, the block, the study's tables, budget and the review table |
 | `tests/` | unit tests, their cases and fixtures, and the fault patches and scripts |

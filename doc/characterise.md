@@ -20,6 +20,8 @@ The numbers below are written into every Liberty header, and the measurements re
 
 The table size was chosen from the measured cost in `doc/budget.md`. A 7 × 7 grid is also defined in `characterise/tables.py` and can be asked for with `--size 7`.
 
+A delay can be negative. At `ff_3p60V_m40C` a 2 ns input edge into AMA2's B, with the smallest load, moves S through 50 % about 40 ps before B gets there, because the stage that B drives switches while B is still well below half the supply. Liberty allows such entries, and signoff's arcs check compares them like any other. An output that crosses before its input has left the rail (by 1 % of VDD) can't be a response to it, so that stops the run.
+
 A missing netlist, an ngspice run that exits with an error or stops early, a `wrdata` file that can't be read, an output that starts at the wrong rail, and an output that has not settled after the retries each stop the run. The message names the cell, the corner, the input and its edge, the side state and the table point, and no Liberty file is written.
 
 ## Arcs and side states
@@ -57,10 +59,11 @@ signoff's arcs check re-simulates delays and slews to 5 % or 2 ps, and capacitan
 | `test_measure.py` | delay and slew on synthetic ramps, each threshold just missed and just crossed, a glitch ahead of the edge, energy of a triangle pulse less leakage |
 | `test_slowest.py` | the slowest state with unequal values in both orders, ties, and the states swept |
 | `test_logic.py` | function parsing and precedence, garbled functions, groups and `when` of the EMA, AMA2 and the inverter |
-| `test_simulate.py` | errors that name cell, arc and point, the settle limit just inside and outside, the retry count, garbled `wrdata` |
+| `test_simulate.py` | errors that name cell, arc and point, the settle limit just inside and outside, the retry count, garbled `wrdata`, a negative delay, and an output that crosses just before and just after its input leaves the rail |
 | `test_spice.py` | the models load under an empty HOME with `PDK=nokit`, ngspice errors, a deck that stops early, a missing ngspice or `PDK_ROOT` |
 | `test_cells.py` | a missing netlist or LEF, a missing port, corners read from the locked limits |
 | `test_figures.py` | leakage by state against the off transistor simulated alone (within 2 %), and internal rise and fall energy at the middle entry against ngspice's own `meas integ` of the supply and load currents (within 0.5 fJ) |
 | `test_specify.py`, `test_libread.py` | the `specify` generator and the Liberty reader |
+| `test_datasheet.py` | the committed datasheet against a fresh run, the worst arc with unequal values in both orders, the middle entry of odd and even indices, units, missing and garbled Liberty and LEF, the plots, the corner table, and one area and one delay by hand from the LEF and the Liberty |
 
 The two tests in `test_figures.py` run on a copy of the extracted inverter kept in `tests/fixtures/characterise/`. A swapped leakage state is caught there because the two states differ by a factor of 2.6, and a swapped energy edge because the falling edge's energy is negative at that point while the rising edge's is positive.

@@ -10,7 +10,7 @@ Each finding of the plan's design review, with the test or run in this project t
 | DR4 | One straight gate can't be at both minimum lengths | Every netlist has L = 0.45 µm, and placement stops on any other L. Tests `place-unequal-l-not-shared`, `place-gate-drawn-at-device-l` |
 | DR5 | The relaxed-spacing fault can catch nothing | The fault lowers only the thick-oxide Cnt.f statement, the synthesiser deletes a cell's views before it starts, and `tests/faults/relaxed_tech.sh` fails unless `evt_inv_1` was rebuilt. Tests `rules-thick-oxide-cnt-f-lowered`, `views-failed-run-leaves-none`; the fault run fails drc on `evt_inv_1`/Cnt.f, which `make caught` checks while signoff's own verdict on the fault is pending (see the pending list) |
 | DR6 | ngspice can't load the kit's models | Each characteriser run folder gets its own `.spiceinit` with absolute OSDI paths under `$PDK_ROOT/ihp-sg13g2`, and `SPICE_USERINIT_DIR` points at it. Test `test_models_load_with_empty_home_and_another_pdk` (`tests/characterise/test_spice.py`) runs a deck with an empty HOME and `PDK=nokit`; `.ci/run` runs everything with the HOME it is given |
-| DR7 | `make corners` breaks the committed-view check | The characteriser writes each corner to the file that its `lib` entry in the locked limits names, so the four extra corners land in `build/lib/corners/`. Each `[[rebuilt]]` entry for Liberty names its file, and `specify.py` opens `lib/evt_hv_tt_3p30V_27C.lib` by name. Tests `test_corners_come_from_the_locked_limits` (`test_cells.py`) and `test_only_the_typical_corner_is_read` (`test_specify.py`); signoff's rebuilt check passes for `lib/` and `verilog/`. `make corners` itself is not built yet (pending) |
+| DR7 | `make corners` breaks the committed-view check | The characteriser writes each corner to the file that its `lib` entry in the locked limits names, so the four extra corners land in `build/lib/corners/`. Each `[[rebuilt]]` entry for Liberty names its file, and `specify.py` opens `lib/evt_hv_tt_3p30V_27C.lib` by name. Tests `test_corners_come_from_the_locked_limits` (`test_cells.py`) and `test_only_the_typical_corner_is_read` (`test_specify.py`); signoff's rebuilt check passes for `lib/` and `verilog/`. `make corners` characterises the four corners into `build/lib/corners/` and signs them off through `signoff/evertemp-corners.toml`, which has no `[[rebuilt]]` entry. Its run on commit d920836 ended in SIGNOFF OPEN, with every failure an unbuilt cell (`doc/corners.md`) |
 | DR8 | Nothing defines the site | `row.tcl` writes `build/lef/evt_hv_site.lef`, the committed copy passes signoff's rebuilt check, every cell's LEF list starts with it, and `tap = "evt_tap"`. Test `row-site-lef` checks the site's size, class and symmetry; signoff's lef check passes the site of every built cell and its drc judges every cell between taps. `block/flow.tcl` makes its rows of `evt_hv_site` from that LEF, and signoff's routed check passes the block (`doc/ripple4.md`) |
 | DR9 | OpenROAD leaves row ends untapped | `block/flow.tcl` gives `tapcell` `evt_tap` as its end cap and half the template's 36 µm spacing. In the run of commit 155812b both rows have end caps at both ends and taps 17.28 µm apart, and signoff's routed check passes the block's DRC (LU.a and LU.b among its rules) and LVS |
 | DR10 | Rebuilt Verilog differs after each characterisation | `specify.py` reads the committed typical Liberty, and the rebuilt Verilog in `build/verilog/` is made from it. Test `test_reproducible` (`test_specify.py`); signoff's rebuilt check passes the Verilog after a fresh characterisation in CI |
