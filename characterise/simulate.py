@@ -154,31 +154,47 @@ def evaluate(cell, corner, transient, data):
     return result
 
 
+def until_settled(count, attempt):
+    """Runs attempt(number, waiting) until every transient has a result, at most RETRIES + 1 times.
+
+    attempt runs the transients whose indices are in waiting, with its window
+    doubled number times, and returns a result or None for each, and its
+    ngspice time. Returns the results, the time and the indices still waiting.
+    """
+    results = [None] * count
+    waiting = list(range(count))
+    seconds = 0.0
+    for number in range(RETRIES + 1):
+        found, elapsed = attempt(number, waiting)
+        seconds += elapsed
+        for index, result in zip(waiting, found):
+            results[index] = result
+        waiting = [index for index in waiting if results[index] is None]
+        if not waiting:
+            break
+    return results, seconds, waiting
+
+
 def run_transients(cell, corner, netlist, folder, transients):
     """Runs the transients as one job; returns their results and the ngspice time."""
-    results = [None] * len(transients)
-    waiting = list(range(len(transients)))
-    seconds = 0.0
-    for attempt in range(RETRIES + 1):
-        stops = [stop_time(transients[index]) * 2 ** attempt for index in waiting]
-        run_folder = Path(folder) / f"attempt{attempt}"
+    def attempt(number, waiting):
+        stops = [stop_time(transients[index]) * 2 ** number for index in waiting]
+        run_folder = Path(folder) / f"attempt{number}"
         what = f"{cell.name} {corner.name} job {Path(folder).name}"
         deck = transient_deck(cell, corner, netlist, [transients[index] for index in waiting], stops, what)
         _, elapsed = spice.run(run_folder, deck, what)
-        seconds += elapsed
-        still = []
+        found = []
         for position, index in enumerate(waiting):
-            columns = 3 + len(cell.outputs)
-            data = spice.read_table(run_folder / f"run{position}.txt", columns,
+            data = spice.read_table(run_folder / f"run{position}.txt", 3 + len(cell.outputs),
                                     transients[index].describe(cell, corner))
-            results[index] = evaluate(cell, corner, transients[index], data)
-            if results[index] is None:
-                still.append(index)
-        waiting = still
-        if not waiting:
-            return results, seconds
-    raise measure.MeasureError(f"{transients[waiting[0]].describe(cell, corner)}: "
-                               f"outputs not settled after {RETRIES} longer runs")
+            found.append(evaluate(cell, corner, transients[index], data))
+        return found, elapsed
+
+    results, seconds, waiting = until_settled(len(transients), attempt)
+    if waiting:
+        raise measure.MeasureError(f"{transients[waiting[0]].describe(cell, corner)}: "
+                                   f"outputs not settled after {RETRIES} longer runs")
+    return results, seconds
 
 
 def leakage(cell, corner, netlist, folder):

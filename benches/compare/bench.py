@@ -325,30 +325,25 @@ def evaluate(dut, transition, data):
 
 def run_transitions(dut, bench, folder, transitions):
     """Runs the transitions as one job; returns their results and the ngspice time."""
-    results = [None] * len(transitions)
-    waiting = list(range(len(transitions)))
-    seconds = 0.0
-    for attempt in range(RETRIES + 1):
-        stop = stop_time(bench, attempt)
-        run_folder = Path(folder) / f"attempt{attempt}"
+    def attempt(number, waiting):
+        stop = stop_time(bench, number)
+        run_folder = Path(folder) / f"attempt{number}"
         running = [transitions[index] for index in waiting]
         what = "; ".join(transition.describe(dut) for transition in running)
-        deck = transient_deck(dut, bench, running, stop, what)
-        _, elapsed = spice.run(run_folder, deck, what)
-        seconds += elapsed
-        still = []
+        _, elapsed = spice.run(run_folder, transient_deck(dut, bench, running, stop, what), what)
+        found = []
         for position, index in enumerate(waiting):
             data = spice.read_table(run_folder / f"run{position}.txt", 2 + len(dut.outputs),
                                     transitions[index].describe(dut))
-            results[index] = evaluate(dut, transitions[index], data)
-            if results[index] is None:
-                still.append(index)
-        waiting = still
-        if not waiting:
-            return results, seconds
-    raise measure.MeasureError(f"{transitions[waiting[0]].describe(dut)}: outputs not within "
-                               f"{100 * SETTLED_SHARE:g} % of their rails after {RETRIES} longer runs "
-                               f"(last window {stop * 1e9:.4g} ns)")
+            found.append(evaluate(dut, transitions[index], data))
+        return found, elapsed
+
+    results, seconds, waiting = simulate.until_settled(len(transitions), attempt)
+    if waiting:
+        raise measure.MeasureError(f"{transitions[waiting[0]].describe(dut)}: outputs not within "
+                                   f"{100 * SETTLED_SHARE:g} % of their rails after {RETRIES} longer runs "
+                                   f"(last window {stop_time(bench, RETRIES) * 1e9:.4g} ns)")
+    return results, seconds
 
 
 def swings(dut, found):
