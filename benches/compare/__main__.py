@@ -96,22 +96,22 @@ def main(arguments=None):
         duts = [bench.our_adder(options.root, ours, name) for name in bench.ADDERS] + [bench.reference_adder(kit)]
         found, count = measure_all(duts, runs, options.jobs)
         figures = [report.Figures(dut, *found[dut.name]) for dut in duts]
+        run = {
+            "commit": commit(options.root),
+            "date": datetime.date.today().isoformat(),
+            "cores": os.cpu_count(),
+            "workers": options.jobs,
+            "jobs": count,
+            "seconds": time.monotonic() - start,
+        }
+        report.write_markdown(markdown, figures[:-1], figures[-1], run)
+        report.write_csv(table, figures)
     except ERRORS as error:
+        markdown.unlink(missing_ok=True)
         print(f"compare: {error}", file=sys.stderr)
         return 1
-    seconds = time.monotonic() - start
-
-    run = {
-        "commit": commit(options.root),
-        "date": datetime.date.today().isoformat(),
-        "cores": os.cpu_count(),
-        "workers": options.jobs,
-        "jobs": count,
-        "seconds": seconds,
-    }
-    report.write_markdown(markdown, figures[:-1], figures[-1], run)
-    report.write_csv(table, figures)
-    print(f"compare: {count} ngspice jobs on {options.jobs} workers in {seconds:.0f} s; wrote {markdown} and {table}")
+    print(f"compare: {count} ngspice jobs on {options.jobs} workers in {run['seconds']:.0f} s; "
+          f"wrote {markdown} and {table}")
     return 0
 
 

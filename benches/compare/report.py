@@ -28,7 +28,9 @@ class Figures:
 
 
 def ratio(ours, theirs):
-    return f"{ours / theirs:.2f}" if theirs else "n/a"
+    if theirs == 0:
+        raise measure.MeasureError(f"a kit figure of 0 gives no ratio for {ours:.4g}")
+    return f"{ours / theirs:.2f}"
 
 
 def delay_table(ours, kit):

@@ -293,3 +293,13 @@ def test_reference_area_is_the_sum_of_its_four_cells():
     lef = spice.kit() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
     parts = [bench.macro_area(lef, name) for name in bench.reference_cells()]
     assert bench.reference_adder(SIDE).area == pytest.approx(sum(parts))
+
+
+@pytest.mark.parametrize("ours, theirs, shown", [(3.0, 2.0, "1.50"), (2.0, 3.0, "0.67")])
+def test_ratio_is_ours_over_the_kit(ours, theirs, shown):
+    assert report.ratio(ours, theirs) == shown
+
+
+def test_ratio_to_a_kit_figure_of_zero_fails():
+    with pytest.raises(measure.MeasureError, match="a kit figure of 0 gives no ratio"):
+        report.ratio(1.0, 0.0)
