@@ -92,7 +92,7 @@ The tests in `tests/compare/` took about 5 s on 8 cores, with two ngspice runs a
 
 | Test file | What it checks |
 | --- | --- |
-| `test_bench.py` | delay and energy on synthetic waveforms, the 50 % level of input and output just reached and just missed, the settle share just inside, at and just outside, the start share, a waveform that never settles and one that settles on a retry, garbled and missing ngspice output, static levels at, just above and just below VDD/2, the lowest high, highest low, worst delay and largest energy in both orders, the bench's deck, the kit's port order, LEF areas, a failed job and a missing kit netlist |
+| `test_bench.py` | delay and energy on synthetic waveforms, the 50 % level of input and output just reached and just missed, the settle share just inside, at and just outside, the start share, a waveform that never settles and one that settles on a retry, garbled and missing ngspice output, static levels at, just above and just below VDD/2, the lowest high, highest low, worst delay and largest energy in both orders, the bench's deck, the kit's port order, LEF areas, the ratio in both orders and to a kit figure of 0, a failed job and a missing kit netlist |
 | `test_figures.py` | the energy of `evt_inv_1` on the bench against CV² of its load, and one kit delay against the kit's own Liberty |
 
 For the energy check, C is four times the A capacitance of `evt_inv_1` in the committed typical Liberty (3.24 fF, which our characteriser measured in a simulation of its own) plus the extracted wire capacitance from Y to every node but VDD, 13.2 fF in all, so CV² is 144 fJ. The rising output must take between CV² and 1.3 CV², and on commit 275b79d it took 170 fJ. The falling output (about -9 fJ) must fall outside that band, and so would twice or half the rising energy.
