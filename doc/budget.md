@@ -1,32 +1,33 @@
 # Budget
 
-CI must finish within 60 minutes on a two-core machine. The figures below are measured, and each names its run. The whole of `.ci/run` took 725 s on a clean clone of commit 155812b pinned to two cores (`taskset -c 0,1`, empty HOME, 2026-12-19), and the table takes its stage times from that run unless it names another.
+CI must finish within 60 minutes on a two-core machine. The figures below are measured, and each names its run. The whole of `.ci/run` took 794 s on a clean clone of commit f2ec32e pinned to two cores (`taskset -c 0,1`, empty HOME, 2026-12-19), and the table takes its stage times from that run unless it names another.
 
 | Stage | Budget on two cores | Measured | Run |
 | --- | --- | --- | --- |
 | set-up in `.ci/run` | 3 min | 0.05 s with every package present (apt-get and pip are not called) | the package check of `.ci/run`, 2026-12-19, 8 cores |
-| synthesise every cell | 4 min | 20 s for the seven cells, one after another | the two-core CI run |
+| synthesise every cell | 4 min | 12 s for the seven cells, one after another | the two-core CI run |
 | extract and characterise both corners | 14 min | 4 s extraction and 166 s characterisation | the two-core CI run |
-| route the block and run its exhaustive vectors | 8 min | 51 s block flow, about 1 s stream and extraction, 342 s exhaustive runs | the two-core CI run |
-| unit tests and study | 2 min | 30 s (52 tcltest and 315 pytest cases), study under 1 s | the two-core CI run |
-| `signoff run` without faults | 12 min | 74 s | the two-core CI run, its 110 s less the 36 s of the faults check |
-| faults | 7 min | 36 s for both faults | the two-core CI run |
-| reserve | 10 min | | |
+| route the block and run its exhaustive vectors | 8 min | 39 s block flow, about 1 s stream and extraction, 361 s exhaustive runs | the two-core CI run |
+| compare with the kit's adder | 1 min, taken from the reserve | 34 s, kit extraction included | the two-core CI run |
+| unit tests and study | 2 min | 47 s (52 tcltest and 430 pytest cases), study under 1 s | the two-core CI run |
+| `signoff run` without faults | 12 min | 93 s | the two-core CI run, its 128 s less the 35 s of the faults check |
+| faults | 7 min | 35 s for both faults | the two-core CI run |
+| reserve | 9 min | | |
 
 ## The block
 
 `make block` runs OpenROAD once, on one core. In the two-core CI run of commit 155812b the flow took 51 s, most of it in detailed routing, and KLayout's stream and Magic's extraction took 0.4 s and 0.8 s on 8 cores (`make build/block/ripple4.gds` and `make build/block/ripple4.spice` alone, same commit).
 
-`make exhaustive` runs Icarus Verilog first and then the two ngspice corners as two workers, one thread each. In the two-core CI run the runs took:
+`make exhaustive` runs Icarus Verilog first and then the two ngspice corners as two workers, one thread each. In the two-core CI runs the runs took:
 
-| Run | Time |
-| --- | --- |
-| Icarus Verilog, 512 vectors | under 0.1 s |
-| ngspice tt_3p30V_27C, 512 vectors at 2.5 ns | 336 s |
-| ngspice ss_3p00V_125C, 512 vectors at 2.5 ns | 307 s |
-| the whole of `make exhaustive`, with the path comparison | 342 s |
+| Run | Commit 155812b | Commit f2ec32e |
+| --- | --- | --- |
+| Icarus Verilog, 512 vectors | under 0.1 s | under 0.1 s |
+| ngspice tt_3p30V_27C, 512 vectors at 2.5 ns | 336 s | 356 s |
+| ngspice ss_3p00V_125C, 512 vectors at 2.5 ns | 307 s | 327 s |
+| the whole of `make exhaustive`, with the path comparison | 342 s | 361 s |
 
-The ngspice time hardly depends on the maximum step, because most steps fall on the input edges. The slow corner took 320 s with a 0.5 ns maximum step and 323 s with 0.25 ns, each on a core of its own (`taskset`, commit 155812b, the step set by a script that imports the module, 2026-12-19), against 307 s with the 0.1 ns that the run uses in the CI run above. A second chain of adders will add devices to the same two runs, and we will measure its cost when it lands, because the stage already takes 6.6 of its 8 minutes.
+The block did not change between the two commits, so the difference is the machine's. The ngspice time hardly depends on the maximum step, because most steps fall on the input edges. The slow corner took 320 s with a 0.5 ns maximum step and 323 s with 0.25 ns, each on a core of its own (`taskset`, commit 155812b, the step set by a script that imports the module, 2026-12-19), against 307 s with the 0.1 ns that the run uses. A second chain of adders will add devices to the same two runs, and we will measure its cost when it lands, because the stage already takes 6.7 of its 8 minutes.
 
 ## Synthesis per cell
 
@@ -60,3 +61,9 @@ One characteriser process with one worker (`--jobs 1`) pinned to one core (`task
 | `evt_ema_1` | ss 3.0 V 125 °C | 446 | 156 s | 854 | 263 s |
 
 The tap and fill cells are only read for their area. An EMA transient costs about 0.35 s against 0.035 s for the inverter, so the adders set the budget. With 5 × 5 tables the three cells take 390 s of one core for both corners, and 166 s in the two-core CI run of commit 155812b. The cells still to come (buffer, ties, SMA, AMA1, EXA and AXA3) are smaller than the EMA or about its size, and we expect them to add no more than 700 s of one core, which keeps the stage near 9 minutes on two cores. 7 × 7 tables would cost 1.7 times as much and take the stage past its 14 minutes, so the library uses 5 × 5 tables.
+
+## The comparison and the corners
+
+`make compare` extracts the four kit cells (about 2 s) and runs 21 ngspice jobs, one static-level run and six transient runs for each of the three adders, with as many workers as the machine has cores. It took 34 s in the two-core CI run of commit f2ec32e and 12 s on 8 cores (commit 275b79d). Each new adder adds seven jobs of about the size of AMA2's or the EMA's.
+
+`make corners` is not part of CI. On commit d920836 with 8 cores it took 186 s: 100 s to characterise the four corners, 39 s for `signoff run signoff/evertemp-corners.toml`, and the rest to extract the cells and build the block.
