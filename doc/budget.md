@@ -27,7 +27,7 @@ CI must finish within 60 minutes on a two-core machine. The figures below are me
 | ngspice ss_3p00V_125C, 512 vectors at 2.5 ns | 307 s | 327 s |
 | the whole of `make exhaustive`, with the path comparison | 342 s | 361 s |
 
-The block did not change between the two commits, so the difference is the machine's. The ngspice time hardly depends on the maximum step, because most steps fall on the input edges. The slow corner took 320 s with a 0.5 ns maximum step and 323 s with 0.25 ns, each on a core of its own (`taskset`, commit 155812b, the step set by a script that imports the module, 2026-12-19), against 307 s with the 0.1 ns that the run uses. A second chain of adders will add devices to the same two runs, and we will measure its cost when it lands, because the stage already takes 6.7 of its 8 minutes.
+Neither the block nor the exhaustive run changed between the two commits. The ngspice time hardly depends on the maximum step, because most steps fall on the input edges. The slow corner took 320 s with a 0.5 ns maximum step and 323 s with 0.25 ns, each on a core of its own (`taskset`, commit 155812b, the step set by a script that imports the module, 2026-12-19), against 307 s with the 0.1 ns that the run uses. A second chain of adders will add devices to the same two runs, and we will measure its cost when it lands, because the stage already takes 6.7 of its 8 minutes.
 
 ## Synthesis per cell
 
