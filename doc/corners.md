@@ -11,7 +11,7 @@ The library is specified for 3.0 to 3.6 V and -40 to 125 °C. CI characterises a
 | `ss_3p00V_m40C` | ss | 3.0 V | -40 °C | `build/lib/corners/evt_hv_ss_3p00V_m40C.lib` | `make corners` |
 | `ff_3p60V_m40C` | ff | 3.6 V | -40 °C | `build/lib/corners/evt_hv_ff_3p60V_m40C.lib` | `make corners` |
 
-`make corners` extracts the cells, builds the routed block, characterises the four corners with the same characteriser and settings as `make lib`, and then runs `signoff run signoff/evertemp-corners.toml`. That configuration includes the locked limits of the four corners and lists the same cells, layouts and block as the CI configuration, so signoff runs its drawn checks again beside logic, liberty and arcs at each corner. The extra Liberty files stay in `build/lib/corners/` and are never committed, because the committed-view check compares only the two CI corners. `make corners` also writes the tables below into `build/corners/table.md` with `python3 characterise/datasheet.py corners`, reading the two CI corners from `lib/` and the other four from `build/lib/corners/`.
+`make corners` extracts the cells, builds the routed block, characterises the four corners with the same characteriser and settings as `make lib`, and then runs `signoff run signoff/evertemp-corners.toml`. That configuration includes the locked limits of the four corners and `signoff/evertemp-library.toml`, which lists the cells, their views and the routed block for the CI configuration too, so signoff runs its drawn checks again beside logic, liberty and arcs at each corner. The extra Liberty files stay in `build/lib/corners/` and are never committed, because the committed-view check compares only the two CI corners. `make corners` also writes the tables below into `build/corners/table.md` with `python3 characterise/datasheet.py corners`, reading the two CI corners from `lib/` and the other four from `build/lib/corners/`.
 
 ## Result
 
