@@ -50,12 +50,16 @@ def subckt_ports(netlist, name):
 
 
 def lef_area(lef, name):
+    """Width times height of MACRO name in the LEF file, in square micrometres."""
     if not lef.is_file():
         raise CellError(f"{name}: no LEF {lef}")
-    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", lef.read_text(), re.M)
-    if not match:
-        raise CellError(f"{name}: {lef} has no SIZE")
-    return round(float(match.group(1)) * float(match.group(2)), 6)
+    macro = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", lef.read_text(), re.M | re.S)
+    if not macro:
+        raise CellError(f"{name}: {lef} has no MACRO {name}")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.M)
+    if not size:
+        raise CellError(f"{name}: MACRO {name} in {lef} has no SIZE")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
 
 
 def load(root, name):

@@ -8,7 +8,6 @@ have not settled at the end of its window is run again with twice the window,
 at most RETRIES times.
 """
 
-import re
 from pathlib import Path
 
 from characterise import cells, corners, logic, measure, simulate, spice
@@ -161,28 +160,15 @@ def kit_side(extracted):
     return Side(KIT_CORNER, False, KIT_INVERTER, netlists)
 
 
-def macro_area(lef, name):
-    lef = Path(lef)
-    if not lef.is_file():
-        raise cells.CellError(f"{name}: no LEF {lef}")
-    macro = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", lef.read_text(), re.M | re.S)
-    if not macro:
-        raise cells.CellError(f"{name}: {lef} has no MACRO {name}")
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.M)
-    if not size:
-        raise cells.CellError(f"{name}: MACRO {name} in {lef} has no SIZE")
-    return round(float(size.group(1)) * float(size.group(2)), 6)
-
-
 def our_adder(root, side, name):
     netlist = Path(root) / "build" / "extracted" / f"{name}.spice"
-    area = macro_area(Path(root) / "lef" / f"{name}.lef", name)
+    area = cells.lef_area(Path(root) / "lef" / f"{name}.lef", name)
     return Dut(name, side, cells.FUNCTIONS[name], netlist, area)
 
 
 def reference_adder(side):
     lef = spice.kit() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
-    area = round(sum(macro_area(lef, name) for name in reference_cells()), 6)
+    area = round(sum(cells.lef_area(lef, name) for name in reference_cells()), 6)
     return Dut(REFERENCE, side, EXACT, REFERENCE_NETLIST, area)
 
 

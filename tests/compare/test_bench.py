@@ -279,19 +279,19 @@ def test_kit_cell_with_other_port_order_fails():
 
 
 def test_macro_area_reads_its_own_macro():
-    assert bench.macro_area(CASES / "two_macros.lef", "cell_a") == pytest.approx(1.44 * 3.78)
+    assert cells.lef_area(CASES / "two_macros.lef", "cell_a") == pytest.approx(1.44 * 3.78)
 
 
 @pytest.mark.parametrize("name, message", [("cell_b", "has no SIZE"), ("cell_c", "has no MACRO cell_c")])
 def test_macro_without_size_or_missing_fails(name, message):
     with pytest.raises(cells.CellError, match=message):
-        bench.macro_area(CASES / "two_macros.lef", name)
+        cells.lef_area(CASES / "two_macros.lef", name)
 
 
 def test_reference_area_is_the_sum_of_its_four_cells():
     assert bench.reference_cells() == ["sg13g2_xor2_1", "sg13g2_and2_1", "sg13g2_xor2_1", "sg13g2_a21o_1"]
     lef = spice.kit() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
-    parts = [bench.macro_area(lef, name) for name in bench.reference_cells()]
+    parts = [cells.lef_area(lef, name) for name in bench.reference_cells()]
     assert bench.reference_adder(SIDE).area == pytest.approx(sum(parts))
 
 
