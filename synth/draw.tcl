@@ -3,7 +3,7 @@
 namespace eval draw {}
 
 proc draw::fail {message} {
-    error "synth $rules::cell: draw: $message"
+    synth::fail draw $message
 }
 
 proc draw::rect {type x1 y1 x2 y2} {
@@ -19,8 +19,14 @@ proc draw::y {track} {
     return [expr {$track * [row::get track_pitch]}]
 }
 
+# Magic saves a mask hint given as one string without its values, so that a
+# reloaded .mag grows the layer round each device again. Each coordinate is a word.
+proc draw::mask_hints {name coordinates} {
+    property $name {*}[lmap value $coordinates {row::um $value}]
+}
+
 # Rails, wells, implant and oxide bands, outline and LEF properties
-proc draw::frame {width_sites {psd_band 1}} {
+proc draw::frame {width_sites class {psd_band 1}} {
     set width [expr {$width_sites * [row::get site_width]}]
     set height [row::get row_height]
     set half [expr {[row::get rail_width] / 2}]
@@ -31,13 +37,13 @@ proc draw::frame {width_sites {psd_band 1}} {
 
     # Bands
     rect nwell 0 [row::get nwell_bottom] $width [row::get nwell_top]
-    property MASKHINTS_THKOX "0 0 [row::um $width] [row::um $height]"
+    mask_hints MASKHINTS_THKOX [list 0 0 $width $height]
     if {$psd_band} {
-        property MASKHINTS_PSD "0 [row::um [row::get psd_bottom]] [row::um $width] [row::um $height]"
+        mask_hints MASKHINTS_PSD [list 0 [row::get psd_bottom] $width $height]
     }
 
     property FIXED_BBOX "0 0 [row::um $width] [row::um $height]"
-    property LEFclass CORE
+    property LEFclass $class
     property LEFsite evt_hv_site
     property LEFsymmetry "X Y"
     return $width
@@ -148,7 +154,6 @@ proc draw::gates {placement} {
 
 # Metal, contacts and vias of every routed net
 proc draw::wires {placement routing} {
-    set layer_size [expr {([dict get $routing columns] + 2) * ([dict get $routing tracks] + 1)}]
     set half_wire [expr {[rules::get M1.a] / 2}]
     set cut [expr {[rules::get Cnt.a] / 2}]
     set cut_end [expr {$cut + [rules::get M1.c1]}]
@@ -231,14 +236,11 @@ proc draw::ties {width} {
         set window [row::get [expr {$row eq "n" ? "nmos_max" : "pmos_max"}]]
         lassign [band $row $window] y1 y2
         rect $type $x1 $y1 $x2 $y2
-        set tracks {}
-        for {set track 1} {$track < [row::get tracks]} {incr track} {
+        set tracks [row::tracks_within $y1 $y2 $reach]
+        foreach track $tracks {
             set cy [y $track]
-            if {$cy - $reach >= $y1 && $cy + $reach <= $y2} {
-                lappend tracks $track
-                rect $contact [expr {$middle - $cut}] [expr {$cy - $cut}] [expr {$middle + $cut}] [expr {$cy + $cut}]
-                rect metal1 [expr {$middle - $cut}] [expr {$cy - $cut_end}] [expr {$middle + $cut}] [expr {$cy + $cut_end}]
-            }
+            rect $contact [expr {$middle - $cut}] [expr {$cy - $cut}] [expr {$middle + $cut}] [expr {$cy + $cut}]
+            rect metal1 [expr {$middle - $cut}] [expr {$cy - $cut_end}] [expr {$middle + $cut}] [expr {$cy + $cut_end}]
         }
         if {[llength $tracks] == 0} {
             fail "no contact fits the $rail tie"
@@ -269,7 +271,7 @@ proc draw::ties {width} {
                 0 $band_bottom $width [expr {$y1 - $clear}]
         }
     }
-    property MASKHINTS_PSD [join [lmap value $hints {row::um $value}]]
+    mask_hints MASKHINTS_PSD $hints
 }
 
 # Port labels in .subckt order: rails on the rails, signals on their pin node

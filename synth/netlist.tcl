@@ -6,7 +6,7 @@ namespace eval netlist {
 }
 
 proc netlist::fail {message} {
-    error "synth $rules::cell: netlist: $message"
+    synth::fail netlist $message
 }
 
 # SPICE number with an optional scale suffix, in nm
@@ -51,8 +51,6 @@ proc netlist::logical_lines {path} {
 proc netlist::load {path cellname} {
     variable models
     variable parameters
-    # Later stages name this cell in their messages
-    set rules::cell $cellname
     if {![file readable $path]} {
         fail "no netlist file $path"
     }

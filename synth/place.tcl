@@ -13,7 +13,7 @@ namespace eval place {
 }
 
 proc place::fail {message} {
-    error "synth $rules::cell: place: $message"
+    synth::fail place $message
 }
 
 # Devices split into fingers that fit the diffusion windows

@@ -16,7 +16,7 @@ namespace eval route {
 }
 
 proc route::fail {message} {
-    error "synth $rules::cell: route: $message"
+    synth::fail route $message
 }
 
 proc route::node {layer x y} {
@@ -87,10 +87,8 @@ proc route::heap_pop {} {
 
 # Terminal groups of every net: {net {{kind where candidates} ...}}
 proc route::groups {placement netlist} {
-    variable tracks
     set rail_only [row::get rail_only]
     set channel [row::get channel]
-    set pitch [row::get track_pitch]
     set groups {}
     dict for {slot column} [dict get $placement slots] {
         set candidates {}
@@ -124,7 +122,6 @@ proc route::groups {placement netlist} {
 
 # Tracks where a contact fits in the part of a region that every gate reaches
 proc route::contact_tracks {region} {
-    set pitch [row::get track_pitch]
     set reach [expr {[rules::get Cnt.a] / 2 + [rules::get Cnt.c]}]
     set height [dict get $region contact_height]
     if {[dict get $region row] eq "n"} {
@@ -134,14 +131,7 @@ proc route::contact_tracks {region} {
         set bottom [row::get pmos_bottom]
         set top [expr {$bottom + $height}]
     }
-    set result {}
-    for {set track 1} {$track < [row::get tracks]} {incr track} {
-        set y [expr {$track * $pitch}]
-        if {$y - $reach >= $bottom && $y + $reach <= $top} {
-            lappend result $track
-        }
-    }
-    return $result
+    return [row::tracks_within $bottom $top $reach]
 }
 
 proc route::neighbours {id} {
@@ -181,11 +171,9 @@ proc route::neighbours {id} {
 # Nodes where another net already sits, with Metal2's vertical neighbours
 proc route::others {id net} {
     variable usage
-    variable tracks
     set count 0
     set ids [list $id]
-    lassign [coordinates $id] layer x y
-    if {$layer == 1} {
+    if {[lindex [coordinates $id] 0] == 1} {
         lappend ids [expr {$id - 1}] [expr {$id + 1}]
     }
     foreach probe $ids {
@@ -374,8 +362,7 @@ proc route::conflicts {} {
     set shared {}
     foreach id [array names usage] {
         set owners [lsort -unique $usage($id)]
-        lassign [coordinates $id] layer x y
-        if {$layer == 1} {
+        if {[lindex [coordinates $id] 0] == 1} {
             foreach probe [list [expr {$id + 1}]] {
                 if {[info exists usage($probe)]} {
                     foreach owner [lsort -unique $usage($probe)] {
@@ -460,7 +447,6 @@ proc route::run {placement netlist} {
         }
         set pressure [expr {$pressure * 1.6}]
     }
-    variable last_routes $routes
     set nets {}
     dict for {id owners} $shared {
         foreach owner $owners {

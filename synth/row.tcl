@@ -18,7 +18,7 @@ namespace eval row {
 }
 
 proc row::fail {message} {
-    error "synth $rules::cell: row: $message"
+    synth::fail row $message
 }
 
 proc row::need {condition message} {
@@ -99,13 +99,7 @@ proc row::load {} {
     need {$pmos_max >= $min_width} "PMOS window holds no contact"
 
     # Channel tracks where a poly contact keeps Cnt.e from both windows
-    set channel {}
-    for {set track 1} {$track < $tracks} {incr track} {
-        set y [expr {$track * $track_pitch}]
-        if {$y - $r(Cnt.a) / 2 - $r(Cnt.e) >= $nmos_top && $y + $r(Cnt.a) / 2 + $r(Cnt.e) <= $pmos_bottom} {
-            lappend channel $track
-        }
-    }
+    set channel [tracks_within $nmos_top $pmos_bottom [expr {$r(Cnt.a) / 2 + $r(Cnt.e)}]]
     need {[llength $channel] > 0} "no channel track for poly contacts"
 
     set template [dict merge $numbers [dict create \
@@ -115,6 +109,20 @@ proc row::load {} {
         via $via via_pad_long $via_pad_long via_pad_short $via_pad_short \
         m2_width $m2_width m2_end $m2_end nwell_top [expr {$row_height + $nwell_past_top}]]]
     return $template
+}
+
+# Interior tracks whose contact stays reach inside bottom and top
+proc row::tracks_within {bottom top reach} {
+    variable numbers
+    set pitch [dict get $numbers track_pitch]
+    set result {}
+    for {set track 1} {$track < [dict get $numbers row_height] / $pitch} {incr track} {
+        set y [expr {$track * $pitch}]
+        if {$y - $reach >= $bottom && $y + $reach <= $top} {
+            lappend result $track
+        }
+    }
+    return $result
 }
 
 proc row::get {name} {

@@ -8,7 +8,6 @@
 namespace eval rules {
     variable values
     variable origin
-    variable cell ""
 
     # Which file each rule is read from
     variable source {
@@ -57,8 +56,7 @@ namespace eval rules {
 }
 
 proc rules::fail {message} {
-    variable cell
-    error "synth $cell: rules: $message"
+    synth::fail rules $message
 }
 
 proc rules::read_text {path} {
@@ -287,11 +285,10 @@ proc rules::read_klayout {jsonfile} {
 }
 
 # Load both sources and keep the rules that the source table names
-proc rules::load {techfile jsonfile {cellname ""}} {
+proc rules::load {techfile jsonfile} {
     variable values
     variable origin
     variable source
-    variable cell $cellname
     set from(magic) [read_magic $techfile]
     set from(klayout) [read_klayout $jsonfile]
     set files(magic) $techfile

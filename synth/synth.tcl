@@ -5,7 +5,7 @@
 # rules of the tech file that Magic has loaded. A run that stops leaves no view.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach stage {rules row netlist place route draw views} {
+foreach stage {cell rules row netlist place route draw views} {
     source [file join $root synth $stage.tcl]
 }
 
@@ -28,8 +28,9 @@ proc synth::tap_sites {} {
 }
 
 proc synth::run {root cellname} {
+    variable cell $cellname
     views::remove $root $cellname
-    rules::load [tech filename] [rules::kit_json] $cellname
+    rules::load [tech filename] [rules::kit_json]
     row::load
     file mkdir [file join $root build lef]
     row::write_site [file join $root build lef evt_hv_site.lef]
@@ -39,22 +40,22 @@ proc synth::run {root cellname} {
     switch [cell_kind $cellname] {
         fill {
             regexp {_fill_(\d+)$} $cellname -> sites
-            draw::frame $sites
+            draw::frame $sites "CORE SPACER"
             draw::ports $netlist {} [expr {$sites * [row::get site_width]}]
         }
         tap {
             set sites [tap_sites]
-            set width [draw::frame $sites 0]
+            set width [draw::frame $sites "CORE WELLTAP" 0]
             draw::ties $width
             draw::ports $netlist {} $width
         }
         logic {
             set placement [place::run $netlist]
             if {$placement eq ""} {
-                error "synth $cellname: place: no devices in a logic cell"
+                synth::fail place "no devices in a logic cell"
             }
             set routing [route::run $placement $netlist]
-            set width [draw::frame [dict get $placement width_sites]]
+            set width [draw::frame [dict get $placement width_sites] CORE]
             draw::gates $placement
             draw::regions $placement
             draw::wires $placement $routing

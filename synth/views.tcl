@@ -32,7 +32,7 @@ proc views::write {root cellname} {
     save [file rootname $mag]
     foreach path [list $mag $gds $lef] {
         if {![file exists $path]} {
-            error "synth $cellname: views: $path was not written"
+            synth::fail views "$path was not written"
         }
     }
 }

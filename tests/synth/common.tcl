@@ -23,7 +23,7 @@ if {[string first $synthtest::root/ [file normalize [temporaryDirectory]]/] == 0
 
 proc synthtest::stages {args} {
     variable root
-    foreach stage $args {
+    foreach stage [concat cell $args] {
         uplevel #0 [list source [file join $root synth $stage.tcl]]
     }
 }
@@ -77,13 +77,13 @@ proc synthtest::scratch {name args} {
 }
 
 # Run the synthesiser in a scratch root: {exit_code output}
-proc synthtest::synth {folder cell} {
+proc synthtest::synth {folder cell {environment {}}} {
     variable magicrc
     set log [file join $folder $cell.log]
     set here [pwd]
     cd $folder
     try {
-        set status [catch {exec env CELL=$cell magic -dnull -noconsole -rcfile $magicrc \
+        set status [catch {exec env {*}$environment CELL=$cell magic -dnull -noconsole -rcfile $magicrc \
             synth/synth.tcl < /dev/null >& $log} message options]
     } finally {
         cd $here

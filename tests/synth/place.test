@@ -3,7 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 synthtest::stages rules row netlist place
 
-rules::load $synthtest::tech [rules::kit_json] place
+set synth::cell place
+rules::load $synthtest::tech [rules::kit_json]
 row::load
 set max_fingers [row::get max_fingers]
 set nmos_window [row::get nmos_max]

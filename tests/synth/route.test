@@ -3,7 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 synthtest::stages rules row netlist place route
 
-rules::load $synthtest::tech [rules::kit_json] route
+set synth::cell oai21
+rules::load $synthtest::tech [rules::kit_json]
 row::load
 set netlist [netlist::load [synthtest::case oai21.spice] oai21]
 set placement [place::run $netlist]

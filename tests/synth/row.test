@@ -3,7 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 synthtest::stages rules row
 
-rules::load $synthtest::tech [rules::kit_json] row
+set synth::cell row
+rules::load $synthtest::tech [rules::kit_json]
 set kept $row::numbers
 
 # Load the template with some numbers changed

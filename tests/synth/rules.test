@@ -46,14 +46,16 @@ test rules-missing-statement-stops {a rule whose statement is renamed in the tec
     set copy [synthtest::kit_copy missing_statement]
     synthtest::edit_once [file join $copy ihp-sg13g2-drc.tech] {(Gat.c)} {(Gat.c renamed)}
 } -body {
-    rules::load [file join $copy ihp-sg13g2.tech] $kit_json missing_statement
+    set synth::cell missing_statement
+    rules::load [file join $copy ihp-sg13g2.tech] $kit_json
 } -returnCodes error -match glob -result {*rule Gat.c is missing from */missing_statement/magic/ihp-sg13g2.tech}
 
 test rules-missing-source-entry-stops {a source table entry for a made-up rule stops the load, named} -setup {
     set saved $rules::source
     lappend rules::source TGO.z klayout
 } -body {
-    rules::load $synthtest::tech $kit_json made_up
+    set synth::cell made_up
+    rules::load $synthtest::tech $kit_json
 } -cleanup {
     set rules::source $saved
 } -returnCodes error -match glob -result {*rule TGO.z is missing from *sg13g2_tech_default.json}
@@ -84,7 +86,8 @@ test rules-every-asked-rule-has-source {the source table names magic or klayout 
 } -result {1 {}}
 
 test rules-origin-follows-table {every loaded rule has the value of the file the table names} -body {
-    rules::load $synthtest::tech $kit_json origin
+    set synth::cell origin
+    rules::load $synthtest::tech $kit_json
     set from(magic) [rules::read_magic $synthtest::tech]
     set from(klayout) [rules::read_klayout $kit_json]
     set wrong {}
@@ -103,7 +106,8 @@ test rules-klayout-edit-moves-klayout-rules-only {a KLayout value change reaches
     synthtest::edit_once $json {"TGO_a": 0.27} {"TGO_a": 0.3}
     synthtest::edit_once $json {"TGO_c": 0.34} {"TGO_c": 0.35}
 } -body {
-    rules::load $synthtest::tech $json klayout_edit
+    set synth::cell klayout_edit
+    rules::load $synthtest::tech $json
     list [rules::get Cnt.f] [rules::get TGO.a] [rules::get TGO.c]
 } -result {110 300 350}
 
@@ -114,7 +118,8 @@ test rules-thick-oxide-cnt-f-lowered {lowering only the thick-oxide Cnt.f statem
         {spacing (hvndc,hvnsc,hvpdc,hvpsc)/a *poly,allfets 110} \
         {spacing (hvndc,hvnsc,hvpdc,hvpsc)/a *poly,allfets 100}
 } -body {
-    rules::load [file join $copy ihp-sg13g2.tech] $kit_json lowered_cnt_f
+    set synth::cell lowered_cnt_f
+    rules::load [file join $copy ihp-sg13g2.tech] $kit_json
     rules::get Cnt.f
 } -result 100
 
@@ -124,7 +129,8 @@ test rules-thin-oxide-cnt-f-ignored {lowering only the thin-oxide Cnt.f statemen
         {spacing (ndc,nsc,pdc,psc,ndic,pdic)/a *poly,allfets 110} \
         {spacing (ndc,nsc,pdc,psc,ndic,pdic)/a *poly,allfets 100}
 } -body {
-    rules::load [file join $copy ihp-sg13g2.tech] $kit_json lowered_lv_cnt_f
+    set synth::cell lowered_lv_cnt_f
+    rules::load [file join $copy ihp-sg13g2.tech] $kit_json
     rules::get Cnt.f
 } -result 110
 

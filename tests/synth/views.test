@@ -58,4 +58,18 @@ test views-good-run-writes-all {a run that passes exits zero and writes the mag,
     list $code $written
 } -result {0 {mag gds lef}}
 
+test views-no-pdk-root-names-cell {a run without PDK_ROOT stops with the cell named and leaves no view} -setup {
+    set folder [synthtest::scratch no_pdk_root [synthtest::case inverter.spice]]
+    plant_stale_views $folder inverter
+} -body {
+    lassign [synthtest::synth $folder inverter {-u PDK_ROOT}] code output
+    set left {}
+    foreach {kind path} [view_paths $folder inverter] {
+        if {[file exists $path]} {
+            lappend left $kind
+        }
+    }
+    list [expr {$code != 0}] [regexp -line {^synth inverter: rules: PDK_ROOT is not set$} $output] $left
+} -result {1 1 {}}
+
 cleanupTests
