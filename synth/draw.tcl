@@ -1,14 +1,117 @@
 # Drawing: paints the placed and routed cell into the Magic cell being edited.
 
-namespace eval draw {}
+namespace eval draw {
+    variable painted {}
+
+    # Layers whose pieces have a least area, with the types drawn on them
+    variable area_rules {
+        M1.d {metal1}
+        M2.d {metal2}
+        Act.d {hvndiff hvpdiff hvnsd hvpsd hvndc hvpdc hvnsc hvpsc}
+    }
+}
 
 proc draw::fail {message} {
     synth::fail draw $message
 }
 
+proc draw::need {names condition message} {
+    uplevel 1 [list synth::need draw $names $condition $message]
+}
+
 proc draw::rect {type x1 y1 x2 y2} {
+    variable painted
     box values [row::um $x1] [row::um $y1] [row::um $x2] [row::um $y2]
     paint $type
+    lappend painted [list $type $x1 $y1 $x2 $y2]
+}
+
+# Rectangles that overlap or share an edge, gathered into pieces
+proc draw::pieces {rects} {
+    set count [llength $rects]
+    for {set index 0} {$index < $count} {incr index} {
+        set parent($index) $index
+    }
+    for {set a 0} {$a < $count} {incr a} {
+        lassign [lindex $rects $a] ax1 ay1 ax2 ay2
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            lassign [lindex $rects $b] bx1 by1 bx2 by2
+            set across [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+            set up [expr {min($ay2, $by2) - max($ay1, $by1)}]
+            if {$across >= 0 && $up >= 0 && $across + $up > 0} {
+                set root_a [root parent $a]
+                set root_b [root parent $b]
+                set parent($root_a) $root_b
+            }
+        }
+    }
+    set pieces {}
+    for {set index 0} {$index < $count} {incr index} {
+        dict lappend pieces [root parent $index] [lindex $rects $index]
+    }
+    return [dict values $pieces]
+}
+
+proc draw::root {name index} {
+    upvar 1 $name parent
+    while {$parent($index) != $index} {
+        set index $parent($index)
+    }
+    return $index
+}
+
+# Area covered by rectangles, overlaps counted once
+proc draw::union_area {rects} {
+    set edges {}
+    foreach rect $rects {
+        lappend edges [lindex $rect 0] [lindex $rect 2]
+    }
+    set edges [lsort -integer -unique $edges]
+    set area 0
+    foreach left [lrange $edges 0 end-1] right [lrange $edges 1 end] {
+        set spans {}
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            if {$x1 <= $left && $x2 >= $right && $y2 > $y1} {
+                lappend spans [list $y1 $y2]
+            }
+        }
+        set covered 0
+        set top ""
+        foreach span [lsort -integer -index 0 $spans] {
+            lassign $span y1 y2
+            if {$top eq "" || $y1 > $top} {
+                incr covered [expr {$y2 - $y1}]
+                set top $y2
+            } elseif {$y2 > $top} {
+                incr covered [expr {$y2 - $top}]
+                set top $y2
+            }
+        }
+        incr area [expr {($right - $left) * $covered}]
+    }
+    return $area
+}
+
+# Every piece of Metal1, Metal2 and diffusion at least its layer's least area
+proc draw::check_areas {} {
+    variable painted
+    variable area_rules
+    dict for {name types} $area_rules {
+        set rects {}
+        foreach shape $painted {
+            if {[lindex $shape 0] in $types} {
+                lappend rects [lrange $shape 1 end]
+            }
+        }
+        set least [rules::get $name]
+        foreach piece [pieces $rects] {
+            set area [union_area $piece]
+            lassign [lindex $piece 0] x y
+            need [list $name] {$area >= $least} \
+                "the [lindex $types 0] piece at ([row::um $x], [row::um $y]) is $area nm2, under $name ($least nm2)"
+        }
+    }
 }
 
 proc draw::x {slot} {
@@ -119,6 +222,8 @@ proc draw::regions {placement} {
             lassign [band $row $right_w] y1 y2
             rect $type $inner2 $y1 $x2 $y2
         }
+        need {Gat.d Act.a} {$inner2 - $inner1 >= [rules::get Act.a]} \
+            "the full-height part of the $row region at slot $first is under Act.a"
         lassign [band $row $height] y1 y2
         rect $type $inner1 $y1 $inner2 $y2
     }
@@ -225,46 +330,56 @@ proc draw::ties {width} {
     set reach [expr {$cut + [rules::get Cnt.c]}]
     set cut_end [expr {$cut + [rules::get M1.c1]}]
     set half_wire [expr {[rules::get M1.a] / 2}]
+    set height [row::get row_height]
     set x1 $inset
     set x2 [expr {$width - $inset}]
     set middle [expr {[row::get site_width] * round(($x1 + $x2) / 2.0 / [row::get site_width])}]
-    if {$middle - $reach < $x1 || $middle + $reach > $x2} {
-        fail "tap is too narrow for a tie contact NW.e1 inside its edges"
-    }
+    need {NW.e1 Cnt.a Cnt.c} {$middle - $reach >= $x1 && $middle + $reach <= $x2} \
+        "tap is too narrow for a tie contact NW.e1 inside its edges"
+
     set hints {}
     foreach row {p n} type {hvnsd hvpsd} contact {hvnsc hvpsc} rail {VDD VSS} {
-        set window [row::get [expr {$row eq "n" ? "nmos_max" : "pmos_max"}]]
-        lassign [band $row $window] y1 y2
+        if {$row eq "n"} {
+            set y1 [row::get substrate_tie_bottom]
+            set y2 [row::get nmos_top]
+        } else {
+            set y1 [row::get pmos_bottom]
+            set y2 [row::get well_tie_top]
+        }
         rect $type $x1 $y1 $x2 $y2
         set tracks [row::tracks_within $y1 $y2 $reach]
+        need {Cnt.a Cnt.c} {[llength $tracks] > 0} "no contact fits the $rail tie"
         foreach track $tracks {
-            set cy [y $track]
-            rect $contact [expr {$middle - $cut}] [expr {$cy - $cut}] [expr {$middle + $cut}] [expr {$cy + $cut}]
-            rect metal1 [expr {$middle - $cut}] [expr {$cy - $cut_end}] [expr {$middle + $cut}] [expr {$cy + $cut_end}]
+            set contact_y [y $track]
+            rect $contact [expr {$middle - $cut}] [expr {$contact_y - $cut}] [expr {$middle + $cut}] [expr {$contact_y + $cut}]
+            rect metal1 [expr {$middle - $cut}] [expr {$contact_y - $cut_end}] [expr {$middle + $cut}] [expr {$contact_y + $cut_end}]
         }
-        if {[llength $tracks] == 0} {
-            fail "no contact fits the $rail tie"
-        }
+
         # Strap to the rail
         if {$rail eq "VDD"} {
             set from [y [lindex $tracks 0]]
-            set to [row::get row_height]
+            set to $height
         } else {
             set from 0
             set to [y [lindex $tracks end]]
         }
         rect metal1 [expr {$middle - $half_wire}] $from [expr {$middle + $half_wire}] $to
+
         if {$row eq "n"} {
             set grow [rules::get pSD.c1]
+            set implant [expr {($x2 - $x1 + 2 * $grow) * ($y2 - $y1 + 2 * $grow)}]
+            need {pSD.k pSD.c1} {$implant >= [rules::get pSD.k]} "the substrate tie's pSD ($implant nm2) is under pSD.k"
             lappend hints [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
         } else {
             # The pSD band goes round the well tie, pSD.d1 clear of it
             set clear [rules::get pSD.d1]
             set band_bottom [row::get psd_bottom]
-            set height [row::get row_height]
-            if {$height - $y2 - $clear < [rules::get pSD.a]} {
-                fail "the pSD band above the well tie is under pSD.a"
-            }
+            need {pSD.a pSD.d1 NW.e1} {$height - $y2 - $clear >= [rules::get pSD.a]} \
+                "the pSD band above the well tie is under pSD.a"
+            need {pSD.a pSD.d1} {$y1 - $clear - $band_bottom >= [rules::get pSD.a]} \
+                "the pSD band below the well tie is under pSD.a"
+            need {pSD.b pSD.d1 NW.e1} {$x2 - $x1 + 2 * $clear >= [rules::get pSD.b]} \
+                "the pSD band's opening round the well tie is under pSD.b"
             lappend hints 0 $band_bottom [expr {$x1 - $clear}] $height \
                 [expr {$x2 + $clear}] $band_bottom $width $height \
                 0 [expr {$y2 + $clear}] $width $height \

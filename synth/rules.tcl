@@ -23,7 +23,7 @@ namespace eval rules {
         pSD.i1 magic  pSD.j1 magic
         pSD.a klayout  pSD.b klayout  pSD.c klayout  pSD.c1 klayout  pSD.d klayout  pSD.d1 klayout
         pSD.k klayout
-        TGO.a klayout  TGO.c klayout  TGO.e klayout  TGO.f klayout
+        TGO.a klayout  TGO.c klayout  TGO.f klayout
         LU.a klayout  LU.b klayout  grid klayout
     }
 

@@ -9,23 +9,6 @@ foreach stage {cell rules row netlist place route draw views} {
     source [file join $root synth $stage.tcl]
 }
 
-namespace eval synth {}
-
-proc synth::cell_kind {cellname} {
-    if {[regexp {_tap$} $cellname]} {
-        return tap
-    }
-    if {[regexp {_fill_(\d+)$} $cellname]} {
-        return fill
-    }
-    return logic
-}
-
-proc synth::tap_sites {} {
-    set needed [expr {2 * [rules::get NW.e1] + [row::get min_width]}]
-    set site [row::get site_width]
-    return [expr {($needed + $site - 1) / $site}]
-}
 
 proc synth::run {root cellname} {
     variable cell $cellname
@@ -34,34 +17,10 @@ proc synth::run {root cellname} {
     row::load
     file mkdir [file join $root build lef]
     row::write_site [file join $root build lef evt_hv_site.lef]
-    set netlist [netlist::load [file join $root cells $cellname.spice] $cellname]
-
     load $cellname -force
-    switch [cell_kind $cellname] {
-        fill {
-            regexp {_fill_(\d+)$} $cellname -> sites
-            draw::frame $sites "CORE SPACER"
-            draw::ports $netlist {} [expr {$sites * [row::get site_width]}]
-        }
-        tap {
-            set sites [tap_sites]
-            set width [draw::frame $sites "CORE WELLTAP" 0]
-            draw::ties $width
-            draw::ports $netlist {} $width
-        }
-        logic {
-            set placement [place::run $netlist]
-            if {$placement eq ""} {
-                synth::fail place "no devices in a logic cell"
-            }
-            set routing [route::run $placement $netlist]
-            set width [draw::frame [dict get $placement width_sites] CORE]
-            draw::gates $placement
-            draw::regions $placement
-            draw::wires $placement $routing
-            draw::ports $netlist $routing $width
-            puts "synth $cellname: [dict get $placement width_sites] sites, [dict get $placement breaks] breaks, routed in [dict get $routing rounds] rounds"
-        }
+    set summary [draw_cell $root $cellname]
+    if {$summary ne ""} {
+        puts "synth $cellname: $summary"
     }
     views::write $root $cellname
 }

@@ -40,7 +40,7 @@ test row-height-over-limit {a row height one track over 6.30 um stops} -body {
 } -returnCodes error -match glob -result {*is over 6300*}
 
 test row-site-at-via-pitch {a site of a Via1 pad plus M1.b loads} -body {
-    dict get [row_with site_width 470] site_width
+    dict get [row_with site_width 470 tap_pitch [expr {76 * 470}]] site_width
 } -result 470
 
 test row-site-under-via-pitch {a site 5 nm under a Via1 pad plus M1.b stops} -body {

@@ -1,7 +1,7 @@
 # Rule reader
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-synthtest::stages rules
+synthtest::stages rules row draw
 
 set kit_json [rules::kit_json]
 
@@ -22,9 +22,11 @@ proc asked_rules {stages} {
                     }
                 }
                 {^\$name\M} {
-                    # A loop over a braced list of names
-                    if {[regexp {foreach\s+name\s+\{([^{}]*)\}\s*\{\s*set\s+r\(\$name\)\s+\[rules::get\s+\$name\]} $text -> list]} {
+                    # A loop over a braced list of names, or over the area rules
+                    if {[regexp {foreach\s+name\s+\{([^{}]*)\}\s*\{\s*set\s+rule\(\$name\)\s+\[rules::get\s+\$name\]} $text -> list]} {
                         lappend names {*}$list
+                    } elseif {[regexp {dict\s+for\s+\{name\s+types\}\s+\$area_rules} $text]} {
+                        lappend names {*}[dict keys [namespace eval ::draw {set area_rules}]]
                     } else {
                         lappend names "unread call in $stage.tcl"
                     }
