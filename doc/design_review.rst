@@ -1,21 +1,98 @@
-Design review cases
-===================
+Design review
+=============
 
-Cases from a second reading of the plan. Each held for the plan as written. None could be simulated yet, because the parts they concern are not built; each rule below belongs to the part's description, and each case stands on the pending list until its part is built and the case is run.
+This table holds the findings of the design reviews of the library plan and, for each, the fix and the test or run in this project that would fail if the fault came back. Rows DR1 to DR13 come from the plan's design review, and rows R2-1 to R2-3 from a second reading of the plan, whose cases each held for the plan as written.
 
-1. Corners after a change
--------------------------
+A finding is high when a cell or the library is wrong or can't be built or signed off, medium when a check or figure can be wrong or can miss a fault, and low when only cost, budget or convenience is at stake.
 
-``make corners`` runs the four corners that CI leaves out, but nothing makes it run again when a cell is added or redrawn. A cell that works at 27 and 125 °C and fails at ss, 3.0 V, -40 °C, where the thick-oxide thresholds are highest, could then be released. Rule: a release is cut only after ``make corners`` passes on the release commit with every cell in its configuration, and the corner rows return to the pending list whenever a cell or the synthesiser changes.
+Tests are tcltest cases in ``tests/synth/`` and ``tests/faults/`` and pytest cases in ``tests/characterise/``, ``tests/study/`` and ``tests/block/``, all run by ``make test``. Where a part is not built yet, the last column says so and names the part's row on ``signoff/pending``. The second review's rules belong to the descriptions of their parts, and each of its cases stays on the pending list until its part is built and the case is run.
 
-2. EXA and AXA3 inputs
-----------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
 
-The plan restores only the outputs of the XNOR adders. Where an input port drives the source of a pass transistor, that port's driver charges an internal node, and a Liberty arc measured from an ideal source can't show the delay this adds in a block. Rule: every input of EXA and AXA3 reaches transistor gates only, with inverters ahead of the pass network, and the added devices are reported with the reason.
-
-3. The block's exhaustive run
------------------------------
-
-The extracted simulation of the routed block is the only proof that the block works after routing, and the plan only lists vectors where the runs disagree. Rule: the run compares every output of the block, the second chain's too once it exists, at every vector and both corners, and fails on any difference, any level between the rails and any missing vector.
-
-``make exhaustive`` now follows this rule for the block as built, with its one chain: it reads all five outputs at every vector in Icarus Verilog and at both CI corners in ngspice, and fails on any difference, any level more than 10 % of VDD from a rail and any missing vector. Tests in ``tests/block/test_transient.py`` and ``tests/block/test_cli.py`` cover the level band, a short waveform and a run that differs. The second chain's outputs join the run when that chain is added.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The rule reader finds no ThickGateOx, pSD-band or latch-up values in Magic's file, so every synthesiser run stops.
+     - high
+     - ``rules.tcl`` reads them from the kit's KLayout rule values by its source table.
+     - Tests ``rules-missing-statement-stops``, ``rules-missing-source-entry-stops``, ``rules-every-asked-rule-has-source``, ``rules-origin-follows-table``, ``rules-klayout-edit-moves-klayout-rules-only``.
+   * - DR2
+     - Composite and repeated rule names collide, so the reader can file a value under the wrong rule.
+     - high
+     - Values are filed under the whole bracketed name, from statements on drawn types only.
+     - Tests ``rules-composite-name-filed-apart``, ``rules-doubled-unequal-stops``, ``rules-doubled-equal-reads``, ``rules-thin-oxide-cnt-f-ignored``.
+   * - DR3
+     - Gates in series, one diffusion slot apart, are drawn closer than Gat.b1 allows.
+     - high
+     - Gat.b1 comes from the KLayout values, and ``row.tcl`` checks that gates one diffusion slot apart keep it.
+     - Test ``place-stack-gate-gap`` measures 0.51 µm in a drawn two-high stack. Signoff's drc passes the EMA, whose stacks are three high.
+   * - DR4
+     - One straight gate shared by two devices can't be drawn at both of their minimum lengths.
+     - high
+     - Every netlist has L = 0.45 µm, and placement stops on any other L.
+     - Tests ``place-unequal-l-not-shared``, ``place-gate-drawn-at-device-l``.
+   * - DR5
+     - The relaxed-spacing fault can catch nothing, because old views of ``evt_inv_1`` can stand in for a cell that was never rebuilt.
+     - medium
+     - The fault lowers only the thick-oxide Cnt.f statement, the synthesiser deletes a cell's views before it starts, and ``tests/faults/relaxed_tech.sh`` fails unless ``evt_inv_1`` was rebuilt.
+     - Tests ``rules-thick-oxide-cnt-f-lowered``, ``views-failed-run-leaves-none``. The fault run fails drc on ``evt_inv_1``/Cnt.f, which ``make caught`` checks. Signoff's own verdict on the fault is pending (``evertemp:faults:relaxed_spacing``).
+   * - DR6
+     - ngspice can't load the kit's models, so no cell can be characterised.
+     - high
+     - Each characteriser run folder gets its own ``.spiceinit`` with absolute OSDI paths under ``$PDK_ROOT/ihp-sg13g2``, and ``SPICE_USERINIT_DIR`` points at it.
+     - Test ``test_models_load_with_empty_home_and_another_pdk`` (``tests/characterise/test_spice.py``) runs a deck with an empty HOME and ``PDK=nokit``. ``.ci/run`` runs everything with the HOME it is given.
+   * - DR7
+     - ``make corners`` breaks the committed-view check, because the extra corners' Liberty lands beside the typical one and the check and ``specify.py`` can read the wrong file.
+     - high
+     - The characteriser writes each corner to the file that its ``lib`` entry in the locked limits names, so the four extra corners land in ``build/lib/corners/``. Each ``[[rebuilt]]`` entry for Liberty names its file, and ``specify.py`` opens ``lib/evt_hv_tt_3p30V_27C.lib`` by name. The corners are signed off through ``signoff/evertemp-corners.toml``, which has no ``[[rebuilt]]`` entry.
+     - Tests ``test_corners_come_from_the_locked_limits`` (``test_cells.py``) and ``test_only_the_typical_corner_is_read`` (``test_specify.py``). Signoff's rebuilt check passes for ``lib/`` and ``verilog/``. ``make corners`` characterises the four corners into ``build/lib/corners/`` and signs them off through ``signoff/evertemp-corners.toml``. Its run on commit d920836 ended in SIGNOFF OPEN, with every failure an unbuilt cell (``doc/corners.md``).
+   * - DR8
+     - Nothing defines the site that the cells' LEF and the block's rows need.
+     - high
+     - ``row.tcl`` writes ``build/lef/evt_hv_site.lef``, every cell's LEF list starts with it, and ``tap = "evt_tap"``. ``block/flow.tcl`` makes its rows of ``evt_hv_site`` from that LEF.
+     - Test ``row-site-lef`` checks the site's size, class and symmetry. The committed copy passes signoff's rebuilt check, signoff's lef check passes the site of every built cell, and its drc judges every cell between taps. Signoff's routed check passes the block (``doc/ripple4.md``).
+   * - DR9
+     - OpenROAD leaves row ends untapped, so the block can break the latch-up rules LU.a and LU.b.
+     - high
+     - ``block/flow.tcl`` gives ``tapcell`` ``evt_tap`` as its end cap and half the template's 36 µm spacing.
+     - In the run of commit 155812b both rows have end caps at both ends and taps 17.28 µm apart, and signoff's routed check passes the block's DRC (LU.a and LU.b among its rules) and LVS.
+   * - DR10
+     - Rebuilt Verilog differs after each characterisation, so signoff's rebuilt check fails.
+     - high
+     - ``specify.py`` reads the committed typical Liberty, and the rebuilt Verilog in ``build/verilog/`` is made from it.
+     - Test ``test_reproducible`` (``test_specify.py``). Signoff's rebuilt check passes the Verilog after a fresh characterisation in CI.
+   * - DR11
+     - Characterisation overruns its budget when every side state is swept over the whole table.
+     - low
+     - Every side state runs at three table points and only the slowest states are swept, with signoff's tolerances and an adaptive step. The 5 × 5 table was chosen from the cost per cell in ``doc/budget.md``.
+     - Tests ``test_every_state_slowest_somewhere_is_swept``, ``test_probe_points_are_the_corners_and_the_middle`` (``test_slowest.py``). Signoff's arcs check passes every delay as that of the slowest state its ``when`` allows.
+   * - DR12
+     - Faults run late and whole, each rebuilding more than its own cell.
+     - low
+     - Each fault rebuilds its own cell only. The relaxed-spacing fault rebuilds ``evt_inv_1``, and the AMA2 fault patches ``cells/evt_ama2_1.spice`` and rebuilds and extracts ``evt_ama2_1`` alone with ``tests/faults/rebuild_cell.sh``. ``doc/budget.md`` gives the faults check its own line.
+     - ``tests/faults/rebuild_cell.sh`` fails unless the GDS, LEF and extraction are new. Signoff's faults check reports the AMA2 fault caught by logic.
+   * - DR13
+     - The exhaustive run's vector period has no margin over the block's delay, and the budget has no line for the block flow and the exhaustive runs.
+     - medium
+     - ``make exhaustive`` takes the vector period from OpenSTA's longest path on the slow Liberty times 2 (2.5 ns for 1.103 ns) and runs the two corners as two workers. ``doc/budget.md`` gives the block flow and each exhaustive run a line of their own beside the set-up, faults and reserve.
+     - Tests ``test_period_is_twice_the_delay_rounded_up_to_half_a_nanosecond``, ``test_worst_of_two_paths_in_either_order``, ``test_longest_path_on_the_slow_liberty`` (``tests/block/test_period.py``).
+   * - R2-1
+     - Corners after a change. ``make corners`` runs the four corners that CI leaves out, but nothing makes it run again when a cell is added or redrawn. A cell that works at 27 and 125 °C and fails at ss, 3.0 V, -40 °C, where the thick-oxide thresholds are highest, could then be released.
+     - high
+     - Rule: a release is cut only after ``make corners`` passes on the release commit with every cell in its configuration, and the corner rows return to the pending list whenever a cell or the synthesiser changes.
+     - Not built yet. Pending as ``library:review:release_corners``.
+   * - R2-2
+     - EXA and AXA3 inputs. The plan restores only the outputs of the XNOR adders. Where an input port drives the source of a pass transistor, that port's driver charges an internal node, and a Liberty arc measured from an ideal source can't show the delay this adds in a block.
+     - medium
+     - Rule: every input of EXA and AXA3 reaches transistor gates only, with inverters ahead of the pass network, and the added devices are reported with the reason.
+     - Not built yet, because EXA and AXA3 are not designed. Pending as ``library:review:exa_axa3_inputs``.
+   * - R2-3
+     - The block's exhaustive run. The extracted simulation of the routed block is the only proof that the block works after routing, and the plan only lists vectors where the runs disagree, so a missing output, a missing vector or a level between the rails would go unnoticed.
+     - medium
+     - Rule: the run compares every output of the block, the second chain's too once it exists, at every vector and both corners, and fails on any difference, any level between the rails and any missing vector. ``make exhaustive`` follows this rule for the block as built, with its one chain. It reads all five outputs at every vector in Icarus Verilog and at both CI corners in ngspice, and fails on any difference, any level more than 10 % of VDD from a rail and any missing vector. The second chain's outputs join the run when that chain is added.
+     - ``make exhaustive``. Tests in ``tests/block/test_transient.py`` and ``tests/block/test_cli.py`` cover the level band, a short waveform and a run that differs.

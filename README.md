@@ -59,5 +59,5 @@ The kit on this machine has no `sg13g2_fa_1`, so our adders are compared with a 
 | `benches/` | our own SPICE benches: the comparison with the kit's cells |
 | `study/` | the check of the study's Tables 1 and 2 |
 | `signoff/` | the sign-off configurations (CI and corners), the locked limits and the pending list |
-| `doc/` | row template, cells, characterisation, datasheet, corners, the comparison, the block, the study's tables, budget and the review table |
+| `doc/` | row template, cells, characterisation, datasheet, corners, the comparison, the block, the study's tables, budget and the design review table |
 | `tests/` | unit tests, their cases and fixtures, and the fault patches and scripts |
