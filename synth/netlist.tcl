@@ -10,10 +10,10 @@ proc netlist::fail {message} {
 }
 
 # SPICE number with an optional scale suffix, in nm
-proc netlist::to_nm {text where} {
+proc netlist::to_nm {key text where} {
     set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
     if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)$} $text -> number suffix]} {
-        fail "$where: cannot read the value \"$text\""
+        fail "$where: cannot read $key=$text"
     }
     set value $number
     if {$suffix ne ""} {
@@ -64,7 +64,13 @@ proc netlist::load {path cellname} {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
+            if {$inside} {
+                fail "$where: .subckt inside .subckt $cellname"
+            }
             if {[lindex $words 1] eq $cellname} {
+                if {$ended} {
+                    fail "$where: a second .subckt $cellname"
+                }
                 set ports [lrange $words 2 end]
                 set inside 1
             }
@@ -116,13 +122,14 @@ proc netlist::load {path cellname} {
         set type [dict get $models $model]
         set device [dict create name [lindex $words 0] type $type drain $drain gate $gate \
             source $source body $body \
-            w [to_nm [dict get $values w] $where] l [to_nm [dict get $values l] $where] \
+            w [to_nm w [dict get $values w] $where] l [to_nm l [dict get $values l] $where] \
             ng 1 m 1 line $number]
         foreach key {ng m} {
             if {[dict exists $values $key]} {
+                # Decimal digits only, because Tcl reads 010 as octal 8
                 set count [dict get $values $key]
-                if {![string is integer -strict $count] || $count < 1} {
-                    fail "$where: $key must be a whole number of 1 or more"
+                if {![regexp {^[1-9][0-9]*$} $count]} {
+                    fail "$where: $key of [lindex $words 0] is $count, not a whole number of 1 or more"
                 }
                 dict set device $key $count
             }
@@ -154,3 +161,4 @@ proc netlist::load {path cellname} {
     }
     return [dict create name $cellname ports $ports devices $devices]
 }
+

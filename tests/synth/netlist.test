@@ -3,6 +3,19 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 synthtest::stages rules netlist
 
+# Scratch .subckt around the given device lines, which start on line 3
+proc deck {name devices} {
+    set lines [list "* $name" ".subckt $name A Y VDD VSS"]
+    foreach line [split $devices \n] {
+        set line [string trim $line]
+        if {$line ne ""} {
+            lappend lines $line
+        }
+    }
+    lappend lines .ends
+    return [makeFile [join $lines \n] $name.spice]
+}
+
 # Stops
 test netlist-thin-oxide-device-stops {a device that is not sg13_hv_nmos or sg13_hv_pmos stops, naming device and line} -body {
     netlist::load [synthtest::case bad_model.spice] bad_model
@@ -31,6 +44,111 @@ test netlist-missing-vdd-stops {a .subckt without a VDD port stops} -body {
 test netlist-missing-vss-stops {a .subckt without a VSS port stops} -body {
     netlist::load [synthtest::case no_vss.spice] no_vss
 } -returnCodes error -match glob -result {*port VSS is missing from .subckt no_vss}
+
+test netlist-second-subckt-stops {a second .subckt of the cell stops, naming the line} -body {
+    netlist::load [synthtest::case second_subckt.spice] second_subckt
+} -returnCodes error -match glob -result {*second_subckt.spice:6: a second .subckt second_subckt}
+
+test netlist-nested-subckt-stops {a .subckt inside the cell's own stops, naming the line} -body {
+    netlist::load [synthtest::case nested_subckt.spice] nested_subckt
+} -returnCodes error -match glob -result {*nested_subckt.spice:4: .subckt inside .subckt nested_subckt}
+
+test netlist-subckt-absent-stops {a file without the named .subckt stops} -body {
+    netlist::load [synthtest::case inverter.spice] evt_inv_1
+} -returnCodes error -match glob -result {*inverter.spice has no complete .subckt evt_inv_1}
+
+test netlist-no-ends-stops {a .subckt without .ends stops} -body {
+    netlist::load [synthtest::case no_ends.spice] no_ends
+} -returnCodes error -match glob -result {*no_ends.spice has no complete .subckt no_ends}
+
+test netlist-leading-continuation-stops {a continuation line with nothing before it stops, naming the line} -body {
+    netlist::load [synthtest::case continuation_first.spice] continuation_first
+} -returnCodes error -match glob -result {*continuation_first.spice:2: continuation with nothing to continue}
+
+test netlist-unused-port-stops {a port that connects to no device stops, named} -body {
+    netlist::load [synthtest::case unused_port.spice] unused_port
+} -returnCodes error -match glob -result {*port B of unused_port connects to no device}
+
+# Device line limits
+test netlist-six-nodes-stops {a device line with six nodes stops, naming the line} -body {
+    netlist::load [deck six_nodes {
+        XN1 Y A VSS VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+        XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+    }] six_nodes
+} -returnCodes error -match glob -result {*six_nodes.spice:3: a device needs drain, gate, source, body and model: XN1 *}
+
+test netlist-missing-w-stops {a device without w stops, naming the line} -body {
+    netlist::load [deck no_w {
+        XN1 Y A VSS VSS sg13_hv_nmos l=0.45u
+        XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+    }] no_w
+} -returnCodes error -match glob -result {*no_w.spice:3: device XN1 has no w}
+
+test netlist-missing-l-stops {a device without l stops, naming the line} -body {
+    netlist::load [deck no_l {
+        XN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+        XP1 Y A VDD VDD sg13_hv_pmos w=1.2u
+    }] no_l
+} -returnCodes error -match glob -result {*no_l.spice:4: device XP1 has no l}
+
+test netlist-bad-suffix-stops {a value with a suffix that is no SPICE scale stops, naming the line} -body {
+    netlist::load [deck bad_suffix {
+        XN1 Y A VSS VSS sg13_hv_nmos w=0.4x l=0.45u
+        XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+    }] bad_suffix
+} -returnCodes error -match glob -result {*bad_suffix.spice:3: cannot read w=0.4x}
+
+test netlist-zero-fingers-stops {ng=0 stops, naming the line} -body {
+    netlist::load [deck ng_zero {
+        XN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=0
+        XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+    }] ng_zero
+} -returnCodes error -match glob -result {*ng_zero.spice:3: ng of XN1 is 0, not a whole number of 1 or more}
+
+test netlist-zero-multiplier-stops {m=0 stops, naming the line} -body {
+    netlist::load [deck m_zero {
+        XN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+        XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u m=0
+    }] m_zero
+} -returnCodes error -match glob -result {*m_zero.spice:4: m of XP1 is 0, not a whole number of 1 or more}
+
+test netlist-fractional-fingers-stops {ng=1.5 stops, naming the line} -body {
+    netlist::load [deck ng_fraction {
+        XN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1.5
+        XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+    }] ng_fraction
+} -returnCodes error -match glob -result {*ng_fraction.spice:3: ng of XN1 is 1.5, not a whole number of 1 or more}
+
+test netlist-leading-zero-multiplier-stops {m=010 stops rather than reading as octal 8} -body {
+    netlist::load [deck m_octal {
+        XN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u m=010
+        XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+    }] m_octal
+} -returnCodes error -match glob -result {*m_octal.spice:3: m of XN1 is 010, not a whole number of 1 or more}
+
+test netlist-fingers-and-multiplier-read {ng and m of 1 load, and larger values are read as given} -body {
+    set netlist [netlist::load [deck ng_m {
+        XN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+        XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=2 m=3
+    }] ng_m]
+    lmap device [dict get $netlist devices] {
+        list [dict get $device name] [dict get $device ng] [dict get $device m]
+    }
+} -result {{XN1 1 1} {XP1 2 3}}
+
+test netlist-nmos-body-on-vdd-stops {an NMOS body on VDD stops, naming the line} -body {
+    netlist::load [deck nmos_body {
+        XN1 Y A VSS VDD sg13_hv_nmos w=0.6u l=0.45u
+        XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+    }] nmos_body
+} -returnCodes error -match glob -result {*nmos_body.spice:3: body of XN1 is VDD; the row ties it to VSS}
+
+test netlist-pmos-body-on-vss-stops {a PMOS body on VSS stops, naming the line} -body {
+    netlist::load [deck pmos_body {
+        XN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+        XP1 Y A VDD VSS sg13_hv_pmos w=1.2u l=0.45u
+    }] pmos_body
+} -returnCodes error -match glob -result {*pmos_body.spice:4: body of XP1 is VSS; the row ties it to VDD}
 
 # Good netlist
 test netlist-inverter-sizes {the inverter reads with W and L in nm, the PMOS L from a continuation line} -body {

@@ -1,0 +1,6 @@
+* continuation_first: a continuation line before any other line
++ l=0.45u
+.subckt continuation_first A Y VDD VSS
+XN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+.ends

@@ -1,0 +1,4 @@
+* no_ends: the .subckt is never closed
+.subckt no_ends A Y VDD VSS
+XN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u

@@ -1,0 +1,5 @@
+* unused_port: inverter with a port B that meets no device
+.subckt unused_port A B Y VDD VSS
+XN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+.ends
