@@ -159,6 +159,77 @@ proc netlist::load {path cellname} {
             fail "port $port of $cellname connects to no device"
         }
     }
+    check_diffusion $ports $devices
     return [dict create name $cellname ports $ports devices $devices]
 }
 
+# Stop on a non-port diffusion net that meets one terminal, joins NMOS and PMOS unobserved, or has no channel path off the rails to an observed net (a signal port, or the gate of a device without that net on its drain or source)
+proc netlist::check_diffusion {ports devices} {
+    set rails {VDD VSS}
+
+    # Observed nets
+    set observed {}
+    foreach port $ports {
+        if {$port ni $rails} {
+            dict set observed $port 1
+        }
+    }
+    foreach device $devices {
+        set gate [dict get $device gate]
+        if {$gate ne [dict get $device drain] && $gate ne [dict get $device source]} {
+            dict set observed $gate 1
+        }
+    }
+
+    # Terminals, device types and channel neighbours of each diffusion net
+    set terminals {}
+    set types {}
+    set neighbours {}
+    foreach device $devices {
+        set drain [dict get $device drain]
+        set source [dict get $device source]
+        foreach {net other} [list $drain $source $source $drain] {
+            dict lappend terminals $net [dict get $device name]
+            dict set types $net [dict get $device type] 1
+            dict lappend neighbours $net $other
+        }
+    }
+
+    foreach net [dict keys $terminals] {
+        if {$net in $ports || $net in $rails} {
+            continue
+        }
+        set causes {}
+        if {[llength [dict get $terminals $net]] == 1} {
+            lappend causes "meets only one drain or source ([dict get $terminals $net])"
+        }
+        if {[dict size [dict get $types $net]] == 2 && ![dict exists $observed $net]} {
+            lappend causes "joins NMOS and PMOS diffusion but is neither a port nor the gate of another device"
+        }
+        if {![reaches_observed $net $neighbours $observed $rails]} {
+            lappend causes "reaches no port or gate through device channels"
+        }
+        if {[llength $causes] > 0} {
+            fail "net $net [join $causes {, and }]"
+        }
+    }
+}
+
+# Breadth-first search through channels, never entering a rail
+proc netlist::reaches_observed {start neighbours observed rails} {
+    set seen [dict create $start 1]
+    set queue [list $start]
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue net]
+        if {[dict exists $observed $net]} {
+            return 1
+        }
+        foreach next [dict get $neighbours $net] {
+            if {$next ni $rails && ![dict exists $seen $next]} {
+                dict set seen $next 1
+                lappend queue $next
+            }
+        }
+    }
+    return 0
+}

@@ -16,6 +16,15 @@ proc deck {name devices} {
     return [makeFile [join $lines \n] $name.spice]
 }
 
+proc load_case {cell} {
+    set synth::cell $cell
+    try {
+        return [netlist::load [synthtest::case $cell.spice] $cell]
+    } finally {
+        set synth::cell ""
+    }
+}
+
 # Stops
 test netlist-thin-oxide-device-stops {a device that is not sg13_hv_nmos or sg13_hv_pmos stops, naming device and line} -body {
     netlist::load [synthtest::case bad_model.spice] bad_model
@@ -149,6 +158,46 @@ test netlist-pmos-body-on-vss-stops {a PMOS body on VSS stops, naming the line} 
         XP1 Y A VDD VSS sg13_hv_pmos w=1.2u l=0.45u
     }] pmos_body
 } -returnCodes error -match glob -result {*pmos_body.spice:4: body of XP1 is VSS; the row ties it to VDD}
+
+# Unobserved diffusion
+test netlist-unported-output-stops {an inverter with Y off the port list stops on Y, with the cell named} -body {
+    load_case no_y_port
+} -returnCodes error -result {synth no_y_port: netlist: net Y joins NMOS and PMOS diffusion but is neither a port nor the gate of another device, and reaches no port or gate through device channels}
+
+test netlist-dangling-drain-stops {a drain that meets no other drain or source stops, named} -body {
+    load_case dangling_drain
+} -returnCodes error -result {synth dangling_drain: netlist: net d meets only one drain or source (XN2)}
+
+test netlist-unported-transmission-gate-stops {a transmission-gate output off the port list stops, though its channels reach A} -body {
+    load_case tgate_no_y
+} -returnCodes error -result {synth tgate_no_y: netlist: net Y joins NMOS and PMOS diffusion but is neither a port nor the gate of another device}
+
+test netlist-unobserved-nmos-branch-stops {NMOS nodes with two terminals each that reach only VSS and each other stop} -body {
+    load_case nmos_branch
+} -returnCodes error -result {synth nmos_branch: netlist: net x reaches no port or gate through device channels}
+
+test netlist-own-gate-does-not-observe {a node whose only gate is its own diode NMOS stops} -body {
+    load_case diode_only
+} -returnCodes error -result {synth diode_only: netlist: net d joins NMOS and PMOS diffusion but is neither a port nor the gate of another device, and reaches no port or gate through device channels}
+
+test netlist-series-stack-loads {the middle node of an NMOS series stack loads} -body {
+    set netlist [load_case stack2]
+    lmap device [dict get $netlist devices] {
+        list [dict get $device name] [dict get $device drain] [dict get $device source]
+    }
+} -result {{XN1 Y mid} {XN2 mid VSS} {XP1 Y VDD} {XP2 Y VDD}}
+
+test netlist-built-cells-load {every built cell loads, the tap and fill cells without devices} -body {
+    set counts {}
+    foreach cell {evt_inv_1 evt_ema_1 evt_ama2_1 evt_tap evt_fill_1 evt_fill_2 evt_fill_4} {
+        set synth::cell $cell
+        set netlist [netlist::load [file join $synthtest::root cells $cell.spice] $cell]
+        lappend counts $cell [llength [dict get $netlist devices]]
+    }
+    set counts
+} -cleanup {
+    set synth::cell ""
+} -result {evt_inv_1 2 evt_ema_1 28 evt_ama2_1 12 evt_tap 0 evt_fill_1 0 evt_fill_2 0 evt_fill_4 0}
 
 # Good netlist
 test netlist-inverter-sizes {the inverter reads with W and L in nm, the PMOS L from a continuation line} -body {

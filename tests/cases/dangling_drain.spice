@@ -1,0 +1,6 @@
+* dangling_drain: inverter with an NMOS whose drain d meets nothing else
+.subckt dangling_drain A Y VDD VSS
+XN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+XN2 d A Y VSS sg13_hv_nmos w=0.6u l=0.45u
+.ends

@@ -1,0 +1,5 @@
+* no_y_port: inverter with Y left off the port list
+.subckt no_y_port A VDD VSS
+XN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+.ends
