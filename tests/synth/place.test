@@ -8,31 +8,24 @@ rules::load $synthtest::tech [rules::kit_json]
 row::load
 set max_fingers [row::get max_fingers]
 set nmos_window [row::get nmos_max]
+set gat_a3 [rules::get Gat.a3]
 
 proc place_case {cell} {
     place::run [netlist::load [synthtest::case $cell.spice] $cell]
 }
 
-# Columns
-test place-unequal-l-not-shared {a PMOS and an NMOS on one gate with unequal L never share a column} -body {
-    if {[catch {place_case unequal_l} placement]} {
-        return [expr {[regexp {\mL\M} $placement] ? "stopped on L" : "stopped: $placement"}]
-    }
-    set columns 0
-    set shared 0
-    dict for {slot column} [dict get $placement slots] {
-        if {[dict get $column gate] ne "A"} {
-            continue
-        }
-        incr columns
-        set p [dict get $column p]
-        set n [dict get $column n]
-        if {$p ne "" && $n ne "" && [dict get $p l] != [dict get $n l]} {
-            incr shared
-        }
-    }
-    return "$columns columns, $shared shared"
-} -match regexp -result {^(2 columns, 0 shared|stopped on L)$}
+# Unequal L
+test place-unequal-l-not-shared {a PMOS and an NMOS on one gate with unequal L stop placement on the L that is not Gat.a3} -body {
+    place_case unequal_l
+} -returnCodes error -result "synth place: place: line 4: XP1 has L = 400 nm; the row draws every gate at Gat.a3 ($gat_a3 nm)"
+
+test place-gate-drawn-at-device-l {a run with unequal L stops on the L that is not Gat.a3 and leaves no layout} -body {
+    set folder [synthtest::scratch drawn_length [synthtest::case unequal_l.spice]]
+    lassign [synthtest::synth $folder unequal_l] code output
+    set message ""
+    regexp -line {^synth unequal_l: .*$} $output message
+    list $code $message [file exists [file join $folder build mag unequal_l.mag]]
+} -result [list 1 "synth unequal_l: place: line 4: XP1 has L = 400 nm; the row draws every gate at Gat.a3 ($gat_a3 nm)" 0]
 
 # Stacks
 test place-stack-gate-gap {a two-high NMOS stack is drawn with its gates at least Gat.b1 apart} -body {
@@ -71,22 +64,6 @@ test place-stack-gate-gap {a two-high NMOS stack is drawn with its gates at leas
     list [expr {$gap >= $minimum ? "gap at least Gat.b1" : "gap $gap under Gat.b1 $minimum"}] \
         "$between contacts between"
 } -result {{gap at least Gat.b1} {0 contacts between}}
-
-test place-gate-drawn-at-device-l {each gate is drawn at its device's L, or the run stops on L} -body {
-    set folder [synthtest::scratch drawn_length [synthtest::case unequal_l.spice]]
-    lassign [synthtest::synth $folder unequal_l] code output
-    if {$code != 0} {
-        return [expr {[regexp {\mL\M} $output] ? "stopped on L" : "stopped: $output"}]
-    }
-    set mag [file join $folder build mag unequal_l.mag]
-    set widths {}
-    foreach layer {hvnmos hvpmos} {
-        foreach shape [synthtest::shapes [synthtest::mag_rects $mag $layer]] {
-            lappend widths $layer [expr {[lindex $shape 2] - [lindex $shape 0]}]
-        }
-    }
-    return $widths
-} -match regexp -result {^(hvnmos 450 hvpmos 400|stopped on L)$}
 
 # Width limit
 test place-max-fingers-fits {a device that needs exactly max_fingers full fingers places} -body {
