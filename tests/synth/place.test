@@ -14,6 +14,17 @@ proc place_case {cell} {
     place::run [netlist::load [synthtest::case $cell.spice] $cell]
 }
 
+# Widths, height and contact height of the NMOS region of one net
+proc region_heights {cell net} {
+    set result {}
+    foreach region [dict get [place_case $cell] regions] {
+        if {[dict get $region row] eq "n" && [dict get $region net] eq $net} {
+            lappend result [dict filter $region key left_w right_w height contact_height]
+        }
+    }
+    return $result
+}
+
 # Unequal L
 test place-unequal-l-not-shared {a PMOS and an NMOS on one gate with unequal L stop placement on the L that is not Gat.a3} -body {
     place_case unequal_l
@@ -87,5 +98,16 @@ test place-one-step-too-wide-stops {a device 5 nm wider than max_fingers full fi
     }
     place::run $netlist
 } -returnCodes error -match glob -result {*XN1 (W = 2605 nm) is too wide for the row*}
+
+# Region heights
+# A finger under min_width stops in place::fingers, so min_width never
+# decides a region's height and only the two gates are compared.
+test place-region-wider-gate-left {a contacted node between a wider left gate and a narrower right gate is as high as the left and contacted within the right} -body {
+    region_heights stack_left_wide Z
+} -result {{left_w 600 right_w 400 height 600 contact_height 400}}
+
+test place-region-wider-gate-right {a contacted node between a narrower left gate and a wider right gate is as high as the right and contacted within the left} -body {
+    region_heights stack_right_wide Z
+} -result {{left_w 400 right_w 600 height 600 contact_height 400}}
 
 cleanupTests
