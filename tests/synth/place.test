@@ -8,6 +8,7 @@ rules::load $synthtest::tech [rules::kit_json]
 row::load
 set max_fingers [row::get max_fingers]
 set nmos_window [row::get nmos_max]
+set min_width [row::get min_width]
 set gat_a3 [rules::get Gat.a3]
 
 proc place_case {cell} {
@@ -109,5 +110,35 @@ test place-region-wider-gate-left {a contacted node between a wider left gate an
 test place-region-wider-gate-right {a contacted node between a narrower left gate and a wider right gate is as high as the right and contacted within the left} -body {
     region_heights stack_right_wide Z
 } -result {{left_w 400 right_w 600 height 600 contact_height 400}}
+
+# Finger width minimum
+test place-finger-at-min-width-places {a device whose finger is exactly min_width places} -body {
+    set widths {}
+    dict for {slot column} [dict get [place_case narrow_fit] slots] {
+        lappend widths [dict get $column n w]
+    }
+    set widths
+} -result $min_width
+
+test place-finger-under-min-width-stops {a device whose finger is 5 nm under min_width stops, naming the device and both widths} -body {
+    place_case narrow_under
+} -returnCodes error -result "synth place: place: line 3: XN1 gives fingers of [expr {$min_width - 5}] nm, under the $min_width nm a contact needs"
+
+# Gate length
+test place-length-at-gat-a3-places {a device at L = Gat.a3 places with its gate at that L} -body {
+    set lengths {}
+    dict for {slot column} [dict get [place_case length_at] slots] {
+        lappend lengths [dict get $column n l]
+    }
+    set lengths
+} -result $gat_a3
+
+test place-length-over-gat-a3-stops {a device 5 nm longer than Gat.a3 stops, naming the device, its L and Gat.a3} -body {
+    place_case length_over
+} -returnCodes error -result "synth place: place: line 3: XN1 has L = [expr {$gat_a3 + 5}] nm; the row draws every gate at Gat.a3 ($gat_a3 nm)"
+
+test place-length-under-gat-a3-stops {a device 5 nm shorter than Gat.a3 stops, naming the device, its L and Gat.a3} -body {
+    place_case length_under
+} -returnCodes error -result "synth place: place: line 3: XN1 has L = [expr {$gat_a3 - 5}] nm; the row draws every gate at Gat.a3 ($gat_a3 nm)"
 
 cleanupTests
