@@ -10,9 +10,20 @@ set max_fingers [row::get max_fingers]
 set nmos_window [row::get nmos_max]
 set min_width [row::get min_width]
 set gat_a3 [rules::get Gat.a3]
+set default_steps $place::step_limit
 
 proc place_case {cell} {
     place::run [netlist::load [synthtest::case $cell.spice] $cell]
+}
+
+proc place_with_limit {cell limit} {
+    set saved $place::step_limit
+    set place::step_limit $limit
+    try {
+        return [place_case $cell]
+    } finally {
+        set place::step_limit $saved
+    }
 }
 
 # Widths, height and contact height of the NMOS region of one net
@@ -140,5 +151,20 @@ test place-length-over-gat-a3-stops {a device 5 nm longer than Gat.a3 stops, nam
 test place-length-under-gat-a3-stops {a device 5 nm shorter than Gat.a3 stops, naming the device, its L and Gat.a3} -body {
     place_case length_under
 } -returnCodes error -result "synth place: place: line 3: XN1 has L = [expr {$gat_a3 - 5}] nm; the row draws every gate at Gat.a3 ($gat_a3 nm)"
+
+# Search step limit
+# The first complete order of N columns is reached on step N + 1, one step
+# for the empty order and one for each column added.
+test place-step-limit-at-first-order-places {oai21 places with the step limit at the four steps its first complete order takes} -body {
+    dict size [dict get [place_with_limit oai21 4] slots]
+} -result 3
+
+test place-step-limit-one-short-stops {oai21 stops with the step limit one under its first complete order, naming the limit} -body {
+    place_with_limit oai21 3
+} -returnCodes error -result {synth place: place: no column order found within 3 steps}
+
+test place-step-limit-restored {the step limit is back to its default after the tests} -body {
+    set place::step_limit
+} -result $default_steps
 
 cleanupTests
