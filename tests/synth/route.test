@@ -55,7 +55,35 @@ test route-limit-one-round-short-fails {oai21 stops with the round limit one und
 
 test route-limit-zero-stops-with-message {a round limit under one stops with the router's own message} -body {
     route_with_limit 0
-} -returnCodes error -match glob -result {synth oai21: route: *}
+} -returnCodes error -result {synth oai21: route: the round limit is 0; it must be 1 or more}
+
+# Lone terminal group
+# The grid is oai21's from the run above. Gate net A has one column, so one
+# group of channel nodes, and the load of other nets is set on them by hand.
+proc lone_pick {loads} {
+    set group [lindex [dict get [route::groups $::placement $::netlist] A] 0]
+    set candidates [lindex $group 2]
+    if {[llength $candidates] != [llength $loads]} {
+        return "[llength $candidates] candidates for [llength $loads] loads"
+    }
+    array unset route::usage
+    foreach id $candidates load $loads {
+        for {set count 0} {$count < $load} {incr count} {
+            lappend route::usage($id) Y
+        }
+    }
+    lassign [route::net A [list $group] 0.5] nodes edges contacts
+    set chosen [dict keys $nodes]
+    list [llength $chosen] [lsearch $candidates $chosen] [dict get $contacts $chosen]
+}
+
+test route-lone-least-load-last {a lone gate group takes its last candidate when that one carries the least load} -body {
+    lone_pick {2 1 0}
+} -result {1 2 {gate 2}}
+
+test route-lone-least-load-first {a lone gate group takes its first candidate when that one carries the least load} -body {
+    lone_pick {0 1 2}
+} -result {1 0 {gate 2}}
 
 test route-limit-restored {the round limit is back to its default after the tests} -body {
     set route::round_limit
