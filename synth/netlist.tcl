@@ -10,10 +10,10 @@ proc netlist::fail {message} {
 }
 
 # SPICE number with an optional scale suffix, in nm
-proc netlist::to_nm {text where} {
+proc netlist::to_nm {key text where} {
     set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
     if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)$} $text -> number suffix]} {
-        fail "$where: cannot read the value \"$text\""
+        fail "$where: cannot read $key=$text"
     }
     set value $number
     if {$suffix ne ""} {
@@ -64,7 +64,13 @@ proc netlist::load {path cellname} {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
+            if {$inside} {
+                fail "$where: .subckt inside .subckt $cellname"
+            }
             if {[lindex $words 1] eq $cellname} {
+                if {$ended} {
+                    fail "$where: a second .subckt $cellname"
+                }
                 set ports [lrange $words 2 end]
                 set inside 1
             }
@@ -116,13 +122,14 @@ proc netlist::load {path cellname} {
         set type [dict get $models $model]
         set device [dict create name [lindex $words 0] type $type drain $drain gate $gate \
             source $source body $body \
-            w [to_nm [dict get $values w] $where] l [to_nm [dict get $values l] $where] \
+            w [to_nm w [dict get $values w] $where] l [to_nm l [dict get $values l] $where] \
             ng 1 m 1 line $number]
         foreach key {ng m} {
             if {[dict exists $values $key]} {
+                # Decimal digits only, because Tcl reads 010 as octal 8
                 set count [dict get $values $key]
-                if {![string is integer -strict $count] || $count < 1} {
-                    fail "$where: $key must be a whole number of 1 or more"
+                if {![regexp {^[1-9][0-9]*$} $count]} {
+                    fail "$where: $key of [lindex $words 0] is $count, not a whole number of 1 or more"
                 }
                 dict set device $key $count
             }
@@ -152,5 +159,77 @@ proc netlist::load {path cellname} {
             fail "port $port of $cellname connects to no device"
         }
     }
+    check_diffusion $ports $devices
     return [dict create name $cellname ports $ports devices $devices]
+}
+
+# Stop on a non-port diffusion net that meets one terminal, joins NMOS and PMOS unobserved, or has no channel path off the rails to an observed net (a signal port, or the gate of a device without that net on its drain or source)
+proc netlist::check_diffusion {ports devices} {
+    set rails {VDD VSS}
+
+    # Observed nets
+    set observed {}
+    foreach port $ports {
+        if {$port ni $rails} {
+            dict set observed $port 1
+        }
+    }
+    foreach device $devices {
+        set gate [dict get $device gate]
+        if {$gate ne [dict get $device drain] && $gate ne [dict get $device source]} {
+            dict set observed $gate 1
+        }
+    }
+
+    # Terminals, device types and channel neighbours of each diffusion net
+    set terminals {}
+    set types {}
+    set neighbours {}
+    foreach device $devices {
+        set drain [dict get $device drain]
+        set source [dict get $device source]
+        foreach {net other} [list $drain $source $source $drain] {
+            dict lappend terminals $net [dict get $device name]
+            dict set types $net [dict get $device type] 1
+            dict lappend neighbours $net $other
+        }
+    }
+
+    foreach net [dict keys $terminals] {
+        if {$net in $ports || $net in $rails} {
+            continue
+        }
+        set causes {}
+        if {[llength [dict get $terminals $net]] == 1} {
+            lappend causes "meets only one drain or source ([dict get $terminals $net])"
+        }
+        if {[dict size [dict get $types $net]] == 2 && ![dict exists $observed $net]} {
+            lappend causes "joins NMOS and PMOS diffusion but is neither a port nor the gate of another device"
+        }
+        if {![reaches_observed $net $neighbours $observed $rails]} {
+            lappend causes "reaches no port or gate through device channels"
+        }
+        if {[llength $causes] > 0} {
+            fail "net $net [join $causes {, and }]"
+        }
+    }
+}
+
+# Breadth-first search through channels, never entering a rail
+proc netlist::reaches_observed {start neighbours observed rails} {
+    set seen [dict create $start 1]
+    set queue [list $start]
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue net]
+        if {[dict exists $observed $net]} {
+            return 1
+        }
+        foreach next [dict get $neighbours $net] {
+            if {$next ni $rails && ![dict exists $seen $next]} {
+                dict set seen $next 1
+                lappend queue $next
+            }
+        }
+    }
+    return 0
 }

@@ -8,31 +8,47 @@ rules::load $synthtest::tech [rules::kit_json]
 row::load
 set max_fingers [row::get max_fingers]
 set nmos_window [row::get nmos_max]
+set min_width [row::get min_width]
+set gat_a3 [rules::get Gat.a3]
+set default_steps $place::step_limit
 
 proc place_case {cell} {
     place::run [netlist::load [synthtest::case $cell.spice] $cell]
 }
 
-# Columns
-test place-unequal-l-not-shared {a PMOS and an NMOS on one gate with unequal L never share a column} -body {
-    if {[catch {place_case unequal_l} placement]} {
-        return [expr {[regexp {\mL\M} $placement] ? "stopped on L" : "stopped: $placement"}]
+proc place_with_limit {cell limit} {
+    set saved $place::step_limit
+    set place::step_limit $limit
+    try {
+        return [place_case $cell]
+    } finally {
+        set place::step_limit $saved
     }
-    set columns 0
-    set shared 0
-    dict for {slot column} [dict get $placement slots] {
-        if {[dict get $column gate] ne "A"} {
-            continue
-        }
-        incr columns
-        set p [dict get $column p]
-        set n [dict get $column n]
-        if {$p ne "" && $n ne "" && [dict get $p l] != [dict get $n l]} {
-            incr shared
+}
+
+# Widths, height and contact height of the NMOS region of one net
+proc region_heights {cell net} {
+    set result {}
+    foreach region [dict get [place_case $cell] regions] {
+        if {[dict get $region row] eq "n" && [dict get $region net] eq $net} {
+            lappend result [dict filter $region key left_w right_w height contact_height]
         }
     }
-    return "$columns columns, $shared shared"
-} -match regexp -result {^(2 columns, 0 shared|stopped on L)$}
+    return $result
+}
+
+# Unequal L
+test place-unequal-l-not-shared {a PMOS and an NMOS on one gate with unequal L stop placement on the L that is not Gat.a3} -body {
+    place_case unequal_l
+} -returnCodes error -result "synth place: place: line 4: XP1 has L = 400 nm; the row draws every gate at Gat.a3 ($gat_a3 nm)"
+
+test place-gate-drawn-at-device-l {a run with unequal L stops on the L that is not Gat.a3 and leaves no layout} -body {
+    set folder [synthtest::scratch drawn_length [synthtest::case unequal_l.spice]]
+    lassign [synthtest::synth $folder unequal_l] code output
+    set message ""
+    regexp -line {^synth unequal_l: .*$} $output message
+    list $code $message [file exists [file join $folder build mag unequal_l.mag]]
+} -result [list 1 "synth unequal_l: place: line 4: XP1 has L = 400 nm; the row draws every gate at Gat.a3 ($gat_a3 nm)" 0]
 
 # Stacks
 test place-stack-gate-gap {a two-high NMOS stack is drawn with its gates at least Gat.b1 apart} -body {
@@ -72,22 +88,6 @@ test place-stack-gate-gap {a two-high NMOS stack is drawn with its gates at leas
         "$between contacts between"
 } -result {{gap at least Gat.b1} {0 contacts between}}
 
-test place-gate-drawn-at-device-l {each gate is drawn at its device's L, or the run stops on L} -body {
-    set folder [synthtest::scratch drawn_length [synthtest::case unequal_l.spice]]
-    lassign [synthtest::synth $folder unequal_l] code output
-    if {$code != 0} {
-        return [expr {[regexp {\mL\M} $output] ? "stopped on L" : "stopped: $output"}]
-    }
-    set mag [file join $folder build mag unequal_l.mag]
-    set widths {}
-    foreach layer {hvnmos hvpmos} {
-        foreach shape [synthtest::shapes [synthtest::mag_rects $mag $layer]] {
-            lappend widths $layer [expr {[lindex $shape 2] - [lindex $shape 0]}]
-        }
-    }
-    return $widths
-} -match regexp -result {^(hvnmos 450 hvpmos 400|stopped on L)$}
-
 # Width limit
 test place-max-fingers-fits {a device that needs exactly max_fingers full fingers places} -body {
     set netlist [netlist::load [synthtest::case wide_fit.spice] wide_fit]
@@ -110,5 +110,61 @@ test place-one-step-too-wide-stops {a device 5 nm wider than max_fingers full fi
     }
     place::run $netlist
 } -returnCodes error -match glob -result {*XN1 (W = 2605 nm) is too wide for the row*}
+
+# Region heights
+# A finger under min_width stops in place::fingers, so min_width never
+# decides a region's height and only the two gates are compared.
+test place-region-wider-gate-left {a contacted node between a wider left gate and a narrower right gate is as high as the left and contacted within the right} -body {
+    region_heights stack_left_wide Z
+} -result {{left_w 600 right_w 400 height 600 contact_height 400}}
+
+test place-region-wider-gate-right {a contacted node between a narrower left gate and a wider right gate is as high as the right and contacted within the left} -body {
+    region_heights stack_right_wide Z
+} -result {{left_w 400 right_w 600 height 600 contact_height 400}}
+
+# Finger width minimum
+test place-finger-at-min-width-places {a device whose finger is exactly min_width places} -body {
+    set widths {}
+    dict for {slot column} [dict get [place_case narrow_fit] slots] {
+        lappend widths [dict get $column n w]
+    }
+    set widths
+} -result $min_width
+
+test place-finger-under-min-width-stops {a device whose finger is 5 nm under min_width stops, naming the device and both widths} -body {
+    place_case narrow_under
+} -returnCodes error -result "synth place: place: line 3: XN1 gives fingers of [expr {$min_width - 5}] nm, under the $min_width nm a contact needs"
+
+# Gate length
+test place-length-at-gat-a3-places {a device at L = Gat.a3 places with its gate at that L} -body {
+    set lengths {}
+    dict for {slot column} [dict get [place_case length_at] slots] {
+        lappend lengths [dict get $column n l]
+    }
+    set lengths
+} -result $gat_a3
+
+test place-length-over-gat-a3-stops {a device 5 nm longer than Gat.a3 stops, naming the device, its L and Gat.a3} -body {
+    place_case length_over
+} -returnCodes error -result "synth place: place: line 3: XN1 has L = [expr {$gat_a3 + 5}] nm; the row draws every gate at Gat.a3 ($gat_a3 nm)"
+
+test place-length-under-gat-a3-stops {a device 5 nm shorter than Gat.a3 stops, naming the device, its L and Gat.a3} -body {
+    place_case length_under
+} -returnCodes error -result "synth place: place: line 3: XN1 has L = [expr {$gat_a3 - 5}] nm; the row draws every gate at Gat.a3 ($gat_a3 nm)"
+
+# Search step limit
+# The first complete order of N columns is reached on step N + 1, one step
+# for the empty order and one for each column added.
+test place-step-limit-at-first-order-places {oai21 places with the step limit at the four steps its first complete order takes} -body {
+    dict size [dict get [place_with_limit oai21 4] slots]
+} -result 3
+
+test place-step-limit-one-short-stops {oai21 stops with the step limit one under its first complete order, naming the limit} -body {
+    place_with_limit oai21 3
+} -returnCodes error -result {synth place: place: no column order found within 3 steps}
+
+test place-step-limit-restored {the step limit is back to its default after the tests} -body {
+    set place::step_limit
+} -result $default_steps
 
 cleanupTests
