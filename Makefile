@@ -84,7 +84,7 @@ BLOCK_VIEWS := lef/evt_hv_site.lef $(CELLS:%=lef/%.lef) lib/evt_hv_tt_3p30V_27C.
 
 block: build/block/ripple4.gds build/block/ripple4.spice
 
-build/block/ripple4.def: block/flow.tcl block/ripple4.v $(BLOCK_VIEWS)
+build/block/ripple4.def: block/flow.tcl block/ripple4.v synth/row.tcl $(BLOCK_VIEWS)
 	@mkdir -p build/log build/block
 	@start=$$(date +%s); \
 	openroad -no_init -exit block/flow.tcl </dev/null >build/log/block.log 2>&1 \

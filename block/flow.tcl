@@ -5,18 +5,17 @@ set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
 set out [file join $root build block]
 file mkdir $out
 
+# Site, tracks, rails and tap pitch from the row template, which the synthesiser checks against the rules
+source [file join $root synth row.tcl]
+foreach name {site_width row_height track_pitch rail_width tap_pitch} {
+    set $name [expr {[dict get $row::numbers $name] / 1000.0}]
+}
+
 # Core of two rows of 90 sites, 9 sites inside the die at the sides and a row height above and below
-set site_width 0.48
-set row_height 4.20
 set sites 90
 set rows 2
 set margin_x [expr {9 * $site_width}]
 set margin_y $row_height
-
-# The row template's tap spacing: LU.a and LU.b allow 20 um to a tie, less a tap's
-# width and a site either side. tapcell gets half of it, and evt_tap also closes
-# both row ends.
-set tap_spacing 36.0
 
 # Views
 read_lef [file join $kit libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
@@ -39,11 +38,12 @@ initialize_floorplan -site evt_hv_site \
 
 # Tracks on the cells' own grid: Metal2 on the site lines, Metal1 on the cell tracks
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
-    make_tracks $layer -x_offset 0 -x_pitch $site_width -y_offset 0 -y_pitch 0.42
+    make_tracks $layer -x_offset 0 -x_pitch $site_width -y_offset 0 -y_pitch $track_pitch
 }
 
 # Taps
-tapcell -distance [expr {$tap_spacing / 2}] -tapcell_master evt_tap -endcap_master evt_tap
+# tapcell puts its first tap one distance in and then one every two, so it gets half the pitch
+tapcell -distance [expr {$tap_pitch / 2}] -tapcell_master evt_tap -endcap_master evt_tap
 
 # Rails on Metal1, joined by a Metal2 pair over the taps at each end of the rows
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
@@ -51,7 +51,7 @@ add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -power VDD -ground VSS
 define_pdn_grid -name core -pins Metal2
-add_pdn_stripe -grid core -layer Metal1 -width 0.44 -followpins
+add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
 add_pdn_stripe -grid core -layer Metal2 -width 0.30 -spacing 0.42 -offset 0.30 \
     -pitch [expr {$core_x - 4 * $site_width}] -starts_with POWER
 add_pdn_connect -grid core -layers {Metal1 Metal2}

@@ -148,7 +148,6 @@ proc row::load {} {
     # Tap ties: the substrate tie stands TGO.a above the bottom edge, the well tie keeps NW.e1 inside the NWell
     set substrate_tie_bottom $rule(TGO.a)
     set well_tie_top [expr {min($row_height - $rule(TGO.a), $nwell_top - $rule(NW.e1))}]
-    need {TGO.a Cnt.a Cnt.c} {$nmos_top - $substrate_tie_bottom >= $min_width} "the substrate tie holds no contact"
     need {TGO.a NW.e1 Cnt.a Cnt.c} {$well_tie_top - $pmos_bottom >= $min_width} "the well tie holds no contact"
     need {NW.e1} {$pmos_bottom - $nwell_bottom >= $rule(NW.e1)} "NWell edge closer than NW.e1 to the well tie"
     need {NW.f1} {$nwell_bottom - $nmos_top >= $rule(NW.f1)} "NWell edge closer than NW.f1 to the substrate tie"

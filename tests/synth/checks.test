@@ -248,5 +248,15 @@ test checks-well-tie-opening-past-psdb {the same tap stops with pSD.b at 605 nm}
     $child eval {draw_with evt_tap {NW.e1 690 TGO.a 690 pSD.b 605 pSD.k 216000}}
 } -returnCodes error -result {synth evt_tap: draw: the pSD band's opening round the well tie is under pSD.b (pSD.b, pSD.d1, NW.e1)}
 
+# A fifth site puts the tie contact on the site line right of the middle
+test checks-tap-contact-at-limit {with NW.e1 at 810 nm the four-site tap draws its tie contact between the insets} -body {
+    $child eval {draw_with evt_tap {NW.e1 810} {pmos_bottom 2790}}
+    return drawn
+} -result drawn
+
+test checks-tap-contact-past-limit {with NW.e1 at 815 nm the tap grows to five sites and its contact leaves the inset} -body {
+    $child eval {draw_with evt_tap {NW.e1 815} {pmos_bottom 2790}}
+} -returnCodes error -result {synth evt_tap: draw: tap is too narrow for a tie contact NW.e1 inside its edges (NW.e1, Cnt.a, Cnt.c)}
+
 interp delete $child
 cleanupTests

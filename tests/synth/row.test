@@ -19,6 +19,22 @@ proc row_with {args} {
     return $result
 }
 
+# Load the template with some rule values changed, and some numbers
+proc row_with_rules {values {numbers {}}} {
+    set kept_values $rules::values
+    dict for {name value} $values {
+        dict set rules::values $name $value
+    }
+    set row::numbers [dict merge $::kept $numbers]
+    try {
+        return [row::load]
+    } finally {
+        set rules::values $kept_values
+        set row::numbers $::kept
+        row::load
+    }
+}
+
 test row-loads {the committed numbers pass and give ten tracks} -body {
     dict get [row_with] tracks
 } -result 10
@@ -82,5 +98,97 @@ test row-site-lef {the site LEF has the template's size, CLASS CORE and SYMMETRY
     set text [synthtest::read_file $path]
     list [regexp {SIZE 0.480 BY 4.200 ;} $text] [regexp {CLASS CORE ;} $text] [regexp {SYMMETRY Y ;} $text]
 } -result {1 1 1}
+
+# Each check at its limit and just past it. Values at the limit are worked out by
+# hand from the kit's rules and the numbers above (nm).
+#   name                 rules                          numbers                                                    past: error pattern
+set limit_cases {
+    gat-a4               {Gat.a4 450}                   {}                                                         {}
+    gat-a4-past          {Gat.a4 455}                   {}                                                         {*under the PMOS minimum Gat.a4*(Gat.a3, Gat.a4)}
+    cnd-d                {Cnd.d 145}                    {}                                                         {}
+    cnd-d-past           {Cnd.d 150}                    {}                                                         {*can't enclose a poly contact (Gat.a3, Cnt.a, Cnd.d)}
+    gat-b1               {Gat.b1 510}                   {}                                                         {}
+    gat-b1-past          {Gat.b1 515}                   {}                                                         {*gates two sites apart break Gat.b1 (Gat.a3, Gat.b1)}
+    cnt-f-high           {Cnt.f 175}                    {}                                                         {}
+    cnt-f-high-past      {Cnt.f 180}                    {}                                                         {*no room for a contact between two gates (Gat.a3, Cnt.a, Cnt.f)}
+    cnt-f-low            {Cnt.f 95}                     {}                                                         {}
+    cnt-f-low-past       {Cnt.f 90}                     {}                                                         {*a contact at Cnt.f from its gate misses the node's wire*}
+    act-a                {Act.a 300}                    {}                                                         {}
+    act-a-past           {Act.a 305}                    {}                                                         {*the narrowest finger (300) is under Act.a*}
+    act-b                {Act.b 790}                    {}                                                         {}
+    act-b-past           {Act.b 795}                    {}                                                         {*either side of a break is 790 apart, under Act.b*}
+    act-c                {Act.c 340}                    {}                                                         {}
+    act-c-past           {Act.c 345}                    {}                                                         {*diffusion reaches 340 past its last gate, under Act.c*}
+    cnt-b-track          {Cnt.b 260}                    {}                                                         {}
+    cnt-b-track-past     {Cnt.b 265}                    {}                                                         {*contacts one track apart break Cnt.b*}
+    cnt-b-site           {Cnt.b 320}                    {track_pitch 480 row_height 4320 nmos_top 1110 pmos_bottom 2730 nwell_bottom 1800 psd_bottom 1800} {}
+    cnt-b-site-past      {Cnt.b 325}                    {track_pitch 480 row_height 4320 nmos_top 1110 pmos_bottom 2730 nwell_bottom 1800 psd_bottom 1800} {*contacts one site apart break Cnt.b*}
+    track-pitch          {}                             {track_pitch 410 row_height 4100 nmos_top 970 pmos_bottom 2310 nwell_bottom 1640 psd_bottom 1640} {}
+    track-pitch-past     {}                             {track_pitch 405 row_height 4050 nmos_top 960 pmos_bottom 2280 nwell_bottom 1620 psd_bottom 1620} {*Via1 on neighbouring nodes break V1.b*}
+    rail-width           {}                             {rail_width 160}                                           {}
+    rail-width-past      {}                             {rail_width 155}                                           {*rail width 155 is under M1.a*}
+    grid-past            {}                             {rail_width 443}                                           {*rail_width 443 is off the 5 nm grid (grid)}
+    v1-b                 {{V1.b - 2 * M2.c} 220}        {}                                                         {}
+    v1-b-past            {{V1.b - 2 * M2.c} 225}        {}                                                         {*Via1 on neighbouring nodes break V1.b*}
+    m2-a                 {M2.a 210}                     {}                                                         {}
+    m2-a-past            {M2.a 215}                     {}                                                         {*Metal2 wire width 210 is under M2.a*}
+    m2-ends              {{M2.c1 - M2.c} 215}           {}                                                         {}
+    m2-ends-past         {{M2.c1 - M2.c} 220}           {}                                                         {*Metal2 ends two tracks apart break M2.b*}
+    m1-e                 {M1.e 490}                     {}                                                         {}
+    m1-e-past            {M1.e 495}                     {}                                                         {*the first contact track of the n window is kept for a rail by M1.e*}
+    pmos-contact-past    {}                             {pmos_bottom 2375}                                         {*PMOS bottom 2375 puts its first contact off a track*}
+    nmos-window          {TGO.c 690}                    {}                                                         {}
+    nmos-window-past     {TGO.c 695}                    {}                                                         {*NMOS window holds no contact*}
+    pmos-window          {}                             {nwell_past_top -910}                                      {}
+    pmos-window-past     {}                             {nwell_past_top -915}                                      {*PMOS window holds no contact*}
+    channel              {Cnt.e 610}                    {}                                                         {}
+    channel-past         {Cnt.e 615}                    {}                                                         {*no channel track for poly contacts (Cnt.a, Cnt.e)}
+    nw-a                 {NW.a 2800}                    {}                                                         {}
+    nw-a-past            {NW.a 2805}                    {}                                                         {*the NWell band is under NW.a (NW.a)}
+    nw-b                 {NW.b 3360}                    {}                                                         {}
+    nw-b-past            {NW.b 3365}                    {}                                                         {*NWell bands across a VSS rail break NW.b (NW.b)}
+    psd-a                {pSD.a 2520}                   {}                                                         {}
+    psd-a-past           {pSD.a 2525}                   {}                                                         {*the pSD band is under pSD.a (pSD.a)}
+    psd-b-rail           {pSD.b 480}                    {}                                                         {}
+    psd-b-rail-past      {pSD.b 485}                    {}                                                         {*substrate tie implants across a VSS rail break pSD.b*}
+    psd-b-band           {pSD.b 660 TGO.a 400}          {}                                                         {}
+    psd-b-band-past      {pSD.b 665 TGO.a 400}          {}                                                         {*the substrate tie's implant is under pSD.b from the band*}
+    tgo-f                {TGO.f 1920}                   {}                                                         {}
+    tgo-f-past           {TGO.f 1925}                   {}                                                         {*a tap at a row end is under TGO.f*}
+    tgo-a                {TGO.a 620}                    {}                                                         {}
+    tgo-a-past           {TGO.a 625}                    {}                                                         {*a tie NW.e1 inside a row end is under TGO.a from it (NW.e1, TGO.a)}
+    nw-e1                {NW.e1 690}                    {}                                                         {}
+    nw-e1-past           {NW.e1 695}                    {}                                                         {*NWell edge closer than NW.e1 to the well tie (NW.e1)}
+    nw-f1                {NW.f1 690}                    {}                                                         {}
+    nw-f1-past           {NW.f1 695}                    {}                                                         {*NWell edge closer than NW.f1 to the substrate tie (NW.f1)}
+    lu-a                 {LU.a 17660}                   {}                                                         {}
+    lu-a-past            {LU.a 17655}                   {}                                                         {*leave diffusion 17660 from a tie, over LU.a or LU.b*}
+    lu-b                 {LU.b 17660}                   {}                                                         {}
+    lu-b-past            {LU.b 17655}                   {}                                                         {*leave diffusion 17660 from a tie, over LU.a or LU.b*}
+    tap-pitch            {}                             {tap_pitch 40320}                                          {}
+    tap-pitch-past       {}                             {tap_pitch 40800}                                          {*taps 40800 apart leave diffusion 20060 from a tie*}
+    m1-c1                {M1.c1 75}                     {}                                                         {}
+    m1-c1-past           {M1.c1 80}                     {}                                                         {*under a contact pad and a Via1 pad plus M1.b*}
+    m2-b                 {M2.b 270}                     {}                                                         {}
+    m2-b-past            {M2.b 275}                     {}                                                         {*under the Metal2 pitch*}
+    via-side             {{V1.c - M2.c} 20}             {}                                                         {}
+    via-side-past        {{V1.c - M2.c} 25}             {}                                                         {*track pitch under a Via1 pad plus M1.b*}
+    well-tie             {NW.e1 900}                    {pmos_bottom 2790 nwell_past_top -210}                     {}
+    well-tie-past        {NW.e1 900}                    {pmos_bottom 2790 nwell_past_top -215}                     {*the well tie holds no contact*}
+    tap-pitch-off-site   {}                             {tap_pitch 36005}                                          {*tap pitch 36005 is not a whole number of sites}
+}
+
+foreach {name values numbers pattern} $limit_cases {
+    if {$pattern eq ""} {
+        test row-limit-$name "the template loads with rules $values and numbers $numbers" -body {
+            row_with_rules $values $numbers
+            return loads
+        } -result loads
+    } else {
+        test row-limit-$name "the template stops with rules $values and numbers $numbers" -body {
+            row_with_rules $values $numbers
+        } -returnCodes error -match glob -result $pattern
+    }
+}
 
 cleanupTests
