@@ -10,17 +10,17 @@ Every cell sits in one row template, site `evt_hv_site`. The numbers below are f
 | row height | 4.20 µm (10 tracks) | a multiple of the 0.42 µm Metal1 pitch, at most 6.30 µm; the EMA fits at this height |
 | track pitch | 0.42 µm | a contact pad and a Via1 pad plus M1.b |
 | rails | Metal1, 0.44 µm, centred on the top and bottom edges | M1.e; the first track inside each rail carries only that rail's net |
-| NMOS window | diffusion hangs from 0.99 µm down to at most 0.34 µm (W up to 0.65 µm) | TGO.c below it; its first contact row sits on track 2 |
+| NMOS window | diffusion hangs from 0.99 µm down to at most 0.34 µm (W up to 0.65 µm) | TGO.c below it (TGO.a for the tap's tie); its first contact row sits on track 2 |
 | PMOS window | diffusion stands on 2.37 µm, up to 3.86 µm (W up to 1.49 µm) | TGO.c and NW.c1 above it; its first contact row sits on track 6 |
 | NWell | one band from 1.68 µm to 0.28 µm past the top edge | NW.d1 to the NMOS window, NW.c1 around the PMOS window |
 | pSD | one band from 1.68 µm to the top edge | pSD.j1 to the NMOS gates, pSD.i1 around the PMOS gates |
-| ThickGateOx | one band over the whole cell, edge to edge | TGO.a, TGO.c; TGO.e and TGO.f hold once cells abut |
+| ThickGateOx | one band over the whole cell, edge to edge | TGO.a and TGO.c inside it, TGO.f across the row and the tap |
 | channel tracks | tracks 3, 4 and 5 (1.26, 1.68 and 2.10 µm) | Cnt.e from both windows; the gates' poly contacts sit here |
 | pin tracks | Metal2 tracks at every interior site line, tracks 2 to 8 | Via1 with V1.c1 and M2.c1 end caps |
-| taps | `evt_tap` at both ends of every row, then at most 36 µm apart, left edge to left edge | LU.a and LU.b (20 µm from any diffusion to its tie), less a tap's width and a site on either side |
+| tap pitch | `evt_tap` at both ends of every row, then at most 36 µm apart, left edge to left edge | LU.a and LU.b (20 µm from any diffusion to its tie) |
 | fingers | at most 4 for one device | row width of a folded device |
 
-NWell is painted as a layer. ThickGateOx and pSD are drawn through Magic's `MASKHINTS_THKOX` and `MASKHINTS_PSD` properties, because Magic otherwise grows these layers around each device in its GDS output. The bands run from edge to edge, so cells abut in any order and flip about either axis without notches. Rows are flipped in pairs, so the NWell bands of two rows that share a VDD rail overlap.
+NWell is painted as a layer. ThickGateOx and pSD are drawn through Magic's `MASKHINTS_THKOX` and `MASKHINTS_PSD` properties, because Magic otherwise grows these layers around each device in its GDS output. The bands run from edge to edge, so cells abut in any order and flip about either axis without notches. Rows are flipped in pairs, so the NWell bands of two rows that share a VDD rail overlap. Fill cells close every gap in a row, so a ThickGateOx space (TGO.e) never arises and the synthesiser has no TGO.e check; signoff's drc and abutment checks judge it.
 
 ## Cell layout
 
@@ -32,7 +32,15 @@ The routing grid has a node at every slot and track. Metal1 runs both ways, Meta
 
 ## The tap
 
-`evt_tap` is four sites wide. Its N+ well tie fills the PMOS window and its P+ substrate tie the NMOS window, each at least NW.e1 inside both side edges, with contacts strapped to the rails. The pSD band goes round the well tie, pSD.d1 clear of it, so the band stays continuous along the row; a pSD rectangle covers the substrate tie.
+`evt_tap` is four sites wide, the fewest sites that hold a tie contact NW.e1 inside both side edges. Its P+ substrate tie runs from TGO.a (0.27 µm) above the bottom edge, the rule for a diffusion's distance to the ThickGateOx edge, up to the NMOS window's top at 0.99 µm, with contacts on tracks 1 and 2. Its N+ well tie stands on the PMOS window's bottom at 2.37 µm and reaches 3.86 µm, NW.e1 inside the NWell's top. Both ties are strapped to their rails. The pSD band goes round the well tie, pSD.d1 clear of it, so the band stays continuous along the row. A pSD rectangle covers the substrate tie with pSD.c1 to spare.
+
+The tap pitch is a template number too. Between two taps 36 µm apart the farthest diffusion lies (36 − 1.92 + 2 × 0.62) / 2 = 17.66 µm from a tie, inside the 20 µm of LU.a and LU.b. `block/flow.tcl` reads the pitch, the site, the track pitch and the rail width from `synth/row.tcl`, so the block is built on the numbers that were checked.
+
+## Checks against the rules
+
+Every rule in the source table of `synth/rules.tcl` is compared with the geometry it shapes, and a stop names the rules of the check that failed. The template's checks run in `row::load` before any cell is drawn. The drawing checks each diffusion region's full-height part (Gat.d, Act.a), the tap's pSD openings and implant area (pSD.a, pSD.b, pSD.k), and the area of every Metal1, Metal2 and diffusion piece after the cell is painted (M1.d, M2.d, Act.d). For example, two Via1 one track apart on Metal2 make a piece of 0.21 × (0.42 + 2 × 0.145) = 0.149 µm², just over M2.d's 0.144 µm², and the drawing stops if such a piece ever falls under the rule.
+
+`tests/synth/checks.test` draws every built cell without Magic and fails if a rule of the table is not compared (`checks-every-source-rule-compared`). `tests/synth/row.test` and `checks.test` hold a case at and just past each check. Three checks have no such case, because with the kit's rules another check on the same numbers always stops first: the track pitch against a contact pad and a Via1 pad with M1.b (V1.b stops first), M1.e on the PMOS window's first contact track (the NMOS window's stops first), and a tie without a contact track in `draw::ties` (the windows' own checks stop first).
 
 ## Site LEF
 
