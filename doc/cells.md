@@ -12,6 +12,8 @@ Every transistor is a thick-oxide `sg13_hv_nmos` or `sg13_hv_pmos` with L = 0.45
 
 Run: `signoff run signoff/evertemp.toml` on commit 7aa039a, 2026-12-19, 8 cores (SIGNOFF OPEN; drc, abutment, lvs, pex, lef and original pass for every cell above).
 
+The synthesiser reads each netlist strictly and stops with the cell, line and cause named. Besides the device model, sizes and body ties, it checks that every drain and source net goes somewhere. A net that is neither a port nor a rail must meet more than one drain or source, must be seen by a gate of another device if it joins NMOS and PMOS diffusion, and must reach a port or such a gate through device channels without passing a rail. So an inverter whose Y is left off the `.subckt` line stops on Y, while the inner nodes of a series stack (`n1`, `p2` in the EMA) load.
+
 ## evt_inv_1
 
 A single inverter, NMOS 0.40 µm and PMOS 1.20 µm. The thick-oxide PMOS needs about three times the NMOS width for equal rise and fall into four inverters.
