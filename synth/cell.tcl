@@ -1,4 +1,4 @@
-# The cell being built, named in every stage's messages
+# Cell name, failures and rule checks shared by the stages
 
 namespace eval synth {
     variable cell ""
@@ -10,7 +10,8 @@ proc synth::fail {stage message} {
     error "synth $cell: $stage: $message"
 }
 
-# A check against rules: the names are kept, to show which rules the stages compare
+# A check against rules. Its rule names are recorded in checked whether it passes or
+# not, so that the rules the stages compare can be listed against the source table.
 proc synth::need {stage names condition message} {
     variable checked
     foreach name $names {
@@ -34,7 +35,7 @@ proc synth::cell_kind {cellname} {
     return logic
 }
 
-# Paint the cell into the Magic cell being edited, after the rules and template are loaded
+# Cell by kind, into the cell being edited
 proc synth::draw_cell {root cellname} {
     set netlist [netlist::load [file join $root cells $cellname.spice] $cellname]
     set summary ""

@@ -1,9 +1,9 @@
-# Drawing: paints the placed and routed cell into the Magic cell being edited.
+# Painting the placed and routed cell into Magic
 
 namespace eval draw {
     variable painted {}
 
-    # Layers whose pieces have a least area, with the types drawn on them
+    # Least-area rules and their types
     variable area_rules {
         M1.d {metal1}
         M2.d {metal2}
@@ -26,7 +26,7 @@ proc draw::rect {type x1 y1 x2 y2} {
     lappend painted [list $type $x1 $y1 $x2 $y2]
 }
 
-# Rectangles that overlap or share an edge, gathered into pieces
+# Pieces joined by overlap or a shared edge
 proc draw::pieces {rects} {
     set count [llength $rects]
     for {set index 0} {$index < $count} {incr index} {
@@ -60,7 +60,7 @@ proc draw::root {name index} {
     return $index
 }
 
-# Area covered by rectangles, overlaps counted once
+# Union area of rectangles
 proc draw::union_area {rects} {
     set edges {}
     foreach rect $rects {
@@ -93,7 +93,7 @@ proc draw::union_area {rects} {
     return $area
 }
 
-# Every piece of Metal1, Metal2 and diffusion at least its layer's least area
+# Least area of every piece
 proc draw::check_areas {} {
     variable painted
     variable area_rules
@@ -122,13 +122,13 @@ proc draw::y {track} {
     return [expr {$track * [row::get track_pitch]}]
 }
 
-# Magic saves a mask hint given as one string without its values, so that a
-# reloaded .mag grows the layer round each device again. Each coordinate is a word.
+# Pass every coordinate as a word of its own. Magic saves a hint given as one string
+# without its values, and a reloaded .mag then grows the layer round each device again.
 proc draw::mask_hints {name coordinates} {
     property $name {*}[lmap value $coordinates {row::um $value}]
 }
 
-# Rails, wells, implant and oxide bands, outline and LEF properties
+# Rails, bands and LEF properties
 proc draw::frame {width_sites class {psd_band 1}} {
     set width [expr {$width_sites * [row::get site_width]}]
     set height [row::get row_height]
@@ -145,6 +145,7 @@ proc draw::frame {width_sites class {psd_band 1}} {
         mask_hints MASKHINTS_PSD [list 0 [row::get psd_bottom] $width $height]
     }
 
+    # Outline and LEF
     property FIXED_BBOX "0 0 [row::um $width] [row::um $height]"
     property LEFclass $class
     property LEFsite evt_hv_site
@@ -152,7 +153,7 @@ proc draw::frame {width_sites class {psd_band 1}} {
     return $width
 }
 
-# Diffusion rows: NMOS hangs from nmos_top, PMOS stands on pmos_bottom
+# Diffusion band of a row
 proc draw::band {row width} {
     if {$row eq "n"} {
         set top [row::get nmos_top]
@@ -170,7 +171,7 @@ proc draw::contact_type {row} {
     return [expr {$row eq "n" ? "hvndc" : "hvpdc"}]
 }
 
-# Contact centre across: Cnt.f from the nearest gate of its region
+# Contact centre, Cnt.f from a gate
 proc draw::contact_x {region slot} {
     set offset [row::get contact_offset]
     set slots [dict get $region slots]
@@ -183,9 +184,10 @@ proc draw::contact_x {region slot} {
     return [x $slot]
 }
 
+# Diffusion regions
 proc draw::regions {placement} {
-    set half_l [expr {[rules::get Gat.a3] / 2}]
-    set gat_d [rules::get Gat.d]
+    set half_length [expr {[rules::get Gat.a3] / 2}]
+    set poly_space [rules::get Gat.d]
     set reach [expr {[rules::get Cnt.a] / 2 + [rules::get Cnt.c]}]
     foreach region [dict get $placement regions] {
         set row [dict get $region row]
@@ -193,33 +195,34 @@ proc draw::regions {placement} {
         set slots [dict get $region slots]
         set first [lindex $slots 0]
         set last [lindex $slots end]
-        set left_w [dict get $region left_w]
-        set right_w [dict get $region right_w]
+        set left_width [dict get $region left_w]
+        set right_width [dict get $region right_w]
         set height [dict get $region height]
 
-        # Across: from gate edge to gate edge, or past the end contact
+        # Left and right edges
         if {[dict get $region left] ne ""} {
-            set x1 [expr {[x [dict get $region left]] + $half_l}]
+            set x1 [expr {[x [dict get $region left]] + $half_length}]
         } else {
             set x1 [expr {[contact_x $region $first] - $reach}]
         }
         if {[dict get $region right] ne ""} {
-            set x2 [expr {[x [dict get $region right]] - $half_l}]
+            set x2 [expr {[x [dict get $region right]] - $half_length}]
         } else {
             set x2 [expr {[contact_x $region $last] + $reach}]
         }
 
-        # A gate narrower than the region keeps the wider part Gat.d away
+        # Next to a narrower gate the region keeps that gate's width for Gat.d,
+        # because the wider part must stay Gat.d from the poly.
         set inner1 $x1
         set inner2 $x2
-        if {$left_w ne "" && $left_w < $height} {
-            set inner1 [expr {$x1 + $gat_d}]
-            lassign [band $row $left_w] y1 y2
+        if {$left_width ne "" && $left_width < $height} {
+            set inner1 [expr {$x1 + $poly_space}]
+            lassign [band $row $left_width] y1 y2
             rect $type $x1 $y1 $inner1 $y2
         }
-        if {$right_w ne "" && $right_w < $height} {
-            set inner2 [expr {$x2 - $gat_d}]
-            lassign [band $row $right_w] y1 y2
+        if {$right_width ne "" && $right_width < $height} {
+            set inner2 [expr {$x2 - $poly_space}]
+            lassign [band $row $right_width] y1 y2
             rect $type $inner2 $y1 $x2 $y2
         }
         need {Gat.d Act.a} {$inner2 - $inner1 >= [rules::get Act.a]} \
@@ -229,15 +232,16 @@ proc draw::regions {placement} {
     }
 }
 
+# Gate poly and the diffusion under it
 proc draw::gates {placement} {
-    set half_l [expr {[rules::get Gat.a3] / 2}]
+    set half_length [expr {[rules::get Gat.a3] / 2}]
     set endcap [rules::get Gat.c]
     set poly_reach [expr {[rules::get Cnt.a] / 2 + [rules::get Cnd.d]}]
     set channel [row::get channel]
     dict for {slot column} [dict get $placement slots] {
-        set gx [x $slot]
-        set x1 [expr {$gx - $half_l}]
-        set x2 [expr {$gx + $half_l}]
+        set gate_x [x $slot]
+        set x1 [expr {$gate_x - $half_length}]
+        set x2 [expr {$gate_x + $half_length}]
         set bottom [expr {[y [lindex $channel 0]] - $poly_reach}]
         set top [expr {[y [lindex $channel end]] + $poly_reach}]
         foreach row {n p} {
@@ -257,7 +261,7 @@ proc draw::gates {placement} {
     }
 }
 
-# Metal, contacts and vias of every routed net
+# Metal, contacts and vias
 proc draw::wires {placement routing} {
     set half_wire [expr {[rules::get M1.a] / 2}]
     set cut [expr {[rules::get Cnt.a] / 2}]
@@ -271,15 +275,19 @@ proc draw::wires {placement routing} {
 
     dict for {net route} [dict get $routing routes] {
         lassign $route nodes edges contacts
+
+        # Metal1 nodes
         foreach id [dict keys $nodes] {
             lassign [route::coordinates $id] layer slot track
-            set cx [x $slot]
-            set cy [y $track]
+            set centre_x [x $slot]
+            set centre_y [y $track]
             if {$layer == 0} {
-                rect metal1 [expr {$cx - $half_wire}] [expr {$cy - $half_wire}] \
-                    [expr {$cx + $half_wire}] [expr {$cy + $half_wire}]
+                rect metal1 [expr {$centre_x - $half_wire}] [expr {$centre_y - $half_wire}] \
+                    [expr {$centre_x + $half_wire}] [expr {$centre_y + $half_wire}]
             }
         }
+
+        # Wires and vias
         foreach edge $edges {
             lassign $edge a b
             lassign [route::coordinates $a] layer_a slot_a track_a
@@ -297,33 +305,35 @@ proc draw::wires {placement routing} {
                 rect metal1 [expr {$x1 - $half_wire}] [expr {$y1 - $half_wire}] [expr {$x2 + $half_wire}] [expr {$y2 + $half_wire}]
                 if {$slot_a == $slot_b && [dict exists $contacts $a] && [dict exists $contacts $b]
                         && [lindex [dict get $contacts $a] 0] eq "region"} {
-                    # Strap over a column of contacts, at the contacts' own x
-                    set cx [contact_x [lindex $regions [lindex [dict get $contacts $a] 1]] $slot_a]
-                    rect metal1 [expr {$cx - $cut}] [expr {$y1 - $cut_end}] [expr {$cx + $cut}] [expr {$y2 + $cut_end}]
+                    # Strap over a contact column, at the contacts' x
+                    set centre_x [contact_x [lindex $regions [lindex [dict get $contacts $a] 1]] $slot_a]
+                    rect metal1 [expr {$centre_x - $cut}] [expr {$y1 - $cut_end}] [expr {$centre_x + $cut}] [expr {$y2 + $cut_end}]
                 }
             } else {
                 rect metal2 [expr {$x1 - $m2_half}] [expr {$y1 - $m2_half}] [expr {$x2 + $m2_half}] [expr {$y2 + $m2_half}]
             }
         }
+
+        # Poly and diffusion contacts
         dict for {id where} $contacts {
             lassign [route::coordinates $id] layer slot track
-            set cy [y $track]
+            set centre_y [y $track]
             lassign $where kind index
             if {$kind eq "gate"} {
-                set cx [x $slot]
-                rect pc [expr {$cx - $cut}] [expr {$cy - $cut}] [expr {$cx + $cut}] [expr {$cy + $cut}]
-                rect metal1 [expr {$cx - $cut_end}] [expr {$cy - $cut}] [expr {$cx + $cut_end}] [expr {$cy + $cut}]
+                set centre_x [x $slot]
+                rect pc [expr {$centre_x - $cut}] [expr {$centre_y - $cut}] [expr {$centre_x + $cut}] [expr {$centre_y + $cut}]
+                rect metal1 [expr {$centre_x - $cut_end}] [expr {$centre_y - $cut}] [expr {$centre_x + $cut_end}] [expr {$centre_y + $cut}]
             } else {
                 set region [lindex $regions $index]
-                set cx [contact_x $region $slot]
-                rect [contact_type [dict get $region row]] [expr {$cx - $cut}] [expr {$cy - $cut}] [expr {$cx + $cut}] [expr {$cy + $cut}]
-                rect metal1 [expr {$cx - $cut}] [expr {$cy - $cut_end}] [expr {$cx + $cut}] [expr {$cy + $cut_end}]
+                set centre_x [contact_x $region $slot]
+                rect [contact_type [dict get $region row]] [expr {$centre_x - $cut}] [expr {$centre_y - $cut}] [expr {$centre_x + $cut}] [expr {$centre_y + $cut}]
+                rect metal1 [expr {$centre_x - $cut}] [expr {$centre_y - $cut_end}] [expr {$centre_x + $cut}] [expr {$centre_y + $cut_end}]
             }
         }
     }
 }
 
-# Well and substrate ties of the tap cell, NW.e1 inside both side edges
+# Tap cell ties
 proc draw::ties {width} {
     set inset [rules::get NW.e1]
     set cut [expr {[rules::get Cnt.a] / 2}]
@@ -339,6 +349,7 @@ proc draw::ties {width} {
 
     set hints {}
     foreach row {p n} type {hvnsd hvpsd} contact {hvnsc hvpsc} rail {VDD VSS} {
+        # Tie and its contacts
         if {$row eq "n"} {
             set y1 [row::get substrate_tie_bottom]
             set y2 [row::get nmos_top]
@@ -366,12 +377,13 @@ proc draw::ties {width} {
         rect metal1 [expr {$middle - $half_wire}] $from [expr {$middle + $half_wire}] $to
 
         if {$row eq "n"} {
+            # pSD over the substrate tie
             set grow [rules::get pSD.c1]
             set implant [expr {($x2 - $x1 + 2 * $grow) * ($y2 - $y1 + 2 * $grow)}]
             need {pSD.k pSD.c1} {$implant >= [rules::get pSD.k]} "the substrate tie's pSD ($implant nm2) is under pSD.k"
             lappend hints [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
         } else {
-            # The pSD band goes round the well tie, pSD.d1 clear of it
+            # pSD band round the well tie
             set clear [rules::get pSD.d1]
             set band_bottom [row::get psd_bottom]
             need {pSD.a pSD.d1 NW.e1} {$height - $y2 - $clear >= [rules::get pSD.a]} \
@@ -389,7 +401,7 @@ proc draw::ties {width} {
     mask_hints MASKHINTS_PSD $hints
 }
 
-# Port labels in .subckt order: rails on the rails, signals on their pin node
+# Port labels in .subckt order
 proc draw::ports {netlist routing width} {
     set height [row::get row_height]
     set half [expr {[row::get rail_width] / 2}]
@@ -416,10 +428,10 @@ proc draw::ports {netlist routing width} {
             default {
                 set id [dict get $routing pins $port]
                 lassign [route::coordinates $id] layer slot track
-                set cx [x $slot]
-                set cy [y $track]
-                box values [row::um [expr {$cx - $half_wire}]] [row::um [expr {$cy - $half_wire}]] \
-                    [row::um [expr {$cx + $half_wire}]] [row::um [expr {$cy + $half_wire}]]
+                set centre_x [x $slot]
+                set centre_y [y $track]
+                box values [row::um [expr {$centre_x - $half_wire}]] [row::um [expr {$centre_y - $half_wire}]] \
+                    [row::um [expr {$centre_x + $half_wire}]] [row::um [expr {$centre_y + $half_wire}]]
                 set class [expr {[dict exists $drains $port] ? "output" : "input"}]
                 set use signal
             }

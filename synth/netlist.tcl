@@ -1,4 +1,4 @@
-# Netlist reader: one .subckt of hand-written SPICE, thick-oxide devices only.
+# SPICE reader for thick-oxide cells
 
 namespace eval netlist {
     variable models {sg13_hv_nmos n sg13_hv_pmos p}
@@ -9,7 +9,7 @@ proc netlist::fail {message} {
     synth::fail netlist $message
 }
 
-# SPICE number with an optional scale suffix, in nm
+# SPICE value in nm
 proc netlist::to_nm {key text where} {
     set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
     if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)$} $text -> number suffix]} {
@@ -22,7 +22,7 @@ proc netlist::to_nm {key text where} {
     return [expr {round($value * 1e9)}]
 }
 
-# Physical lines with continuations joined, as {line_number text}
+# Logical lines as {line_number text}, continuations joined
 proc netlist::logical_lines {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -47,7 +47,7 @@ proc netlist::logical_lines {path} {
     return $lines
 }
 
-# Read cells/CELL.spice into {name ports devices}
+# One .subckt as {name ports devices}
 proc netlist::load {path cellname} {
     variable models
     variable parameters
@@ -163,11 +163,11 @@ proc netlist::load {path cellname} {
     return [dict create name $cellname ports $ports devices $devices]
 }
 
-# Stop on a non-port diffusion net that meets one terminal, joins NMOS and PMOS unobserved, or has no channel path off the rails to an observed net (a signal port, or the gate of a device without that net on its drain or source)
+# Dangling or unobserved internal diffusion nets
 proc netlist::check_diffusion {ports devices} {
     set rails {VDD VSS}
 
-    # Observed nets
+    # Observed nets, except a gate tied to its own drain or source
     set observed {}
     foreach port $ports {
         if {$port ni $rails} {
@@ -181,7 +181,7 @@ proc netlist::check_diffusion {ports devices} {
         }
     }
 
-    # Terminals, device types and channel neighbours of each diffusion net
+    # Terminals, types and channel neighbours
     set terminals {}
     set types {}
     set neighbours {}
@@ -195,6 +195,7 @@ proc netlist::check_diffusion {ports devices} {
         }
     }
 
+    # Internal nets
     foreach net [dict keys $terminals] {
         if {$net in $ports || $net in $rails} {
             continue
@@ -215,7 +216,7 @@ proc netlist::check_diffusion {ports devices} {
     }
 }
 
-# Breadth-first search through channels, never entering a rail
+# Breadth-first search through channels, off the rails
 proc netlist::reaches_observed {start neighbours observed rails} {
     set seen [dict create $start 1]
     set queue [list $start]

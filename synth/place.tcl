@@ -1,11 +1,9 @@
-# Placement: devices into columns of PMOS over NMOS, then into slots on the site grid.
-#
-# A column pairs a PMOS and an NMOS that share a gate net and L under one
-# straight poly gate. Columns are ordered by a depth-first search for the
-# fewest diffusion breaks and then the shortest net spans, bounded by a count
-# of steps and tried in a fixed order, so one netlist always gives one layout.
-# Slots alternate gate and diffusion on the site pitch, and a break adds one
-# empty slot.
+# Placement splits the devices into fingers and pairs each PMOS finger with an NMOS
+# finger of the same gate net and L, in a column under one straight poly gate. A
+# depth-first search with a step limit orders the columns for the fewest diffusion
+# breaks and then the shortest net spans, trying candidates in a fixed order so that
+# one netlist always gives one layout. Slots then alternate diffusion and gate on the
+# site pitch, and a break leaves one empty slot between two diffusion slots.
 
 namespace eval place {
     variable step_limit 20000
@@ -16,7 +14,7 @@ proc place::fail {message} {
     synth::fail place $message
 }
 
-# Devices split into fingers that fit the diffusion windows
+# Fingers within the diffusion windows
 proc place::fingers {devices} {
     set result {}
     set limit [row::get max_fingers]
@@ -24,33 +22,33 @@ proc place::fingers {devices} {
     foreach device $devices {
         dict with device {}
         set window [row::get [expr {$type eq "n" ? "nmos_max" : "pmos_max"}]]
-        # One straight gate serves both rows, so every gate is Gat.a3 long
-        set row_l [rules::get Gat.a3]
-        if {$l != $row_l} {
-            fail "line $line: $name has L = $l nm; the row draws every gate at Gat.a3 ($row_l nm)"
+        # Every gate is drawn Gat.a3 long, because one straight poly serves both rows
+        set gate_length [rules::get Gat.a3]
+        if {$l != $gate_length} {
+            fail "line $line: $name has L = $l nm; the row draws every gate at Gat.a3 ($gate_length nm)"
         }
         set count [expr {max($ng, ($w + $window - 1) / $window)}]
         if {$count > $limit} {
             fail "line $line: $name (W = $w nm) is too wide for the row: it needs $count fingers of at most $window nm, and the template allows $limit"
         }
         set grid [rules::get grid]
-        set finger_w [expr {$grid * round($w / double($grid * $count))}]
-        if {$finger_w < $min_width} {
-            fail "line $line: $name gives fingers of $finger_w nm, under the $min_width nm a contact needs"
+        set finger_width [expr {$grid * round($w / double($grid * $count))}]
+        if {$finger_width < $min_width} {
+            fail "line $line: $name gives fingers of $finger_width nm, under the $min_width nm a contact needs"
         }
         for {set copy 0} {$copy < $m} {incr copy} {
             for {set index 0} {$index < $count} {incr index} {
                 set left [expr {$index % 2 ? $drain : $source}]
                 set right [expr {$index % 2 ? $source : $drain}]
                 lappend result [dict create device $name type $type gate $gate \
-                    left $left right $right w $finger_w l $l]
+                    left $left right $right w $finger_width l $l]
             }
         }
     }
     return $result
 }
 
-# Pair the k-th PMOS with the k-th NMOS of the same gate net and L
+# PMOS and NMOS pairs by gate net and L
 proc place::columns {fingers} {
     set columns {}
     set taken {}
@@ -75,6 +73,8 @@ proc place::columns {fingers} {
         lappend columns [dict create gate [dict get $finger gate] p $finger n $partner]
         incr index
     }
+
+    # Unpaired NMOS
     set index 0
     foreach finger $fingers {
         if {[dict get $finger type] eq "n" && ![dict exists $taken $index]} {
@@ -85,7 +85,7 @@ proc place::columns {fingers} {
     return $columns
 }
 
-# Nets on the left and right of a column's row, with its orientation bit
+# Left and right nets of one row
 proc place::ends {column row flip} {
     set finger [dict get $column $row]
     if {$finger eq ""} {
@@ -111,7 +111,7 @@ proc place::orientations {column} {
     return $result
 }
 
-# 1 when a row has devices on both sides with different nets
+# Diffusion break between two columns
 proc place::breaks {left left_flips right right_flips} {
     foreach row {p n} flip_index {0 1} {
         set a [ends $left $row [lindex $left_flips $flip_index]]
@@ -123,6 +123,7 @@ proc place::breaks {left left_flips right right_flips} {
     return 0
 }
 
+# Column order of least cost
 proc place::search {columns} {
     variable step_limit
     variable best
@@ -138,7 +139,7 @@ proc place::search {columns} {
     return $best
 }
 
-# Signal nets of a column in one orientation
+# Signal nets of a column
 proc place::column_nets {column flips} {
     set nets [list [dict get $column gate]]
     foreach row {p n} flip_index {0 1} {
@@ -147,7 +148,7 @@ proc place::column_nets {column flips} {
     return [lsearch -all -inline -not -regexp [lsort -unique $nets] {^(VDD|VSS)$}]
 }
 
-# Cost is breaks first, then the summed span of the nets in columns
+# One step of the depth-first search
 proc place::extend {columns sequence cost last_seen} {
     variable step_limit
     variable best
@@ -165,6 +166,8 @@ proc place::extend {columns sequence cost last_seen} {
         }
         return
     }
+
+    # Candidates by added cost
     set used {}
     foreach entry $sequence {
         dict set used [lindex $entry 0] 1
@@ -202,7 +205,7 @@ proc place::extend {columns sequence cost last_seen} {
     }
 }
 
-# Slots from the column order. Returns {slots regions width_sites breaks}
+# Slots and diffusion regions in column order
 proc place::slots {columns order} {
     set slots [dict create]
     set regions {}
@@ -234,7 +237,7 @@ proc place::slots {columns order} {
                 lset regions $open($row) $region
             } else {
                 if {$open($row) ne ""} {
-                    # Left region ends at the first slot of the junction
+                    # Left region ends at the first slot
                     set region [lindex $regions $open($row)]
                     dict set region slots [range_list [lindex [dict get $region slots] 0] $first]
                     lset regions $open($row) $region
@@ -271,7 +274,7 @@ proc place::range_list {from to} {
     return $result
 }
 
-# Heights and contact needs of the regions
+# Region heights and contacts
 proc place::finish {placement netlist} {
     set slots [dict get $placement slots]
     set counts {}
@@ -302,6 +305,7 @@ proc place::finish {placement netlist} {
         set net [dict get $region net]
         dict set region height [tcl::mathfunc::max $min_width {*}$widths]
         dict set region contact_height [tcl::mathfunc::min {*}$widths]
+        # Only the inner node of a series stack goes without a contact
         dict set region contact [expr {$net in $ports || [dict exists $gates $net]
             || [dict get $counts $net] > 1 || [dict get $region left] eq "" || [dict get $region right] eq ""}]
         lappend finished $region

@@ -1,11 +1,9 @@
-# Routing: a negotiated-congestion maze router on the cell's grid.
-#
-# Nodes sit on the site pitch across and the track pitch up, on Metal1 and
-# Metal2, joined by Via1. Metal2 runs across only at a high cost. Each net joins
-# its terminal groups (a gate's channel nodes, a diffusion region's contact
-# nodes, a rail) one at a time by Dijkstra from its tree. Rounds repeat with
-# growing penalties on shared nodes until no node is shared or the round
-# limit is reached. Nets go in a fixed order, so the result is repeatable.
+# The router is a negotiated-congestion maze router on a grid of Metal1 and Metal2
+# nodes, at the site pitch across and the track pitch up. Each net joins its terminal
+# groups (a gate's channel nodes, a region's contact nodes, a rail) one at a time,
+# by a Dijkstra search from the tree built so far. Rounds repeat in a fixed net order
+# with growing penalties on shared nodes, until no node is shared or the round limit
+# is reached.
 
 namespace eval route {
     variable round_limit 40
@@ -85,7 +83,7 @@ proc route::heap_pop {} {
     return $top
 }
 
-# Terminal groups of every net: {net {{kind where candidates} ...}}
+# Terminal groups as {net {{kind where candidates} ...}}
 proc route::groups {placement netlist} {
     set rail_only [row::get rail_only]
     set channel [row::get channel]
@@ -120,7 +118,7 @@ proc route::groups {placement netlist} {
     return $groups
 }
 
-# Tracks where a contact fits in the part of a region that every gate reaches
+# Contact tracks within every gate's width
 proc route::contact_tracks {region} {
     set reach [expr {[rules::get Cnt.a] / 2 + [rules::get Cnt.c]}]
     set height [dict get $region contact_height]
@@ -134,6 +132,7 @@ proc route::contact_tracks {region} {
     return [row::tracks_within $bottom $top $reach]
 }
 
+# Links as {id kind}, kind 0 for a plain step, 1 for a Via1, 2 for Metal2 across
 proc route::neighbours {id} {
     variable columns
     variable tracks
@@ -168,7 +167,8 @@ proc route::neighbours {id} {
     return $result
 }
 
-# Nodes where another net already sits, with Metal2's vertical neighbours
+# Other nets on a node. A Metal2 node also counts the nodes above and below it,
+# because Metal2 ends of two nets must be two tracks apart (M2.b).
 proc route::others {id net} {
     variable usage
     set count 0
@@ -196,8 +196,8 @@ proc route::allowed {id net} {
     return 1
 }
 
-# One Dijkstra search from the tree to the nearest node of an open group
-proc route::search {net sources targets pressure novia} {
+# Dijkstra search from the tree to an open group
+proc route::search {net sources targets pressure no_via} {
     variable heap_keys
     variable heap_values
     variable history
@@ -226,22 +226,25 @@ proc route::search {net sources targets pressure novia} {
             }
             return [lreverse $path]
         }
-        foreach {next via} $links($id) {
+        foreach {next kind} $links($id) {
             if {![allowed $next $net]} {
                 continue
             }
-            if {$via == 1 && ([dict exists $novia $id] || [dict exists $novia $next])} {
+            if {$kind == 1 && ([dict exists $no_via $id] || [dict exists $no_via $next])} {
                 continue
             }
-            # Metal2 runs up and down; across it costs more, to leave
-            # the block router its Metal2 tracks
-            set base [expr {$next >= $layer_size ? ($via == 2 ? 6.0 : 2.0) : 1.0}]
-            if {$via == 1} {
+
+            # A Metal2 step across has three times the base cost of one up or down,
+            # because a run across blocks the vertical Metal2 tracks of the block router.
+            set base [expr {$next >= $layer_size ? ($kind == 2 ? 6.0 : 2.0) : 1.0}]
+            if {$kind == 1} {
                 set base [expr {$base + 2.0}]
             }
             if {[info exists terminal($next)] && ![dict exists $targets $next]} {
                 set base [expr {$base + 1.0}]
             }
+
+            # Negotiated cost
             set step [expr {($base + $history($next)) * (1.0 + $pressure * [others $next $net])}]
             set total [expr {$here + $step}]
             if {![info exists cost($next)] || $total < $cost($next)} {
@@ -254,7 +257,7 @@ proc route::search {net sources targets pressure novia} {
     return {}
 }
 
-# Route one net: returns {nodes edges contacts}
+# One net as {nodes edges contacts}
 proc route::net {net groups pressure} {
     variable rails
     variable layer_size
@@ -287,7 +290,7 @@ proc route::net {net groups pressure} {
         set seed [list 0 $first]
     }
     if {[dict size $open] == 0} {
-        # A lone terminal: its least congested candidate
+        # A lone group takes its least loaded node
         set best ""
         foreach id $tree {
             set load [others $id $net]
@@ -300,23 +303,24 @@ proc route::net {net groups pressure} {
     }
     set vias {}
     while {[dict size $open] > 0} {
-        # No contact under a Via1, and no Via1 on a contact
+        # Contacts and Via1 kept apart
         set targets {}
-        set novia $contacts
+        set no_via $contacts
         dict for {index group} $open {
             foreach id [lindex $group 2] {
                 if {![dict exists $vias $id]} {
                     dict set targets $id $index
-                    dict set novia $id 1
+                    dict set no_via $id 1
                 }
             }
         }
         if {[info exists seed]} {
             foreach id $tree {
-                dict set novia $id 1
+                dict set no_via $id 1
             }
         }
-        set path [search $net $tree $targets $pressure $novia]
+
+        set path [search $net $tree $targets $pressure $no_via]
         if {$path eq ""} {
             fail "net $net can't reach its terminals"
         }
@@ -380,7 +384,7 @@ proc route::conflicts {} {
     return $shared
 }
 
-# Prepare the grid and route every net. Returns {columns tracks routes}
+# Every net, in negotiation rounds
 proc route::run {placement netlist} {
     variable columns [dict get $placement last_slot]
     variable tracks [row::get tracks]
@@ -399,6 +403,7 @@ proc route::run {placement netlist} {
     array unset links
     array set usage {}
 
+    # Grid and rails
     for {set id 0} {$id < 2 * $layer_size} {incr id} {
         set history($id) 0.0
         set links($id) [neighbours $id]
@@ -419,6 +424,8 @@ proc route::run {placement netlist} {
     if {$round_limit < 1} {
         fail "the round limit is $round_limit; it must be 1 or more"
     }
+
+    # Terminals
     set groups [groups $placement $netlist]
     dict for {net list} $groups {
         foreach group $list {
@@ -427,6 +434,8 @@ proc route::run {placement netlist} {
             }
         }
     }
+
+    # Rounds
     set order [net_order $groups $netlist]
     set routes {}
     set pressure 0.5
@@ -447,6 +456,8 @@ proc route::run {placement netlist} {
         }
         set pressure [expr {$pressure * 1.6}]
     }
+
+    # Nets still sharing
     set nets {}
     dict for {id owners} $shared {
         foreach owner $owners {
@@ -456,7 +467,7 @@ proc route::run {placement netlist} {
     fail "nets [lsort [dict keys $nets]] still share nodes after $round_limit rounds"
 }
 
-# Ports first, then the rest by first use in the netlist
+# Ports first, then netlist order
 proc route::net_order {groups netlist} {
     set order {}
     foreach net [concat [dict get $netlist ports] [lmap device [dict get $netlist devices] {
@@ -480,12 +491,13 @@ proc route::free_m2 {id net} {
     return [expr {[others $id $net] == 0}]
 }
 
-# After routing: more contacts where the region has room, minimum Metal1
-# area, and a Via1 place on every pin
+# Extra contacts, Metal1 area and pins
 proc route::finish {routes groups placement netlist rounds} {
     variable tracks
     variable usage
     variable layer_size
+
+    # More contacts along each region
     set result {}
     dict for {net route} $routes {
         lassign $route nodes edges contacts
@@ -517,7 +529,7 @@ proc route::finish {routes groups placement netlist rounds} {
         dict set result $net [list $nodes $edges $contacts]
     }
 
-    # Metal1 pieces of one node grow by a free neighbour
+    # One-node Metal1 pieces grown (M1.d)
     dict for {net route} $result {
         lassign $route nodes edges contacts
         foreach piece [m1_pieces $nodes $edges] {
@@ -543,7 +555,8 @@ proc route::finish {routes groups placement netlist rounds} {
         dict set result $net [list $nodes $edges $contacts]
     }
 
-    # Pins need a node without a contact and with Metal2 room for a Via1
+    # Every pin needs a Metal1 node without a contact and with Metal2 room for a Via1,
+    # because the block router reaches the pin through a Via1.
     set pins {}
     foreach port [dict get $netlist ports] {
         if {$port in {VDD VSS}} {
@@ -613,7 +626,7 @@ proc route::pin_room {id net} {
     return [free_m2 [expr {$id + $layer_size}] $net]
 }
 
-# Metal1 connected pieces of a net
+# Connected Metal1 pieces
 proc route::m1_pieces {nodes edges} {
     variable layer_size
     array set parent {}

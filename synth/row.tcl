@@ -1,5 +1,4 @@
-# Row template: the numbers fixed once for every cell, checked against the rules.
-# Positions are in nm from the cell's bottom-left corner.
+# Row template, in nm from the cell's bottom-left corner
 
 namespace eval row {
     variable numbers {
@@ -26,7 +25,7 @@ proc row::need {names condition message} {
     uplevel 1 [list synth::need row $names $condition $message]
 }
 
-# Check the numbers against the rules and derive the rest of the template
+# Template checks and derived numbers
 proc row::load {} {
     variable numbers
     variable template
@@ -44,7 +43,7 @@ proc row::load {} {
     set via_rules [list {V1.a + 2 * M2.c} {V1.c1 - M2.c} {V1.c - M2.c}]
     set length $rule(Gat.a3)
 
-    # Every number on the kit's grid
+    # Numbers on the grid
     foreach name {site_width row_height track_pitch rail_width nmos_top pmos_bottom nwell_bottom
                   nwell_past_top psd_bottom tap_pitch} {
         need grid {[set $name] % $rule(grid) == 0} "$name [set $name] is off the $rule(grid) nm grid"
@@ -63,7 +62,7 @@ proc row::load {} {
     need {Gat.a3 Cnt.a Cnd.d} {$length >= $rule(Cnt.a) + 2 * $rule(Cnd.d)} \
         "a gate $length wide can't enclose a poly contact"
 
-    # Horizontal pitch
+    # Row height and horizontal pitch
     need {} {$row_height % $track_pitch == 0} "row height $row_height is not a multiple of the track pitch $track_pitch"
     need {} {$row_height <= 6300} "row height $row_height is over 6300"
     need [concat M1.b $via_rules] {$site_width >= $via_pad_long + $rule(M1.b)} \
@@ -79,7 +78,7 @@ proc row::load {} {
     need {Gat.a3 Cnt.a Cnt.f} {$contact_offset >= 0 && $contact_offset <= $rule(Cnt.a) / 2} \
         "a contact at Cnt.f from its gate misses the node's wire"
 
-    # Diffusion ends: a region past its last gate reaches Cnt.c beyond the contact
+    # Diffusion ends and breaks
     set reach [expr {$rule(Cnt.a) / 2 + $rule(Cnt.c)}]
     set extension [expr {$site_width - $contact_offset + $reach - $length / 2}]
     need {Act.c Gat.a3 Cnt.a Cnt.c Cnt.f} {$extension >= $rule(Act.c)} \
@@ -96,14 +95,14 @@ proc row::load {} {
     need {M1.a} {$rail_width >= $rule(M1.a)} "rail width $rail_width is under M1.a"
     set tracks [expr {$row_height / $track_pitch}]
 
-    # Vias and Metal2 of one net on neighbouring nodes, and of two nets two tracks apart
+    # Via1 and Metal2
     need {{V1.a + 2 * M2.c} {V1.b - 2 * M2.c}} {min($site_width, $track_pitch) - $via >= $via_space} \
         "Via1 on neighbouring nodes break V1.b"
     need [concat M2.a $via_rules] {$m2_width >= $rule(M2.a)} "Metal2 wire width $m2_width is under M2.a"
     need {M2.b {V1.a + 2 * M2.c} {M2.c1 - M2.c}} {2 * $track_pitch - 2 * $m2_end >= $rule(M2.b)} \
         "Metal2 ends two tracks apart break M2.b"
 
-    # Tracks next to a rail carry only that rail's net (M1.e)
+    # Rail-only tracks (M1.e)
     set rail_only {}
     for {set track 1} {$track < $tracks} {incr track} {
         set y [expr {$track * $track_pitch}]
@@ -137,7 +136,7 @@ proc row::load {} {
     need {TGO.a TGO.c Gat.b Gat.c Cnt.a Cnt.c} {$nmos_max >= $min_width} "NMOS window holds no contact"
     need {TGO.a TGO.c NW.c1 Gat.b Gat.c Cnt.a Cnt.c} {$pmos_max >= $min_width} "PMOS window holds no contact"
 
-    # Bands: NWell and pSD meet their mirror image across a shared VSS rail
+    # NWell, pSD and ThickGateOx bands
     set nwell_top [expr {$row_height + $nwell_past_top}]
     need {NW.a} {$nwell_top - $nwell_bottom >= $rule(NW.a)} "the NWell band is under NW.a"
     need {NW.b} {2 * $nwell_bottom >= $rule(NW.b)} "NWell bands across a VSS rail break NW.b"
@@ -145,7 +144,7 @@ proc row::load {} {
     need {pSD.b} {2 * $psd_bottom >= $rule(pSD.b)} "pSD bands across a VSS rail break pSD.b"
     need {TGO.f} {$row_height >= $rule(TGO.f)} "the ThickGateOx band is under TGO.f"
 
-    # Tap ties: the substrate tie stands TGO.a above the bottom edge, the well tie keeps NW.e1 inside the NWell
+    # Tap ties
     set substrate_tie_bottom $rule(TGO.a)
     set well_tie_top [expr {min($row_height - $rule(TGO.a), $nwell_top - $rule(NW.e1))}]
     need {TGO.a Cnt.a Cnt.c} {$nmos_top - $substrate_tie_bottom >= $min_width} "the substrate tie holds no contact"
@@ -157,7 +156,7 @@ proc row::load {} {
     need {pSD.b pSD.c1} {$psd_bottom - $nmos_top - $rule(pSD.c1) >= $rule(pSD.b)} \
         "the substrate tie's implant is under pSD.b from the band"
 
-    # Taps: NW.e1 inside both side edges, and every diffusion within LU.a and LU.b of a tie
+    # Tap width and pitch
     set tap_sites [expr {(2 * $rule(NW.e1) + $min_width + $site_width - 1) / $site_width}]
     set tap_width [expr {$tap_sites * $site_width}]
     need {NW.e1 TGO.a} {$rule(NW.e1) >= $rule(TGO.a)} "a tie NW.e1 inside a row end is under TGO.a from it"
@@ -167,10 +166,11 @@ proc row::load {} {
     need {LU.a LU.b NW.e1 Cnt.a Cnt.c} {$farthest <= min($rule(LU.a), $rule(LU.b))} \
         "taps $tap_pitch apart leave diffusion $farthest from a tie, over LU.a or LU.b"
 
-    # Channel tracks where a poly contact keeps Cnt.e from both windows
+    # Poly contact tracks
     set channel [tracks_within $nmos_top $pmos_bottom [expr {$rule(Cnt.a) / 2 + $rule(Cnt.e)}]]
     need {Cnt.a Cnt.e} {[llength $channel] > 0} "no channel track for poly contacts"
 
+    # Template
     set template [dict merge $numbers [dict create \
         tracks $tracks rail_only $rail_only channel $channel \
         nmos_max $nmos_max pmos_max $pmos_max min_width $min_width \
@@ -181,7 +181,7 @@ proc row::load {} {
     return $template
 }
 
-# Interior tracks whose contact stays reach inside bottom and top
+# Interior tracks with a contact inside bottom and top
 proc row::tracks_within {bottom top reach} {
     variable numbers
     set pitch [dict get $numbers track_pitch]

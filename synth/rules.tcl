@@ -1,15 +1,10 @@
-# Rule values for the synthesiser, in nm (areas in nm2).
-#
-# Values come from two files of the kit: the drc section of the Magic tech
-# file as loaded, and the KLayout rule values that the kit's deck reads.
-# Each value is filed under the whole bracketed rule name of its message, and
-# only statements whose every layer field can hold a type we draw are read.
+# Rule values in nm (areas in nm2) from the kit's Magic tech file and KLayout deck
 
 namespace eval rules {
     variable values
     variable origin
 
-    # Which file each rule is read from
+    # Source of each rule
     variable source {
         Act.a magic  Act.b magic  Act.c magic  Act.d magic
         Gat.a3 magic  Gat.a4 magic  Gat.b magic  Gat.c magic  Gat.d magic
@@ -27,7 +22,7 @@ namespace eval rules {
         LU.a klayout  LU.b klayout  grid klayout
     }
 
-    # Tile types that our layouts contain
+    # Tile types we draw
     variable drawn {
         hvnmos hvnfet hvntransistor hvpmos hvpfet hvptransistor
         hvndiff hvndiffusion hvndif hvpdiff hvpdiffusion hvpdif
@@ -41,7 +36,7 @@ namespace eval rules {
         metal2 m2 met2 nwell nw
     }
 
-    # Statement grammar: where the layer fields and the value sit
+    # Layer fields and value of each statement
     variable grammar {
         width       {fields {0} value 1}
         maxwidth    {fields {0} value 1}
@@ -69,7 +64,7 @@ proc rules::read_text {path} {
     return $text
 }
 
-# Tech file with its include lines expanded
+# Tech file, includes expanded
 proc rules::expand {path {depth 0}} {
     if {$depth > 8} {
         fail "include nesting too deep at $path"
@@ -89,7 +84,7 @@ proc rules::expand {path {depth 0}} {
     return $lines
 }
 
-# Logical statements of one section, continuation lines joined
+# Statements of one section
 proc rules::section {lines name} {
     set inside 0
     set statements {}
@@ -135,7 +130,7 @@ proc rules::aliases {lines} {
     return $table
 }
 
-# Type names in a layer field, aliases expanded; "~" marks a complement
+# Type names of a layer field, or ~ for a complement
 proc rules::field_types {field aliases {depth 0}} {
     if {[string first ~ $field] >= 0} {
         return ~
@@ -172,6 +167,9 @@ proc rules::is_drawn {field aliases} {
 }
 
 # One drc statement as {name value}, or {} when it is not ours
+# The whole bracketed text at the end of the message is the name, so that a composite
+# such as "V1.a + 2 * M2.c" keeps a value of its own. A statement is read only when
+# every layer field can hold a type we draw.
 proc rules::parse_statement {statement aliases} {
     variable grammar
     if {![regexp {^(\S+)\s+(.*?)\s*"([^"]*)"?\s*$} $statement -> keyword body message]} {
@@ -189,7 +187,7 @@ proc rules::parse_statement {statement aliases} {
     }
     set words [regexp -all -inline {\S+} $body]
     if {$keyword eq "widespacing"} {
-        # types1 width [runlength] types2 distance
+        # widespacing types1 width [runlength] types2 distance
         set index 1
         while {$index < [llength $words] && [string is integer -strict [lindex $words $index]]} {
             incr index
@@ -215,7 +213,7 @@ proc rules::parse_statement {statement aliases} {
     return [list $name $value]
 }
 
-# nm per unit of the drc section: lambda from cifoutput, over the drc scalefactor
+# nm per drc unit
 proc rules::drc_unit {lines drc_statements} {
     set lambda ""
     foreach statement [section $lines cifoutput] {
@@ -274,7 +272,7 @@ proc rules::read_klayout {jsonfile} {
             continue
         }
         set name [regsub {_} $key .]
-        # Area rules are in um2, the rest in um
+        # Areas in um2, the rest in um
         if {[regexp {^(Act\.d|M1\.d|M2\.d|pSD\.k|pSD\.l|Gat\.e)$} $name]} {
             dict set found $name [expr {round($value * 1e6)}]
         } else {
@@ -284,7 +282,7 @@ proc rules::read_klayout {jsonfile} {
     return $found
 }
 
-# Load both sources and keep the rules that the source table names
+# Rules of the source table
 proc rules::load {techfile jsonfile} {
     variable values
     variable origin
