@@ -19,7 +19,11 @@ proc netlist::to_nm {key text where} {
     if {$suffix ne ""} {
         set value [expr {$number * [dict get $scales [string tolower $suffix]]}]
     }
-    return [expr {round($value * 1e9)}]
+    set nm [expr {round($value * 1e9)}]
+    if {$nm < 1} {
+        fail "$where: $key=$text is under 1 nm"
+    }
+    return $nm
 }
 
 # Logical lines as {line_number text}, continuations joined

@@ -93,6 +93,28 @@ test netlist-missing-w-stops {a device without w stops, naming the line} -body {
     }] no_w
 } -returnCodes error -match glob -result {*no_w.spice:3: device XN1 has no w}
 
+test netlist-width-at-one-nm-reads {a width of 1 nm reads as 1 nm} -body {
+    set netlist [netlist::load [deck one_nm {
+        XN1 Y A VSS VSS sg13_hv_nmos w=1n l=0.45u
+        XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+    }] one_nm]
+    dict get [lindex [dict get $netlist devices] 0] w
+} -result 1
+
+test netlist-width-under-one-nm-stops {a width that rounds to 0 nm stops, naming the line} -body {
+    netlist::load [deck under_nm {
+        XN1 Y A VSS VSS sg13_hv_nmos w=0.4n l=0.45u
+        XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+    }] under_nm
+} -returnCodes error -match glob -result {*under_nm.spice:3: w=0.4n is under 1 nm}
+
+test netlist-negative-length-stops {a negative length stops, naming the line} -body {
+    netlist::load [deck negative_l {
+        XN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+        XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=-0.45u
+    }] negative_l
+} -returnCodes error -match glob -result {*negative_l.spice:4: l=-0.45u is under 1 nm}
+
 test netlist-missing-l-stops {a device without l stops, naming the line} -body {
     netlist::load [deck no_l {
         XN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u
