@@ -12,6 +12,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 .PHONY: all cells extract lib corners compare datasheet verilog lef views block exhaustive test study signoff caught check \
 	pending clean
 
+# A recipe that fails leaves no target behind
+.DELETE_ON_ERROR:
+
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CI_CORNERS := tt_3p30V_27C ss_3p00V_125C
