@@ -20,7 +20,7 @@ Every cell sits in one row template, site `evt_hv_site`. The numbers below are f
 | taps | `evt_tap` at both ends of every row, then at most 36 µm apart, left edge to left edge | LU.a and LU.b (20 µm from any diffusion to its tie), less a tap's width and a site on either side |
 | fingers | at most 4 for one device | row width of a folded device |
 
-NWell is painted as a layer. ThickGateOx and pSD are drawn through Magic's `MASKHINTS_THKOX` and `MASKHINTS_PSD` properties, because Magic otherwise grows these layers around each device in its GDS output. The bands run from edge to edge, so cells abut in any order and flip about either axis without notches. Rows are flipped in pairs, so the NWell bands of two rows that share a VDD rail overlap.
+NWell is painted as a layer. ThickGateOx and pSD are drawn through Magic's `MASKHINTS_THKOX` and `MASKHINTS_PSD` properties, because Magic otherwise grows these layers around each device in its GDS output. The hints are saved in the .mag as separate coordinates, and a .mag reloaded in Magic writes the same GDS as the synthesiser did (`tests/synth/test_reload.py` compares the two layer by layer for every built cell). The bands run from edge to edge, so cells abut in any order and flip about either axis without notches. Rows are flipped in pairs, so the NWell bands of two rows that share a VDD rail overlap.
 
 ## Cell layout
 
