@@ -103,7 +103,8 @@ test views-crash-after-gds-leaves-none {Magic stopping just after the GDS write 
 # make on a scratch root, with Magic replaced by a command that writes the GDS and fails
 proc make_with_failing_magic {folder} {
     set fake [synthtest::case magic_writes_gds_and_fails.sh]
-    set code [catch {exec make -C $folder "MAGIC=sh $fake" build/gds/inverter.gds 2>@1} output]
+    set code [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL LC_ALL=C \
+        make -C $folder "MAGIC=sh $fake" build/gds/inverter.gds 2>@1} output]
     list $code $output
 }
 
@@ -116,7 +117,7 @@ test views-make-deletes-failed-target {make deletes a GDS that a failed synthesi
         [file exists [file join $folder build gds inverter.gds]]
 } -result {1 1 0}
 
-test views-make-without-delete-on-error-keeps-target {the test above sees a Makefile without .DELETE_ON_ERROR} -setup {
+test views-make-without-delete-on-error-keeps-target {without .DELETE_ON_ERROR the failed GDS stays, so the test above can fail} -setup {
     set folder [synthtest::scratch keep_on_error [synthtest::case inverter.spice]]
     set makefile [file join $folder Makefile]
     file copy [file join $synthtest::root Makefile] $makefile
