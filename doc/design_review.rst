@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design reviews of the library plan and, for each, the fix and the test or run in this project that would fail if the fault came back. Rows DR1 to DR13 come from the plan's design review, and rows R2-1 to R2-3 from a second reading of the plan, whose cases each held for the plan as written.
+This table holds the findings of the design reviews of the library plan and, for each, the fix and the test or run in this project that would fail if the fault came back. Rows DR1 to DR13 come from the plan's design review, rows R2-1 to R2-3 from a second reading of the plan, whose cases each held for the plan as written, and rows L1 to L11 from the first review of the synthesiser and cells that had landed.
 
 A finding is high when a cell or the library is wrong or can't be built or signed off, medium when a check or figure can be wrong or can miss a fault, and low when only cost, budget or convenience is at stake.
 
@@ -40,7 +40,7 @@ Tests are tcltest cases in ``tests/synth/`` and ``tests/faults/`` and pytest cas
      - The relaxed-spacing fault can catch nothing, because old views of ``evt_inv_1`` can stand in for a cell that was never rebuilt.
      - medium
      - The fault lowers only the thick-oxide Cnt.f statement, the synthesiser deletes a cell's views before it starts, and ``tests/faults/relaxed_tech.sh`` fails unless ``evt_inv_1`` was rebuilt.
-     - Tests ``rules-thick-oxide-cnt-f-lowered``, ``views-failed-run-leaves-none``. The fault run fails drc on ``evt_inv_1``/Cnt.f, which ``make caught`` checks. Signoff's own verdict on the fault is pending (``evertemp:faults:relaxed_spacing``).
+     - Tests ``rules-thick-oxide-cnt-f-lowered``, ``views-failed-run-leaves-none``, ``views-crash-after-gds-leaves-none``. The fault run fails drc on ``evt_inv_1``/Cnt.f, which ``make caught`` checks. Signoff's own verdict on the fault is pending (``evertemp:faults:relaxed_spacing``).
    * - DR6
      - ngspice can't load the kit's models, so no cell can be characterised.
      - high
@@ -59,8 +59,8 @@ Tests are tcltest cases in ``tests/synth/`` and ``tests/faults/`` and pytest cas
    * - DR9
      - OpenROAD leaves row ends untapped, so the block can break the latch-up rules LU.a and LU.b.
      - high
-     - ``block/flow.tcl`` gives ``tapcell`` ``evt_tap`` as its end cap and half the template's 36 µm spacing.
-     - In the run of commit 155812b both rows have end caps at both ends and taps 17.28 µm apart, and signoff's routed check passes the block's DRC (LU.a and LU.b among its rules) and LVS.
+     - ``block/flow.tcl`` gives ``tapcell`` ``evt_tap`` as its end cap and half the template's tap pitch (36 µm), which it reads from ``synth/row.tcl``. ``row::load`` checks the pitch against LU.a and LU.b.
+     - In the run of commit 155812b both rows have end caps at both ends and taps 17.28 µm apart, and signoff's routed check passes the block's DRC (LU.a and LU.b among its rules) and LVS. Tests ``row-limit-tap-pitch``, ``row-limit-tap-pitch-past``, ``row-limit-lu-a-past``, ``row-limit-lu-b-past``.
    * - DR10
      - Rebuilt Verilog differs after each characterisation, so signoff's rebuilt check fails.
      - high
@@ -96,3 +96,58 @@ Tests are tcltest cases in ``tests/synth/`` and ``tests/faults/`` and pytest cas
      - medium
      - Rule: the run compares every output of the block, the second chain's too once it exists, at every vector and both corners, and fails on any difference, any level between the rails and any missing vector. ``make exhaustive`` follows this rule for the block as built, with its one chain. It reads all five outputs at every vector in Icarus Verilog and at both CI corners in ngspice, and fails on any difference, any level more than 10 % of VDD from a rail and any missing vector. The second chain's outputs join the run when that chain is added.
      - ``make exhaustive``. Tests in ``tests/block/test_transient.py`` and ``tests/block/test_cli.py`` cover the level band, a short waveform and a run that differs.
+   * - L1
+     - The saved ``.mag`` loses the ThickGateOx and pSD bands, because the mask hints were passed to ``property`` as one string. A reloaded ``evt_tap`` then fails TGO.e, and abutment fails TGO.e and pSD.b.
+     - high
+     - ``draw::mask_hints`` passes every coordinate as a word of its own.
+     - ``tests/synth/test_reload.py``: every built ``.mag`` reloaded in Magic writes GDS equal to the built one layer by layer (KLayout XOR), and ``test_hint_as_one_string_is_caught`` plants the old call in a copy and sees layers 14/0 and 44/0 differ.
+   * - L2
+     - Rules named as bounds were read but never compared (TGO.a, TGO.f, LU.a, LU.b, M2.a), and others sat unused in the source table (Act.a to Act.d, Gat.a4, Cnt.b, M1.d, M2.d, NW.a, NW.b, NW.f1, pSD.b, pSD.k). A Metal2 piece with two vias (0.149 µm²) met M2.d only by chance.
+     - medium
+     - Every rule of the source table is compared where the drawing depends on it: template limits in ``row::load``, the tap's implants in ``draw::ties``, and the area of every Metal1, Metal2 and diffusion piece in ``draw::check_areas``. TGO.e, which no drawing depends on, left the table.
+     - Tests ``checks-every-source-rule-compared``, ``checks-two-via-metal2-area``, ``checks-metal2-area-past-limit`` and a case at and just past each check in ``row.test`` and ``checks.test``.
+   * - L3
+     - A net that reaches only diffusion builds without complaint, so an inverter without Y on its ``.subckt`` line passes LVS against the same netlist.
+     - medium
+     - The netlist stage stops on a drain or source net that meets one terminal, or joins NMOS and PMOS unobserved, or reaches no port or gate through device channels.
+     - Tests ``netlist-unported-output-stops``, ``netlist-dangling-drain-stops``, ``netlist-unported-transmission-gate-stops``, ``netlist-unobserved-nmos-branch-stops``, ``netlist-series-stack-loads``, ``netlist-built-cells-load``.
+   * - L4
+     - Error text before the netlist is read names no cell (``synth : rules: PDK_ROOT is not set``).
+     - low
+     - ``synth::run`` sets the cell's name first, and every stage's message comes from ``synth::fail``.
+     - Test ``views-no-pdk-root-names-cell``.
+   * - L5
+     - A Magic crash after the GDS write leaves a target that make treats as current.
+     - medium
+     - ``views::write`` writes all three views under ``build/tmp`` and moves them into place with the GDS last, and the Makefile has ``.DELETE_ON_ERROR``.
+     - Tests ``views-crash-after-gds-leaves-none``, ``views-make-deletes-failed-target``, ``views-make-without-delete-on-error-keeps-target``.
+   * - L6
+     - The tap's substrate tie was placed by TGO.c, which governs gates. Lowering TGO.c from 0.34 to 0.31 µm moved only the tie, which stayed legal, so the fault draw's survivor was caught by nothing.
+     - medium
+     - The tie stands TGO.a above the bottom edge, the rule for a diffusion's distance to the ThickGateOx edge.
+     - Tests ``checks-substrate-tie-at-tgo-a``, ``checks-substrate-tie-follows-tgo-a``, ``checks-tgo-c-lowered-draws-the-same``. Rebuilt in Magic with TGO.c at 0.31 µm, all seven cells gave GDS equal to the clean build by KLayout XOR, so the fault is now equivalent; before the fix the tap's diffusion and pSD moved.
+   * - L7
+     - Dead code in the router and drawing, and the loop that finds contact tracks written three times.
+     - low
+     - The dead variables are gone, and ``row::tracks_within`` serves the channel, the regions' contacts and the tap's ties.
+     - No test of its own. The layouts stayed equal by KLayout XOR after the change.
+   * - L8
+     - Limits with no case just past them, choices of a greatest or least with no test in both orders, and tests that accepted either of two behaviours.
+     - medium
+     - Each limit of the template, netlist, placement and router gets a case at it and just past it, region heights and the lone terminal's least-loaded node are tested in both orders, and the unequal-L tests assert the stop.
+     - ``row.test``, ``netlist.test``, ``place.test``, ``route.test`` and ``checks.test``. ``doc/row.md`` names the three checks that another check always reaches first.
+   * - L9
+     - The LEF carried ``NOWIREEXTENSIONATPIN``, which OpenROAD reports as obsolete, and the tap and fill cells were plain CORE.
+     - low
+     - ``views::tidy_lef`` drops the statement, the tap is ``CORE WELLTAP`` and the fill cells ``CORE SPACER``, and ``lef/`` was regenerated.
+     - Tests ``views-lef-conventions`` and ``views-tidy-lef``. Signoff's lef and rebuilt checks pass every built cell.
+   * - L10
+     - The review's results sat in two documents in two folders, without severity.
+     - low
+     - This one table.
+     - None needed.
+   * - L11
+     - Most comments in ``synth/`` were full sentences, files opened by listing their steps, and names such as ``r(L)``, ``gx`` and ``cx`` were short.
+     - low
+     - Comments reworked to labels with a sentence only where the code surprises, and whole-word names.
+     - The layouts stayed equal after the change (``.mag`` files compared without their timestamps).
