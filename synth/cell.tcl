@@ -25,6 +25,15 @@ proc synth::need {stage names condition message} {
     }
 }
 
+# Root of a union-find array in the caller
+proc synth::find_root {name index} {
+    upvar 1 $name parent
+    while {$parent($index) != $index} {
+        set index $parent($index)
+    }
+    return $index
+}
+
 proc synth::cell_kind {cellname} {
     if {[regexp {_tap$} $cellname]} {
         return tap

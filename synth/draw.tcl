@@ -39,25 +39,15 @@ proc draw::pieces {rects} {
             set across [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
             set up [expr {min($ay2, $by2) - max($ay1, $by1)}]
             if {$across >= 0 && $up >= 0 && $across + $up > 0} {
-                set root_a [root parent $a]
-                set root_b [root parent $b]
-                set parent($root_a) $root_b
+                set parent([synth::find_root parent $a]) [synth::find_root parent $b]
             }
         }
     }
     set pieces {}
     for {set index 0} {$index < $count} {incr index} {
-        dict lappend pieces [root parent $index] [lindex $rects $index]
+        dict lappend pieces [synth::find_root parent $index] [lindex $rects $index]
     }
     return [dict values $pieces]
-}
-
-proc draw::root {name index} {
-    upvar 1 $name parent
-    while {$parent($index) != $index} {
-        set index $parent($index)
-    }
-    return $index
 }
 
 # Union area of rectangles

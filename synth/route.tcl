@@ -638,20 +638,12 @@ proc route::m1_pieces {nodes edges} {
     foreach edge $edges {
         lassign $edge a b
         if {$a < $layer_size && $b < $layer_size} {
-            set parent([find_root parent $a]) [find_root parent $b]
+            set parent([synth::find_root parent $a]) [synth::find_root parent $b]
         }
     }
     set pieces {}
     foreach id [lsort -integer [array names parent]] {
-        dict lappend pieces [find_root parent $id] $id
+        dict lappend pieces [synth::find_root parent $id] $id
     }
     return [dict values $pieces]
-}
-
-proc route::find_root {name id} {
-    upvar 1 $name parent
-    while {$parent($id) != $id} {
-        set id $parent($id)
-    }
-    return $id
 }

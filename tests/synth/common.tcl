@@ -121,41 +121,19 @@ proc synthtest::mag_rects {path layer} {
 
 # Bounding boxes of touching rectangles, left to right
 proc synthtest::shapes {rects} {
-    set count [llength $rects]
-    for {set index 0} {$index < $count} {incr index} {
-        set parent($index) $index
-    }
-    for {set a 0} {$a < $count} {incr a} {
-        lassign [lindex $rects $a] ax1 ay1 ax2 ay2
-        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
-            lassign [lindex $rects $b] bx1 by1 bx2 by2
-            set x_overlap [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
-            set y_overlap [expr {min($ay2, $by2) - max($ay1, $by1)}]
-            if {$x_overlap >= 0 && $y_overlap >= 0 && $x_overlap + $y_overlap > 0} {
-                set parent([find_root parent $a]) [find_root parent $b]
-            }
+    variable root
+    foreach {command stage} {::synth::find_root cell ::draw::pieces draw} {
+        if {[info commands $command] eq ""} {
+            uplevel #0 [list source [file join $root synth $stage.tcl]]
         }
     }
     set boxes {}
-    for {set index 0} {$index < $count} {incr index} {
-        set top [find_root parent $index]
-        lassign [lindex $rects $index] x1 y1 x2 y2
-        if {[dict exists $boxes $top]} {
-            lassign [dict get $boxes $top] bx1 by1 bx2 by2
-            set x1 [expr {min($x1, $bx1)}]
-            set y1 [expr {min($y1, $by1)}]
-            set x2 [expr {max($x2, $bx2)}]
-            set y2 [expr {max($y2, $by2)}]
-        }
-        dict set boxes $top [list $x1 $y1 $x2 $y2]
+    foreach piece [draw::pieces $rects] {
+        set x1 [tcl::mathfunc::min {*}[lmap rect $piece {lindex $rect 0}]]
+        set y1 [tcl::mathfunc::min {*}[lmap rect $piece {lindex $rect 1}]]
+        set x2 [tcl::mathfunc::max {*}[lmap rect $piece {lindex $rect 2}]]
+        set y2 [tcl::mathfunc::max {*}[lmap rect $piece {lindex $rect 3}]]
+        lappend boxes [list $x1 $y1 $x2 $y2]
     }
-    return [lsort -integer -index 0 [dict values $boxes]]
-}
-
-proc synthtest::find_root {name index} {
-    upvar 1 $name parent
-    while {$parent($index) != $index} {
-        set index $parent($index)
-    }
-    return $index
+    return [lsort -integer -index 0 $boxes]
 }
