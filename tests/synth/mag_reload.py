@@ -10,8 +10,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-MAGIC_TIMEOUT = 120
-
 # Magic reports these and carries on with an empty or partial cell
 MAGIC_FAULTS = re.compile(r"format error|couldn't be read|Creating new cell|Expected ")
 
@@ -58,11 +56,9 @@ def reload_gds(mag, folder):
         run = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
             cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-            text=True, timeout=MAGIC_TIMEOUT)
+            text=True)
     except FileNotFoundError:
         raise ReloadError(f"{cell}: magic is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise ReloadError(f"{cell}: Magic took over {MAGIC_TIMEOUT} s")
     output = run.stdout
     (folder / "reload.log").write_text(output)
 

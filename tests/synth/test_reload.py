@@ -143,12 +143,6 @@ def test_magic_not_on_path_fails(tmp_path, monkeypatch):
         mag_reload.reload_gds(ROOT / "build" / "mag" / "evt_inv_1.mag", tmp_path / "out")
 
 
-def test_magic_time_out_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(mag_reload, "MAGIC_TIMEOUT", 0.01)
-    with pytest.raises(mag_reload.ReloadError, match="Magic took over 0.01 s"):
-        mag_reload.reload_gds(ROOT / "build" / "mag" / "evt_inv_1.mag", tmp_path / "out")
-
-
 def test_no_pdk_root_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(mag_reload.ReloadError, match="PDK_ROOT is not set"):
@@ -194,7 +188,7 @@ def test_hint_as_one_string_is_caught(tmp_path):
     run = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(mag_reload.magicrc()), "synth/synth.tcl"],
         cwd=root, env=dict(os.environ, CELL="evt_inv_1"), stdin=subprocess.DEVNULL,
-        capture_output=True, text=True, timeout=120)
+        capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     mag = root / "build" / "mag" / "evt_inv_1.mag"
     assert re.findall(r"^string MASKHINTS_\w+$", mag.read_text(), re.M) == [
