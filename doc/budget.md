@@ -1,18 +1,20 @@
 # Budget
 
-CI must finish within 60 minutes on a two-core machine. The figures below are measured, and each names its run. The whole of `.ci/run` took 794 s on a clean clone of commit f2ec32e pinned to two cores (`taskset -c 0,1`, empty HOME, 2026-12-19), and the table takes its stage times from that run unless it names another.
+CI must finish within 60 minutes on a two-core machine. The figures below are measured, and each names its run. The whole of `.ci/run` took 880 s on a clean clone of commit 1ade78b pinned to two cores (`taskset -c 0,1`, empty HOME, 2026-12-20), and the table takes its stage times from that run unless it names another.
 
 | Stage | Budget on two cores | Measured | Run |
 | --- | --- | --- | --- |
 | set-up in `.ci/run` | 3 min | 0.05 s with every package present (apt-get and pip are not called) | the package check of `.ci/run`, 2026-12-19, 8 cores |
-| synthesise every cell | 4 min | 12 s for the seven cells, one after another | the two-core CI run |
-| extract and characterise both corners | 14 min | 4 s extraction and 166 s characterisation | the two-core CI run |
-| route the block and run its exhaustive vectors | 8 min | 39 s block flow, about 1 s stream and extraction, 361 s exhaustive runs | the two-core CI run |
-| compare with the kit's adder | 1 min, taken from the reserve | 34 s, kit extraction included | the two-core CI run |
-| unit tests and study | 2 min | 47 s (52 tcltest and 430 pytest cases), study under 1 s | the two-core CI run |
-| `signoff run` without faults | 12 min | 93 s | the two-core CI run, its 128 s less the 35 s of the faults check |
-| faults | 7 min | 35 s for both faults | the two-core CI run |
+| synthesise every cell | 4 min | 21 s for the seven cells, one after another | the two-core CI run |
+| extract and characterise both corners | 14 min | 4 s extraction and 171 s characterisation | the two-core CI run |
+| route the block and run its exhaustive vectors | 8 min | 50 s block flow, about 1 s stream and extraction, 412 s exhaustive runs | the two-core CI run |
+| compare with the kit's adder | 1 min, taken from the reserve | 32 s, kit extraction included | the two-core CI run |
+| unit tests and study | 2 min | 82 s (202 tcltest and 458 pytest cases), study under 1 s | the two-core CI run |
+| `signoff run` without faults | 12 min | 75 s | the two-core CI run, its 105 s less the 30 s of the faults check |
+| faults | 7 min | 30 s for both faults | the two-core CI run |
 | reserve | 9 min | | |
+
+The synthesiser's tcltest cases take about 40 of the 82 s. Most of it is `tests/synth/checks.test`, which draws every built cell twice without Magic (once with the kit's rules and once with TGO.c lowered), and the EMA's routing takes about 9 s of each drawing.
 
 ## The block
 
@@ -20,14 +22,14 @@ CI must finish within 60 minutes on a two-core machine. The figures below are me
 
 `make exhaustive` runs Icarus Verilog first and then the two ngspice corners as two workers, one thread each. In the two-core CI runs the runs took:
 
-| Run | Commit 155812b | Commit f2ec32e |
-| --- | --- | --- |
-| Icarus Verilog, 512 vectors | under 0.1 s | under 0.1 s |
-| ngspice tt_3p30V_27C, 512 vectors at 2.5 ns | 336 s | 356 s |
-| ngspice ss_3p00V_125C, 512 vectors at 2.5 ns | 307 s | 327 s |
-| the whole of `make exhaustive`, with the path comparison | 342 s | 361 s |
+| Run | Commit 155812b | Commit f2ec32e | Commit 1ade78b |
+| --- | --- | --- | --- |
+| Icarus Verilog, 512 vectors | under 0.1 s | under 0.1 s | under 0.1 s |
+| ngspice tt_3p30V_27C, 512 vectors at 2.5 ns | 336 s | 356 s | 407 s |
+| ngspice ss_3p00V_125C, 512 vectors at 2.5 ns | 307 s | 327 s | 377 s |
+| the whole of `make exhaustive`, with the path comparison | 342 s | 361 s | 412 s |
 
-Neither the block nor the exhaustive run changed between the two commits. The ngspice time hardly depends on the maximum step, because most steps fall on the input edges. The slow corner took 320 s with a 0.5 ns maximum step and 323 s with 0.25 ns, each on a core of its own (`taskset`, commit 155812b, the step set by a script that imports the module, 2026-12-19), against 307 s with the 0.1 ns that the run uses. A second chain of adders will add devices to the same two runs, and we will measure its cost when it lands, because the stage already takes 6.7 of its 8 minutes.
+Neither the block nor the exhaustive run changed between the first two commits. On 1ade78b the tap's substrate tie is taller and has one more contact, and the block's extraction differs from that of f2ec32e only in a few capacitances in their fifth digit, with the same 84 devices. We have not found the cause of the longer ngspice runs, and with them the stage takes 7.7 of its 8 minutes. The ngspice time hardly depends on the maximum step, because most steps fall on the input edges. The slow corner took 320 s with a 0.5 ns maximum step and 323 s with 0.25 ns, each on a core of its own (`taskset`, commit 155812b, the step set by a script that imports the module, 2026-12-19), against 307 s with the 0.1 ns that the run uses. A second chain of adders will add devices to the same two runs, and we will measure its cost when it lands.
 
 ## Synthesis per cell
 
@@ -45,7 +47,7 @@ The EMA is well under the 60 s we allow it on one core. Most of its time is the 
 
 ## Faults
 
-Each fault rebuilds only its own cell. The relaxed-spacing fault rebuilds `evt_inv_1` with the copied tech file, and signoff then runs drc on the copy. The AMA2 fault patches `cells/evt_ama2_1.spice`, rebuilds and extracts `evt_ama2_1` (8.4 s on 8 cores, including a 1 s wait that keeps the file times apart), and signoff then runs logic on the copy. Both together took 36 s of the faults check in the two-core CI run above.
+Each fault rebuilds only its own cell. The relaxed-spacing fault rebuilds `evt_inv_1` with the copied tech file, and signoff then runs drc on the copy. The AMA2 fault patches `cells/evt_ama2_1.spice`, rebuilds and extracts `evt_ama2_1` (8.4 s on 8 cores, including a 1 s wait that keeps the file times apart), and signoff then runs logic on the copy. Both together took 30 s of the faults check in the two-core CI run of commit 1ade78b.
 
 ## Characterisation per cell
 
