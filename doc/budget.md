@@ -29,7 +29,7 @@ The synthesiser's tcltest cases take about 40 of the 82 s. Most of it is `tests/
 | ngspice ss_3p00V_125C, 512 vectors at 2.5 ns | 307 s | 327 s | 377 s |
 | the whole of `make exhaustive`, with the path comparison | 342 s | 361 s | 412 s |
 
-Neither the block nor the exhaustive run changed between the first two commits. On 1ade78b the tap's substrate tie is taller and has one more contact, and the block's extraction differs from that of f2ec32e only in a few capacitances in their fifth digit, with the same 84 devices. We have not found the cause of the longer ngspice runs, and with them the stage takes 7.7 of its 8 minutes. The ngspice time hardly depends on the maximum step, because most steps fall on the input edges. The slow corner took 320 s with a 0.5 ns maximum step and 323 s with 0.25 ns, each on a core of its own (`taskset`, commit 155812b, the step set by a script that imports the module, 2026-12-19), against 307 s with the 0.1 ns that the run uses. A second chain of adders will add devices to the same two runs, and we will measure its cost when it lands.
+Neither the block nor the exhaustive run changed between the first two commits. On 1ade78b the tap's substrate tie is taller and has one more contact, and the block's extraction differs from that of f2ec32e only in a few capacitances in their fifth digit, with the same 84 devices. The ngspice time moves with the machine's other load. The tt run of the unchanged commit 5413b15 took 366 s and, in a second run beside other jobs, 585 s on 8 cores on 2026-12-20. With the figures of 1ade78b the stage takes 7.7 of its 8 minutes. The ngspice time hardly depends on the maximum step, because most steps fall on the input edges. The slow corner took 320 s with a 0.5 ns maximum step and 323 s with 0.25 ns, each on a core of its own (`taskset`, commit 155812b, the step set by a script that imports the module, 2026-12-19), against 307 s with the 0.1 ns that the run uses. A second chain of adders will add devices to the same two runs, and we will measure its cost when it lands.
 
 ## Synthesis per cell
 
