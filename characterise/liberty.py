@@ -148,14 +148,10 @@ def logic_cell(data, size):
                 lines += table(f"cell_{edge}", delay, arc["tables"][edge]["delay"], "        ")
                 lines += table(f"{edge}_transition", delay, arc["tables"][edge]["slew"], "        ")
             lines.append("      }")
-        for arc in pin["arcs"]:
-            if arc["sense"] == "non_unate":
-                continue
-            lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
-            if arc["when"]:
-                lines.append(f'        when : "{arc["when"]}";')
+        for power in pin["power"]:
+            lines += ["      internal_power () {", f'        related_pin : "{power["pin"]}";']
             for edge in ("rise", "fall"):
-                lines += table(f"{edge}_power", energy, arc["tables"][edge]["energy"], "        ")
+                lines += table(f"{edge}_power", energy, power["energy"][edge], "        ")
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")

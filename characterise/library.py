@@ -1,9 +1,10 @@
 """Characterisation of cells at one corner, from signoff's extracted netlists.
 
-Each cell is planned as ngspice jobs in two rounds. The first runs leakage and
-every side state of every input at the three probe points; the second sweeps
-the slowest states over the whole table, and the states in which an input
-moves no output over every slew. Jobs of all cells share one pool of workers.
+Every input is run in every side state in which it moves an output, over the
+whole table and both edges, because each output's energy table holds the mean
+over those states. Side states in which an input moves no output run at the
+smallest load over every slew, for the input's own energy. Jobs of all cells
+share one pool of workers.
 """
 
 import concurrent.futures
@@ -15,28 +16,66 @@ from pathlib import Path
 from . import cells, logic, measure, simulate, tables
 
 EDGES = ("rise", "fall")
+OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
 def key(state):
     return tuple(sorted(state.items()))
 
 
+def share(result, output, vdd):
+    """Internal energy of one transient that falls to output, in joules.
+
+    The supply's energy less what it put on each rising output's load, shared
+    equally by the outputs that switch. The load's charge is taken as measured,
+    because a run stops within 1 % of the rail and a whole CV2 would take too much.
+    """
+    if output not in result.out_edge:
+        raise measure.MeasureError(f"{result.transient.pin} does not move {output} in this run")
+    energy = result.energy
+    for name, edge in result.out_edge.items():
+        if edge == "rise":
+            energy -= vdd * result.load_charge[name]
+    return energy / len(result.out_edge)
+
+
+def greatest(values):
+    if not values:
+        raise ValueError("no value to pick the greatest from")
+    return max(values)
+
+
+def mean(values):
+    if not values:
+        raise ValueError("no value to average")
+    return sum(values) / len(values)
+
+
 class CellRun:
-    def __init__(self, root, corner, name, size, folder):
-        self.root = Path(root)
+    def __init__(self, corner, cell, netlist, size, folder):
         self.corner = corner
-        self.cell = cells.load(root, name)
-        self.netlist = self.root / "build" / "extracted" / f"{name}.spice"
+        self.cell = cell
+        self.netlist = Path(netlist)
         self.size = size
-        self.folder = Path(folder) / name
+        self.folder = Path(folder) / cell.name
         self.results = {}
         self.seconds = 0.0
         self.lock = threading.Lock()
         self.leakage = []
-        self.groups = [] if self.cell.physical else logic.groups(self.cell.functions, self.cell.inputs)
+        self.groups = [] if cell.physical else logic.groups(cell.functions, cell.inputs)
 
     def side_states(self, pin):
         return list(logic.vectors([name for name in self.cell.inputs if name != pin]))
+
+    def moved(self, pin, state):
+        """Outputs that the pin moves in this side state, each with its sense."""
+        low = logic.outputs_at(self.cell.functions, {**state, pin: 0})
+        high = logic.outputs_at(self.cell.functions, {**state, pin: 1})
+        return {name: "positive_unate" if high[name] else "negative_unate"
+                for name in self.cell.outputs if low[name] != high[name]}
+
+    def quiet_states(self, pin):
+        return [state for state in self.side_states(pin) if not self.moved(pin, state)]
 
     def store(self, found):
         results, seconds = found
@@ -48,61 +87,34 @@ class CellRun:
                               transient.slew, transient.load)] = result
 
     def result(self, pin, state, in_edge, slew, load):
-        return self.results[(pin, key(state), in_edge, slew, load)]
-
-    # First round
-    def probe_jobs(self):
-        if self.cell.physical:
-            return []
-        jobs = [("leakage", None)]
-        for pin in self.cell.inputs:
-            for index, state in enumerate(self.side_states(pin)):
-                transients = [simulate.Transient(pin, edge, state, slew, load)
-                              for slew, load in tables.probe_points(self.size) for edge in EDGES]
-                jobs.append((f"probe_{pin}_{index}", transients))
-        return jobs
-
-    # Second round
-    def sweep_jobs(self):
-        slews, loads = tables.axes(self.size)
-        wanted = []
-        for group in self.groups:
-            for in_edge in EDGES:
-                by_point = []
-                for slew, load in tables.probe_points(self.size):
-                    by_point.append({key(state): self.result(group.pin, state, in_edge, slew, load).delay[group.output]
-                                     for state in group.states})
-                for state in tables.states_to_sweep(by_point):
-                    if (group.pin, state, in_edge) not in wanted:
-                        wanted.append((group.pin, state, in_edge))
-
-        jobs = []
-        for pin, state, in_edge in wanted:
-            for row, slew in enumerate(slews):
-                # Probe points already ran
-                transients = [simulate.Transient(pin, in_edge, dict(state), slew, load) for load in loads
-                              if (pin, state, in_edge, slew, load) not in self.results]
-                jobs.append((f"sweep_{pin}_{in_edge}_{self.state_label(state)}_{row}", transients))
-        for pin in self.cell.inputs:
-            for state in self.quiet_states(pin):
-                transients = [simulate.Transient(pin, edge, state, slew, loads[0])
-                              for slew in slews for edge in EDGES
-                              if (pin, key(state), edge, slew, loads[0]) not in self.results]
-                jobs.append((f"quiet_{pin}_{self.state_label(key(state))}", transients))
-        return [(name, transients) for name, transients in jobs if transients]
+        found = self.results.get((pin, key(state), in_edge, slew, load))
+        if found is None:
+            side = logic.condition(state) or "no side inputs"
+            raise measure.MeasureError(f"{self.cell.name} {self.corner.name} {pin} {in_edge} ({side}): "
+                                       f"no run at slew {slew} ns, load {load} pF")
+        return found
 
     def state_label(self, state):
-        return "".join(str(value) for _, value in state) or "none"
+        return "".join(str(value) for _, value in key(state)) or "none"
 
-    def quiet_states(self, pin):
-        """Side states in which the pin moves no output."""
-        quiet = []
-        for state in self.side_states(pin):
-            low = logic.outputs_at(self.cell.functions, {**state, pin: 0})
-            high = logic.outputs_at(self.cell.functions, {**state, pin: 1})
-            if low == high:
-                quiet.append(state)
-        return quiet
+    def jobs(self):
+        if self.cell.physical:
+            return []
+        slews, loads = tables.axes(self.size)
+        jobs = [("leakage", None)]
+        for pin in self.cell.inputs:
+            for state in self.side_states(pin):
+                label = self.state_label(state)
+                if self.moved(pin, state):
+                    for in_edge in EDGES:
+                        for row, slew in enumerate(slews):
+                            transients = [simulate.Transient(pin, in_edge, state, slew, load) for load in loads]
+                            jobs.append((f"sweep_{pin}_{in_edge}_{label}_{row}", transients))
+                else:
+                    transients = [simulate.Transient(pin, in_edge, state, slew, loads[0])
+                                  for slew in slews for in_edge in EDGES]
+                    jobs.append((f"quiet_{pin}_{label}", transients))
+        return jobs
 
     def run_job(self, name, transients):
         folder = self.folder / name
@@ -116,52 +128,40 @@ class CellRun:
 
     # Tables
     def arc_tables(self, group):
+        """Delay and transition of a timing group, each the worst of its states at every entry."""
         slews, loads = tables.axes(self.size)
         tables_by_edge = {}
         for in_edge in EDGES:
-            out_edge = group.out_edge(in_edge)
-            delay, slew, energy = [], [], []
+            delay, slew = [], []
             for row_slew in slews:
-                delay_row, slew_row, energy_row = [], [], []
-                for load in loads:
-                    # Every state ran at the probe points, the swept ones everywhere
-                    candidates = {}
-                    for state in group.states:
-                        found = self.results.get((group.pin, key(state), in_edge, row_slew, load))
-                        if found is not None:
-                            candidates[key(state)] = found
-                    if not candidates:
-                        raise measure.MeasureError(
-                            f"{self.cell.name} {self.corner.name} {group.pin}->{group.output}: "
-                            f"no run at slew {row_slew} ns, load {load} pF")
-                    worst = candidates[tables.slowest({name: found.delay[group.output]
-                                                       for name, found in candidates.items()})]
-                    delay_row.append(worst.delay[group.output] * 1e9)
-                    slew_row.append(worst.slew[group.output] * 1e9)
-                    energy_row.append(self.internal_energy(worst, group.output) * 1e12)
-                delay.append(delay_row)
-                slew.append(slew_row)
-                energy.append(energy_row)
-            tables_by_edge[out_edge] = {"delay": delay, "slew": slew, "energy": energy}
+                found = [[self.result(group.pin, state, in_edge, row_slew, load) for state in group.states]
+                         for load in loads]
+                delay.append([greatest([run.delay[group.output] for run in runs]) * 1e9 for runs in found])
+                slew.append([greatest([run.slew[group.output] for run in runs]) * 1e9 for runs in found])
+            tables_by_edge[group.out_edge(in_edge)] = {"delay": delay, "slew": slew}
         return tables_by_edge
 
-    def internal_energy(self, result, output):
-        # The supplies' energy less what they put on each rising output's load, shared by
-        # the outputs that switch. The load's charge is taken as measured, because a
-        # run stops within 1 % of the rail and a whole CV2 would then take too much.
-        energy = result.energy
-        for name, edge in result.out_edge.items():
-            if edge == "rise":
-                energy -= self.corner.vdd * result.load_charge[name]
-        return energy / len(result.out_edge)
+    def power_tables(self, output, pin):
+        """Internal energy of output for pin, by output edge: the mean share over the moving states."""
+        slews, loads = tables.axes(self.size)
+        states = [state for state in self.side_states(pin) if output in self.moved(pin, state)]
+        energy = {}
+        for out_edge in EDGES:
+            # The input edge that gives this output edge, state by state
+            edges = [(state, out_edge if self.moved(pin, state)[output] == "positive_unate"
+                      else OPPOSITE[out_edge]) for state in states]
+            energy[out_edge] = [[mean([share(self.result(pin, state, in_edge, row_slew, load), output,
+                                             self.corner.vdd) for state, in_edge in edges]) * 1e12
+                                 for load in loads] for row_slew in slews]
+        return energy
 
     def capacitance(self, pin):
-        slew, load = tables.probe_points(self.size)[0]
+        slews, loads = tables.axes(self.size)
         by_edge = {}
         for in_edge in EDGES:
-            charges = [abs(self.result(pin, state, in_edge, slew, load).charge)
+            charges = [abs(self.result(pin, state, in_edge, slews[0], loads[0]).charge)
                        for state in self.side_states(pin)]
-            by_edge[in_edge] = sum(charges) / len(charges) / self.corner.vdd * 1e12
+            by_edge[in_edge] = mean(charges) / self.corner.vdd * 1e12
         return by_edge
 
     def quiet_energy(self, pin):
@@ -171,8 +171,8 @@ class CellRun:
             return None
         energy = {}
         for in_edge in EDGES:
-            energy[in_edge] = [max(self.result(pin, state, in_edge, slew, loads[0]).energy for state in states) * 1e12
-                               for slew in slews]
+            energy[in_edge] = [greatest([self.result(pin, state, in_edge, slew, loads[0]).energy
+                                         for state in states]) * 1e12 for slew in slews]
         return {"when": logic.when(states), "energy": energy}
 
     def data(self):
@@ -187,7 +187,7 @@ class CellRun:
                                     "power": self.quiet_energy(pin)})
         found["outputs"] = []
         for output in cell.outputs:
-            arcs = []
+            arcs, power = [], []
             for pin in cell.inputs:
                 groups = [group for group in self.groups if group.output == output and group.pin == pin]
                 built = [(group, self.arc_tables(group)) for group in groups]
@@ -196,23 +196,22 @@ class CellRun:
                 if len(built) > 1:
                     arcs.append({"pin": pin, "sense": "non_unate", "when": None,
                                  "tables": worst_of([edges for _, edges in built])})
-            found["outputs"].append({"name": output, "function": cell.functions[output], "arcs": arcs})
+                if groups:
+                    power.append({"pin": pin, "energy": self.power_tables(output, pin)})
+            found["outputs"].append({"name": output, "function": cell.functions[output],
+                                     "arcs": arcs, "power": power})
         found["leakage"] = [(logic.condition(state), power * 1e12) for state, power in self.leakage]
         return found
 
 
 def worst_of(tables_list):
-    """Per entry, the delay, slew and energy of the group with the greatest delay."""
+    """Per entry, the greatest delay and the greatest transition of the groups, each on its own."""
     merged = {}
     for edge in tables_list[0]:
-        first = tables_list[0][edge]
-        merged[edge] = {name: [row[:] for row in first[name]] for name in first}
-        for other in tables_list[1:]:
-            for row, values in enumerate(other[edge]["delay"]):
-                for column, value in enumerate(values):
-                    if value > merged[edge]["delay"][row][column]:
-                        for name in merged[edge]:
-                            merged[edge][name][row][column] = other[edge][name][row][column]
+        merged[edge] = {}
+        for name in ("delay", "slew"):
+            rows = zip(*(found[edge][name] for found in tables_list))
+            merged[edge][name] = [[greatest(list(values)) for values in zip(*row)] for row in rows]
     return merged
 
 
@@ -224,21 +223,20 @@ def characterise(root, corner, names, size, folder, jobs=None, report=print):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    runs = [CellRun(root, corner, name, size, folder) for name in names]
+    runs = []
+    for name in names:
+        netlist = Path(root) / "build" / "extracted" / f"{name}.spice"
+        runs.append(CellRun(corner, cells.load(root, name), netlist, size, folder))
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or workers()) as pool:
-        for round_jobs in ("probe_jobs", "sweep_jobs"):
-            futures = []
-            for run in runs:
-                for name, transients in getattr(run, round_jobs)():
-                    futures.append(pool.submit(run.run_job, name, transients))
-            try:
-                for future in concurrent.futures.as_completed(futures):
-                    future.result()
-            except BaseException:
-                for future in futures:
-                    future.cancel()
-                raise
+        futures = [pool.submit(run.run_job, name, transients) for run in runs for name, transients in run.jobs()]
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                future.result()
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
 
     for run in runs:
         report(f"characterise {run.cell.name} {corner.name}: {len(run.results)} transients, "

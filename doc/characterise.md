@@ -26,13 +26,17 @@ A missing netlist, an ngspice run that exits with an error or stops early, a `wr
 
 ## Arcs and side states
 
-The arcs come from the Liberty function of each output (`characterise/cells.py`). For every output and input we find the side states in which the input moves the output, each with its sense. Where all such states have one sense the arc is one timing group without `when` (the inverter, the EMA carry). Where both senses occur, as for every input of the EMA sum, we write one group per sense whose `when` lists its states, and one more group without `when` marked `non_unate` that holds the worse of the two at each entry. For example the EMA's A to S arc gets `when : "(!B&!CI)|(B&CI)"` (positive unate) and `when : "(!B&CI)|(B&!CI)"` (negative unate).
+The arcs come from the Liberty function of each output (`characterise/cells.py`). For every output and input we find the side states in which the input moves the output, each with its sense. Where all such states have one sense the arc is one timing group without `when` (the inverter, the EMA carry). Where both senses occur, as for every input of the EMA sum, we write one group per sense whose `when` lists its states, and one more group without `when` marked `non_unate`. For example the EMA's A to S arc gets `when : "(!B&!CI)|(B&CI)"` (positive unate) and `when : "(!B&CI)|(B&!CI)"` (negative unate).
 
-Each table must hold the slowest state that its `when` allows. We run every side state of every input at three points of the table (smallest slew and load, the middle entry and largest slew and load), for both input edges. The state that is slowest at any of those points is then swept over the whole table, and each entry keeps the slowest swept state there. In the EMA 17 of the 24 combinations of input, side state and edge are swept, because the slowest state of an arc often changes across the table, and a corner takes 446 distinct transients against 600 when every state is swept. A state that is slowest only between the three points would be missed. To see whether that happens, we ran the EMA once with every state swept at both CI corners, on commit f26a972, by replacing the choice in `characterise/tables.py` in a scratch copy. All 1,200 delay and slew entries of each corner came out equal to those of the normal run. That run is not part of CI.
+Every input is run in every side state in which it moves an output, at every entry of the table and for both edges. At each entry a timing group's delay is the largest delay of its states, and its transition the largest transition, each chosen on its own. The state with the longest delay need not have the slowest edge. At tt, slew 2 ns and 1 fF, the EMA's A to S rise is slowest with B=0 and CI=1 but has its slowest edge with B=0 and CI=0 (0.076 ns against 0.041 ns). The `non_unate` group takes the larger delay and the larger transition of the two sense groups at each entry, again each on its own.
+
+An EMA corner takes 600 transients (3 inputs, 4 side states, 2 edges and 25 entries) and AMA2 440. Until commit 5506bfd only the state with the longest delay at three probe points was swept (446 transients for the EMA, 280 and 302 for AMA2), and each entry copied that state's transition. Against the Liberty of that commit, 362 of the 850 transition entries at tt rose, by up to 84 %, and 368 at ss, by up to 61 %. No entry fell. Fourteen delay entries at tt and one at ss rose too, by up to 1.5 %, because a state slowest only between the probe points had not been swept. The run times are in `doc/budget.md`.
 
 ## Energy, capacitance and leakage
 
-Internal energy is the energy that the VDD supply delivers during the transition, less its leakage before and after the input's midpoint, and less VDD times the charge that reached the load of each output that rises. When the run has settled this is the load's CV². When one input edge switches two outputs, as in the EMA, the energy is shared equally between the two outputs' `internal_power` groups, so that a power tool adding the outputs counts it once. An input gets its own `rise_power` and `fall_power` for the side states in which it moves no output (AMA2's B when CI is low, for example), taking the largest of those states at each slew and the smallest load.
+Internal energy is the energy that the VDD supply delivers during the transition, less its leakage before and after the input's midpoint, and less VDD times the charge that reached the load of each output that rises. When the run has settled this is the load's CV². When one input edge switches two outputs, as in the EMA, the energy is shared equally between the two outputs, so that a power tool adding the outputs counts it once.
+
+Each output has one `internal_power` group for each input that moves it, without `when`. Its `rise_power` holds, at each entry, the mean of the output's share over the side states in which that input makes the output rise, and `fall_power` likewise. OpenSTA's `report_power` ignores `when` on an output's internal power and weights every group alike, so groups split by state would be mis-weighted whatever the states' probability. For AMA2's A to CO the mean is over four states. A moves S as well only with B=0 and CI=1, so one of the four shares is half of its event's energy. At tt, slew 2 ns and 30 fF the CO `rise_power` is 166 fJ, the mean of three whole energies near 177 fJ and one half share. An input gets its own `rise_power` and `fall_power` for the side states in which it moves no output (AMA2's B when CI is low, for example), taking the largest of those states at each slew and the smallest load.
 
 Input capacitance is the charge the input source delivers over its edge divided by VDD, at the smallest slew and load, averaged over every side state. `rise_capacitance` and `fall_capacitance` are the two edges, and `capacitance` is their mean.
 
@@ -57,13 +61,13 @@ signoff's arcs check re-simulates delays and slews to 5 % or 2 ps, and capacitan
 | Test file | What it checks |
 | --- | --- |
 | `test_measure.py` | delay and slew on synthetic ramps, each threshold just missed and just crossed, a glitch ahead of the edge, energy of a triangle pulse less leakage |
-| `test_slowest.py` | the slowest state with unequal values in both orders, ties, and the states swept |
+| `test_choice.py` | on made-up results without ngspice: delay and transition each the worst of the group's states in both orders, the `non_unate` group's choice in both orders, the output energy as the mean share over the moving states with a shared event halved, the output edge by each state's sense, the quiet energy as the largest state in both orders, the capacitance as the mean in both orders, the transients planned, and a missing run |
 | `test_logic.py` | function parsing and precedence, garbled functions, groups and `when` of the EMA, AMA2 and the inverter |
 | `test_simulate.py` | errors that name cell, arc and point, the settle limit just inside and outside, the retry count, garbled `wrdata`, a negative delay, and an output that crosses just before and just after its input leaves the rail |
 | `test_spice.py` | the models load under an empty HOME with `PDK=nokit`, ngspice errors, a deck that stops early, a missing ngspice or `PDK_ROOT` |
 | `test_cells.py` | a missing netlist or LEF, a missing port, corners read from the locked limits |
-| `test_figures.py` | leakage by state against the off transistor simulated alone (within 2 %), and internal rise and fall energy at the middle entry against ngspice's own `meas integ` of the supply and load currents (within 0.5 fJ) |
+| `test_figures.py` | leakage by state against the off transistor simulated alone (within 2 %), the inverter's internal rise and fall energy at the middle entry against ngspice's own `meas integ` of the supply and load currents (within 0.5 fJ), and AMA2's A rising at slew 2 ns and 30 fF: CO's energy where A moves CO alone, the sum of both outputs' shares where A moves both, and the committed `rise_power` of CO against the mean of the four states from the second simulation (within 1 %, 1 % and 2 %) |
 | `test_specify.py`, `test_libread.py` | the `specify` generator and the Liberty reader |
 | `test_datasheet.py` | the committed datasheet against a fresh run, the worst arc with unequal values in both orders, the middle entry of odd and even indices, units, missing and garbled Liberty and LEF, the plots, the corner table, and one area and one delay by hand from the LEF and the Liberty |
 
-The two tests in `test_figures.py` run on a copy of the extracted inverter kept in `tests/fixtures/characterise/`. A swapped leakage state is caught there because the two states differ by a factor of 2.6, and a swapped energy edge because the falling edge's energy is negative at that point while the rising edge's is positive.
+The tests in `test_figures.py` run on copies of the extracted inverter and AMA2 kept in `tests/fixtures/characterise/`. A swapped leakage state is caught there because the two states differ by a factor of 2.6, and a swapped energy edge because the falling edge's energy is negative at that point while the rising edge's is positive.
