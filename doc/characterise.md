@@ -44,7 +44,7 @@ Leakage is one DC operating point for every input vector, with `gmin` and `absto
 
 ## Figures
 
-The middle entry (slew 0.2 ns, load 10 fF) of each cell's slowest table, with its input capacitance and mean leakage. The figures are read from `lib/` as committed with commit a166d94 (`make lib` on 4 cores, 2026-12-20), and are the same as those of commit f26a972, because sweeping every state moved no middle entry.
+The middle entry (slew 0.2 ns, load 10 fF) of each cell's slowest table, with its input capacitance and mean leakage. The figures are read from `lib/` as committed with commit a166d94 (`make lib` on 4 cores, 2026-12-20), and are the same as those of commit f26a972, because sweeping every state moved none of these figures.
 
 | Cell | Slowest arc | tt 3.3 V 27 °C | ss 3.0 V 125 °C | Input capacitance at tt (fF) | Leakage tt / ss (pW) |
 | --- | --- | --- | --- | --- | --- |
