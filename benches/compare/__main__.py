@@ -71,8 +71,10 @@ def measure_all(duts, folder, workers):
 
 
 def main(arguments=None):
+    # The cores this process may run on, which under taskset or a CI runner's limit are fewer than the machine's
+    cores = len(os.sched_getaffinity(0))
     parser = argparse.ArgumentParser(prog="python3 -m benches.compare")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=cores)
     parser.add_argument("--kit", type=Path, help="folder of the kit cells' extracted netlists")
     parser.add_argument("--out", type=Path)
     parser.add_argument("--root", type=Path, default=ROOT)
@@ -95,12 +97,13 @@ def main(arguments=None):
         kit = bench.kit_side(options.kit)
         duts = [bench.our_adder(options.root, ours, name) for name in bench.ADDERS] + [bench.reference_adder(kit)]
         found, count = measure_all(duts, runs, options.jobs)
+        workers = min(options.jobs, count)
         figures = [report.Figures(dut, *found[dut.name]) for dut in duts]
         run = {
             "commit": commit(options.root),
             "date": datetime.date.today().isoformat(),
-            "cores": os.cpu_count(),
-            "workers": options.jobs,
+            "cores": cores,
+            "workers": workers,
             "jobs": count,
             "seconds": time.monotonic() - start,
         }
@@ -110,7 +113,7 @@ def main(arguments=None):
         markdown.unlink(missing_ok=True)
         print(f"compare: {error}", file=sys.stderr)
         return 1
-    print(f"compare: {count} ngspice jobs on {options.jobs} workers in {run['seconds']:.0f} s; "
+    print(f"compare: {count} ngspice jobs on {workers} workers in {run['seconds']:.0f} s; "
           f"wrote {markdown} and {table}")
     return 0
 

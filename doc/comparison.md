@@ -107,4 +107,4 @@ For the delay check, `sg13g2_xor2_1` is driven straight from a ramp of slew / 0.
 signoff extract signoff/evertemp.toml --out build/compare/signoff --to build/compare/extracted sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1 sg13g2_inv_1
 ```
 
-The `--out` keeps signoff's own folder `build/signoff/evertemp` intact, because `signoff extract` empties its output folder first. The driver runs 21 ngspice jobs (a static-level run and six transient runs an adder), each one thread in a folder of its own under `build/compare/runs/`, in a pool of `--jobs` workers, as many as the machine has cores unless given. On commit 275b79d the whole of `make compare` took 12 s on 8 cores. `doc/budget.md` gives its time in the two-core CI run.
+The `--out` keeps signoff's own folder `build/signoff/evertemp` intact, because `signoff extract` empties its output folder first. The driver runs 21 ngspice jobs (a static-level run and six transient runs an adder), each one thread in a folder of its own under `build/compare/runs/`, in a pool of `--jobs` workers. Unless given, there are as many workers as the cores that the process may run on, which is two under `taskset -c 0,1`. The report's run line gives that core count and the number of workers used, at most one for each job. On commit 275b79d the whole of `make compare` took 12 s on 8 cores. `doc/budget.md` gives its time in the two-core CI run.
