@@ -28,6 +28,12 @@ def test_function_naming_a_non_input_fails():
         logic.groups({"Y": "A&Q"}, ["A"])
 
 
+@pytest.mark.parametrize("given, missing", [("A", "B"), ("B", "A")])
+def test_pin_without_a_value_is_named(given, missing):
+    with pytest.raises(logic.FunctionError, match=f"^pin {missing} has no value$"):
+        value("A&B", **{given: 1})
+
+
 def test_inverter_has_one_negative_group_without_when():
     (group,) = logic.groups({"Y": "!A"}, ["A"])
     assert (group.pin, group.sense, group.when) == ("A", "negative_unate", None)

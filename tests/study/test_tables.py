@@ -79,6 +79,15 @@ def test_report_is_current(tmp_path):
     assert "| AXA2 | 6 | 000, 010, 100, 110 | 4 | 000, 001, 100, 110 | 4 | no |" in committed
 
 
+def test_report_first_line_is_the_committed_one(tmp_path):
+    report = tmp_path / "study.md"
+    status, output = run_check("--report", report)
+    assert status == 0, output
+    first = report.read_text(encoding="utf-8").splitlines()[0]
+    committed = (ROOT / "doc" / "study.md").read_text(encoding="utf-8").splitlines()[0]
+    assert first.replace(str(report.resolve()), "doc/study.md") == committed
+
+
 # Disagreements between the tables
 
 def test_agreeing_tables_list_none(tables, no_models):
