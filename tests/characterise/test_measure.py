@@ -94,12 +94,15 @@ def test_glitch_ahead_of_the_edge_is_not_the_delay():
 
 
 def test_supply_energy_of_a_triangle_pulse_less_leakage():
-    # 1 mA peak over 2 ns, with 1 nA before and 3 nA after the split at 5 ns
-    times = [0, 1e-9, 2e-9, 3e-9, 5e-9, 10e-9]
-    current = [-1e-9, -1e-9, -1e-3, -1e-9, -3e-9, -3e-9]
-    energy = measure.supply_energy(times, current, VDD, 5e-9)
+    # 1 mA peak over 2 ns on a leakage that steps from 1 uA to 3 uA at the split at 10 ns.
+    # The split lies a third of the way into the run, so swapping the two leakage levels
+    # moves the baseline by 20 fC.
+    times = [0, 10e-9, 10e-9, 11e-9, 12e-9, 30e-9]
+    current = [-1e-6, -1e-6, -3e-6, -1.003e-3, -3e-6, -3e-6]
+    energy = measure.supply_energy(times, current, VDD, 10e-9)
     triangle = 0.5 * 2e-9 * 1e-3 * VDD
-    assert energy == pytest.approx(triangle, rel=1e-5)
+    # approx's default absolute tolerance of 1e-12 J is nearly a third of the pulse, so it is set to zero
+    assert energy == pytest.approx(triangle, rel=1e-9, abs=0)
 
 
 def test_supply_energy_sign_follows_the_flow():
