@@ -20,8 +20,8 @@ def test_falling_output_gives_delay_and_slew():
     result = simulate.evaluate(CELL, CORNER, TRANSIENT,
                                waves([VDD, VDD, VDD, 0.75 * VDD, 0.5 * VDD, 0.25 * VDD, 0, 0]))
     assert result.out_edge == {"Y": "fall"}
-    assert result.delay["Y"] == pytest.approx(0.4e-9 - 0.15e-9)
-    assert result.slew["Y"] == pytest.approx(0.6 * 0.4e-9)
+    assert result.delay["Y"] == pytest.approx(0.4e-9 - 0.15e-9, rel=1e-9, abs=0)
+    assert result.slew["Y"] == pytest.approx(0.6 * 0.4e-9, rel=1e-9, abs=0)
 
 
 def test_output_short_of_the_rail_asks_for_a_longer_run():
@@ -82,7 +82,7 @@ def test_output_ahead_of_the_input_midpoint_gives_a_negative_delay():
     source = [0, 0.005 * VDD, 0.25 * VDD, 0.5 * VDD, 0.75 * VDD] + [VDD] * 5
     output = [VDD, VDD, VDD, 0] + [0] * 6
     result = simulate.evaluate(CELL, CORNER, TRANSIENT, waves(output, source=source))
-    assert result.delay["Y"] == pytest.approx(-0.05e-9)
+    assert result.delay["Y"] == pytest.approx(-0.05e-9, rel=1e-9, abs=0)
 
 
 def test_output_just_before_the_input_leaves_the_rail_is_an_error():

@@ -39,25 +39,25 @@ def evaluate(co=RISING, s=FALLING[:6], **options):
 def test_both_outputs_get_their_delay_and_edge():
     result = evaluate()
     assert result.out_edge == {"CO": "rise", "S": "fall"}
-    assert result.delay["CO"] == pytest.approx(0.3e-9 - 0.15e-9)
-    assert result.delay["S"] == pytest.approx(0.4e-9 - 0.15e-9)
+    assert result.delay["CO"] == pytest.approx(0.3e-9 - 0.15e-9, rel=1e-9, abs=0)
+    assert result.delay["S"] == pytest.approx(0.4e-9 - 0.15e-9, rel=1e-9, abs=0)
 
 
 def test_energy_is_the_supply_charge_above_its_static_level():
-    # 1 mA drawn for 0.1 ns above a 1 uA static level: 0.1 pC at 3.3 V
+    # 1 mA above a 1 uA static level from 0.2 to 0.3 ns, with 0.1 ns ramps: a trapezoid of 0.2 pC
     current = [-1e-6, -1e-6, -1e-3 - 1e-6, -1e-3 - 1e-6, -1e-6, -1e-6]
     result = evaluate(current=current)
-    assert result.energy == pytest.approx(0.1e-12 * VDD * 1.5, rel=1e-9)
+    assert result.energy == pytest.approx(0.2e-12 * VDD, rel=1e-9, abs=0)
 
 
 def test_output_just_reaching_half_is_measured_there():
     result = evaluate(co=[0, 0, 0, 0.5 * VDD, VDD, VDD])
-    assert result.delay["CO"] == pytest.approx(0.15e-9)
+    assert result.delay["CO"] == pytest.approx(0.15e-9, rel=1e-9, abs=0)
 
 
 def test_output_just_short_of_half_crosses_later():
     result = evaluate(co=[0, 0, 0, 0.499 * VDD, VDD, VDD])
-    assert result.delay["CO"] == pytest.approx(0.15e-9 + 0.1e-9 * 0.001 / 0.501)
+    assert result.delay["CO"] == pytest.approx(0.15e-9 + 0.1e-9 * 0.001 / 0.501, rel=1e-9, abs=0)
 
 
 def test_output_that_stops_just_short_of_half_has_not_settled():
@@ -66,7 +66,7 @@ def test_output_that_stops_just_short_of_half_has_not_settled():
 
 def test_input_just_reaching_half_is_measured():
     result = evaluate(source=[0, 0, 0.5 * VDD, VDD, VDD, VDD])
-    assert result.delay["CO"] == pytest.approx(0.1e-9)
+    assert result.delay["CO"] == pytest.approx(0.1e-9, rel=1e-9, abs=0)
 
 
 def test_input_just_short_of_half_fails_with_the_transition_named():
@@ -246,7 +246,7 @@ def test_figures_take_the_worst_delay_and_largest_energy_in_both_orders(order):
     figures = report.Figures(ADDER, [result(1e-10, 5e-15), result(3e-10, 1e-15)][::order], levels())
     assert figures.delay == {"CO": 3e-10, "S": 6e-10}
     assert figures.energy_largest == 5e-15
-    assert figures.energy_mean == pytest.approx(3e-15)
+    assert figures.energy_mean == pytest.approx(3e-15, abs=0)
 
 
 # Bench and areas
