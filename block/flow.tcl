@@ -1,8 +1,68 @@
-# ripple4: floorplan, taps, rails, placement, fill and routing on our own cells
+# Block flow: floorplan, taps, rails, placement, fill and routing of any design on our own cells
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
-set out [file join $root build block]
+
+proc fail {message} {
+    puts stderr "block: $message"
+    exit 1
+}
+
+# An unset or empty variable takes the default, as in OpenROAD-flow-scripts
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+# Design parameters from the environment, ripple4 when none is set
+set design [setting DESIGN_NAME ""]
+set verilog_files [setting VERILOG_FILES ""]
+if {$design eq "" && $verilog_files eq ""} {
+    set design ripple4
+    set verilog_files [file join $root block ripple4.v]
+} elseif {$verilog_files eq ""} {
+    fail "DESIGN_NAME $design has no VERILOG_FILES"
+} elseif {$design eq ""} {
+    fail "VERILOG_FILES given without DESIGN_NAME"
+}
+if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $design]} {
+    fail "DESIGN_NAME '$design' is not a plain Verilog module name"
+}
+set sources {}
+foreach path $verilog_files {
+    set path [file normalize $path]
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "no Verilog file $path"
+    }
+    lappend sources $path
+}
+set found 0
+foreach path $sources {
+    set handle [open $path]
+    if {[regexp "\\mmodule\\s+$design\\M" [read $handle]]} {
+        set found 1
+    }
+    close $handle
+}
+if {!$found} {
+    fail "no module $design in VERILOG_FILES ([join $sources {, }])"
+}
+
+# Core of CORE_ROWS rows of CORE_SITES sites, two rows of 90 for ripple4
+set rows [setting CORE_ROWS 2]
+set sites [setting CORE_SITES 90]
+foreach {name value} [list CORE_ROWS $rows CORE_SITES $sites] {
+    if {![regexp {^[1-9][0-9]*$} $value]} {
+        fail "$name must be a whole number above 0, not '$value'"
+    }
+}
+
+set out [file normalize [setting RESULTS_DIR [file join $root build block]]]
+if {[file join $out $design.v] in $sources} {
+    fail "RESULTS_DIR $out would overwrite the design's own $design.v"
+}
 file mkdir $out
 
 # Site, tracks, rails and tap pitch from the row template, which the synthesiser checks against the rules
@@ -11,9 +71,7 @@ foreach name {site_width row_height track_pitch rail_width tap_pitch} {
     set $name [expr {[dict get $row::numbers $name] / 1000.0}]
 }
 
-# Core of two rows of 90 sites, 9 sites inside the die at the sides and a row height above and below
-set sites 90
-set rows 2
+# 9 sites inside the die at the sides and a row height above and below
 set margin_x [expr {9 * $site_width}]
 set margin_y $row_height
 
@@ -26,8 +84,10 @@ foreach lef [lsort [glob [file join $root lef evt_*.lef]]] {
     }
 }
 read_liberty [file join $root lib evt_hv_tt_3p30V_27C.lib]
-read_verilog [file join $root block ripple4.v]
-link_design ripple4
+foreach path $sources {
+    read_verilog $path
+}
+link_design $design
 
 # Floorplan
 set core_x [expr {$sites * $site_width}]
@@ -73,11 +133,10 @@ file delete $report
 global_route
 detailed_route -or_seed 1 -output_drc $report -verbose 1
 if {[file exists $report] && [file size $report] > 0} {
-    puts stderr "block: detailed routing left violations, listed in build/block/route_drc.rpt"
-    exit 1
+    fail "detailed routing left violations, listed in $report"
 }
 
 # Results
-write_db [file join $out ripple4.odb]
-write_def [file join $out ripple4.def]
-write_verilog [file join $out ripple4.v]
+write_db [file join $out $design.odb]
+write_def [file join $out $design.def]
+write_verilog [file join $out $design.v]
