@@ -1,14 +1,17 @@
-"""Stream the routed ripple4 DEF into GDS, with our own cells' GDS in place of their LEF.
+"""Stream a routed DEF into GDS, with our own cells' GDS in place of their LEF.
 
 KLayout reads the DEF with the kit's layer map, which leaves every component an
 empty ghost cell, and then reads each cell's GDS from build/gds into the same
-layout, which fills the ghost of that name. A component whose GDS is missing or
-empty stops the run, and so does a top cell that isn't ripple4.
+layout, which fills the ghost of that name. The top cell is named by the DEF's
+own DESIGN statement. A DEF without exactly one DESIGN, a component whose GDS is
+missing or empty, a top cell other than the design and an instance that did not
+arrive in it each stop the run.
 """
 
 import argparse
 import os
 import sys
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -27,20 +30,49 @@ def kit():
     return Path(root) / "ihp-sg13g2"
 
 
-def components(def_path):
-    names = set()
-    inside = False
+def design(def_path):
+    names = []
+    for line in def_path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["DESIGN"]:
+            if len(words) != 3 or words[2] != ";":
+                raise StreamError(f"{def_path}: unreadable DESIGN line: {line.strip()}")
+            names.append(words[1])
+    if not names:
+        raise StreamError(f"{def_path}: no DESIGN statement")
+    if len(names) > 1:
+        raise StreamError(f"{def_path}: {len(names)} DESIGN statements ({', '.join(names)}), expected one")
+    return names[0]
+
+
+def instances(def_path):
+    placed = {}
+    declared = None
     for line in def_path.read_text().splitlines():
         words = line.split()
         if words[:1] == ["COMPONENTS"]:
-            inside = True
+            if len(words) != 3 or not words[1].isdigit():
+                raise StreamError(f"{def_path}: unreadable COMPONENTS line: {line.strip()}")
+            declared = int(words[1])
         elif words[:2] == ["END", "COMPONENTS"]:
-            return names
-        elif inside and words[:1] == ["-"]:
-            if len(words) < 3:
+            break
+        elif declared is not None and words[:1] == ["-"]:
+            if len(words) < 3 or words[1] in placed:
                 raise StreamError(f"{def_path}: unreadable component line: {line.strip()}")
-            names.add(words[2])
-    raise StreamError(f"{def_path}: no COMPONENTS section")
+            placed[words[1]] = words[2]
+    else:
+        if declared is None:
+            raise StreamError(f"{def_path}: no COMPONENTS section")
+        raise StreamError(f"{def_path}: COMPONENTS section without END COMPONENTS")
+    if not placed:
+        raise StreamError(f"{def_path}: no component in the COMPONENTS section")
+    if len(placed) != declared:
+        raise StreamError(f"{def_path}: COMPONENTS declares {declared} and lists {len(placed)}")
+    return placed
+
+
+def components(def_path):
+    return set(instances(def_path).values())
 
 
 def cell_paths(gds_dir, names):
@@ -55,7 +87,9 @@ def cell_paths(gds_dir, names):
 
 def stream(def_path, lef_paths, gds_dir, out_path):
     tech = kit() / "libs.tech" / "klayout" / "tech"
-    names = components(def_path)
+    top = design(def_path)
+    placed = instances(def_path)
+    names = set(placed.values())
 
     config = db.LEFDEFReaderConfiguration()
     config.map_file = str(tech / "sg13g2.map")
@@ -78,33 +112,43 @@ def stream(def_path, lef_paths, gds_dir, out_path):
         layout.read(str(path))
 
     tops = [cell.name for cell in layout.top_cells()]
-    if tops != ["ripple4"]:
-        raise StreamError(f"{def_path}: top cells {tops}, expected ripple4 alone")
+    if tops != [top]:
+        raise StreamError(f"{def_path}: top cells {tops}, expected {top} alone")
 
     # Each placed cell must carry its drawn shapes, not an empty stand-in
     for name in names:
         if not layout.has_cell(name) or layout.cell(name).bbox().empty():
             raise StreamError(f"{name} has no layout in the streamed block")
 
+    # Every component once in the top cell, by master
+    expected = Counter(placed.values())
+    found = Counter(layout.cell(instance.cell_index).name for instance in layout.cell(top).each_inst()
+                    if layout.cell(instance.cell_index).name in names)
+    if found != expected:
+        missing = sorted((expected - found).elements())
+        extra = sorted((found - expected).elements())
+        raise StreamError(f"{top}: instances differ from the DEF (missing {missing}, extra {extra})")
+
     out_path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out_path))
-    return sorted(names)
+    return top, sorted(names)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--def", dest="def_path", default=ROOT / "build" / "block" / "ripple4.def", type=Path)
     parser.add_argument("--gds-dir", default=ROOT / "build" / "gds", type=Path)
-    parser.add_argument("--out", default=ROOT / "build" / "block" / "ripple4.gds", type=Path)
+    parser.add_argument("--out", type=Path, help="GDS to write (default: the design's name beside the DEF)")
     args = parser.parse_args(argv)
     try:
         lefs = [kit() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef", ROOT / "lef" / "evt_hv_site.lef"]
         lefs += sorted(path for path in (ROOT / "lef").glob("evt_*.lef") if path.name != "evt_hv_site.lef")
-        names = stream(args.def_path, lefs, args.gds_dir, args.out)
+        out = args.out or args.def_path.parent / f"{design(args.def_path)}.gds"
+        top, names = stream(args.def_path, lefs, args.gds_dir, out)
     except (StreamError, OSError, RuntimeError) as error:
         print(f"stream: {error}", file=sys.stderr)
         return 1
-    print(f"stream: {args.out} with {', '.join(names)}")
+    print(f"stream: {out} as {top} with {', '.join(names)}")
     return 0
 
 

@@ -49,3 +49,37 @@ def test_streamed_cells_hold_their_drawn_shapes(tmp_path):
     drawn.read(str(ROOT / "build" / "gds" / "evt_ema_1.gds"))
     assert block.cell("evt_ema_1").bbox() == drawn.cell("evt_ema_1").bbox()
     assert [cell.name for cell in block.top_cells()] == ["ripple4"]
+
+
+def test_design_of_the_routed_def():
+    assert stream.design(ROOT / "build" / "block" / "ripple4.def") == "ripple4"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("two_designs.def", r"2 DESIGN statements \(ripple4, ripple8\), expected one"),
+    ("no_design.def", "no DESIGN statement"),
+])
+def test_def_without_exactly_one_design_fails(tmp_path, case, message):
+    with pytest.raises(stream.StreamError, match=message):
+        stream.stream(CASES / case, lefs(), ROOT / "build" / "gds", tmp_path / "out.gds")
+    assert not (tmp_path / "out.gds").exists()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("two_designs.def", "2 DESIGN statements"),
+    ("no_design.def", "no DESIGN statement"),
+    ("components_miscounted.def", "COMPONENTS declares 2 and lists 1"),
+])
+def test_command_stops_on_a_bad_def(tmp_path, capsys, case, message):
+    assert stream.main(["--def", str(CASES / case), "--out", str(tmp_path / "out.gds")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("stream: ") and message in error
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_command_names_the_gds_for_the_design(tmp_path, capsys):
+    routed = tmp_path / "routed.def"
+    shutil.copy(ROOT / "build" / "block" / "ripple4.def", routed)
+    assert stream.main(["--def", str(routed)]) == 0
+    assert (tmp_path / "ripple4.gds").is_file()
+    assert f"stream: {tmp_path / 'ripple4.gds'} as ripple4 with " in capsys.readouterr().out

@@ -1,0 +1,10 @@
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN ripple4 ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 51840 16800 ) ;
+COMPONENTS 2 ;
+    - bit0 evt_ema_1 + PLACED ( 6240 4200 ) N ;
+END COMPONENTS
+END DESIGN
