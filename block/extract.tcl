@@ -1,25 +1,44 @@
-# ripple4: flat Magic extraction of the routed GDS, with coupling capacitance, for ngspice
+# Block extraction: flat Magic extraction of the routed GDS, with coupling capacitance, for ngspice
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set out [file join $root build block]
-set netlist [file join $out ripple4.spice]
+set netlist ""
 
 proc fail {message} {
-    file delete [file join $::out ripple4.spice]
-    puts stderr "extract ripple4: $message"
+    if {$::netlist ne ""} {
+        file delete $::netlist
+    }
+    puts stderr "extract $::design: $message"
     exit 1
 }
 
-gds read [file join $out ripple4.gds]
-if {[lsearch [cellname list allcells] ripple4] < 0} {
-    fail "no cell ripple4 in build/block/ripple4.gds"
+# Design and folder as for block/flow.tcl, ripple4 in build/block when unset
+set design ripple4
+if {[info exists ::env(DESIGN_NAME)] && $::env(DESIGN_NAME) ne ""} {
+    set design $::env(DESIGN_NAME)
 }
-cellname rename ripple4 ripple4_routed
-load ripple4_routed
+set out [file join $root build block]
+if {[info exists ::env(RESULTS_DIR)] && $::env(RESULTS_DIR) ne ""} {
+    set out [file normalize $::env(RESULTS_DIR)]
+}
+if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $design]} {
+    fail "DESIGN_NAME '$design' is not a plain Verilog module name"
+}
+set netlist [file join $out $design.spice]
+
+set gds [file join $out $design.gds]
+if {![file isfile $gds]} {
+    fail "no GDS $gds"
+}
+gds read $gds
+if {[lsearch -exact [cellname list allcells] $design] < 0} {
+    fail "no cell $design in $gds"
+}
+cellname rename $design ${design}_routed
+load ${design}_routed
 
 # Flat, keeping only the block's own pin labels, so cell ports never name block nets
-flatten -dotoplabels ripple4
-load ripple4
+flatten -dotoplabels $design
+load $design
 select top cell
 
 # Extraction files go to a folder of their own
@@ -55,5 +74,5 @@ if {$devices == 0} {
 set handle [open $netlist w]
 puts $handle [string trimright [join $lines "\n"]]
 close $handle
-puts "extract ripple4: $devices devices"
+puts "extract $design: $devices devices"
 quit -noprompt
