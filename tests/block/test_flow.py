@@ -1,0 +1,146 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "block"
+RIPPLE8 = CASES / "ripple8.v"
+SETTINGS = ("DESIGN_NAME", "VERILOG_FILES", "CORE_ROWS", "CORE_SITES", "RESULTS_DIR")
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not installed"
+    return path
+
+
+def environment(settings):
+    names = {name: value for name, value in os.environ.items() if name not in SETTINGS}
+    names.update(settings)
+    return names
+
+
+def flow(folder, **settings):
+    return subprocess.run([tool("openroad"), "-no_init", "-exit", str(ROOT / "block" / "flow.tcl")],
+                          cwd=folder, env=environment(settings), stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
+
+
+def extract(folder, **settings):
+    magicrc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    return subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc),
+                           str(ROOT / "block" / "extract.tcl")],
+                          cwd=folder, env=environment(settings), stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
+
+
+def placed(def_path):
+    text = def_path.read_text()
+    section = text[text.index("\nCOMPONENTS "):text.index("\nEND COMPONENTS")]
+    return Counter(re.findall(r"^\s+- \S+ (\S+)", section, re.MULTILINE))
+
+
+# Flow, stream and extraction of ripple8
+
+@pytest.fixture(scope="module")
+def ripple8(tmp_path_factory):
+    assert (ROOT / "build" / "gds" / "evt_ema_1.gds").is_file(), "no build/gds; run make cells first"
+    out = tmp_path_factory.mktemp("ripple8")
+    settings = {"DESIGN_NAME": "ripple8", "VERILOG_FILES": str(RIPPLE8), "CORE_ROWS": "4", "CORE_SITES": "112",
+                "RESULTS_DIR": str(out)}
+    routed = flow(out, **settings)
+    (out / "flow.log").write_text(routed.stdout + routed.stderr)
+    assert routed.returncode == 0, routed.stdout[-2000:] + routed.stderr[-2000:]
+    streamed = subprocess.run([sys.executable, str(ROOT / "block" / "stream.py"), "--def", str(out / "ripple8.def")],
+                              capture_output=True, text=True)
+    assert streamed.returncode == 0, streamed.stderr
+    extracted = extract(out, **settings)
+    assert extracted.returncode == 0, extracted.stdout[-2000:] + extracted.stderr[-2000:]
+    return SimpleNamespace(out=out, log=routed.stdout + routed.stderr, stream=streamed.stdout,
+                           extract=extracted.stdout)
+
+
+def test_ripple8_routes_without_violations(ripple8):
+    violations = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", ripple8.log)
+    assert violations, "detailed routing printed no violation count"
+    assert violations[-1] == "0"
+    assert (ripple8.out / "route_drc.rpt").stat().st_size == 0
+
+    text = (ripple8.out / "ripple8.def").read_text()
+    assert re.findall(r"^DESIGN (\S+) ;", text, re.MULTILINE) == ["ripple8"]
+    assert re.findall(r"^ROW \S+ evt_hv_site \d+ \d+ \S+ DO (\d+) BY 1 ", text, re.MULTILINE) == ["112"] * 4
+    assert (ripple8.out / "ripple8.odb").is_file()
+    assert "module ripple8" in (ripple8.out / "ripple8.v").read_text()
+
+
+def test_ripple8_streams_every_instance_under_its_own_name(ripple8):
+    import klayout.db as db
+
+    gds = ripple8.out / "ripple8.gds"
+    assert ripple8.stream.startswith(f"stream: {gds} as ripple8 with ")
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert [cell.name for cell in layout.top_cells()] == ["ripple8"]
+
+    expected = placed(ripple8.out / "ripple8.def")
+    assert expected["evt_ema_1"] == 8
+    assert expected["evt_tap"] > 0
+    found = Counter(layout.cell(instance.cell_index).name for instance in layout.top_cell().each_inst()
+                    if layout.cell(instance.cell_index).name in expected)
+    assert found == expected
+
+
+def test_ripple8_extracts_eight_adders(ripple8):
+    devices = len(re.findall(r"^X\S+ .* sg13_hv_[np]mos ", (ROOT / "cells" / "evt_ema_1.spice").read_text(),
+                             re.MULTILINE))
+    assert ripple8.extract.strip().splitlines()[-1] == f"extract ripple8: {8 * devices} devices"
+    netlist = (ripple8.out / "ripple8.spice").read_text()
+    assert re.search(r"^\.subckt ripple8 ", netlist, re.MULTILINE)
+    assert len(re.findall(r"pre_layout=0$", netlist, re.MULTILINE)) == 8 * devices
+
+
+# Parameters that stop the flow before it reads a view
+
+@pytest.mark.parametrize("settings, message", [
+    ({"DESIGN_NAME": "ripple8"}, "DESIGN_NAME ripple8 has no VERILOG_FILES"),
+    ({"VERILOG_FILES": str(RIPPLE8)}, "VERILOG_FILES given without DESIGN_NAME"),
+    ({"DESIGN_NAME": "ripple 8", "VERILOG_FILES": str(RIPPLE8)}, "DESIGN_NAME 'ripple 8' is not a plain Verilog"),
+    ({"DESIGN_NAME": "../ripple8", "VERILOG_FILES": str(RIPPLE8)}, "DESIGN_NAME '../ripple8' is not a plain"),
+    ({"DESIGN_NAME": "ripple8", "VERILOG_FILES": str(CASES / "absent.v")}, f"no Verilog file {CASES / 'absent.v'}"),
+    ({"DESIGN_NAME": "ripple9", "VERILOG_FILES": str(RIPPLE8)}, "no module ripple9 in VERILOG_FILES"),
+    ({"CORE_ROWS": "0"}, "CORE_ROWS must be a whole number above 0, not '0'"),
+    ({"CORE_ROWS": "-2"}, "CORE_ROWS must be a whole number above 0, not '-2'"),
+    ({"CORE_SITES": "90.5"}, "CORE_SITES must be a whole number above 0, not '90.5'"),
+    ({"CORE_SITES": "090"}, "CORE_SITES must be a whole number above 0, not '090'"),
+    ({"CORE_SITES": "ninety"}, "CORE_SITES must be a whole number above 0, not 'ninety'"),
+])
+def test_bad_setting_stops_the_flow(tmp_path, settings, message):
+    out = tmp_path / "out"
+    result = flow(tmp_path, RESULTS_DIR=str(out), **settings)
+    assert result.returncode != 0
+    assert f"block: {message}" in result.stdout + result.stderr
+    assert not out.exists()
+
+
+def test_results_beside_the_source_stop_the_flow(tmp_path):
+    source = tmp_path / "ripple8.v"
+    shutil.copy(RIPPLE8, source)
+    result = flow(tmp_path, DESIGN_NAME="ripple8", VERILOG_FILES=str(source), RESULTS_DIR=str(tmp_path))
+    assert result.returncode != 0
+    assert f"block: RESULTS_DIR {tmp_path} would overwrite the design's own ripple8.v" in result.stdout + result.stderr
+    assert source.read_text() == RIPPLE8.read_text()
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["ripple8.v"]
+
+
+def test_extraction_without_gds_fails(tmp_path):
+    result = extract(tmp_path, DESIGN_NAME="ripple8", RESULTS_DIR=str(tmp_path))
+    assert result.returncode != 0
+    assert f"extract ripple8: no GDS {tmp_path / 'ripple8.gds'}" in result.stdout + result.stderr
+    assert not (tmp_path / "ripple8.spice").exists()
