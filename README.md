@@ -6,7 +6,7 @@ Every layout is drawn by our own synthesiser in Magic 8.3 Tcl (`synth/`). It rea
 
 ## Set-up and use
 
-The machine needs Magic, KLayout, Netgen, ngspice, Icarus Verilog, Python 3.11 or later, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace, which the project needs and does not ship. Only a `signoff run` that ends in SIGNOFF PASS signs the library off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+The machine needs Magic, KLayout, Netgen, ngspice, Icarus Verilog, OpenROAD, OpenSTA (`sta`), Yosys, Python 3.11 or later, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace, which the project needs and does not ship. Only a `signoff run` that ends in SIGNOFF PASS signs the library off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
 ```
 make          # synthesise every cell into build/
@@ -33,7 +33,7 @@ Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.tom
 
 ## The routed block
 
-`ripple4` is a 4-bit ripple-carry adder with the EMA in bits 0 and 3 and AMA2 in bits 1 and 2, placed and routed by OpenROAD from our cells. `make block` runs `block/flow.tcl` (rows of `evt_hv_site`, taps, rails, placement, fill and routing), streams the result to GDS with `block/stream.py` (KLayout) and extracts it with `block/extract.tcl` (Magic). `make exhaustive` runs all 512 input vectors in Icarus Verilog on the routed netlist and in ngspice on the extraction at both CI corners, and fails on any difference between them. `doc/ripple4.md` gives the flow, signoff's routed check and the error figures, each with its run.
+`ripple4` is a 4-bit ripple-carry adder with the EMA in bits 0 and 3 and AMA2 in bits 1 and 2, placed and routed by OpenROAD from our cells. `make block` runs `block/flow.tcl` (rows of `evt_hv_site`, taps, rails, placement, fill and routing), streams the result to GDS with `block/stream.py` (KLayout) and extracts it with `block/extract.tcl` (Magic). `make exhaustive` runs all 512 input vectors in Icarus Verilog on the routed netlist and in ngspice on the extraction at both CI corners, and fails on any difference between them. `doc/ripple4.md` gives the flow, signoff's routed check and the error figures, each with its run. The same flow builds any design of our cells, and `doc/blocks.md` describes how to build one's own block, from the Yosys mapping of a sum onto `evt_ema_1` to the streamed GDS.
 
 ## Corners
 
@@ -55,9 +55,9 @@ The kit on this machine has no `sg13g2_fa_1`, so our adders are compared with a 
 | `synth/` | the synthesiser: rules, row template, netlist, placement, routing, drawing, views |
 | `characterise/` | the characteriser, the Liberty reader, the `specify` generator and the datasheet generator |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog, checked against rebuilt copies |
-| `block/` | the routed block `ripple4`, its flow and the exhaustive runs |
+| `block/` | the block flow, stream and extraction, the routed block `ripple4`, the Yosys adder map and the exhaustive runs |
 | `benches/` | our own SPICE benches: the comparison with the kit's cells |
 | `study/` | the check of the study's Tables 1 and 2 |
 | `signoff/` | the sign-off configurations (CI and corners), the locked limits and the pending list |
-| `doc/` | row template, cells, characterisation, datasheet, corners, the comparison, the block, the study's tables, budget and the design review table |
+| `doc/` | row template, cells, characterisation, datasheet, corners, the comparison, the block, building one's own block, the study's tables, budget and the design review table |
 | `tests/` | unit tests, their cases and fixtures, and the fault patches and scripts |
