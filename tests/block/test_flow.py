@@ -80,6 +80,19 @@ def test_ripple8_routes_without_violations(ripple8):
     assert "module ripple8" in (ripple8.out / "ripple8.v").read_text()
 
 
+def test_ripple8_taps_within_the_template_pitch(ripple8):
+    pitch = int(re.search(r"^\s+tap_pitch\s+(\d+)$", (ROOT / "synth" / "row.tcl").read_text(), re.MULTILINE)[1])
+    taps = {}
+    for x, y in re.findall(r"^\s+- \S+ evt_tap .*\( (\d+) (\d+) \)", (ripple8.out / "ripple8.def").read_text(),
+                           re.MULTILINE):
+        taps.setdefault(int(y), []).append(int(x))
+    assert len(taps) == 4
+    for y, xs in taps.items():
+        xs.sort()
+        assert len(xs) >= 3, f"row at {y} nm has taps at {xs}"
+        assert max(right - left for left, right in zip(xs, xs[1:])) <= pitch, f"row at {y} nm has taps at {xs}"
+
+
 def test_ripple8_streams_every_instance_under_its_own_name(ripple8):
     import klayout.db as db
 
