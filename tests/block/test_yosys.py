@@ -53,6 +53,16 @@ def test_logic_beside_the_sum_maps(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="add4_not_b: abc stops on the inverters beside the adders, as ABC maps nothing with our Liberty")
+def test_inverters_beside_the_sum_map(tmp_path):
+    netlist = tmp_path / "add4_not_b.v"
+    result = yosys("add4_not_b", netlist)
+    if result.returncode != 0 and "ABC failed" not in result.stdout + result.stderr:
+        pytest.fail(f"yosys stopped before abc: {result.stdout[-2000:]}{result.stderr}")
+    assert result.returncode == 0, "ABC failed"
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="add8_no_carry: bit 0's carry in is left at 1'h0, because no tie cell is built yet")
 def test_sum_without_carry_has_no_constant(tmp_path):
     netlist = tmp_path / "add8_no_carry.v"
