@@ -27,7 +27,8 @@ def yosys(top, netlist):
         "opt_clean",
         f"write_verilog -noattr {netlist}",
     ])
-    return subprocess.run(["yosys", "-p", script], stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    return subprocess.run(["yosys", "-p", script], cwd=netlist.parent, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
 
 
 def cells(netlist):
