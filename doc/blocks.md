@@ -1,0 +1,81 @@
+# Building a block
+
+Any design made of our cells is placed, routed, streamed and extracted by the same three scripts that build `ripple4`. The design comes to the flow through environment variables, in the way OpenROAD-flow-scripts passes a design's settings to its scripts, and a run with none of them set builds `ripple4` exactly as `make block` does. `doc/ripple4.md` describes the steps of the flow itself.
+
+## Settings
+
+| Variable | Meaning | Default |
+| --- | --- | --- |
+| `DESIGN_NAME` | top module, which also names the results | `ripple4` |
+| `VERILOG_FILES` | gate-level Verilog of our cells, separated by spaces | `block/ripple4.v` |
+| `CORE_ROWS` | rows of `evt_hv_site` | 2 |
+| `CORE_SITES` | sites in each row | 90 |
+| `RESULTS_DIR` | folder for the odb, the DEF, the routed netlist and the router's violation report | `build/block` |
+
+`DESIGN_NAME` and `VERILOG_FILES` are given together or not at all. The name must be a plain Verilog identifier, every file must exist, and one of them must hold the module. Rows and sites must be whole numbers above 0. The flow stops with a line starting `block:` that names the setting when any of this fails, and it also refuses a `RESULTS_DIR` in which the routed netlist would overwrite the design's own Verilog. The die is the core plus 9 sites at each side and a row height above and below.
+
+An 8-bit ripple of `evt_ema_1` (`tests/cases/block/ripple8.v`) is built like this, after `make cells` has written the cells' GDS into `build/gds/`:
+
+```
+export DESIGN_NAME=ripple8 VERILOG_FILES=tests/cases/block/ripple8.v CORE_ROWS=4 CORE_SITES=112 RESULTS_DIR=build/ripple8
+openroad -no_init -exit block/flow.tcl
+python3 block/stream.py --def build/ripple8/ripple8.def
+magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc block/extract.tcl
+```
+
+`block/stream.py` names the top cell after the DEF's `DESIGN` statement and writes the GDS beside the DEF under that name unless `--out` is given. It stops on a DEF with no `DESIGN` or more than one, and when the streamed top cell does not hold every component of the DEF. `block/extract.tcl` reads `DESIGN_NAME` and `RESULTS_DIR` as the flow does and writes the extraction into the same folder.
+
+## Views, tracks and taps
+
+The flow reads the LEF in this order:
+
+1. the kit's technology LEF, `libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`, for the layers, vias and their rules,
+2. our site LEF, `lef/evt_hv_site.lef`, because every cell LEF names the site `evt_hv_site`,
+3. the cell LEF in `lef/`, one file a cell.
+
+The design is linked against the typical Liberty, `lib/evt_hv_tt_3p30V_27C.lib`. The kit's own cell LEF and Liberty are never read, so no kit cell can end up in the block.
+
+Tracks are made on every routing layer, Metal1 to Metal5, 0.48 µm across and 0.42 µm up from the die origin. These are the site width and the track pitch of the row template, so every Metal2 track lies on a site line, where our pins sit. The router uses Metal2 to Metal5 and leaves Metal1 to the cells and rails.
+
+The row template allows ties at most 36 µm apart. `tapcell` puts its first tap one distance in and then one every two distances, so it is given half of that, 18 µm, and `evt_tap` is also the end cap at both ends of every row. In ripple8 the top and bottom rows got taps 17.28 µm and 34.56 µm from the row's start, and the two middle rows one tap each, at 34.56 µm and 17.28 µm, so no two ties in a row are more than 34.56 µm apart. Between two taps 17.28 µm apart there are exactly 32 free sites, the width of one EMA, so the core is best sized by counting such gaps rather than by area. Each row of 112 sites in ripple8 has room for three EMAs.
+
+## Mapping a sum with Yosys
+
+Yosys maps `A + B + CI` onto `evt_ema_1` with this recipe (the adder is `tests/cases/block/add4.v`):
+
+```
+read_verilog -specify -lib verilog/evt_ema_1.v verilog/evt_ama2_1.v verilog/evt_inv_1.v
+read_verilog tests/cases/block/add4.v
+synth -top add4 -flatten
+extract_fa
+techmap -map block/fa_map.v
+opt_clean
+abc -liberty lib/evt_hv_tt_3p30V_27C.lib
+opt_clean
+write_verilog -noattr add4_mapped.v
+```
+
+Our models carry `specify` blocks with polarity arcs such as `(A +=> CO)`, which `read_verilog` rejects as a syntax error unless `-specify` is given, and `-lib` keeps the models as black boxes. `synth` leaves the sum as fine-grained gates. `extract_fa` finds the full adders among them and replaces each with a `$fa` cell, and `block/fa_map.v` maps every bit of a `$fa` onto one `evt_ema_1`. `opt_clean` then removes the gates that the adders replaced, so `abc` is handed only the logic that is left. For `add4` nothing is left and Yosys skips ABC. A SystemVerilog design can be read with `read_slang` in place of the second `read_verilog`, and it gives the same four adders for `add4.v`. The approximate adders are never inferred, so AMA2 is placed by instantiating `evt_ama2_1` by hand, as in `ripple4`.
+
+| Design | Gates after `synth` | Cells after the recipe |
+| --- | --- | --- |
+| `add4` (`{CO, S} = A + B + CI`, 4 bits) | 12 `$_NAND_`, 8 `$_XOR_` | 4 `evt_ema_1` |
+| `add8_no_carry` (`S = A + B`, 8 bits) | 22 `$_NAND_`, 13 `$_XOR_`, 1 `$_XNOR_`, 1 `$_AND_`, 1 `$_OR_` | 8 `evt_ema_1`, bit 0's CI tied to `1'h0` |
+| `add4_not_b` (`{CO, S} = A + ~B + CI`) | 7 `$_NAND_`, 4 `$_XOR_`, 4 `$_XNOR_`, 4 `$_ORNOT_`, 1 `$_AND_` | 4 `evt_ema_1` and 14 `$_NOT_`, then `abc` stops |
+| `add4_and` (`add4` and `ALL = &A`) | 13 `$_NAND_`, 6 `$_XOR_`, 1 `$_XNOR_`, 3 `$_AND_`, 1 `$_OR_` | 4 `evt_ema_1` and 3 `$_AND_`, then `abc` stops |
+
+These are the results of Yosys 0.69 on commit a2dd799, 2026-12-20, one core. The mapped `add4` was then built by the flow with 2 rows of 112 sites, streamed and extracted on the same commit (one core, 50 s for the flow). Detailed routing ended with no violation, the block holds 4 `evt_ema_1`, 8 `evt_tap` and 16 `evt_fill_4`, and its extraction has 112 devices. We have not run the kit's DRC or LVS on it.
+
+## What does not work yet
+
+- Any logic left beside the adders stops `abc`, even a lone inverter. ABC ignores multi-output cells, so of our Liberty it keeps only `evt_inv_1`, and it warns that it cannot find a buffer or an AND2, NAND2, OR2 or NOR2 gate. The three `$_AND_` left in `add4_and` and the 14 `$_NOT_` left in `add4_not_b` both end the run with `ERROR: ABC failed with status B`, and so does a design of nothing but `Y = ~A`.
+- A constant needs a tie cell, which is not built yet. A sum without a carry in leaves bit 0's CI at `1'h0`. When the mapped `add8_no_carry` was given to the flow, OpenROAD turned that constant into a net `zero_` of type GROUND, and the router stopped with `[ERROR DRT-0305] Net zero_ of signal type GROUND is not routable by TritonRoute`. Until the tie cell exists, the carry in of a sum must come from a port.
+- signoff's routed check covers `ripple4` alone. A block of one's own gets no DRC, LVS or exhaustive run from the project's make rules.
+
+`tests/block/test_yosys.py` runs the recipe on the four designs. `add4` must give exactly four `evt_ema_1`, and the other three are listed as expected failures until the library has logic cells that ABC can use and a tie cell.
+
+## Tests and run time
+
+`tests/block/test_flow.py` builds ripple8 with 4 rows of 112 sites, streams it and extracts it. It checks that routing ended with 0 violations, that the GDS has `ripple8` as its only top cell and holds every component of the DEF (8 `evt_ema_1`, 14 `evt_tap`, 34 `evt_fill_4`), that no two taps in a row are farther apart than the template's tap pitch, and that the extraction holds 8 × 28 devices. Two runs gave the same DEF. The other cases of the file give the flow a missing or garbled setting and expect it to stop before it reads a view.
+
+A run of any block takes about a minute, nearly all of it in the detailed router's pin access. A design of one `evt_inv_1` took 61 s on one core, 57 s of it in pin access. In the run of commit 5c4ae03, 2026-12-20, on two cores (`taskset -c 3,4`, beside other jobs), the whole of `tests/block` took 76 s, and the ripple8 build 55 s of it. An earlier run of `test_flow.py`, `test_yosys.py` and `test_stream.py` alone on commit 998b212 took 54 s, 49 s of it in the build.
