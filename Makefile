@@ -85,12 +85,15 @@ views: lef lib
 # Routed block from the committed views and the cells' GDS
 BLOCK_VIEWS := lef/evt_hv_site.lef $(CELLS:%=lef/%.lef) lib/evt_hv_tt_3p30V_27C.lib
 
+# Empty settings give ripple4 in build/block, whatever design the caller's environment names
+RIPPLE4 := DESIGN_NAME= VERILOG_FILES= CORE_ROWS= CORE_SITES= RESULTS_DIR=
+
 block: build/block/ripple4.gds build/block/ripple4.spice
 
 build/block/ripple4.def: block/flow.tcl block/ripple4.v synth/row.tcl $(BLOCK_VIEWS)
 	@mkdir -p build/log build/block
 	@start=$$(date +%s); \
-	openroad -no_init -exit block/flow.tcl </dev/null >build/log/block.log 2>&1 \
+	$(RIPPLE4) openroad -no_init -exit block/flow.tcl </dev/null >build/log/block.log 2>&1 \
 		|| { tail -n 20 build/log/block.log; exit 1; }; \
 	grep 'DRT-0199' build/log/block.log | tail -n 1; \
 	echo "time block flow: $$(( $$(date +%s) - start )) s"
@@ -99,7 +102,7 @@ build/block/ripple4.gds: build/block/ripple4.def block/stream.py $(GDS)
 	@$(KLAYOUT_PYTHON) block/stream.py
 
 build/block/ripple4.spice: build/block/ripple4.gds block/extract.tcl
-	@$(MAGIC) block/extract.tcl </dev/null >build/log/block_extract.log 2>&1 \
+	@$(RIPPLE4) $(MAGIC) block/extract.tcl </dev/null >build/log/block_extract.log 2>&1 \
 		|| { tail -n 5 build/log/block_extract.log; exit 1; }
 	@grep '^extract ripple4:' build/log/block_extract.log
 
