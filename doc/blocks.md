@@ -12,7 +12,7 @@ Any design made of our cells is placed, routed, streamed and extracted by the sa
 | `CORE_SITES` | sites in each row | 90 |
 | `RESULTS_DIR` | folder for the odb, the DEF, the routed netlist and the router's violation report | `build/block` |
 
-`DESIGN_NAME` and `VERILOG_FILES` are given together or not at all. The name must be a plain Verilog identifier, every file must exist, and one of them must hold the module. Rows and sites must be whole numbers above 0. The flow stops with a line starting `block:` that names the setting when any of this fails, and it also refuses a `RESULTS_DIR` in which the routed netlist would overwrite the design's own Verilog. The die is the core plus 9 sites at each side and a row height above and below.
+`DESIGN_NAME` and `VERILOG_FILES` are given together or not at all. The name must be a plain Verilog identifier, every file must exist, and one of them must hold the module. Rows and sites must be whole numbers above 0. The flow stops with a line starting `block:` that names the setting when any of this fails, and it also refuses a `RESULTS_DIR` in which the routed netlist would overwrite the design's own Verilog. The die is the core plus 9 sites at each side and a row height above and below. `make block` clears all five variables, so it builds `ripple4` even when the shell has a design's settings exported.
 
 An 8-bit ripple of `evt_ema_1` (`tests/cases/block/ripple8.v`) is built like this, after `make cells` has written the cells' GDS into `build/gds/`:
 
@@ -78,4 +78,4 @@ These are the results of Yosys 0.69 on commit a2dd799, 2026-12-20, one core. The
 
 `tests/block/test_flow.py` builds ripple8 with 4 rows of 112 sites, streams it and extracts it. It checks that routing ended with 0 violations, that the GDS has `ripple8` as its only top cell and holds every component of the DEF (8 `evt_ema_1`, 14 `evt_tap`, 34 `evt_fill_4`), that no two taps in a row are farther apart than the template's tap pitch, and that the extraction holds 8 × 28 devices. Two runs gave the same DEF. The other cases of the file give the flow a missing or garbled setting and expect it to stop before it reads a view.
 
-A run of any block takes about a minute, nearly all of it in the detailed router's pin access. A design of one `evt_inv_1` took 61 s on one core, 57 s of it in pin access. In the run of commit 5c4ae03, 2026-12-20, on two cores (`taskset -c 3,4`, beside other jobs), the whole of `tests/block` took 76 s, and the ripple8 build 55 s of it. An earlier run of `test_flow.py`, `test_yosys.py` and `test_stream.py` alone on commit 998b212 took 54 s, 49 s of it in the build.
+A run of any block takes about a minute, nearly all of it in the detailed router's pin access. A design of one `evt_inv_1` took 61 s on one core, 57 s of it in pin access. In the run of commit 5c4ae03, 2026-12-20, on two cores (`taskset -c 3,4`, beside other jobs), the whole of `tests/block` took 76 s, and the ripple8 build 55 s of it.
