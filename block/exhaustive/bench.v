@@ -1,4 +1,5 @@
-// bench: all 512 vectors of ripple4, one a period, outputs read just before the next change
+// bench: all 512 vectors of ripple4, one a period, outputs read just before the next change,
+// and a VCD of the cell pins from the first read on
 `timescale 1ns/1ps
 module bench;
   parameter real PERIOD = 10.0;
@@ -17,6 +18,14 @@ module bench;
       {a, b, ci} = v;
       #(PERIOD - STEP);
       $display("vector %0d CO %b S %b", v, co, s);
+
+      // The dump starts once vector 0 has settled, so that no x counts as a toggle.
+      // Only the cell pins go in, because OpenSTA 3.1 misreads a bus value whose
+      // leading zeros the VCD leaves out.
+      if (v == 0) begin
+        $dumpfile("ripple4.vcd");
+        $dumpvars(1, dut.bit0, dut.bit1, dut.bit2, dut.bit3, dut.co_inv0, dut.co_inv1);
+      end
       #(STEP);
     end
     $display("bench done");

@@ -3,6 +3,7 @@
 The netlist, the cell models in verilog/ and bench.v are compiled with
 -gspecify in a folder of the run's own, and the bench prints every output one
 step before the next vector is applied. An x or z on any output fails the run.
+The bench also writes a VCD of the cells' pins from the first read to the end.
 """
 
 import re
@@ -17,8 +18,11 @@ BENCH = Path(__file__).resolve().parent / "bench.v"
 # The bench's time precision is 1 ps, so the read must sit at least that far ahead of the next vector
 STEP_NS = 0.001
 
+VCD = "ripple4.vcd"
+
 LINE = re.compile(r"^vector (\d+) CO (\S+) S (\S+)$")
 DONE = "bench done"
+VCD_OPENED = f"VCD info: dumpfile {VCD} opened for output."
 
 
 class IcarusError(Exception):
@@ -50,6 +54,8 @@ def parse(text, where):
             raise IcarusError(f"{where} line {number}: output after the end of the bench: {line!r}")
         if line == DONE:
             finished = True
+            continue
+        if line == VCD_OPENED:
             continue
         match = LINE.match(line)
         if not match:
@@ -90,8 +96,12 @@ def run(root, netlist, period_ns, folder):
                     f"-Pbench.PERIOD={period_ns!r}", f"-Pbench.STEP={STEP_NS!r}",
                     str(netlist.resolve()), *[str(model.resolve()) for model in models], str(BENCH)]
     command(what, compile_line, folder, "compile.log")
+    (folder / VCD).unlink(missing_ok=True)
     output = command(what, ["vvp", "-n", "bench.vvp"], folder, "run.log")
-    return parse(output, f"{what} ({folder / 'run.log'})")
+    results = parse(output, f"{what} ({folder / 'run.log'})")
+    if not (folder / VCD).is_file():
+        raise IcarusError(f"{what}: the bench wrote no {folder / VCD}")
+    return results
 
 
 def timed(root, netlist, period_ns, folder):

@@ -52,6 +52,24 @@ def test_block_matches_the_cell_functions(tmp_path):
     assert (tmp_path / "run" / "run.log").read_text().count("\nvector ") == 511
 
 
+def test_vcd_of_the_cell_pins_from_the_first_read(tmp_path):
+    icarus.run(ROOT, ROOT / "block" / "ripple4.v", 5.0, tmp_path / "run")
+    text = (tmp_path / "run" / icarus.VCD).read_text()
+    times = [line for line in text.splitlines() if line.startswith("#")]
+    assert "$timescale\n\t1ps\n$end" in text
+    assert (times[0], times[-1]) == ("#4999", "#2560000")
+    assert "$scope module co_inv1 $end" in text
+    assert "[3:0]" not in text
+
+
+def test_bench_without_a_vcd_fails(tmp_path, monkeypatch):
+    bench = tmp_path / "bench.v"
+    bench.write_text(icarus.BENCH.read_text().replace("$dumpfile", "// $dumpfile").replace("$dumpvars", "// $dumpvars"))
+    monkeypatch.setattr(icarus, "BENCH", bench)
+    with pytest.raises(IcarusError, match=r"the bench wrote no .*ripple4.vcd"):
+        icarus.run(ROOT, ROOT / "block" / "ripple4.v", 5.0, tmp_path / "run")
+
+
 def test_routed_netlist_with_tap_and_fill(tmp_path):
     assert icarus.run(ROOT, CASES / "ripple4_routed.v", 5.0, tmp_path / "run") == REFERENCE
 
@@ -128,6 +146,13 @@ def bench_output(count=512, changes=None):
 def test_bench_output_is_read():
     text = bench_output(changes={5: "vector 5 CO 1 S 0110"})
     assert icarus.parse(text, "run")[5] == 22
+
+
+def test_vcd_notice_is_passed_over():
+    text = icarus.VCD_OPENED + "\n" + bench_output()
+    assert icarus.parse(text, "run")[0] == 0
+    with pytest.raises(IcarusError, match="line 1: cannot read 'VCD info: dumpfile other.vcd"):
+        icarus.parse(text.replace(icarus.VCD, "other.vcd"), "run")
 
 
 @pytest.mark.parametrize("text, message", [
