@@ -3,7 +3,8 @@
 Every input is a PWL source that moves at the start of a vector's period on a
 straight ramp, every output carries LOAD_PF, and wrdata writes the outputs. Each
 output is read just before the next vector's inputs move, and it counts as a
-level only within BAND of a rail.
+level only within BAND of a rail. The run also measures the charge that the VDD
+source delivers over the window of the Icarus run's VCD.
 """
 
 import bisect
@@ -12,6 +13,7 @@ from pathlib import Path
 
 from characterise import corners, spice
 
+from . import icarus
 from .vectors import COUNT, operands
 
 SLEW_NS = 0.2           # 20-80 %, middle of the Liberty slew axis
@@ -29,6 +31,7 @@ OUTPUTS = [f"S[{bit}]" for bit in range(4)] + ["CO"]
 SUPPLIES = ["VDD", "VSS"]
 RESULT_BIT = {**{f"S[{bit}]": bit for bit in range(4)}, "CO": 4}
 WAVES = "outputs.txt"
+CHARGE = "vdd_charge"
 LOG_TIME = re.compile(r"\btime\s*=\s*([-+0-9.eE]+)")
 
 
@@ -115,18 +118,51 @@ def deck(corner, netlist, period_ns):
     for port in INPUTS:
         lines += pwl_source(port, input_points(port, period_ns), corner.vdd)
     lines += [f"cload_{node(port)} {node(port)} 0 {LOAD_PF:g}p" for port in OUTPUTS]
-    lines += transient_run(corner, COUNT * period_ns, MAX_STEP_NS, WAVES, OUTPUTS)
+    lines += transient_run(corner, COUNT * period_ns, MAX_STEP_NS, WAVES, OUTPUTS,
+                           charge_measure(*energy_window(period_ns)))
     return "\n".join(lines)
 
 
-def transient_run(corner, stop_ns, max_step_ns, waves, ports):
-    """Options and control block: one transient, the ports' voltages written to waves."""
+def transient_run(corner, stop_ns, max_step_ns, waves, ports, measures=()):
+    """Options and control block: one transient, the measures, the ports' voltages written to waves."""
     written = " ".join(f"v({node(port)})" for port in ports)
     return [".option " + spice.TRAN_OPTIONS.format(abstol=corner.vdd * 1e-9),
             ".control", "set wr_singlescale", f"set numdgt={DIGITS}",
             f"tran {max_step_ns / 10:g}n {stop_ns:.6f}n 0 {max_step_ns:g}n",
+            *measures,
             f"wrdata {waves} {written}",
             f"echo {spice.DONE}", "quit", ".endc", ".end", ""]
+
+
+# Supply energy
+def energy_window(period_ns):
+    """Start and end in ns: from the first read, where the VCD starts, to the end of the last vector."""
+    return period_ns - icarus.STEP_NS, COUNT * period_ns
+
+
+def charge_measure(start_ns, stop_ns):
+    """Control lines that print the charge into vvdd between the two times."""
+    return [f"meas tran {CHARGE} integ i(vvdd) from={start_ns:.6f}n to={stop_ns:.6f}n", f"print {CHARGE}"]
+
+
+def supply_energy(folder, vdd):
+    """Energy in joules that the VDD source delivered over the window, from the run's log."""
+    log = Path(folder) / "run.log"
+    what = f"ngspice in {Path(folder)}"
+    try:
+        text = log.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TransientError(f"{what}: cannot read {log}: {error}") from None
+    try:
+        charge = spice.printed(text, [CHARGE], what)[CHARGE]
+    except spice.SpiceError as error:
+        raise TransientError(str(error)) from None
+
+    # ngspice gives the current into the source's positive terminal, so a supply that delivers reads negative
+    energy = -vdd * charge
+    if not energy > 0:
+        raise TransientError(f"{what}: the VDD source delivered {energy:.4g} J over the window, not a positive energy")
+    return energy
 
 
 # Waveform reader

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from block.exhaustive import transient
+from block.exhaustive import icarus, transient
+from characterise import corners, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "block"
@@ -91,3 +92,50 @@ def test_failed_run_names_the_vector_from_the_log(tmp_path, monkeypatch):
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(transient.TransientError, match=r"no corner nokit"):
         transient.run(ROOT, "nokit", CASES / "ports_continued.spice", 2.5, tmp_path / "run")
+
+
+# Supply energy, checked on three charges of 100 fF from 3.3 V
+def test_supply_energy_of_a_switched_capacitor(tmp_path):
+    corner = corners.load(ROOT, "tt_3p30V_27C")
+    deck = (CASES / "switched_capacitor.spice").read_text().splitlines()
+    deck += transient.transient_run(corner, 12.0, transient.MAX_STEP_NS, "out.txt", ["out"],
+                                    transient.charge_measure(0.5, 12.0))
+    spice.run(tmp_path, "\n".join(deck), "switched capacitor")
+
+    # Gear integration of the supply current gives about 1 % less than C V2 at these steps
+    assert transient.supply_energy(tmp_path, corner.vdd) == pytest.approx(3 * 100e-15 * VDD ** 2, rel=0.02)
+
+
+@pytest.fixture
+def log_folder(tmp_path):
+    def write(text):
+        (tmp_path / "run.log").write_text(text)
+        return tmp_path
+    return write
+
+
+def test_supply_energy_is_the_charge_times_vdd(log_folder):
+    folder = log_folder((CASES / "ngspice_charge.txt").read_text())
+    assert transient.supply_energy(folder, VDD) == pytest.approx(3e-11 * VDD, rel=1e-9)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vdd_charge = -3.00000e-11\n", "", r"printed no vdd_charge"),
+    ("vdd_charge = -3.00000e-11", "vdd_charge = 3.00000e-11", r"delivered -9.9e-11 J .* not a positive energy"),
+    ("vdd_charge = -3.00000e-11", "vdd_charge = 0", r"delivered -?0 J"),
+])
+def test_supply_energy_that_cannot_be_read_fails(log_folder, old, new, message):
+    folder = log_folder((CASES / "ngspice_charge.txt").read_text().replace(old, new))
+    with pytest.raises(transient.TransientError, match=message):
+        transient.supply_energy(folder, VDD)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(transient.TransientError, match=r"cannot read .*run.log"):
+        transient.supply_energy(tmp_path, VDD)
+
+
+def test_deck_measures_the_vcd_window():
+    deck = transient.deck(corners.load(ROOT, "tt_3p30V_27C"), CASES / "ports_continued.spice", 2.5)
+    assert "meas tran vdd_charge integ i(vvdd) from=2.499000n to=1280.000000n" in deck.splitlines()
+    assert transient.energy_window(2.5) == (2.5 - icarus.STEP_NS, 1280.0)
