@@ -103,7 +103,7 @@ build/block/ripple4.spice: build/block/ripple4.gds block/extract.tcl
 		|| { tail -n 5 build/log/block_extract.log; exit 1; }
 	@grep '^extract ripple4:' build/log/block_extract.log
 
-# All 512 vectors in Icarus and in ngspice at both CI corners
+# All 512 vectors in Icarus and in ngspice at both CI corners, and the energy against OpenSTA
 exhaustive: block
 	@start=$$(date +%s); \
 	$(PYTHON) -m block.exhaustive || exit 1; \

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from block.exhaustive import __main__ as cli
-from block.exhaustive import icarus, path, period, transient, vectors
+from block.exhaustive import icarus, path, period, power, transient, vectors
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 BLOCK = ROOT / "block" / "ripple4.v"
@@ -13,10 +13,14 @@ ROWS = [
     {"path": "A[2] -> CO", "edge": "fall", "ngspice_ns": 0.931, "liberty_ns": 0.9, "ratio": 1.034},
 ]
 
+ENERGY = {"internal_pj": 60.0, "switching_pj": 44.0, "leakage_pj": 1e-5, "total_pj": 104.00001, "watts": 8.141e-05,
+          "window_ns": 1277.501, "start_ns": 2.499, "end_ns": 1280.0, "sta_pj": 104.00001, "ngspice_pj": 100.0,
+          "lib": ROOT / "lib" / "evt_hv_tt_3p30V_27C.lib", "ratio": 1.0400001}
+
 
 @pytest.fixture
 def stubs(monkeypatch, tmp_path):
-    """OpenSTA, ngspice and the path comparison stood in for; ngspice gives Icarus's results and the changes."""
+    """OpenSTA, ngspice and the path and energy comparisons stood in for; ngspice gives Icarus's results and the changes."""
     changes = {}
     raised = {}
 
@@ -37,9 +41,22 @@ def stubs(monkeypatch, tmp_path):
             raise raised["path"]
         return raised.get("rows", ROWS)
 
+    def supply_energy(folder, vdd):
+        if "supply" in raised:
+            raise raised["supply"]
+        return 100e-12
+
+    def energy(root, corner, verilog, odb, vcd, period_ns, joules, folder):
+        if "power" in raised:
+            raise raised["power"]
+        assert vcd.is_file() and joules == 100e-12
+        return {**ENERGY, **raised.get("energy", {})}
+
     monkeypatch.setattr(period, "longest", longest)
     monkeypatch.setattr(transient, "run", run)
+    monkeypatch.setattr(transient, "supply_energy", supply_energy)
     monkeypatch.setattr(path, "compare", compare)
+    monkeypatch.setattr(power, "compare", energy)
     (tmp_path / "ripple4.spice").write_text(".subckt ripple4\n.ends\n")
     return changes, raised
 
@@ -68,6 +85,13 @@ def test_runs_that_agree(stubs, tmp_path, capsys):
     assert "| CI -> S[1] | rise | 0.512 | 0.498 | 1.03 |" in report
     assert "| A[2] -> CO | fall | 0.931 | 0.900 | 1.03 |" in report
     assert "Every run gives the same result for all 512 vectors." in report
+    assert "It gives 8.141e-05 W, and over the VCD's 1277.5 ns (from 2.499 ns to the end of the last vector) " \
+           "104.00 pJ." in report
+    assert "| OpenSTA switching | 44.00 |" in report
+    assert "| ngspice VDD source at tt_3p30V_27C | 100.00 |" in report
+    assert "OpenSTA's energy is 1.040 of ngspice's, and the run fails outside 0.9 to 1.1." in report
+    assert "energy: OpenSTA 104.00 pJ, ngspice 100.00 pJ, ratio 1.040, band 0.9 to 1.1" in printed
+    assert "time exhaustive power: " in printed
 
 
 def test_disagreement_is_reported_and_fails(stubs, tmp_path, capsys):
@@ -94,6 +118,8 @@ def test_one_corner(stubs, tmp_path):
     ("ss_3p00V_125C", transient.TransientError("vector 17: CO is at 1.6 V"), "vector 17: CO is at 1.6 V"),
     ("period", period.PeriodError("sta (OpenSTA) is not installed"), "sta (OpenSTA) is not installed"),
     ("path", path.PathError("A[2] to CO: ratio 2.1"), "ratio 2.1"),
+    ("power", power.PowerError("report_power: power in Milliwatts"), "power in Milliwatts"),
+    ("supply", transient.TransientError("printed no vdd_charge"), "printed no vdd_charge"),
 ])
 def test_error_fails_with_its_message_and_no_report(stubs, tmp_path, capsys, where, error, message):
     _, raised = stubs
@@ -155,11 +181,34 @@ def test_missing_gate_level_netlist_fails(stubs, tmp_path, capsys):
 
 
 def test_unknown_corner_fails(stubs, tmp_path, capsys):
-    assert exhaustive(tmp_path, "--corner", "nokit_3p30V_27C") == 1
+    assert exhaustive(tmp_path, "--corner", "tt_3p30V_27C", "--corner", "nokit_3p30V_27C") == 1
     assert "no corner nokit_3p30V_27C" in capsys.readouterr().err
 
 
 def test_corner_given_twice_fails(stubs, tmp_path):
     with pytest.raises(SystemExit) as exit_status:
         exhaustive(tmp_path, "--corner", "tt_3p30V_27C", "--corner", "tt_3p30V_27C")
+    assert exit_status.value.code == 2
+
+
+@pytest.mark.parametrize("ratio", [0.899, 1.101])
+def test_energy_outside_the_band_is_reported_and_fails(stubs, tmp_path, capsys, ratio):
+    _, raised = stubs
+    raised["energy"] = {"ratio": ratio, "sta_pj": 100.0 * ratio}
+    assert exhaustive(tmp_path) == 1
+    err = capsys.readouterr().err
+    assert f"ratio {ratio:.3f}, outside 0.9 to 1.1; see " in err
+    report = (tmp_path / "out" / "ripple4.md").read_text()
+    assert f"OpenSTA's energy is {ratio:.3f} of ngspice's" in report
+
+
+def test_energy_just_inside_the_band_passes(stubs, tmp_path):
+    _, raised = stubs
+    raised["energy"] = {"ratio": 0.901, "sta_pj": 90.1}
+    assert exhaustive(tmp_path) == 0
+
+
+def test_run_without_the_typical_corner_fails(stubs, tmp_path):
+    with pytest.raises(SystemExit) as exit_status:
+        exhaustive(tmp_path, "--corner", "ss_3p00V_125C")
     assert exit_status.value.code == 2
