@@ -115,9 +115,9 @@ def energy_table(figures):
         "| --- | ---: |",
     ]
     for column in power.COLUMNS[:3]:
-        lines.append(f"| OpenSTA {column} | {figures[column + '_pj']:.2f} |")
-    lines += [f"| OpenSTA total | {figures['sta_pj']:.2f} |",
-              f"| ngspice VDD source at {TYPICAL} | {figures['ngspice_pj']:.2f} |"]
+        lines.append(f"| OpenSTA {column} | {figures[column + '_pj']:.4g} |")
+    lines += [f"| OpenSTA total | {figures['sta_pj']:.4g} |",
+              f"| ngspice VDD source at {TYPICAL} | {figures['ngspice_pj']:.4g} |"]
     return lines
 
 

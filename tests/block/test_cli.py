@@ -87,8 +87,10 @@ def test_runs_that_agree(stubs, tmp_path, capsys):
     assert "Every run gives the same result for all 512 vectors." in report
     assert "It gives 8.141e-05 W, and over the VCD's 1277.5 ns (from 2.499 ns to the end of the last vector) " \
            "104.00 pJ." in report
-    assert "| OpenSTA switching | 44.00 |" in report
-    assert "| ngspice VDD source at tt_3p30V_27C | 100.00 |" in report
+    assert "| OpenSTA switching | 44 |" in report
+    assert "| OpenSTA leakage | 1e-05 |" in report
+    assert "| OpenSTA total | 104 |" in report
+    assert "| ngspice VDD source at tt_3p30V_27C | 100 |" in report
     assert "OpenSTA's energy is 1.040 of ngspice's, and the run fails outside 0.9 to 1.1." in report
     assert "energy: OpenSTA 104.00 pJ, ngspice 100.00 pJ, ratio 1.040, band 0.9 to 1.1" in printed
     assert "time exhaustive power: " in printed
