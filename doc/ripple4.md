@@ -61,3 +61,41 @@ The same run times two carry paths at tt_3p30V_27C on the extraction, with the s
 | A[2] to CO | fall | 0.777 | 0.754 | 1.03 |
 
 The extraction is 3 to 7 % slower because it carries the routed wires' capacitance, which the Liberty sum leaves out. Since CI does not reach CO in this block, the carry path into CO is timed from A[2].
+
+## Energy
+
+The same run checks the Liberty's energies where a user meets them, in OpenSTA's `report_power`, against the supply energy in ngspice. The Icarus bench writes a VCD of every cell pin (`build/block/exhaustive/icarus/ripple4.vcd`), from the read of vector 0 at 2.499 ns to the end of vector 511 at 1280 ns. OpenROAD's RCX extracts the routed wires of `build/block/ripple4.odb` into SPEF with the kit's `IHP_rcx_patterns.rules`, the rule set that the kit's own LibreLane configuration uses. OpenSTA then reads the typical Liberty, the routed netlist, that SPEF and the VCD, with the 0.2 ns input slew and the 10 fF output loads of the ngspice run, and the total power times the VCD's 1277.5 ns is its energy. The tt_3p30V_27C transient measures the charge that its VDD source delivers over the same window, so no second 512-vector run is needed. The scripts and logs stay in `build/block/exhaustive/power/`.
+
+Both sides count the block's VDD supply only.
+
+| Share | OpenSTA | ngspice |
+| --- | --- | --- |
+| 10 fF on each output | switching power | drawn from VDD |
+| Routed wires and the input pins they drive | switching power, wires from RCX | drawn from VDD, wires from the Magic extraction |
+| Inside the cells | internal power from the Liberty | drawn from VDD |
+| Leakage | from the Liberty | drawn from VDD |
+| Input nets, driven by the ideal input sources | not counted, since no cell drives them | not counted, since the sources are not VDD |
+
+In the run of commit 39472ec (2026-12-20, two cores of the shared 8-core machine, `taskset -c 5,6`) with the committed Liberty:
+
+| Figure | Energy (pJ) |
+| --- | ---: |
+| OpenSTA internal | 67.60 |
+| OpenSTA switching | 45.90 |
+| OpenSTA leakage | 0.000011 |
+| OpenSTA total | 113.50 |
+| ngspice VDD source at tt_3p30V_27C | 127.40 |
+
+OpenSTA gives 0.891 of the ngspice energy. The run fails when this ratio lies outside 0.9 to 1.1, so `make exhaustive` fails on the committed Liberty. Its internal power is known to be wrong and is being corrected, and the comparison will be rerun on the corrected Liberty.
+
+The band of ±10 % leaves room for what the two sides do not share, and a Liberty off by a factor of 1.3 falls well outside it. Where we could measure these differences, they are small.
+
+- RCX gives the five output nets 7.1 fF of wire in all. The Magic extraction, less what the cells' own extraction has on their pin nets, gives 9.2 fF on the same nets. With the toggles of the VCD, the difference is 2.3 pJ (2 % of the ngspice energy) that OpenSTA does not count. The carry nets cannot be compared, because the flat extraction does not name them.
+- The leakage is 0.000011 pJ.
+- ngspice integrates the supply current with the gear method. On the first 64 vectors it gives 14.435 pJ, and the trapezoidal method gives 14.439 pJ (the same deck cut to 160 ns by a script that imports the module, one core each, commit 39472ec, 2026-12-20).
+
+Two effects were not measured. Icarus gives every path a fixed delay and drops a pulse shorter than it, so glitches that ngspice runs partway are missing from the VCD (64 of the 255 toggles of bit 1's S come in pairs within one vector). Also, when two inputs of a cell move together, as CI and B[0] do at every second vector, the energy differs from the sum of the two single-input entries in the Liberty.
+
+`read_vcd` needs a clock, so the script creates a virtual one with the vector period. The VCD holds the cell pins only, because OpenSTA 3.1.0's `read_vcd` misreads a bus value whose leading zeros the VCD leaves out (it counted 115 toggles on S[3] where bit 3's S pin has 29). The dump starts once vector 0 has settled, so that the unknown values of the first nanosecond do not count as half toggles. The run stops when any cell pin lacks activity, any signal net lacks parasitics, or a report cannot be read.
+
+Both figures were checked by hand. One inverter with A toggled ten times in 100 ns into 10 fF gets 5.445 µW of switching power from OpenSTA, which is CV² for each of the five charges. Its internal power is the mean of the Liberty's rise and fall entries at 0.2 ns and 10 fF for each toggle, and its leakage the mean of the two states. On the ngspice side, a 100 fF capacitor charged three times from 3.3 V through a switch draws CV² a charge within 2 %. The gear method reads 1 % low on the ideal switch's edges.
