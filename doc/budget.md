@@ -31,6 +31,8 @@ The synthesiser's tcltest cases take about 40 of the 82 s. Most of it is `tests/
 
 Neither the block nor the exhaustive run changed between the first two commits. On 1ade78b the tap's substrate tie is taller and has one more contact, and the block's extraction differs from that of f2ec32e only in a few capacitances in their fifth digit, with the same 84 devices. The ngspice time moves with the machine's other load. The tt run of the unchanged commit 5413b15 took 366 s and, in a second run beside other jobs, 585 s on 8 cores on 2026-12-20. With the figures of 1ade78b the stage takes 7.7 of its 8 minutes. The ngspice time hardly depends on the maximum step, because most steps fall on the input edges. The slow corner took 320 s with a 0.5 ns maximum step and 323 s with 0.25 ns, each on a core of its own (`taskset`, commit 155812b, the step set by a script that imports the module, 2026-12-19), against 307 s with the 0.1 ns that the run uses. A second chain of adders will add devices to the same two runs, and we will measure its cost when it lands.
 
+The energy comparison adds an OpenROAD run of RCX on the routed database and one OpenSTA run, 0.5 s together, and the Icarus run now writes its VCD in the same under 0.1 s. The charge of the VDD source is measured inside the tt transient, once the transient has finished, so the stage needs no second 512-vector run. On commit 39472ec the whole of `make exhaustive` took 391 s on two cores of the shared 8-core machine (`taskset -c 5,6`, 2026-12-20), with 383 s for tt and 355 s for ss, and an earlier run of the same decks, before the commit, took 419 s. That is within the spread of the runs above, and the stage stays under its 8 minutes.
+
 ## Synthesis per cell
 
 One Magic process pinned to one core (`taskset -c 0`), wall time of the whole run including Magic's start-up, commit 7aa039a, 2026-12-19.
