@@ -56,7 +56,7 @@ The kit on this machine has no `sg13g2_fa_1`, so our adders are compared with a 
 | `characterise/` | the characteriser, the Liberty reader, the `specify` generator and the datasheet generator |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog, checked against rebuilt copies |
 | `block/` | the routed block `ripple4`, its flow and the exhaustive runs |
-| `benches/` | our own SPICE benches: the comparison with the kit's cells |
+| `benches/` | our own SPICE benches: the comparison with the kit's cells, and the swing bench that signoff runs for the specification's swing rows |
 | `study/` | the check of the study's Tables 1 and 2 |
 | `signoff/` | the sign-off configurations (CI and corners), the locked limits and the pending list |
 | `doc/` | row template, cells, characterisation, datasheet, corners, the comparison, the block, the study's tables, budget and the design review table |

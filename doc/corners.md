@@ -45,3 +45,36 @@ Leakage (pW), the mean over the input vectors:
 | `evt_ama2_1` | 1.67 | 197 | 0.122 | 639 | 0.0407 | 5.51 |
 
 The slow hot corner is the slowest, as CI assumes, and the fast cold corner the fastest. Delay rises with temperature at both tt and ss, so heat, not the higher thresholds at -40 °C, sets the worst case for these cells at the middle entry. Leakage is set by temperature. It is highest at `tt_3p30V_125C`, three times the slow hot corner's, because the slow process has the higher thresholds. The library has no fast hot corner, which would leak more still.
+
+## Swing
+
+The specification's swing rows (`swing_ema`, `swing_ama2` and those of the adders still to come) are measured by `benches/swing`, which signoff runs as a [[bench]] command of `signoff/evertemp-library.toml` once for each corner and temperature, on the extracted cells. CI takes every row at -40, 27 and 125 °C at both of its corners, and `make corners` at the temperature of each of its four.
+
+The bench is one transient. Every input of the adder is driven by an `evt_inv_1`, whose input is an ideal source with a 0.1 ns edge (0 to 100 %), and S and CO each carry four `evt_inv_1`. The inputs step through an Eulerian circuit of the complete directed graph on the eight vectors of (A, B, CI), so the run makes each of the 56 changes exactly once and starts and ends at A = B = CI = 0. The circuit is Hierholzer's walk from vector 0 that always takes the lowest unused successor, so it is the same on every run. The changes are 6 ns apart, and S and CO are sampled 5 ns after the source edge of each change. The adder's inputs cross half the supply about 0.08 ns after the source edge begins (tt, 27 °C), so the adder itself gets slightly less than 5 ns, which is the stricter reading. ngspice integrates with gear and a longest step of 0.2 ns, because trapezoidal integration rang on the settled levels at long steps (by 17 mV on the EMA's CO at 1 ns). Whether a sample is a high or a low comes from the output's function in `lib/evt_hv_tt_3p30V_27C.lib`, so an output at the wrong level drives the swing low or negative instead of being skipped. The swing is the lowest high less the highest low over both outputs, as a share of the supply. A missing or garbled measure, a failed ngspice run or a Liberty file without the cell stops the command with an error, and it prints no figure. `samples.csv` in each run folder lists every sample with its vector and expected level.
+
+The levels below are from the runs of commit 01d1afb on 2026-12-20: `taskset -c 0,1 signoff run signoff/evertemp.toml --only spec` on two cores (the six CI rows of each cell), and `taskset -c 0-2 signoff run signoff/evertemp-corners.toml --only spec -j 3` on three cores (the `make corners` rows). Both ended in SIGNOFF PARTIAL with the spec check OPEN, where `swing_ema` and `swing_ama2` passed and every failing row belongs to a cell not designed yet. The corner Liberty files of `build/lib/corners/` are not needed for these rows. A high is given as its distance below VDD, in µV. ngspice prints a measure to 7 digits, so the highs are resolved to 1 µV.
+
+| Cell | Corner | Temperature | S high (µV below VDD) | S low (µV) | CO high (µV below VDD) | CO low (µV) | Swing (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| `evt_ema_1` | `tt_3p30V_27C` | -40 °C | 0 | 0.029 | 3 | 2.2 | 99.9998 |
+| `evt_ema_1` | `tt_3p30V_27C` | 27 °C | 0 | 0.069 | 4 | 3.8 | 99.9998 |
+| `evt_ema_1` | `tt_3p30V_27C` | 125 °C | 1 | 0.47 | 6 | 7.4 | 99.9996 |
+| `evt_ema_1` | `ss_3p00V_125C` | -40 °C | 0 | 0.017 | 4 | 2.6 | 99.9998 |
+| `evt_ema_1` | `ss_3p00V_125C` | 27 °C | 0 | 0.057 | 5 | 4.4 | 99.9997 |
+| `evt_ema_1` | `ss_3p00V_125C` | 125 °C | 1 | 0.38 | 9 | 8.7 | 99.9994 |
+| `evt_ema_1` | `tt_3p30V_m40C` | -40 °C | 0 | 0.029 | 3 | 2.2 | 99.9998 |
+| `evt_ema_1` | `tt_3p30V_125C` | 125 °C | 1 | 0.47 | 6 | 7.4 | 99.9996 |
+| `evt_ema_1` | `ss_3p00V_m40C` | -40 °C | 0 | 0.017 | 4 | 2.6 | 99.9998 |
+| `evt_ema_1` | `ff_3p60V_m40C` | -40 °C | 0 | 0.022 | 2 | 2 | 99.9999 |
+| `evt_ama2_1` | `tt_3p30V_27C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_ama2_1` | `tt_3p30V_27C` | 27 °C | 0 | < 0.001 | 0 | 0.0018 | 100.0000 |
+| `evt_ama2_1` | `tt_3p30V_27C` | 125 °C | 0 | 0.3 | 0 | 0.29 | 100.0000 |
+| `evt_ama2_1` | `ss_3p00V_125C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_ama2_1` | `ss_3p00V_125C` | 27 °C | 0 | < 0.001 | 0 | 0.0015 | 100.0000 |
+| `evt_ama2_1` | `ss_3p00V_125C` | 125 °C | 0 | 0.14 | 0 | 0.13 | 100.0000 |
+| `evt_ama2_1` | `tt_3p30V_m40C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_ama2_1` | `tt_3p30V_125C` | 125 °C | 0 | 0.3 | 0 | 0.29 | 100.0000 |
+| `evt_ama2_1` | `ss_3p00V_m40C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_ama2_1` | `ff_3p60V_m40C` | -40 °C | 0 | 0.0017 | 0 | 0.0023 | 100.0000 |
+
+Both adders are static CMOS, so every output settles within microvolts of its rail long before the sample. The EMA's CO has the worst high and low, 9 µV below VDD and 8.7 µV above ground at `ss_3p00V_125C` and 125 °C. The levels follow leakage, so the hot runs are the worst. The rows at `tt_3p30V_m40C`, `tt_3p30V_125C` and `ss_3p00V_m40C` repeat the CI runs at the same process, supply and temperature, and agree with them to every printed digit.
