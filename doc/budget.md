@@ -31,6 +31,14 @@ The synthesiser's tcltest cases take about 40 of the 82 s. Most of it is `tests/
 
 Neither the block nor the exhaustive run changed between the first two commits. On 1ade78b the tap's substrate tie is taller and has one more contact, and the block's extraction differs from that of f2ec32e only in a few capacitances in their fifth digit, with the same 84 devices. The ngspice time moves with the machine's other load. The tt run of the unchanged commit 5413b15 took 366 s and, in a second run beside other jobs, 585 s on 8 cores on 2026-12-20. With the figures of 1ade78b the stage takes 7.7 of its 8 minutes. The ngspice time hardly depends on the maximum step, because most steps fall on the input edges. The slow corner took 320 s with a 0.5 ns maximum step and 323 s with 0.25 ns, each on a core of its own (`taskset`, commit 155812b, the step set by a script that imports the module, 2026-12-19), against 307 s with the 0.1 ns that the run uses. A second chain of adders will add devices to the same two runs, and we will measure its cost when it lands.
 
+## Specification rows
+
+The plan gives the spec rows 6 minutes on two cores, within the 12 minutes of `signoff run`. On commit 01d1afb (2026-12-20) `taskset -c 0,1 signoff run signoff/evertemp.toml --only spec` took 36.5 s, 35 s of it in the spec check, for the twelve runs of `swing_ema` and `swing_ama2` (two corners at three temperatures each). That is 66 s of processor time, about 5.5 s a run, nearly all of it ngspice's transient over the 56 changes. The same rows of `signoff/evertemp-corners.toml` took 17 s on three cores (`-j 3`, same commit and day).
+
+The rows still to come will need 24 more runs of the same kind for SMA, AMA1, EXA and AXA3 at the CI corners, 120 for the two mismatch rows (30 samples at -40 and at 125 °C each) and a few short ones for the tie cells. At 5.5 s a run that is about 7 minutes on two cores, over the plan's 6, and the mismatch rows are most of it. We will measure again when EXA lands. The longest time step is the one setting of the bench that moves the cost without changing the walk. With 0.5 ns in place of 0.2 ns the EMA's transient took 2.9 s against 3.4 s (the deck of the run above with only its .tran changed, one core, same day), and the levels moved by well under a millivolt.
+
+The tests in `tests/swing/` (61 cases, seven of them ngspice runs) took 17.5 s on two cores (`taskset -c 0,1`, same commit and day).
+
 ## Synthesis per cell
 
 One Magic process pinned to one core (`taskset -c 0`), wall time of the whole run including Magic's start-up, commit 7aa039a, 2026-12-19.
