@@ -13,6 +13,7 @@ from . import bench, levels, sequence
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 LIBERTY = ROOT / "lib" / "evt_hv_tt_3p30V_27C.lib"
+FROM_SIGNOFF = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "folder": "SIGNOFF_DIR"}
 
 
 def arguments(argv):
@@ -21,13 +22,12 @@ def arguments(argv):
     parser.add_argument("--probe", action="append", default=[], metavar="NODE=FUNCTION",
                         help="an inner node of the cell and its expected level as a Liberty function of the inputs")
     parser.add_argument("--liberty", default=str(LIBERTY))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    for name, variable in FROM_SIGNOFF.items():
+        parser.add_argument(f"--{name}", default=os.environ.get(variable))
     options = parser.parse_args(argv)
-    for name in ("header", "netlist", "folder"):
+    for name, variable in FROM_SIGNOFF.items():
         if not getattr(options, name):
-            parser.error(f"--{name} is needed outside signoff (SIGNOFF_{name.upper() if name != 'folder' else 'DIR'} is not set)")
+            parser.error(f"--{name} is needed where {variable} is not set")
     return options
 
 
@@ -49,15 +49,15 @@ def measure(options):
     if clash:
         raise levels.SwingError(f"probe {', '.join(sorted(clash))} has the name of an output")
 
+    walk = sequence.vectors(inputs)[1:]
+    signals = {output.lower(): function for output, function in functions.items()} | {name: function for name, (_, function) in inner.items()}
+    bits = levels.expected(signals, walk)
+
     text = bench.deck(options.cell, inputs, list(functions), {name: node for name, (node, _) in inner.items()},
                       Path(options.header).resolve(), Path(options.netlist).resolve())
     log = bench.run(options.folder, text)
-
-    walk = sequence.vectors(inputs)[1:]
-    signals = {output.lower(): function for output, function in functions.items()} | {name: function for name, (_, function) in inner.items()}
     values = bench.read_measures(log, bench.measure_names(signals, len(walk)))
     samples = {signal: [values[f"{signal}_{number}"] for number in range(1, len(walk) + 1)] for signal in signals}
-    bits = levels.expected(signals, walk)
     write_samples(Path(options.folder) / "samples.csv", inputs, walk, samples, bits)
 
     found = levels.pick(samples, bits)

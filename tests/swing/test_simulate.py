@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from benches.swing import __main__ as swing
+from benches.swing import bench
 from characterise import spice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -85,6 +86,23 @@ def test_probe_of_a_missing_node_prints_no_figure(capsys, tmp_path):
     assert "nowhere" in err
 
 
+@pytest.mark.parametrize("line, message", [("co_5                =  3.3.0e+00", "the line for co_5 is not 'name = number'"),
+                                           ("", "ngspice printed no co_5")])
+def test_garbled_or_missing_sample_prints_no_figure(capsys, tmp_path, monkeypatch, line, message):
+    names = bench.measure_names(["co", "s"], 56)
+    text = "\n".join(line if name == "co_5" else f"{name} = 1.0e+00" for name in names)
+
+    def printed(folder, deck):
+        Path(folder).mkdir(parents=True)
+        return text
+
+    monkeypatch.setattr(bench, "run", printed)
+    code, values, err = run(capsys, tmp_path, "known_adder")
+    assert code == 1
+    assert values == {}
+    assert message in err
+
+
 def test_probe_without_a_function_stops(capsys, tmp_path):
     code, values, err = run(capsys, tmp_path, "known_adder", "--probe", "ci_bit")
     assert code == 1
@@ -97,6 +115,21 @@ def test_cell_missing_from_the_netlist_prints_no_figure(capsys, tmp_path):
     assert code == 1
     assert values == {}
     assert "no .subckt known_adder" in err
+
+
+def test_probe_on_a_pin_the_cell_lacks_stops_before_the_run(capsys, tmp_path):
+    code, values, err = run(capsys, tmp_path, "known_adder", "--probe", "ci_bit=CIN")
+    assert code == 1
+    assert values == {}
+    assert "pin CIN has no value" in err
+    assert not (tmp_path / "run" / "swing.log").exists()
+
+
+def test_run_outside_signoff_needs_its_files(monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(variable, raising=False)
+    with pytest.raises(SystemExit):
+        swing.main(["known_adder"])
 
 
 # A cell of the library from its schematic
