@@ -33,6 +33,14 @@ Neither the block nor the exhaustive run changed between the first two commits. 
 
 The energy comparison adds an OpenROAD run of RCX on the routed database and one OpenSTA run, 0.5 s together, and the Icarus run now writes its VCD in the same under 0.1 s. The charge of the VDD source is measured inside the tt transient, once the transient has finished, so the stage needs no second 512-vector run. On commit 39472ec the whole of `make exhaustive` took 391 s on two cores of the shared 8-core machine (`taskset -c 5,6`, 2026-12-20), with 383 s for tt and 355 s for ss, and an earlier run of the same decks, before the commit, took 419 s. That is within the spread of the runs above, and the stage stays under its 8 minutes.
 
+## Specification rows
+
+The plan gives the spec rows 6 minutes on two cores, within the 12 minutes of `signoff run`. On commit 01d1afb (2026-12-20) `taskset -c 0,1 signoff run signoff/evertemp.toml --only spec` took 36.5 s, 35 s of it in the spec check, for the twelve runs of `swing_ema` and `swing_ama2` (two corners at three temperatures each). That is 66 s of processor time, about 5.5 s a run, nearly all of it ngspice's transient over the 56 changes. The same rows of `signoff/evertemp-corners.toml` took 17 s on three cores (`-j 3`, same commit and day).
+
+The rows still to come will need 24 more runs of the same kind for SMA, AMA1, EXA and AXA3 at the CI corners, 120 for the two mismatch rows (30 samples at -40 and at 125 °C each) and a few short ones for the tie cells. At 5.5 s a run that is about 7 minutes on two cores, over the plan's 6, and the mismatch rows are most of it. We will measure again when EXA lands. The longest time step is the one setting of the bench that moves the cost without changing the walk. With 0.5 ns in place of 0.2 ns the EMA's transient took 2.9 s against 3.4 s (the deck of the run above with only its .tran changed, one core, same day), and the levels moved by well under a millivolt.
+
+The tests in `tests/swing/` (61 cases, seven of them ngspice runs) took 17.5 s on two cores (`taskset -c 0,1`, same commit and day).
+
 ## Synthesis per cell
 
 One Magic process pinned to one core (`taskset -c 0`), wall time of the whole run including Magic's start-up, commit 7aa039a, 2026-12-19.
