@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design reviews of the library plan and, for each, the fix and the test or run in this project that would fail if the fault came back. Rows DR1 to DR13 come from the plan's design review, rows R2-1 to R2-3 from a second reading of the plan, whose cases each held for the plan as written, and rows L1 to L11 from the first review of the synthesiser and cells that had landed.
+This table holds the findings of the design reviews of the library plan and, for each, the fix and the test or run in this project that would fail if the fault came back. Rows DR1 to DR13 come from the plan's design review, rows R2-1 to R2-3 from a second reading of the plan, whose cases each held for the plan as written, rows L1 to L11 from the first review of the synthesiser and cells that had landed, rows DR14 to DR18 from the review of the plan's proof and characterisation, and rows R3-1 to R3-8 from the third review, of the characteriser, the block and the comparison as they had landed.
 
 A finding is high when a cell or the library is wrong or can't be built or signed off, medium when a check or figure can be wrong or can miss a fault, and low when only cost, budget or convenience is at stake.
 
@@ -151,3 +151,68 @@ Tests are tcltest cases in ``tests/synth/`` and ``tests/faults/`` and pytest cas
      - low
      - Comments reworked to labels with a sentence only where the code surprises, and whole-word names.
      - The layouts stayed equal after the change (``.mag`` files compared without their timestamps).
+   * - DR14
+     - A ``[[spec]]`` row with ``samples`` runs only at the typical corner, so a sampled swing row alone never sees ss. A lone NMOS passes a high of 1.99 V at ss, 3.0 V, -40 °C against 2.34 V at tt.
+     - high
+     - Every adder has a plain swing row at both CI corners and three temperatures, and EXA and AXA3 have a sampled row beside it.
+     - ``swing_ema`` and ``swing_ama2`` pass in signoff's spec check at both CI corners at -40, 27 and 125 °C, and in ``make corners``'s configuration at its four corners. The other adders' rows are pending until their cells are built (``evertemp*:spec:swing_sma`` and the rest).
+   * - DR15
+     - A restored output prints the same value in every mismatch sample, and signoff then refuses the sampled row, so a correct EXA fails and a fault on that row can't turn a pass into a fail.
+     - medium
+     - The sampled rows' benches also print the levels at the restoring stage's input. ``benches/swing`` takes ``--probe NODE=FUNCTION`` for a node inside the cell and prints its worst high and low.
+     - Tests ``test_probe_samples_a_node_inside_the_cell`` and ``test_probe_reads_a_node_inside_the_cell`` (``tests/swing/``). The sampled rows stay pending until EXA and AXA3 are built (``evertemp*:spec:swing_exa_mismatch``, ``evertemp*:spec:swing_axa3_mismatch``).
+   * - DR16
+     - An operating point passes a restorer that does not restore, because an undriven pass node creeps to the rail through leakage (92.5 % 2.5 ns after the edge, 99.7 % at DC).
+     - high
+     - ``benches/swing`` runs one transient through all 56 changes between the eight input vectors and samples every output 5 ns after each change, with every high and low expected from the cell's Liberty function.
+     - Tests ``test_walk_makes_each_of_the_56_changes_exactly_once``, ``test_each_output_is_sampled_5_ns_after_each_of_the_56_changes``, ``test_levels_that_arrive_after_the_sample_give_a_negative_swing`` and ``test_an_output_at_the_wrong_level_gives_a_negative_swing``.
+   * - DR17
+     - Only the slowest-delay state was swept, so 22 of 25 entries kept that state's slew, and the EMA's A to S transitions were up to 1.8 times low.
+     - high
+     - Every side state in which an input moves an output is swept over the whole table, and each entry takes the worst delay and the worst transition of the group's states, each on its own. See R3-1.
+     - Tests ``test_delay_and_slew_each_take_their_own_worst_state`` and ``test_non_unate_group_takes_each_figure_on_its_own``, each in both orders, and ``test_jobs_sweep_every_moving_state_and_run_quiet_ones_at_the_smallest_load`` (``tests/characterise/test_choice.py``). signoff's arcs check passes every built cell's arcs against fresh runs.
+   * - DR18
+     - OpenSTA's ``report_power`` ignores ``when`` on an output's internal power and weights two groups alike, so energy grouped by ``when`` is mis-weighted.
+     - medium
+     - One ``internal_power`` group per output and input, without ``when``, holding the mean share over the side states in which the input moves that output. See R3-2.
+     - Test ``test_output_energy_is_the_mean_share_over_moving_states`` and the block's energy comparison in ``make exhaustive``.
+   * - R3-1
+     - A table entry copied the transition of the slowest-delay state. The EMA's CI to CO ``fall_transition`` at ss, 0.6 ns and 10 fF was 0.2304 ns where the state A=1 B=0 gives 0.2455 ns, and its A to S ``non_unate`` ``rise_transition`` at tt, 2 ns and 1 fF was 0.0413 ns against 0.0754 ns.
+     - high
+     - As DR17. ``worst_of`` takes the larger delay and the larger transition of the two sense groups each on its own, and ``doc/characterise.md`` says so. The committed Liberty was regenerated. The two entries are now 0.2457 ns and 0.0758 ns, and the negative-unate group's ``fall_transition`` at the same tt point is 0.0514 ns, where the review's second simulation gave 0.0513 ns.
+     - As DR17.
+   * - R3-2
+     - AMA2's A to CO internal power took the slowest state's share at each entry, which flipped between the whole energy and half of a shared one. At tt, 2 ns and 30 fF, ``rise_power`` was 131.5 fJ where three of the four states take 177 fJ.
+     - high
+     - As DR18. The entry is now 166 fJ, the mean of three whole energies and one half share, and the last row of the table falls smoothly with load.
+     - Tests ``test_ama2_carry_energy_where_a_moves_carry_alone``, ``test_ama2_shared_energy_adds_up_over_both_outputs`` and ``test_committed_ama2_carry_power_is_the_mean_share`` against ngspice's own integrals (``tests/characterise/test_figures.py``), and ``make exhaustive``, which compares OpenSTA's ``report_power`` on the routed ``ripple4`` with the activity of the 512-vector Icarus run against ngspice's supply energy over the same vectors at tt, and fails outside 0.9 to 1.1.
+   * - R3-3
+     - The triangle-pulse test split its run at the middle, so swapped leakage windows gave the same baseline, and ``quiet_energy``, ``capacitance`` and the per-entry choice had no test with unequal values in both orders.
+     - medium
+     - The pulse now lies a third of the way into the run, with different leakage before and after, compared without pytest's absolute floor. The three choices have tests in both orders. Two bench tests that passed only through pytest's absolute floor of 1e-12 (an energy of 0 would have passed) now compare exactly, and one of them had a wrong hand sum.
+     - ``test_supply_energy_of_a_triangle_pulse_less_leakage``, which fails with either window swapped in a copy of the measure code, and ``test_quiet_energy_is_the_largest_over_quiet_states``, ``test_capacitance_is_the_mean_over_side_states``, ``test_delay_and_slew_each_take_their_own_worst_state``.
+   * - R3-4
+     - The comparison bench took its workers from ``os.cpu_count()``, so a run pinned to two cores started eight workers and reported eight cores.
+     - low
+     - The default is the process's affinity count, and the report gives that count and the workers used.
+     - ``tests/compare/test_jobs.py`` under a patched affinity of two cores.
+   * - R3-5
+     - signoff's spec check had no stated limit to judge.
+     - high
+     - The locked ``[[spec]]`` rows were copied, and ``benches/swing`` prints ``swing_ema`` and ``swing_ama2``, which pass at every corner and temperature of both configurations. Every other row stands on ``signoff/pending`` with its reason.
+     - signoff's spec check in CI and in ``make corners``, and the tests in ``tests/swing/``. ``doc/corners.md`` gives the levels with their run.
+   * - R3-6
+     - The block flow and the stream knew only ``ripple4``. An 8-bit ripple routed with a copy of the flow stopped in the stream.
+     - medium
+     - ``block/flow.tcl`` and ``block/extract.tcl`` take the design's name, Verilog, rows, sites and results folder from the environment, and ``block/stream.py`` names the top cell after the DEF's ``DESIGN``. ``doc/blocks.md`` describes building one's own block, with the Yosys recipe for sums and what does not work yet.
+     - ``tests/block/test_flow.py`` builds ``ripple8`` from ``tests/cases/block/`` with 0 violations and checks its GDS, taps and extraction. ``tests/block/test_stream.py`` and ``tests/block/test_yosys.py`` cover the stream and the recipe, with three listed misses for what does not map yet. ``ripple4``'s DEF came out byte for byte the same.
+   * - R3-7
+     - With Debian's own ``python3`` first on the PATH, ``pip install`` refuses and ``.ci/run`` stops before any test.
+     - medium
+     - Where pip refuses, ``.ci/run`` installs ``python3-pytest`` and ``python3-matplotlib`` from Debian, and then fails unless both import.
+     - ``tests/ci/test_setup.py`` with a stand-in python3, apt-get and dpkg. The set-up part was also run with ``/usr/bin/python3`` first on the PATH, and it installed both packages.
+   * - R3-8
+     - Two changes of the review's fault draw survived every test: ``tree[1]`` for ``tree[2]`` in the error of ``logic.evaluate``, and ``!=`` for ``==`` in the study report's command line.
+     - medium
+     - The tests below were added while the two rows stood on ``signoff/pending``, each change was applied to a copy and failed its test, and the rows were removed.
+     - ``test_pin_without_a_value_is_named`` in both orders (``tests/characterise/test_logic.py``) and ``test_report_first_line_is_the_committed_one`` (``tests/study/test_tables.py``).
