@@ -61,21 +61,21 @@ Each fault rebuilds only its own cell. The relaxed-spacing fault rebuilds `evt_i
 
 ## Characterisation per cell
 
-One characteriser process with one worker (`--jobs 1`) pinned to one core (`taskset -c 2` for tt, `taskset -c 3` for ss), each cell alone, on commit f26a972, 2026-12-19. The time is the whole run, nearly all of it in ngspice.
+One characteriser process with one worker (`--jobs 1`) pinned to a core of its own (`taskset`), each cell alone, on commit 2a765c3, 2026-12-20, while other jobs ran on the other cores of the machine. The time is the whole run, nearly all of it in ngspice. Every side state in which an input moves an output is swept over the whole 5 × 5 table.
 
-| Cell | Corner | 5 × 5 transients | 5 × 5 time | 7 × 7 transients | 7 × 7 time |
-| --- | --- | --- | --- | --- | --- |
-| `evt_inv_1` | tt 3.3 V 27 °C | 50 | 1.8 s | 98 | 3.7 s |
-| `evt_inv_1` | ss 3.0 V 125 °C | 50 | 1.8 s | 98 | 3.3 s |
-| `evt_ama2_1` | tt 3.3 V 27 °C | 280 | 35 s | 488 | 62 s |
-| `evt_ama2_1` | ss 3.0 V 125 °C | 302 | 33 s | 534 | 63 s |
-| `evt_ema_1` | tt 3.3 V 27 °C | 446 | 162 s | 854 | 278 s |
-| `evt_ema_1` | ss 3.0 V 125 °C | 446 | 156 s | 854 | 263 s |
+| Cell | Corner | Transients | Time |
+| --- | --- | --- | --- |
+| `evt_inv_1` | tt 3.3 V 27 °C | 50 | 1.6 s |
+| `evt_inv_1` | ss 3.0 V 125 °C | 50 | 1.4 s |
+| `evt_ama2_1` | tt 3.3 V 27 °C | 440 | 47 s |
+| `evt_ama2_1` | ss 3.0 V 125 °C | 440 | 34 s |
+| `evt_ema_1` | tt 3.3 V 27 °C | 600 | 165 s |
+| `evt_ema_1` | ss 3.0 V 125 °C | 600 | 149 s |
 
-The tap and fill cells are only read for their area. An EMA transient costs about 0.35 s against 0.035 s for the inverter, so the adders set the budget. With 5 × 5 tables the three cells take 390 s of one core for both corners, and 166 s in the two-core CI run of commit 155812b. The cells still to come (buffer, ties, SMA, AMA1, EXA and AXA3) are smaller than the EMA or about its size, and we expect them to add no more than 700 s of one core, which keeps the stage near 9 minutes on two cores. 7 × 7 tables would cost 1.7 times as much and take the stage past its 14 minutes, so the library uses 5 × 5 tables.
+The tap and fill cells are only read for their area. The three cells take 398 s of one core for both corners. On commit f26a972, when only the slowest states were swept (446 transients for the EMA and 280 or 302 for AMA2), the same runs took 390 s, and 7 × 7 tables took 1.7 times as long, so the library keeps 5 × 5 tables. The EMA's 600 transients took about as long as its 446 did then. We have not measured why, and the machine's other load differed between the two runs. The cells still to come (buffer, ties, SMA, AMA1, EXA and AXA3) are smaller than the EMA or about its size, and we expect them to add no more than 800 s of one core, which keeps the stage near 10 minutes on two cores against its 14.
 
 ## The comparison and the corners
 
-`make compare` extracts the four kit cells (about 2 s) and runs 21 ngspice jobs, one static-level run and six transient runs for each of the three adders, with as many workers as the machine has cores. It took 34 s in the two-core CI run of commit f2ec32e and 12 s on 8 cores (commit 275b79d). Each new adder adds seven jobs of about the size of AMA2's or the EMA's.
+`make compare` extracts the four kit cells (about 2 s) and runs 21 ngspice jobs, one static-level run and six transient runs for each of the three adders, with as many workers as the cores the process may use. It took 34 s in the two-core CI run of commit f2ec32e and 12 s on 8 cores (commit 275b79d). Each new adder adds seven jobs of about the size of AMA2's or the EMA's.
 
 `make corners` is not part of CI. On commit d920836 with 8 cores it took 186 s: 100 s to characterise the four corners, 39 s for `signoff run signoff/evertemp-corners.toml`, and the rest to extract the cells and build the block.
