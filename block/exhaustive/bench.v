@@ -1,4 +1,4 @@
-// bench: all 512 vectors of ripple4, one a period, outputs read just before the next change,
+// bench: all 512 vectors of ripple4 in Gray-code order, one a period, outputs read just before the next change,
 // and a VCD of the cell pins from the first read on
 `timescale 1ns/1ps
 module bench;
@@ -15,9 +15,9 @@ module bench;
 
   initial begin
     for (v = 0; v < 512; v = v + 1) begin
-      {a, b, ci} = v;
+      {a, b, ci} = v ^ (v >> 1);
       #(PERIOD - STEP);
-      $display("vector %0d CO %b S %b", v, co, s);
+      $display("vector %0d CO %b S %b", {a, b, ci}, co, s);
 
       // The dump starts once vector 0 has settled, so that no x counts as a toggle.
       // Only the cell pins go in, because OpenSTA 3.1 misreads a bus value whose

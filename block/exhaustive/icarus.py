@@ -62,10 +62,11 @@ def parse(text, where):
             raise IcarusError(f"{where} line {number}: cannot read {line!r}")
 
         v, co, s = int(match.group(1)), match.group(2), match.group(3)
-        if v != len(results):
-            raise IcarusError(f"{where} line {number}: vector {v} where vector {len(results)} was due")
-        if v >= vectors.COUNT:
+        if len(results) >= vectors.COUNT:
             raise IcarusError(f"{where} line {number}: vector {v} is beyond the last")
+        due = vectors.applied(len(results))
+        if v != due:
+            raise IcarusError(f"{where} line {number}: vector {v} where vector {due} was due")
         if len(co) != 1 or len(s) != 4:
             raise IcarusError(f"{where} line {number}: vector {v}: CO {co} S {s} are not 1 and 4 bits wide")
         if not set(co + s) <= {"0", "1"}:

@@ -3,8 +3,10 @@
 Every input is a PWL source that moves at the start of a vector's period on a
 straight ramp, every output carries LOAD_PF, and wrdata writes the outputs. Each
 output is read just before the next vector's inputs move, and it counts as a
-level only within BAND of a rail. The run also measures the charge that the VDD
-source delivers over the window of the Icarus run's VCD.
+level only within BAND of a rail. The vectors follow a Gray code, as in the
+Icarus run, so one input moves at a time, which is the event that the Liberty's
+energy tables describe. The run also measures the charge that the VDD source
+delivers over the window of the Icarus run's VCD.
 """
 
 import bisect
@@ -14,7 +16,7 @@ from pathlib import Path
 from characterise import corners, spice
 
 from . import icarus
-from .vectors import COUNT, operands
+from .vectors import COUNT, applied, operands
 
 SLEW_NS = 0.2           # 20-80 %, middle of the Liberty slew axis
 LOAD_PF = 0.01          # every output, middle of the Liberty load axis
@@ -102,11 +104,11 @@ def pwl_source(port, points, vdd):
 
 
 def input_points(port, period_ns):
-    points = [(0.0, level(0, port))]
-    for v in range(1, COUNT):
-        old, new = level(v - 1, port), level(v, port)
+    points = [(0.0, level(applied(0), port))]
+    for slot in range(1, COUNT):
+        old, new = level(applied(slot - 1), port), level(applied(slot), port)
         if new != old:
-            points += [(v * period_ns, old), (v * period_ns + ramp_ns(), new)]
+            points += [(slot * period_ns, old), (slot * period_ns + ramp_ns(), new)]
     return points
 
 
@@ -167,7 +169,7 @@ def supply_energy(folder, vdd):
 
 # Waveform reader
 def vector_at(seconds, period_ns):
-    return min(COUNT - 1, max(0, int(seconds * 1e9 // period_ns)))
+    return applied(min(COUNT - 1, max(0, int(seconds * 1e9 // period_ns))))
 
 
 def read_waves(path, period_ns):
@@ -203,11 +205,12 @@ def sample(times, rows, column, seconds):
 
 
 def results(path, vdd, period_ns, count=COUNT):
-    """Result (CO << 4) | S of each of the first count vectors in a wrdata file."""
+    """Result (CO << 4) | S of each vector of the first count periods in a wrdata file."""
     times, rows = read_waves(path, period_ns)
     results = {}
-    for v in range(count):
-        read_ns = (v + 1) * period_ns - READ_EARLY_NS
+    for slot in range(count):
+        v = applied(slot)
+        read_ns = (slot + 1) * period_ns - READ_EARLY_NS
         if not times or times[-1] < read_ns * 1e-9:
             end = f"ends at {times[-1] * 1e9:.4g} ns" if times else "is empty"
             raise TransientError(f"vector {v}: {Path(path).name} {end}, before the read at {read_ns:.4g} ns")

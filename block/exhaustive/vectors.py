@@ -52,6 +52,14 @@ def check_results(results, what="results"):
         raise ResultError(f"{what} lack vector {spans(missing)}")
 
 
+# Order of the runs
+def applied(slot):
+    """Vector applied in the given period: a Gray code, so one input changes at each step."""
+    if not is_integer(slot) or not 0 <= slot < COUNT:
+        raise ResultError(f"period {slot!r} is not an integer from 0 to {COUNT - 1}")
+    return slot ^ (slot >> 1)
+
+
 # Operands and exact sum
 def operands(v):
     check_vector(v)

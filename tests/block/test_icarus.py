@@ -80,10 +80,10 @@ def test_period_just_above_the_longest_specify_path(tmp_path):
 
 
 def test_period_at_the_longest_specify_path_reads_the_old_carry(tmp_path):
-    # Only 255 to 256 and 383 to 384 send an A[2] change the whole way to CO
+    # In the Gray order only 448 to 320 (A from 14 to 10) sends an A[2] change the whole way to CO
     results = icarus.run(UNIT_DELAY, ROOT / "block" / "ripple4.v", UNIT_DELAY_LONGEST_NS, tmp_path / "run")
-    assert [v for v in range(vectors.COUNT) if results[v] != REFERENCE[v]] == [256, 384]
-    assert results[256] == REFERENCE[256] ^ 16
+    assert [v for v in range(vectors.COUNT) if results[v] != REFERENCE[v]] == [320]
+    assert results[320] == REFERENCE[320] ^ 16
 
 
 def test_output_not_yet_driven_reads_x(tmp_path):
@@ -137,15 +137,16 @@ def test_period_that_is_not_a_positive_number_fails(tmp_path, period):
 
 # Bench output
 def bench_output(count=512, changes=None):
-    lines = [f"vector {v} CO 0 S 0000" for v in range(count)]
+    lines = [f"vector {vectors.applied(slot)} CO 0 S 0000" for slot in range(count)]
     for index, line in (changes or {}).items():
         lines[index] = line
     return "\n".join(lines + ["bench done"]) + "\n"
 
 
 def test_bench_output_is_read():
-    text = bench_output(changes={5: "vector 5 CO 1 S 0110"})
-    assert icarus.parse(text, "run")[5] == 22
+    # The sixth period applies vector 7 in the Gray order
+    text = bench_output(changes={5: "vector 7 CO 1 S 0110"})
+    assert icarus.parse(text, "run")[7] == 22
 
 
 def test_vcd_notice_is_passed_over():
@@ -156,10 +157,10 @@ def test_vcd_notice_is_passed_over():
 
 
 @pytest.mark.parametrize("text, message", [
-    (bench_output(changes={9: "vector 9 CO 1 S 01z0"}), "vector 9: output CO 1 S 01z0"),
-    (bench_output(changes={511: "vector 511 CO x S 0000"}), "vector 511: output CO x S 0000"),
-    (bench_output(changes={3: "vector 4 CO 0 S 0000"}), "line 4: vector 4 where vector 3 was due"),
-    (bench_output(changes={3: "vector 3 CO 0 S 000"}), "line 4: vector 3: CO 0 S 000 are not 1 and 4 bits"),
+    (bench_output(changes={9: "vector 13 CO 1 S 01z0"}), "vector 13: output CO 1 S 01z0"),
+    (bench_output(changes={511: "vector 256 CO x S 0000"}), "vector 256: output CO x S 0000"),
+    (bench_output(changes={3: "vector 3 CO 0 S 0000"}), "line 4: vector 3 where vector 2 was due"),
+    (bench_output(changes={3: "vector 2 CO 0 S 000"}), "line 4: vector 2: CO 0 S 000 are not 1 and 4 bits"),
     (bench_output(changes={3: "vector 3: 0 0000"}), "line 4: cannot read"),
     (bench_output(count=511), "stopped after 511 of 512"),
     (bench_output().replace("bench done\n", ""), "stopped after 512 of 512"),

@@ -70,8 +70,18 @@ def test_a3_moves_once_at_vector_256():
     assert points == [(0.0, 0), (640.0, 0), (640.0 + transient.ramp_ns(), 1)]
 
 
-def test_ci_moves_at_every_vector():
-    assert len(transient.input_points("CI", 2.5)) == 1 + 2 * 511
+def test_ci_moves_at_every_second_vector():
+    points = transient.input_points("CI", 2.5)
+    assert len(points) == 1 + 2 * 256
+    assert [time for time, _ in points[1::2]] == [2.5 * slot for slot in range(1, 512, 2)]
+
+
+def test_one_input_moves_at_each_vector():
+    moves = {}
+    for port in transient.INPUTS:
+        for time, _ in transient.input_points(port, 2.5)[1::2]:
+            moves[time] = moves.get(time, 0) + 1
+    assert moves == {2.5 * slot: 1 for slot in range(1, 512)}
 
 
 # Failed run

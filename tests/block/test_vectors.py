@@ -14,6 +14,24 @@ def exact_results(**changed):
     return results
 
 
+# Order of the runs
+def test_gray_order_applies_every_vector_once():
+    order = [vectors.applied(slot) for slot in range(vectors.COUNT)]
+    assert order[:5] == [0, 1, 3, 2, 6]
+    assert sorted(order) == list(range(vectors.COUNT))
+
+
+def test_gray_order_changes_one_input_a_step():
+    order = [vectors.applied(slot) for slot in range(vectors.COUNT)]
+    assert all(bin(before ^ after).count("1") == 1 for before, after in zip(order, order[1:]))
+
+
+@pytest.mark.parametrize("slot", [-1, 512, True, 1.0, None])
+def test_period_outside_the_run_fails(slot):
+    with pytest.raises(ResultError, match="period"):
+        vectors.applied(slot)
+
+
 # Operands and exact sum
 def test_operands_from_the_vector_index():
     assert vectors.operands(0) == (0, 0, 0)
