@@ -29,7 +29,7 @@ The `[routed]` section of `signoff/evertemp.toml` names the odb and the GDS. sig
 
 ## Exhaustive runs
 
-`make exhaustive` (`python3 -m block.exhaustive`) applies all 512 vectors of A, B and CI, one a period, in the order v = (A << 5) | (B << 1) | CI, and reads the outputs at the end of each period. It runs three times.
+`make exhaustive` (`python3 -m block.exhaustive`) applies all 512 vectors v = (A << 5) | (B << 1) | CI, one a period, and reads the outputs at the end of each period. The vectors follow the reflected Gray code (period k applies k ^ (k >> 1)), so exactly one input moves at each step, which is the event that the Liberty's energy tables describe (see Energy below). It runs three times.
 
 | Run | Netlist | Models |
 | --- | --- | --- |
@@ -39,7 +39,7 @@ The `[routed]` section of `signoff/evertemp.toml` names the odb and the GDS. sig
 
 The two ngspice runs go in parallel as two workers, one thread each, with signoff's transient tolerances, an adaptive step of at most 0.1 ns, 0.2 ns input slews and 10 fF on every output. The vector period comes from the slow Liberty. OpenSTA gives 1.103 ns for the longest path (A[2] fall to S[3] rise) on `lib/evt_hv_ss_3p00V_125C.lib`, and the period is twice that, rounded up to 2.5 ns. An output that is not within 10 % of VDD of a rail at the read, a missing vector, a failed simulation or any difference between the runs stops the run with the vector named.
 
-The error distance of a vector is the difference between the 5-bit result (CO, S) and A + B + CI, computed from each run's result. All three runs of commit 155812b give the same 512 results.
+The error distance of a vector is the difference between the 5-bit result (CO, S) and A + B + CI, computed from each run's result. All three runs of commit 155812b (vectors in counting order) and of commit a70c551 (Gray order, 2026-12-20, four cores) give the same 512 results.
 
 | Run | Erroneous vectors | Error rate | Mean error distance | Largest | Smallest nonzero | Total |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -64,7 +64,7 @@ The extraction is 3 to 7 % slower because it carries the routed wires' capacitan
 
 ## Energy
 
-The same run checks the Liberty's energies where a user meets them, in OpenSTA's `report_power`, against the supply energy in ngspice. The Icarus bench writes a VCD of every cell pin (`build/block/exhaustive/icarus/ripple4.vcd`), from the read of vector 0 at 2.499 ns to the end of vector 511 at 1280 ns. OpenROAD's RCX extracts the routed wires of `build/block/ripple4.odb` into SPEF with the kit's `IHP_rcx_patterns.rules`, the rule set that the kit's own LibreLane configuration uses. OpenSTA then reads the typical Liberty, the routed netlist, that SPEF and the VCD, with the 0.2 ns input slew and the 10 fF output loads of the ngspice run, and the total power times the VCD's 1277.5 ns is its energy. The tt_3p30V_27C transient measures the charge that its VDD source delivers over the same window, so no second 512-vector run is needed. The scripts and logs stay in `build/block/exhaustive/power/`.
+The same run checks the Liberty's energies where a user meets them, in OpenSTA's `report_power`, against the supply energy in ngspice. The Icarus bench writes a VCD of every cell pin (`build/block/exhaustive/icarus/ripple4.vcd`), from the read of vector 0 at 2.499 ns to the end of the last period at 1280 ns. OpenROAD's RCX extracts the routed wires of `build/block/ripple4.odb` into SPEF with the kit's `IHP_rcx_patterns.rules`, the rule set that the kit's own LibreLane configuration uses. OpenSTA then reads the typical Liberty, the routed netlist, that SPEF and the VCD, with the 0.2 ns input slew and the 10 fF output loads of the ngspice run, and the total power times the VCD's 1277.5 ns is its energy. The tt_3p30V_27C transient measures the charge that its VDD source delivers over the same window, so no second 512-vector run is needed. The scripts and logs stay in `build/block/exhaustive/power/`.
 
 Both sides count the block's VDD supply only.
 
@@ -76,25 +76,35 @@ Both sides count the block's VDD supply only.
 | Leakage | from the Liberty | drawn from VDD |
 | Input nets, driven by the ideal input sources | not counted, since no cell drives them | not counted, since the sources are not VDD |
 
-In the run of commit 39472ec (2026-12-20, two cores of the shared 8-core machine, `taskset -c 5,6`) with the committed Liberty:
+In the run of commit a70c551 (2026-12-20, `taskset -c 0-3 make exhaustive` on the shared 8-core machine), with the Liberty that takes each output's energy as the mean share over its states:
 
 | Figure | Energy (pJ) |
 | --- | ---: |
-| OpenSTA internal | 67.60 |
-| OpenSTA switching | 45.90 |
+| OpenSTA internal | 61.00 |
+| OpenSTA switching | 45.13 |
 | OpenSTA leakage | 0.000011 |
-| OpenSTA total | 113.50 |
-| ngspice VDD source at tt_3p30V_27C | 127.40 |
+| OpenSTA total | 106.13 |
+| ngspice VDD source at tt_3p30V_27C | 109.23 |
 
-OpenSTA gives 0.891 of the ngspice energy. The run fails when this ratio lies outside 0.9 to 1.1, so `make exhaustive` fails on the committed Liberty. Its internal power is known to be wrong and is being corrected, and the comparison will be rerun on the corrected Liberty.
+OpenSTA gives 0.972 of the ngspice energy. The run fails when this ratio lies outside 0.9 to 1.1. The internal part is 57 % of OpenSTA's total, so the band catches the total off by a factor of 1.3 either way and the Liberty's internal energies off by 1.3 either way too (1.14 and 0.84).
 
-The band of ±10 % leaves room for what the two sides do not share, and a Liberty off by a factor of 1.3 falls well outside it. Where we could measure these differences, they are small.
+The band of ±10 % leaves room for what the two sides do not share. Where we could measure these differences, they are small.
 
-- RCX gives the five output nets 7.1 fF of wire in all. The Magic extraction, less what the cells' own extraction has on their pin nets, gives 9.2 fF on the same nets. With the toggles of the VCD, the difference is 2.3 pJ (2 % of the ngspice energy) that OpenSTA does not count. The carry nets cannot be compared, because the flat extraction does not name them.
+- RCX gives the five output nets 7.1 fF of wire in all. The Magic extraction, less what the cells' own extraction has on their pin nets, gives 9.2 fF on the same nets. With the toggles of the VCD of commit 39472ec, the difference was 2.3 pJ that OpenSTA does not count. The carry nets cannot be compared, because the flat extraction does not name them.
 - The leakage is 0.000011 pJ.
 - ngspice integrates the supply current with the gear method. On the first 64 vectors it gives 14.435 pJ, and the trapezoidal method gives 14.439 pJ (the same deck cut to 160 ns by a script that imports the module, one core each, commit 39472ec, 2026-12-20).
 
-Two effects were not measured. Icarus gives every path a fixed delay and drops a pulse shorter than it, so glitches that ngspice runs partway are missing from the VCD (64 of the 255 toggles of bit 1's S come in pairs within one vector). Also, when two inputs of a cell move together, as CI and B[0] do at every second vector, the energy differs from the sum of the two single-input entries in the Liberty.
+### Several inputs at once
+
+A Liberty file holds the energy of one input moving at a time. When several inputs of a cell move together, the cell's internal nodes can switch while its output stays, and a ripple adder's sums can glitch while the carry settles. Icarus gives every path a fixed delay and drops a pulse shorter than it, so those glitches are also missing from its VCD. In counting order CI and B[0] move together at every second vector, and up to all nine inputs move at once. We ran the same check in that order before the run moved to the Gray code:
+
+| Run | Order | Liberty | OpenSTA (pJ) | ngspice (pJ) | Ratio |
+| --- | --- | --- | --- | --- | ---: |
+| commit 39472ec, `taskset -c 5,6` | counting | slowest state's share | 113.50 | 127.40 | 0.891 |
+| commit 2a765c3, `taskset -c 3-7` | counting | mean share | 109.81 | 127.40 | 0.862 |
+| commit a70c551, `taskset -c 0-3` | Gray | mean share | 106.13 | 109.23 | 0.972 |
+
+The same 512 vectors cost ngspice 18.2 pJ more in counting order than in the Gray order, 14 % of its energy, while OpenSTA's figure moves by 3.7 pJ. That difference comes from events that a Liberty file cannot describe, so the check runs on single-input changes, where it tests the Liberty's sum. A user who runs `report_power` on a block whose inputs move together should expect a figure about 14 % low, as in the second row. The first row's Liberty took the slowest state's share, which is larger than the mean here (67.6 against 63.9 pJ of internal energy in OpenSTA), so it came closer in counting order without being right. We did not run the Gray order on that Liberty.
 
 `read_vcd` needs a clock, so the script creates a virtual one with the vector period. The VCD holds the cell pins only, because OpenSTA 3.1.0's `read_vcd` misreads a bus value whose leading zeros the VCD leaves out (it counted 115 toggles on S[3] where bit 3's S pin has 29). The dump starts once vector 0 has settled, so that the unknown values of the first nanosecond do not count as half toggles. The run stops when any cell pin lacks activity, any signal net lacks parasitics, or a report cannot be read.
 
