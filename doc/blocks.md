@@ -70,7 +70,7 @@ These are the results of Yosys 0.69 on commit a2dd799, 2026-12-20, one core. The
 
 - Any logic left beside the adders stops `abc`, even a lone inverter. ABC ignores multi-output cells, so of our Liberty it keeps only `evt_inv_1`, and it warns that it cannot find a buffer or an AND2, NAND2, OR2 or NOR2 gate. The three `$_AND_` left in `add4_and` and the 14 `$_NOT_` left in `add4_not_b` both end the run with `ERROR: ABC failed with status B`, and so does a design of nothing but `Y = ~A`.
 - A constant needs a tie cell, which is not built yet. A sum without a carry in leaves bit 0's CI at `1'h0`. When the mapped `add8_no_carry` was given to the flow, OpenROAD turned that constant into a net `zero_` of type GROUND, and the router stopped with `[ERROR DRT-0305] Net zero_ of signal type GROUND is not routable by TritonRoute`. Until the tie cell exists, the carry in of a sum must come from a port.
-- OpenSTA's `report_power` with our Liberty reads about 14 % low on a block whose cells see several inputs move at once, because a Liberty file holds the energy of one input at a time. On `ripple4` in counting order it gave 0.862 of ngspice's supply energy, and 0.972 when one input moves at a time (the routed block's page, section "Several inputs at once").
+- OpenSTA's `report_power` with our Liberty reads about 14 % low on a block whose cells see several inputs move at once, because a Liberty file holds the energy of one input at a time. On `ripple4` in counting order it gave 0.862 of ngspice's supply energy, and 0.972 when one input moves at a time (the ripple4 document, section "Several inputs at once").
 - signoff's routed check covers `ripple4` alone. A block of one's own gets no DRC, LVS or exhaustive run from the project's make rules.
 
 `tests/block/test_yosys.py` runs the recipe on the four designs. `add4` must give exactly four `evt_ema_1`, and the other three are listed as expected failures until the library has logic cells that ABC can use and a tie cell.
