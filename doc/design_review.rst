@@ -185,7 +185,7 @@ Tests are tcltest cases in ``tests/synth/`` and ``tests/faults/`` and pytest cas
      - AMA2's A to CO internal power took the slowest state's share at each entry, which flipped between the whole energy and half of a shared one. At tt, 2 ns and 30 fF, ``rise_power`` was 131.5 fJ where three of the four states take 177 fJ.
      - high
      - As DR18. The entry is now 166 fJ, the mean of three whole energies and one half share, and the last row of the table falls smoothly with load.
-     - Tests ``test_ama2_carry_energy_where_a_moves_carry_alone``, ``test_ama2_shared_energy_adds_up_over_both_outputs`` and ``test_committed_ama2_carry_power_is_the_mean_share`` against ngspice's own integrals (``tests/characterise/test_figures.py``), and ``make exhaustive``, which compares OpenSTA's ``report_power`` on the routed ``ripple4`` with the activity of the 512-vector Icarus run against ngspice's supply energy over the same vectors at tt, and fails outside 0.9 to 1.1. The vectors now follow a Gray code, so one input moves at a time as in the Liberty's tables. On commit a70c551 the ratio is 0.972. In counting order it was 0.862, because energy of several inputs moving together is outside what a Liberty file describes, and the ripple4 document gives both runs.
+     - Tests ``test_ama2_carry_energy_where_a_moves_carry_alone``, ``test_ama2_shared_energy_adds_up_over_both_outputs`` and ``test_committed_ama2_carry_power_is_the_mean_share`` against ngspice's own integrals (``tests/characterise/test_figures.py``), and ``make exhaustive``, which compares OpenSTA's ``report_power`` on the routed ``ripple4`` with the activity of the 512-vector Icarus run against ngspice's supply energy over the same vectors at tt, and fails outside 0.9 to 1.1. The vectors now follow a Gray code, so one input moves at a time as in the Liberty's tables. On commit a70c551 the ratio is 0.972. In counting order it was 0.862, because the energy of several inputs moving together is outside what a Liberty file describes, and the ripple4 document gives both runs.
    * - R3-3
      - The triangle-pulse test split its run at the middle, so swapped leakage windows gave the same baseline, and ``quiet_energy``, ``capacitance`` and the per-entry choice had no test with unequal values in both orders.
      - medium
