@@ -15,7 +15,7 @@ The library is specified for 3.0 to 3.6 V and -40 to 125 °C. CI characterises a
 
 ## Result
 
-`make corners` on commit d920836 (2026-12-19, 8 cores, 186 s in all) ended in SIGNOFF OPEN. Every check passed for the seven built cells at all four corners, logic, liberty and arcs among them. Every failing item belongs to one of the seven cells that are not designed yet, and each is on `signoff/pending`. The rows of the unbuilt cells there are keyed `evertemp*`, so that they hold for both configurations. The corner rows `library:corners:*` stay until `make corners` ends in SIGNOFF PASS with every cell. A second run on commit 7702ab3, after the cell list had moved into `signoff/evertemp-library.toml`, ended in the same verdict and gave the same tables.
+`make corners` on commit d920836 (2026-12-19, 8 cores, 186 s in all) ended in SIGNOFF OPEN. Every check passed for the seven built cells at all four corners, logic, liberty and arcs among them. Every failing item belongs to one of the seven cells that are not designed yet, and each is on `signoff/pending`. The rows of the unbuilt cells there are keyed `evertemp*`, so that they hold for both configurations. The corner rows `library:corners:*` stay until `make corners` ends in SIGNOFF PASS with every cell. A second run on commit 7702ab3, after the cell list had moved into `signoff/evertemp-library.toml`, ended in the same verdict and gave the same tables. A third run on commit 64f4bfe (2026-12-20, 8 cores), with every moving side state swept by the characteriser and the swing rows in the configuration, ended in the same verdict with `swing_ema` and `swing_ama2` passing at all four corners, and gave the same tables below. It took 141 s to characterise the four corners and 41 s for signoff.
 
 | Step | Time |
 | --- | --- |
