@@ -29,7 +29,11 @@ Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.tom
 
 ## Timing and power views
 
-`lib/evt_hv_tt_3p30V_27C.lib` and `lib/evt_hv_ss_3p00V_125C.lib` are written by our characteriser from the netlists that `signoff extract` gives, with 5 × 5 tables of delay, slew and internal energy, input capacitance and leakage by state. `doc/characterise.md` describes how they are measured. `verilog/` holds a model for every cell, written by hand from the function table, whose `specify` block `characterise/specify.py` generates from the committed typical Liberty. In the run of commit f26a972, signoff's logic, liberty and arcs checks pass for `evt_inv_1`, `evt_ema_1` and `evt_ama2_1` at both CI corners, its rebuilt check passes for LEF, Liberty and Verilog, and its faults check catches A and CI swapped in AMA2.
+`lib/evt_hv_tt_3p30V_27C.lib` and `lib/evt_hv_ss_3p00V_125C.lib` are written by our characteriser from the netlists that `signoff extract` gives, with 5 × 5 tables of delay, slew and internal energy, input capacitance and leakage by state. `doc/characterise.md` describes how they are measured. `verilog/` holds a model for every cell, written by hand from the function table, whose `specify` block `characterise/specify.py` generates from the committed typical Liberty. In the `make check` run of commit 64f4bfe (2026-12-20, 8 cores), signoff's logic, liberty and arcs checks pass for `evt_inv_1`, `evt_ema_1` and `evt_ama2_1` at both CI corners, its rebuilt check passes for LEF, Liberty and Verilog, and its faults check catches A and CI swapped in AMA2.
+
+## The specification's limits
+
+The locked limits state that S and CO of every adder swing at least 95 % of VDD into four `evt_inv_1`, taken 5 ns after each of the 56 changes between the eight input vectors, at -40, 27 and 125 °C at both CI corners, and that each tie cell holds its output within 5 % of its rail under 10 µA. signoff's spec check runs our bench `benches/swing` for every row. In the same run `swing_ema` and `swing_ama2` pass at all six temperatures and corners of CI, and `make corners` passes them at its four corners. The rows of the cells not built yet stand on `signoff/pending`, and `doc/corners.md` gives the levels.
 
 ## The routed block
 
