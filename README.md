@@ -33,7 +33,7 @@ Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.tom
 
 ## The specification's limits
 
-The locked limits state that S and CO of every adder swing at least 95 % of VDD into four `evt_inv_1`, taken 5 ns after each of the 56 changes between the eight input vectors, at -40, 27 and 125 °C at both CI corners, and that each tie cell holds its output within 5 % of its rail under 10 µA. signoff's spec check runs our bench `benches/swing` for every row. In the same run `swing_ema` and `swing_ama2` pass at all six temperatures and corners of CI, and `make corners` passes them at its four corners. The rows of the cells not built yet stand on `signoff/pending`, and `doc/corners.md` gives the levels.
+The locked limits state that S and CO of every adder swing at least 95 % of VDD into four `evt_inv_1`, taken 5 ns after each of the 56 changes between the eight input vectors, at -40, 27 and 125 °C at both CI corners, and that each tie cell holds its output within 5 % of its rail under 10 µA. signoff's spec check runs our bench `benches/swing` for every row. In the same run `swing_ema` and `swing_ama2` pass at all three temperatures of both CI corners, and the `make corners` run of the same commit passes them at its four corners. The rows of the cells not built yet stand on `signoff/pending`, and `doc/corners.md` gives the levels.
 
 ## The routed block
 
