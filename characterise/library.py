@@ -24,7 +24,7 @@ def key(state):
 
 
 def share(result, output, vdd):
-    """Internal energy of one transient that falls to output, in joules.
+    """Internal energy of one transient that is charged to output, in joules.
 
     The supply's energy less what it put on each rising output's load, shared
     equally by the outputs that switch. The load's charge is taken as measured,
