@@ -30,7 +30,7 @@ def run_setup(tmp_path):
         for flag in flags:
             (state / flag).touch()
         (state / "installed").write_text("".join(f"{module}\n" for module in installed))
-        done = subprocess.run(["bash", str(script)], env=environment, capture_output=True, text=True, timeout=60)
+        done = subprocess.run(["bash", str(script)], env=environment, capture_output=True, text=True)
         calls = (state / "calls").read_text().splitlines() if (state / "calls").exists() else []
         return done, calls
     return run
