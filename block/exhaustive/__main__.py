@@ -132,7 +132,8 @@ def report(options, delay_ns, description, period_ns, runs, rows, energy):
         "",
         "# ripple4 exhaustive run",
         "",
-        "Every one of the 512 input vectors was applied to ripple4 in the order v = (A << 5) | (B << 1) | CI, "
+        "Every one of the 512 input vectors v = (A << 5) | (B << 1) | CI was applied to ripple4 in "
+        "Gray-code order (period k applies k ^ (k >> 1)), so one input moves at a time, "
         "one vector a period, and the outputs were read at the end of each period as (CO << 4) | S[3:0]. "
         f"Icarus Verilog simulated {shown(options, options.verilog)} with the cells' specify delays, "
         f"and ngspice simulated {shown(options, options.spice)} at {corner_names}. No other corner was run. "
