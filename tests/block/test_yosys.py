@@ -43,21 +43,17 @@ def test_sum_with_carry_maps_onto_mirror_adders(tmp_path):
     assert "1'h" not in netlist.read_text()
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="add4_and: abc stops on the AND, because our Liberty holds only the inverter and adders")
-def test_logic_beside_the_sum_maps(tmp_path):
-    netlist = tmp_path / "add4_and.v"
-    result = yosys("add4_and", netlist)
-    if result.returncode != 0 and "ABC failed" not in result.stdout + result.stderr:
-        pytest.fail(f"yosys stopped before abc: {result.stdout[-2000:]}{result.stderr}")
-    assert result.returncode == 0, "ABC failed"
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="add4_not_b: abc stops on the inverters beside the adders, as ABC maps nothing with our Liberty")
-def test_inverters_beside_the_sum_map(tmp_path):
-    netlist = tmp_path / "add4_not_b.v"
-    result = yosys("add4_not_b", netlist)
+@pytest.mark.parametrize("design", [
+    pytest.param("add4_and", marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason="add4_and: abc stops on the AND, because our Liberty holds only the inverter and adders")),
+    pytest.param("add4_not_b", marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason="add4_not_b: abc stops on the inverters beside the adders, as ABC maps nothing with our Liberty")),
+])
+def test_logic_beside_the_sum_maps(tmp_path, design):
+    netlist = tmp_path / f"{design}.v"
+    result = yosys(design, netlist)
     if result.returncode != 0 and "ABC failed" not in result.stdout + result.stderr:
         pytest.fail(f"yosys stopped before abc: {result.stdout[-2000:]}{result.stderr}")
     assert result.returncode == 0, "ABC failed"
