@@ -1,0 +1,9 @@
+* evt_buf_1: buffer, X = A
+.subckt evt_buf_1 A X VDD VSS
+* input stage, the inverter's sizes
+XN1 xn A VSS VSS sg13_hv_nmos w=0.40u l=0.45u ng=1 m=1
+XP1 xn A VDD VDD sg13_hv_pmos w=1.20u l=0.45u ng=1 m=1
+* output stage, two fingers each
+XN2 X xn VSS VSS sg13_hv_nmos w=1.30u l=0.45u ng=2 m=1
+XP2 X xn VDD VDD sg13_hv_pmos w=2.90u l=0.45u ng=2 m=1
+.ends
