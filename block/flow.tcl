@@ -8,6 +8,16 @@ proc fail {message} {
     exit 1
 }
 
+# A constant must come from a tie cell as a signal net. OpenROAD makes a net of
+# type GROUND or POWER from a 1'b0 or 1'b1 in the Verilog, and the router leaves it.
+proc check_signal_nets {} {
+    foreach net [[ord::get_db_block] getNets] {
+        if {[$net getName] ni {VDD VSS} && [$net getSigType] ne "SIGNAL"} {
+            fail "net [$net getName] is of type [$net getSigType], not SIGNAL, so the router would leave it"
+        }
+    }
+}
+
 # An unset or empty variable takes the default, as in OpenROAD-flow-scripts
 proc setting {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {
@@ -50,9 +60,9 @@ if {!$found} {
     fail "no module $design in VERILOG_FILES ([join $sources {, }])"
 }
 
-# Core of CORE_ROWS rows of CORE_SITES sites, two rows of 90 for ripple4
-set rows [setting CORE_ROWS 2]
-set sites [setting CORE_SITES 90]
+# Core of CORE_ROWS rows of CORE_SITES sites, four rows of 128 for ripple4
+set rows [setting CORE_ROWS 4]
+set sites [setting CORE_SITES 128]
 foreach {name value} [list CORE_ROWS $rows CORE_SITES $sites] {
     if {![regexp {^[1-9][0-9]*$} $value]} {
         fail "$name must be a whole number above 0, not '$value'"
@@ -88,6 +98,7 @@ foreach path $sources {
     read_verilog $path
 }
 link_design $design
+check_signal_nets
 
 # Floorplan
 set core_x [expr {$sites * $site_width}]
@@ -128,6 +139,7 @@ filler_placement {evt_fill_4 evt_fill_2 evt_fill_1}
 check_placement -verbose
 
 # Routing
+check_signal_nets
 set report [file join $out route_drc.rpt]
 file delete $report
 global_route

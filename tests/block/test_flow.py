@@ -152,6 +152,36 @@ def test_results_beside_the_source_stop_the_flow(tmp_path):
     assert sorted(path.name for path in tmp_path.iterdir()) == ["ripple8.v"]
 
 
+@pytest.mark.parametrize("design, net, kind", [("constant_zero", "zero_", "GROUND"), ("constant_one", "one_", "POWER")])
+def test_constant_without_a_tie_cell_stops_the_flow(tmp_path, design, net, kind):
+    out = tmp_path / "out"
+    result = flow(tmp_path, DESIGN_NAME=design, VERILOG_FILES=str(CASES / "constant_carry.v"), CORE_ROWS="1",
+                  CORE_SITES="60", RESULTS_DIR=str(out))
+    assert result.returncode != 0
+    assert f"block: net {net} is of type {kind}, not SIGNAL" in result.stdout + result.stderr
+    assert not (out / f"{design}.def").exists()
+
+
+# The routed ripple4 of make block
+
+def routed_nets(def_path):
+    text = def_path.read_text()
+    section = text[text.index("\nNETS "):text.index("\nEND NETS")]
+    return {match[0]: match[1] for match in re.findall(r"^\s+- (\S+) (.*?);$", section, re.MULTILINE | re.DOTALL)}
+
+
+def test_tie_nets_of_ripple4_are_routed_signal_nets():
+    routed = ROOT / "build" / "block" / "ripple4.def"
+    assert routed.is_file(), f"no {routed}; run make block first"
+    nets = routed_nets(routed)
+    expected = {"one": ["( tie_one HI )", "( sub0 CI )", "( sign CI )"], "zero": ["( tie_zero LO )", "( sign B )"]}
+    for name, pins in expected.items():
+        assert re.findall(r"\( [A-Za-z_]\S* [A-Za-z_]\S* \)", nets[name]) == pins
+        assert "+ USE SIGNAL" in nets[name] and "+ ROUTED " in nets[name]
+    special = routed.read_text().split("\nSPECIALNETS ")[1].split("\nEND SPECIALNETS")[0]
+    assert re.findall(r"^\s+- (\S+)", special, re.MULTILINE) == ["VDD", "VSS"]
+
+
 def test_extraction_without_gds_fails(tmp_path):
     result = extract(tmp_path, DESIGN_NAME="ripple8", RESULTS_DIR=str(tmp_path))
     assert result.returncode != 0
