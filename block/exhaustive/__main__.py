@@ -45,6 +45,10 @@ def ngspice(root, corner, netlist, period_ns, folder):
 
 
 # Report
+CHAIN_TITLES = {"sum": "Chain 1, A + B + CI", "difference": "Chain 2, A - B"}
+EXACT = {"sum": "the exact sum", "difference": "the exact difference"}
+
+
 def figures_table(summaries):
     lines = [
         "| Run | Errors | Error rate | Mean error distance | Largest | Smallest nonzero | Total |",
@@ -62,12 +66,12 @@ def count(number, noun):
     return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
 
 
-def where(summaries):
+def where(summaries, chain="sum"):
     lines = []
     described = {}
     for run, figures in summaries.items():
         if figures["errors"] == 0:
-            lines.append(f"- {title(run)} gives the exact sum for every vector.")
+            lines.append(f"- {title(run)} gives {EXACT[chain]} for every vector.")
             continue
         key = (figures["largest"], tuple(figures["largest_at"]), figures["smallest"], tuple(figures["smallest_at"]))
         if key in described:
@@ -78,6 +82,23 @@ def where(summaries):
                      f"{count(len(figures['largest_at']), 'vector')} ({vectors.spans(figures['largest_at'])}), "
                      f"and distance {figures['smallest']} at {count(len(figures['smallest_at']), 'vector')} "
                      f"({vectors.spans(figures['smallest_at'])}).")
+    return lines
+
+
+def chain_figures(runs):
+    lines = []
+    for chain in vectors.CHAINS:
+        summaries = {run: vectors.summary(results, chain) for run, results in runs.items()}
+        lines += [
+            f"### {CHAIN_TITLES[chain]}",
+            "",
+            *figures_table(summaries),
+            "",
+            "The largest and the smallest nonzero distances occur at these vectors:",
+            "",
+            *where(summaries, chain),
+            "",
+        ]
     return lines
 
 
@@ -92,20 +113,25 @@ def path_table(rows):
     return lines
 
 
+def shown_result(result):
+    return f"{result[0]}, {vectors.value(result[1], 'difference')}"
+
+
 def disagreement_table(runs, found):
     if not found:
-        return ["Every run gives the same result for all 512 vectors."]
+        return ["Every run gives the same result on both chains for all 512 vectors."]
     names = list(runs)
     lines = [
-        f"The runs disagree on {count(len(found), 'vector')}. Results are (CO << 4) | S[3:0] in decimal.",
+        f"The runs disagree on {count(len(found), 'vector')}. Each result is the sum (CO << 4) | S[3:0] "
+        "and then D read as a signed number, in decimal.",
         "",
         "| Vector | A | B | CI | Exact | " + " | ".join(title(run) for run in names) + " |",
         "| ---: | ---: | ---: | ---: | ---: | " + " | ".join("---:" for _ in names) + " |",
     ]
     for v, seen in found:
         a, b, ci = vectors.operands(v)
-        lines.append(f"| {v} | {a} | {b} | {ci} | {vectors.exact(v)} | "
-                     + " | ".join(str(seen[run]) for run in names) + " |")
+        lines.append(f"| {v} | {a} | {b} | {ci} | {vectors.exact(v, 'sum')}, {vectors.exact(v, 'difference')} | "
+                     + " | ".join(shown_result(seen[run]) for run in names) + " |")
     return lines
 
 
@@ -122,7 +148,6 @@ def energy_table(figures):
 
 
 def report(options, delay_ns, description, period_ns, runs, rows, energy):
-    summaries = {run: vectors.summary(results) for run, results in runs.items()}
     found = vectors.disagreements(runs)
     corner_names = " and ".join([", ".join(options.corner[:-1]), options.corner[-1]] if len(options.corner) > 1
                                 else options.corner)
@@ -134,7 +159,8 @@ def report(options, delay_ns, description, period_ns, runs, rows, energy):
         "",
         "Every one of the 512 input vectors v = (A << 5) | (B << 1) | CI was applied to ripple4 in "
         "Gray-code order (period k applies k ^ (k >> 1)), so one input moves at a time, "
-        "one vector a period, and the outputs were read at the end of each period as (CO << 4) | S[3:0]. "
+        "one vector a period, and the outputs were read at the end of each period, "
+        "chain 1's as the sum (CO << 4) | S[3:0] and chain 2's as D[4:0]. "
         f"Icarus Verilog simulated {shown(options, options.verilog)} with the cells' specify delays, "
         f"and ngspice simulated {shown(options, options.spice)} at {corner_names}. No other corner was run. "
         f"In ngspice every input ramps with a {transient.SLEW_NS:g} ns 20-80 % slew and every output carries "
@@ -149,15 +175,11 @@ def report(options, delay_ns, description, period_ns, runs, rows, energy):
         "",
         "## Error figures",
         "",
-        "The error distance of a vector is the absolute difference between the run's result and A + B + CI. "
+        "The error distance of a vector is the absolute difference between the run's result and the exact one, "
+        "A + B + CI for chain 1's sum and A - B for chain 2's D, which is read as a signed 5-bit number. "
         "The error rate counts the vectors whose distance is not zero, and the mean is taken over all 512.",
         "",
-        *figures_table(summaries),
-        "",
-        "The largest and the smallest nonzero distances occur at these vectors:",
-        "",
-        *where(summaries),
-        "",
+        *chain_figures(runs),
         "## Path delays against the Liberty",
         "",
         f"Each path was simulated in ngspice on {shown(options, options.spice)} at {TYPICAL} "

@@ -1,11 +1,12 @@
 """Two carry paths of ripple4 timed by ngspice against OpenSTA on the committed Liberty.
 
 One transient moves CI and then A[2], each up and then down in a window of its
-own, with the side inputs held so that CI reaches S[1] through bit0's CO and
-bit1's CI, and A[2] reaches CO through bit2's CO, bit3's CI and CO and the two
-inverters. OpenSTA times the same edges with the same slew and loads. The
-ngspice figure holds the wire capacitance of the netlist it runs on (the routed
-layout's when it is the extraction), which the Liberty sum lacks.
+own, with the side inputs held so that CI reaches S[1] through bit0's CO,
+bit1's CI and S and its output buffer, and A[2] reaches CO through bit2's CO,
+bit3's CI and CO and the buffer of CO. OpenSTA times the same edges with the
+same slew and loads. The ngspice figure holds the wire capacitance of the
+netlist it runs on (the routed layout's when it is the extraction), which the
+Liberty sum lacks.
 """
 
 import bisect

@@ -29,9 +29,12 @@ READ_EARLY_NS = 0.005   # read this long before the next vector's ramp starts
 DIGITS = 12
 
 INPUTS = [f"A[{bit}]" for bit in range(4)] + [f"B[{bit}]" for bit in range(4)] + ["CI"]
-OUTPUTS = [f"S[{bit}]" for bit in range(4)] + ["CO"]
+OUTPUTS = [f"S[{bit}]" for bit in range(4)] + ["CO"] + [f"D[{bit}]" for bit in range(5)]
 SUPPLIES = ["VDD", "VSS"]
-RESULT_BIT = {**{f"S[{bit}]": bit for bit in range(4)}, "CO": 4}
+
+# Chain and bit of each output in a result
+RESULT_BIT = {**{f"S[{bit}]": (0, bit) for bit in range(4)}, "CO": (0, 4),
+              **{f"D[{bit}]": (1, bit) for bit in range(5)}}
 WAVES = "outputs.txt"
 CHARGE = "vdd_charge"
 LOG_TIME = re.compile(r"\btime\s*=\s*([-+0-9.eE]+)")
@@ -205,7 +208,7 @@ def sample(times, rows, column, seconds):
 
 
 def results(path, vdd, period_ns, count=COUNT):
-    """Result (CO << 4) | S of each vector of the first count periods in a wrdata file."""
+    """Result ((CO << 4) | S, D) of each vector of the first count periods in a wrdata file."""
     times, rows = read_waves(path, period_ns)
     results = {}
     for slot in range(count):
@@ -214,7 +217,7 @@ def results(path, vdd, period_ns, count=COUNT):
         if not times or times[-1] < read_ns * 1e-9:
             end = f"ends at {times[-1] * 1e9:.4g} ns" if times else "is empty"
             raise TransientError(f"vector {v}: {Path(path).name} {end}, before the read at {read_ns:.4g} ns")
-        result = 0
+        result = [0, 0]
         for column, port in enumerate(OUTPUTS):
             value = sample(times, rows, column, read_ns * 1e-9)
             if abs(value) <= BAND * vdd:
@@ -224,8 +227,9 @@ def results(path, vdd, period_ns, count=COUNT):
             else:
                 raise TransientError(f"vector {v}: {port} is at {value:.4g} V at {read_ns:.4g} ns, "
                                      f"not within {BAND:.0%} of VDD ({vdd:g} V) of a rail")
-            result |= bit << RESULT_BIT[port]
-        results[v] = result
+            chain, place = RESULT_BIT[port]
+            result[chain] |= bit << place
+        results[v] = tuple(result)
     return results
 
 

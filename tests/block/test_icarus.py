@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -10,39 +11,69 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases" / "block"
 UNIT_DELAY = CASES / "unit_delay"
 
-# Longest path of the unit-delay cells: A[2] to bit 2 CO, bit 3 CI to CO and the two inverters
-UNIT_DELAY_LONGEST_NS = 4.0
+# Longest path of the unit-delay cells: B[0] through its inverter, the four carries of chain 2,
+# the sign's S and its buffer
+UNIT_DELAY_LONGEST_NS = 7.0
+
+
+def full_adder(a, b, ci):
+    return (a & b) | (ci & (a ^ b)), a ^ b ^ ci
+
+
+def ama2(a, b, ci):
+    return a, ci & ((1 - a) | b)
+
+
+def sma(a, b, ci):
+    return b | (a & ci), ci & (1 - (a ^ b))
+
+
+def ama1(a, b, ci):
+    carry = b | (a & ci)
+    return carry, 1 - carry
 
 
 def reference(v):
-    """ripple4 from the cells' functions: EMA in bits 0 and 3, AMA2 in bits 1 and 2."""
-    a, b, carry = vectors.operands(v)
-    total = 0
-    for bit in range(4):
-        x, y = (a >> bit) & 1, (b >> bit) & 1
-        if bit in (1, 2):
-            s, carry = carry & ((1 - x) | y), x
-        else:
-            s, carry = x ^ y ^ carry, (x & y) | (carry & (x ^ y))
+    """ripple4 from the cells' functions: the sum (CO << 4) | S of chain 1 and D of chain 2."""
+    a, b, ci = vectors.operands(v)
+    total, carry = 0, ci
+    for bit, cell in enumerate([full_adder, ama2, ama2, full_adder]):
+        carry, s = cell((a >> bit) & 1, (b >> bit) & 1, carry)
         total |= s << bit
-    return (carry << 4) | total
+    difference, borrow = 0, 1
+    for bit, cell in enumerate([sma, ama1, sma, ama1]):
+        borrow, s = cell((a >> bit) & 1, 1 - ((b >> bit) & 1), borrow)
+        difference |= s << bit
+    _, sign = ama1(borrow, 0, 1)
+    return (carry << 4) | total, difference | (sign << 4)
 
 
 REFERENCE = {v: reference(v) for v in range(vectors.COUNT)}
 
 
 def test_reference_figures():
-    # Distances from bit arithmetic alone: A = v[8:5], B = v[4:1], CI = v[0]
-    distances = [abs(REFERENCE[v] - ((v >> 5) + ((v >> 1) & 15) + (v & 1))) for v in range(512)]
-    nonzero = [distance for distance in distances if distance]
-    assert (len(nonzero), sum(distances), max(distances), min(nonzero)) == (304, 960, 6, 2)
+    # Distances from bit arithmetic alone: A = v[8:5], B = v[4:1], CI = v[0], D signed
+    sums = [abs(REFERENCE[v][0] - ((v >> 5) + ((v >> 1) & 15) + (v & 1))) for v in range(512)]
+    nonzero = [distance for distance in sums if distance]
+    assert (len(nonzero), sum(sums), max(sums), min(nonzero)) == (304, 960, 6, 2)
+    differences = [abs((REFERENCE[v][1] ^ 16) - 16 - ((v >> 5) - ((v >> 1) & 15))) for v in range(512)]
+    nonzero = [distance for distance in differences if distance]
+    assert (len(nonzero), sum(differences), max(differences), min(nonzero)) == (318, 1656, 10, 2)
 
-    figures = vectors.summary(REFERENCE)
-    assert (figures["errors"], figures["total"], figures["largest"], figures["smallest"]) == (304, 960, 6, 2)
-    assert figures["error_rate"] == 304 / 512
-    assert figures["mean"] == 960 / 512
-    assert figures["largest_at"] == [v for v in range(512) if distances[v] == 6]
-    assert figures["smallest_at"] == [v for v in range(512) if distances[v] == 2]
+    for chain, distances, expected in [("sum", sums, (304, 960, 6, 2)), ("difference", differences, (318, 1656, 10, 2))]:
+        figures = vectors.summary(REFERENCE, chain)
+        assert (figures["errors"], figures["total"], figures["largest"], figures["smallest"]) == expected
+        assert figures["error_rate"] == expected[0] / 512
+        assert figures["mean"] == expected[1] / 512
+        assert figures["largest_at"] == [v for v in range(512) if distances[v] == expected[2]]
+        assert figures["smallest_at"] == [v for v in range(512) if distances[v] == expected[3]]
+
+
+def test_sign_cell_is_exact_where_it_is_used():
+    # AMA1 with B = 0 and CI = 1 gives the exact sum bit of A + 0 + 1, the complement of A
+    for a in (0, 1):
+        assert ama1(a, 0, 1) == full_adder(a, 0, 1)
+        assert ama1(a, 0, 1)[1] == 1 - a
 
 
 # Whole runs
@@ -58,13 +89,27 @@ def test_vcd_of_the_cell_pins_from_the_first_read(tmp_path):
     times = [line for line in text.splitlines() if line.startswith("#")]
     assert "$timescale\n\t1ps\n$end" in text
     assert (times[0], times[-1]) == ("#4999", "#2560000")
-    assert "$scope module co_inv1 $end" in text
-    assert "[3:0]" not in text
+    assert "[3:0]" not in text and "[4:0]" not in text
+
+    # Every cell instance of the block, and no signal above the cells
+    instances = re.findall(r"^\s*evt_\w+\s+(\w+)\s*\(", (ROOT / "block" / "ripple4.v").read_text(), re.MULTILINE)
+    assert len(instances) == 25
+    scope, dumped = [], set()
+    for line in text.split("$enddefinitions")[0].splitlines():
+        if line.startswith("$scope module "):
+            scope.append(line.split()[2])
+        elif line.startswith("$upscope"):
+            scope.pop()
+        elif line.startswith("$var "):
+            assert scope[:2] == ["bench", "dut"] and len(scope) == 3, f"{line} in {'.'.join(scope)}"
+            dumped.add(scope[2])
+    assert sorted(dumped) == sorted(instances)
 
 
 def test_bench_without_a_vcd_fails(tmp_path, monkeypatch):
     bench = tmp_path / "bench.v"
-    bench.write_text(icarus.BENCH.read_text().replace("$dumpfile", "// $dumpfile").replace("$dumpvars", "// $dumpvars"))
+    text = re.sub(r"\$dumpvars\(.*?\);", "", icarus.BENCH.read_text(), flags=re.DOTALL)
+    bench.write_text(text.replace("$dumpfile", "// $dumpfile"))
     monkeypatch.setattr(icarus, "BENCH", bench)
     with pytest.raises(IcarusError, match=r"the bench wrote no .*ripple4.vcd"):
         icarus.run(ROOT, ROOT / "block" / "ripple4.v", 5.0, tmp_path / "run")
@@ -72,6 +117,7 @@ def test_bench_without_a_vcd_fails(tmp_path, monkeypatch):
 
 def test_routed_netlist_with_tap_and_fill(tmp_path):
     assert icarus.run(ROOT, CASES / "ripple4_routed.v", 5.0, tmp_path / "run") == REFERENCE
+    assert "inout VDD;" in (CASES / "ripple4_routed.v").read_text()
 
 
 def test_period_just_above_the_longest_specify_path(tmp_path):
@@ -79,22 +125,27 @@ def test_period_just_above_the_longest_specify_path(tmp_path):
     assert icarus.run(UNIT_DELAY, ROOT / "block" / "ripple4.v", period, tmp_path / "run") == REFERENCE
 
 
-def test_period_at_the_longest_specify_path_reads_the_old_carry(tmp_path):
-    # In the Gray order only 448 to 320 (A from 14 to 10) sends an A[2] change the whole way to CO
+def test_period_at_the_longest_specify_path_reads_the_old_sign(tmp_path):
+    # In the Gray order only 477 to 479 (B from 14 to 15 with A = 14) sends a B[0] change the whole
+    # way to D[4], where D goes from 0 to -1
     results = icarus.run(UNIT_DELAY, ROOT / "block" / "ripple4.v", UNIT_DELAY_LONGEST_NS, tmp_path / "run")
-    assert [v for v in range(vectors.COUNT) if results[v] != REFERENCE[v]] == [320]
-    assert results[320] == REFERENCE[320] ^ 16
+    assert [v for v in range(vectors.COUNT) if results[v] != REFERENCE[v]] == [479]
+    assert results[479] == (REFERENCE[479][0], REFERENCE[479][1] ^ 16)
 
 
 def test_output_not_yet_driven_reads_x(tmp_path):
-    # At vector 0 CO leaves bit 3 after 1 ns and needs 2 ns more through the inverters
-    with pytest.raises(IcarusError, match=r"vector 0: output CO x S 0000 is not 0 or 1"):
+    # At vector 0 bit 1's S leaves after 2 ns and its buffer after 3 ns, and D waits for the inverters
+    with pytest.raises(IcarusError, match=r"vector 0: output CO 0 S xxx0 D xxxxx is not 0 or 1"):
         icarus.run(UNIT_DELAY, ROOT / "block" / "ripple4.v", 3.0, tmp_path / "run")
 
 
-def test_undriven_output_fails(tmp_path):
-    with pytest.raises(IcarusError, match=r"vector 0: output CO \d S z\d\d\d"):
-        icarus.run(ROOT, CASES / "ripple4_open_s3.v", 5.0, tmp_path / "run")
+@pytest.mark.parametrize("case, message", [
+    ("ripple4_open_s3.v", r"vector 0: output CO \d S z\d\d\d D \d{5} "),
+    ("ripple4_open_d4.v", r"vector 0: output CO \d S \d{4} D z\d{4} "),
+])
+def test_undriven_output_of_either_chain_fails(tmp_path, case, message):
+    with pytest.raises(IcarusError, match=message):
+        icarus.run(UNIT_DELAY, CASES / case, 5.0, tmp_path / "run")
 
 
 def test_netlist_that_does_not_compile_fails(tmp_path):
@@ -103,14 +154,16 @@ def test_netlist_that_does_not_compile_fails(tmp_path):
     assert "ripple4_syntax.v" in (tmp_path / "run" / "compile.log").read_text()
 
 
-def test_missing_cell_model_fails(tmp_path):
+@pytest.mark.parametrize("missing", ["evt_inv_1.v", "evt_tielo.v"])
+def test_missing_cell_model_fails(tmp_path, missing):
     models = tmp_path / "root" / "verilog"
     models.mkdir(parents=True)
-    for model in UNIT_DELAY.glob("verilog/evt_*_1.v"):
-        if model.name != "evt_inv_1.v":
+    for model in UNIT_DELAY.glob("verilog/evt_*.v"):
+        if model.name != missing:
             shutil.copy(model, models)
     with pytest.raises(IcarusError, match="iverilog exited with"):
         icarus.run(tmp_path / "root", ROOT / "block" / "ripple4.v", 5.0, tmp_path / "run")
+    assert f"Unknown module type: {missing[:-2]}" in (tmp_path / "run" / "compile.log").read_text()
 
 
 def test_no_cell_models_fails(tmp_path):
@@ -137,7 +190,7 @@ def test_period_that_is_not_a_positive_number_fails(tmp_path, period):
 
 # Bench output
 def bench_output(count=512, changes=None):
-    lines = [f"vector {vectors.applied(slot)} CO 0 S 0000" for slot in range(count)]
+    lines = [f"vector {vectors.applied(slot)} CO 0 S 0000 D 00000" for slot in range(count)]
     for index, line in (changes or {}).items():
         lines[index] = line
     return "\n".join(lines + ["bench done"]) + "\n"
@@ -145,27 +198,31 @@ def bench_output(count=512, changes=None):
 
 def test_bench_output_is_read():
     # The sixth period applies vector 7 in the Gray order
-    text = bench_output(changes={5: "vector 7 CO 1 S 0110"})
-    assert icarus.parse(text, "run")[7] == 22
+    text = bench_output(changes={5: "vector 7 CO 1 S 0110 D 11101"})
+    assert icarus.parse(text, "run")[7] == (22, 29)
 
 
 def test_vcd_notice_is_passed_over():
     text = icarus.VCD_OPENED + "\n" + bench_output()
-    assert icarus.parse(text, "run")[0] == 0
+    assert icarus.parse(text, "run")[0] == (0, 0)
     with pytest.raises(IcarusError, match="line 1: cannot read 'VCD info: dumpfile other.vcd"):
         icarus.parse(text.replace(icarus.VCD, "other.vcd"), "run")
 
 
 @pytest.mark.parametrize("text, message", [
-    (bench_output(changes={9: "vector 13 CO 1 S 01z0"}), "vector 13: output CO 1 S 01z0"),
-    (bench_output(changes={511: "vector 256 CO x S 0000"}), "vector 256: output CO x S 0000"),
-    (bench_output(changes={3: "vector 3 CO 0 S 0000"}), "line 4: vector 3 where vector 2 was due"),
-    (bench_output(changes={3: "vector 2 CO 0 S 000"}), "line 4: vector 2: CO 0 S 000 are not 1 and 4 bits"),
+    (bench_output(changes={9: "vector 13 CO 1 S 01z0 D 00000"}), "vector 13: output CO 1 S 01z0 D 00000"),
+    (bench_output(changes={9: "vector 13 CO 1 S 0100 D 0x000"}), "vector 13: output CO 1 S 0100 D 0x000"),
+    (bench_output(changes={511: "vector 256 CO x S 0000 D 00000"}), "vector 256: output CO x S 0000"),
+    (bench_output(changes={3: "vector 3 CO 0 S 0000 D 00000"}), "line 4: vector 3 where vector 2 was due"),
+    (bench_output(changes={3: "vector 2 CO 0 S 000 D 00000"}), "line 4: vector 2: CO 0 S 000 D 00000 are not 1, 4"),
+    (bench_output(changes={3: "vector 2 CO 0 S 0000 D 0000"}), "line 4: vector 2: CO 0 S 0000 D 0000 are not 1, 4"),
+    (bench_output(changes={3: "vector 2 CO 0 S 0000 D 000000"}), "line 4: vector 2: .* D 000000 are not 1, 4"),
+    (bench_output(changes={3: "vector 2 CO 0 S 0000"}), "line 4: cannot read"),
     (bench_output(changes={3: "vector 3: 0 0000"}), "line 4: cannot read"),
     (bench_output(count=511), "stopped after 511 of 512"),
     (bench_output().replace("bench done\n", ""), "stopped after 512 of 512"),
-    (bench_output() + "vector 512 CO 0 S 0000\n", "line 514: output after the end"),
-    (bench_output(count=512).replace("bench done", "vector 512 CO 0 S 0000\nbench done"),
+    (bench_output() + "vector 512 CO 0 S 0000 D 00000\n", "line 514: output after the end"),
+    (bench_output(count=512).replace("bench done", "vector 512 CO 0 S 0000 D 00000\nbench done"),
      "line 513: vector 512 is beyond the last"),
     ("", "stopped after 0 of 512"),
 ])

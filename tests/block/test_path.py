@@ -1,3 +1,4 @@
+import re
 from bisect import bisect_right
 from pathlib import Path
 
@@ -11,26 +12,49 @@ TYPICAL = ROOT / "lib" / "evt_hv_tt_3p30V_27C.lib"
 VERILOG = ROOT / "block" / "ripple4.v"
 
 
+def subckt_ports(cell):
+    line = next(line for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines()
+                if line.lower().startswith(".subckt"))
+    return line.split()[2:]
+
+
+def schematic_instances():
+    """One SPICE instance line for each cell instance of block/ripple4.v, an open pin on a net of its own."""
+    lines, cells = [], set()
+    text = (ROOT / "block" / "ripple4.v").read_text()
+    for cell, name, pins in re.findall(r"^\s*(evt_\w+)\s+(\w+)\s*\((.*?)\);", text, re.MULTILINE | re.DOTALL):
+        nets = dict(re.findall(r"\.(\w+)\(([^)]*)\)", pins))
+        nodes = [nets.get(port) or f"{name}_{port}_open" if port not in ("VDD", "VSS") else port
+                 for port in subckt_ports(cell)]
+        lines.append(f"x{name} {' '.join(nodes)} {cell}")
+        cells.add(cell)
+    return lines, sorted(cells)
+
+
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
     """ripple4 from the hand-written cell netlists, its ports in an order of its own."""
-    parts = [(ROOT / "cells" / f"{name}.spice").read_text()
-             for name in ("evt_inv_1", "evt_ema_1", "evt_ama2_1")]
+    instances, cells = schematic_instances()
+    parts = [(ROOT / "cells" / f"{name}.spice").read_text() for name in cells]
     parts.append("\n".join([
         ".subckt ripple4 VDD VSS CI A[0] A[1] A[2] A[3] B[0] B[1] B[2]",
-        "+ B[3] S[0] S[1] S[2] S[3] CO",
-        "xbit0 A[0] B[0] CI c1 S[0] VDD VSS evt_ema_1",
-        "xbit1 A[1] B[1] c1 c2 S[1] VDD VSS evt_ama2_1",
-        "xbit2 A[2] B[2] c2 c3 S[2] VDD VSS evt_ama2_1",
-        "xbit3 A[3] B[3] c3 c4 S[3] VDD VSS evt_ema_1",
-        "xco_inv0 c4 c4n VDD VSS evt_inv_1",
-        "xco_inv1 c4n CO VDD VSS evt_inv_1",
+        "+ B[3] S[0] S[1] S[2] S[3] CO D[4] D[3] D[2] D[1] D[0]",
+        *instances,
         ".ends ripple4",
     ]))
     netlist = tmp_path_factory.mktemp("schematic") / "ripple4.spice"
     netlist.write_text("* ripple4 at schematic level, written by tests/block/test_path.py\n"
                        + "\n".join(parts) + "\n")
     return netlist
+
+
+def test_schematic_holds_every_instance():
+    instances, cells = schematic_instances()
+    assert len(instances) == 25
+    assert cells == ["evt_ama1_1", "evt_ama2_1", "evt_buf_1", "evt_ema_1", "evt_inv_1", "evt_sma_1",
+                     "evt_tiehi", "evt_tielo"]
+    assert "xsign d4 zero one sign_CO_open diff4 VDD VSS evt_ama1_1" in instances
+    assert "xtie_one one VDD VSS evt_tiehi" in instances
 
 
 def row(ratio):
@@ -127,17 +151,14 @@ def capacitance(library, cell, pin, edge):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_liberty_sum_of_a2_to_co_by_hand(edge):
     library = libread.read(TYPICAL)
-    other = "fall" if edge == "rise" else "rise"
 
-    # bit2 A to CO, bit3 CI to CO, then two inverters
+    # bit2 A to CO, bit3 CI to CO, then the buffer of CO
     first, slew = stage(library, "evt_ama2_1", "CO", "A", edge, transient.SLEW_NS,
                         capacitance(library, "evt_ema_1", "CI", edge))
     second, slew = stage(library, "evt_ema_1", "CO", "CI", edge, slew,
-                         capacitance(library, "evt_inv_1", "A", edge))
-    third, slew = stage(library, "evt_inv_1", "Y", "A", other, slew,
-                        capacitance(library, "evt_inv_1", "A", other))
-    fourth, _ = stage(library, "evt_inv_1", "Y", "A", edge, slew, transient.LOAD_PF)
+                         capacitance(library, "evt_buf_1", "A", edge))
+    third, _ = stage(library, "evt_buf_1", "X", "A", edge, slew, transient.LOAD_PF)
 
     sums = dict(zip([(source, edge_name) for source, _, edge_name, _ in path.windows()],
                     path.liberty(TYPICAL, VERILOG)))
-    assert sums[("A[2]", edge)] == pytest.approx(first + second + third + fourth, rel=0.02)
+    assert sums[("A[2]", edge)] == pytest.approx(first + second + third, rel=0.02)
