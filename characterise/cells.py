@@ -3,10 +3,17 @@
 import re
 from pathlib import Path
 
+from . import logic
+
 # Liberty functions of every logic cell, one entry a cell
 FUNCTIONS = {
     "evt_inv_1": {"Y": "!A"},
+    "evt_buf_1": {"X": "A"},
+    "evt_tiehi": {"HI": "1"},
+    "evt_tielo": {"LO": "0"},
     "evt_ema_1": {"CO": "(A&B)+(CI&(A^B))", "S": "A^B^CI"},
+    "evt_sma_1": {"CO": "B+(A&CI)", "S": "CI&!(A^B)"},
+    "evt_ama1_1": {"CO": "B+(A&CI)", "S": "!(B+(A&CI))"},
     "evt_ama2_1": {"CO": "A", "S": "CI&(!A+B)"},
 }
 
@@ -37,6 +44,12 @@ class Cell:
     @property
     def physical(self):
         return self.name in PHYSICAL
+
+    @property
+    def constant(self):
+        """A tie cell: outputs only, each a constant function."""
+        return (not self.physical and not self.inputs and bool(self.functions)
+                and all(logic.parse(text)[0] == "const" for text in self.functions.values()))
 
 
 def subckt_ports(netlist, name):
@@ -75,6 +88,6 @@ def load(root, name):
         raise CellError(f"{name}: the netlist has no port {', '.join(missing)}")
     if cell.physical and cell.inputs:
         raise CellError(f"{name}: a cell without logic has signal ports {', '.join(cell.inputs)}")
-    if not cell.physical and not cell.inputs:
-        raise CellError(f"{name}: a logic cell without inputs")
+    if not cell.physical and not cell.inputs and not cell.constant:
+        raise CellError(f"{name}: a logic cell without inputs whose outputs are not constants")
     return cell

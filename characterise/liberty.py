@@ -107,9 +107,11 @@ def logic_cell(data, size):
     powers = [power for _, power in data["leakage"]]
     lines = [f"  cell ({data['name']}) {{", f"    area : {number(data['area'])};",
              f"    cell_leakage_power : {number(sum(powers) / len(powers))};"]
+    # A tie cell has one state, which cell_leakage_power already gives
     for condition, power in data["leakage"]:
-        lines += ["    leakage_power () {", f'      when : "{condition}";',
-                  f"      value : {number(power)};", "    }"]
+        if condition:
+            lines += ["    leakage_power () {", f'      when : "{condition}";',
+                      f"      value : {number(power)};", "    }"]
     lines += supplies("    ")
 
     for pin in data["inputs"]:

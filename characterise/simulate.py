@@ -239,8 +239,18 @@ def leakage(cell, corner, netlist, folder):
             value = values[f"level{index}_{name.lower()}"]
             if abs(value - corner.vdd * levels[name]) > 0.1 * corner.vdd:
                 raise measure.MeasureError(f"{what}: {logic.condition(state)} leaves {name} at {value:.3g} V")
-        power = values[f"power{index}"]
-        if power <= 0:
-            raise measure.MeasureError(f"{what}: {logic.condition(state)} gives {power:.3g} W")
-        found.append((state, power))
+        found.append((state, leakage_power(values[f"power{index}"], corner.vdd, f"{what}: {logic.condition(state)}")))
     return found, seconds
+
+
+def leakage_power(power, vdd, what):
+    """A state's leakage in watts, never less than what the operating point resolves.
+
+    Currents under the op's abstol are not resolved, so a state that draws less
+    (a tie cell, in which no device has a voltage across it) is given that bound.
+    A power further below zero than the bound is an error.
+    """
+    resolution = spice.OP_ABSTOL * vdd
+    if power < -resolution:
+        raise measure.MeasureError(f"{what} gives {power:.3g} W")
+    return max(power, resolution)

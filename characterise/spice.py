@@ -19,7 +19,8 @@ from . import corners
 TRAN_OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={abstol:.4g}"
 
 # Leakage currents are well under a picoampere at 27 C, so both go far below the defaults
-OP_OPTIONS = "klu abstol=1e-15 gmin=1e-15 vntol=1e-6 itl1=1000"
+OP_ABSTOL = 1e-15
+OP_OPTIONS = f"klu abstol={OP_ABSTOL:g} gmin=1e-15 vntol=1e-6 itl1=1000"
 
 DONE = "characterise-run-complete"
 ERROR_LINE = re.compile(r"error|abort|too small|singular|not found|cannot|can't|fatal", re.I)

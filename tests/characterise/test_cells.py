@@ -57,3 +57,39 @@ def test_corners_come_from_the_locked_limits():
 def test_unknown_corner_fails():
     with pytest.raises(corners.CornerError, match="nokit_corner"):
         corners.load(ROOT, "nokit_corner")
+
+
+# Tie cells
+TIE_NETLIST = """* tie
+.subckt evt_tiehi HI VDD VSS
+XN1 lo lo VSS VSS sg13_hv_nmos w=0.4u l=0.45u
+XN2 lo HI VSS VSS sg13_hv_nmos w=0.4u l=0.45u
+XP1 HI lo VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+.ends
+"""
+TIE_LEF = """MACRO evt_tiehi
+  SIZE 2.88 BY 4.2 ;
+END evt_tiehi
+"""
+
+
+def tie_tree(tmp_path):
+    root = tree(tmp_path, netlist=False, lef=False)
+    (root / "build" / "extracted" / "evt_tiehi.spice").write_text(TIE_NETLIST)
+    (root / "build" / "lef" / "evt_tiehi.lef").write_text(TIE_LEF)
+    return root
+
+
+def test_tie_cell_loads_as_a_constant_without_inputs(tmp_path):
+    cell = cells.load(tie_tree(tmp_path), "evt_tiehi")
+    assert (cell.inputs, cell.outputs, cell.constant, cell.physical) == ([], ["HI"], True, False)
+
+
+def test_cell_without_inputs_and_a_varying_output_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(cells.FUNCTIONS, "evt_tiehi", {"HI": "!A"})
+    with pytest.raises(cells.CellError, match="without inputs whose outputs are not constants"):
+        cells.load(tie_tree(tmp_path), "evt_tiehi")
+
+
+def test_cell_with_inputs_is_no_constant(tmp_path):
+    assert not cells.load(tree(tmp_path), "evt_inv_1").constant

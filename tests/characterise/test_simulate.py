@@ -1,6 +1,6 @@
 import pytest
 
-from characterise import cells, corners, measure, simulate
+from characterise import cells, corners, measure, simulate, spice
 
 VDD = 3.3
 CELL = cells.Cell("evt_inv_1", ["A", "Y", "VDD", "VSS"], {"Y": "!A"}, 8.064)
@@ -99,3 +99,19 @@ def test_output_just_after_the_input_leaves_the_rail_measures():
     output = [VDD, VDD, 0] + [0] * 7
     result = simulate.evaluate(CELL, CORNER, TRANSIENT, waves(output, source=source))
     assert result.delay["Y"] < 0
+
+
+# Leakage below what the operating point resolves
+def test_leakage_under_the_resolution_is_the_resolution():
+    bound = spice.OP_ABSTOL * 3.3
+    assert simulate.leakage_power(-2.29e-17, 3.3, "tie") == pytest.approx(bound, rel=1e-12, abs=0)
+    assert simulate.leakage_power(0.5 * bound, 3.3, "tie") == pytest.approx(bound, rel=1e-12, abs=0)
+
+
+def test_leakage_over_the_resolution_is_kept():
+    assert simulate.leakage_power(2e-13, 3.3, "inverter") == pytest.approx(2e-13, rel=1e-12, abs=0)
+
+
+def test_leakage_just_below_minus_the_resolution_fails():
+    with pytest.raises(measure.MeasureError, match="tie gives"):
+        simulate.leakage_power(-1.01 * spice.OP_ABSTOL * 3.3, 3.3, "tie")

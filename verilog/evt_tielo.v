@@ -1,0 +1,7 @@
+// evt_tielo: constant 0
+`timescale 1ns/1ps
+module evt_tielo (LO);
+  output LO;
+
+  assign LO = 1'b0;
+endmodule
