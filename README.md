@@ -1,6 +1,6 @@
 # evertemp-adders
 
-evertemp-adders is a 3.3 V standard-cell library for IHP SG13G2 built only from the kit's thick-oxide devices `sg13_hv_nmos` and `sg13_hv_pmos`. It serves a sensor-interface chip whose arithmetic runs straight from the 3.3 V supply between -40 and 125 °C, where the kit's 1.2 V cells can't go. Besides an inverter, tap and fill cells it holds full adders: the exact mirror adder (EMA) and the approximations of the mirror-adder approximation study, and later the XNOR exact adder and AXA3 with restoring outputs.
+evertemp-adders is a 3.3 V standard-cell library for IHP SG13G2 built only from the kit's thick-oxide devices `sg13_hv_nmos` and `sg13_hv_pmos`. It serves a sensor-interface chip whose arithmetic runs straight from the 3.3 V supply between -40 and 125 °C, where the kit's 1.2 V cells can't go. Besides an inverter, a buffer, tie, tap and fill cells it holds full adders: the exact mirror adder (EMA) and the approximations SMA, AMA1 and AMA2 of the mirror-adder approximation study, and later the XNOR exact adder and AXA3 with restoring outputs.
 
 Every layout is drawn by our own synthesiser in Magic 8.3 Tcl (`synth/`). It reads a hand-written netlist from `cells/`, places and routes it on the row template described in `doc/row.md`, and writes `.mag`, GDS and LEF into `build/`. Every width, space and enclosure comes from the kit's rule values, read from the tech file that Magic has loaded and from the kit's KLayout rule values.
 
@@ -20,12 +20,17 @@ make check    # everything CI runs: cells, Liberty, Verilog, the block and its 5
 | Cell | Function | Devices | Size (sites) | Area (µm²) |
 | --- | --- | --- | --- | --- |
 | `evt_inv_1` | Y = !A | 2 | 4 | 8.064 |
+| `evt_buf_1` | X = A | 4 | 8 | 16.128 |
+| `evt_tiehi` | HI = 1 | 3 | 6 | 12.096 |
+| `evt_tielo` | LO = 0 | 3 | 6 | 12.096 |
 | `evt_tap` | well and substrate ties | 0 | 4 | 8.064 |
 | `evt_fill_1`, `_2`, `_4` | rails and bands | 0 | 1, 2, 4 | 2.016, 4.032, 8.064 |
 | `evt_ema_1` | exact full adder, mirror style | 28 | 32 | 64.512 |
+| `evt_sma_1` | S = CI & !(A ^ B), CO = B \| (A & CI) | 18 | 24 | 48.384 |
+| `evt_ama1_1` | S = !(B \| (A & CI)), CO = B \| (A & CI) | 12 | 16 | 32.256 |
 | `evt_ama2_1` | S = CI & (!A \| B), CO = A | 12 | 18 | 36.288 |
 
-Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.toml` on commit 7aa039a, 2026-12-19, 8 cores. `doc/cells.md` gives each cell's circuit and transistor count, and `doc/datasheet.md` its pin capacitances, delays and leakage. The EMA's 64.5 µm² meets our 66 µm² target and is 1.27 times the 50.8 µm² of the kit's four-cell 1.2 V adder.
+Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.toml` on commit 7aa039a, 2026-12-19, 8 cores, and for the buffer, the tie cells, SMA and AMA1 of `signoff run signoff/evertemp.toml --only drc,lvs,pex,lef,original` on the netlists of commit 194478a, 2026-12-20, 8 cores. `doc/cells.md` gives each cell's circuit and transistor count, and `doc/datasheet.md` its pin capacitances, delays and leakage. The EMA's 64.5 µm² meets our 66 µm² target and is 1.27 times the 50.8 µm² of the kit's four-cell 1.2 V adder.
 
 ## Timing and power views
 

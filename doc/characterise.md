@@ -42,15 +42,22 @@ Input capacitance is the charge the input source delivers over its edge divided 
 
 Leakage is one DC operating point for every input vector, with `gmin` and `abstol` at 1e-15 because the thick-oxide leakage at 27 °C is well under a picoampere. It counts the power of every source, the inputs included. `cell_leakage_power` is the mean over the vectors.
 
+The operating point does not resolve a current under its `abstol`, so a state's leakage is never written below `abstol` times VDD (3.3 fW at 3.3 V), and a power further below zero than that stops the run. The tie cells reach this bound at both CI corners. No device in them has a voltage across it once the output has settled (in `evt_tiehi` the pull-down of `lo` and the output PMOS are on with no drain-source voltage, and the diode-connected NMOS has none), so their Liberty leakage is the bound, not a measured figure.
+
+A tie cell has no input. Its Liberty cell holds the output's constant function (`"1"` or `"0"`), its area and `cell_leakage_power`, and no timing or energy group. Its output level under a load is the level bench's figure (`benches/level`).
+
 ## Figures
 
-The middle entry (slew 0.2 ns, load 10 fF) of each cell's slowest table, with its input capacitance and mean leakage. The figures are read from `lib/` as committed with commit a166d94 (`make lib` on 4 cores, 2026-12-20), and are the same as those of commit f26a972, because sweeping every state moved none of these figures.
+The middle entry (slew 0.2 ns, load 10 fF) of each cell's slowest table, with its input capacitance and mean leakage. The figures of the inverter and the two adders are read from `lib/` as committed with commit a166d94 (`make lib` on 4 cores, 2026-12-20), and are the same as those of commit f26a972, because sweeping every state moved none of these figures. The buffer, SMA and AMA1 figures are from the Liberty of commit 10864aa (`make lib` on 8 cores beside other jobs, 2026-12-20), which gave the older cells' entries unchanged. The tie cells have no arc.
 
 | Cell | Slowest arc | tt 3.3 V 27 °C | ss 3.0 V 125 °C | Input capacitance at tt (fF) | Leakage tt / ss (pW) |
 | --- | --- | --- | --- | --- | --- |
 | `evt_inv_1` | A to Y fall | 152 ps | 201 ps | A 3.24 | 0.36 / 41 |
 | `evt_ema_1` | B to S rise, when A differs from CI | 486 ps | 741 ps | A 18.9, B 18.3, CI 12.5 | 2.3 / 311 |
 | `evt_ama2_1` | A to S fall | 388 ps | 560 ps | A 3.36, B 3.68, CI 3.63 | 1.7 / 197 |
+| `evt_buf_1` | A to X rise | 207 ps | 280 ps | A 3.43 | 1.3 / 139 |
+| `evt_sma_1` | A to S fall, when B is 0 and CI is 1 | 442 ps | 657 ps | A 7.37, B 9.36, CI 8.34 | 1.9 / 258 |
+| `evt_ama1_1` | B to S rise | 379 ps | 563 ps | A 3.16, B 4.19, CI 3.23 | 1.7 / 217 |
 
 The EMA's inputs are six times as heavy as an inverter's, because each drives four or five gates of the mirror network at its widest. A ripple chain of EMAs loads each carry output with 12.5 fF.
 
@@ -63,9 +70,10 @@ signoff's arcs check re-simulates delays and slews to 5 % or 2 ps, and capacitan
 | `test_measure.py` | delay and slew on synthetic ramps, each threshold just missed and just crossed, a glitch ahead of the edge, energy of a triangle pulse less leakage |
 | `test_choice.py` | on made-up results without ngspice: delay and transition each the worst of the group's states in both orders, the `non_unate` group's choice in both orders, the output energy as the mean share over the moving states with a shared event halved, the output edge by each state's sense, the quiet energy as the largest state in both orders, the capacitance as the mean in both orders, the transients planned, and a missing run |
 | `test_logic.py` | function parsing and precedence, garbled functions, groups and `when` of the EMA, AMA2 and the inverter |
-| `test_simulate.py` | errors that name cell, arc and point, the settle limit just inside and outside, the retry count, garbled `wrdata`, a negative delay, and an output that crosses just before and just after its input leaves the rail |
+| `test_simulate.py` | errors that name cell, arc and point, the settle limit just inside and outside, the retry count, garbled `wrdata`, a negative delay, an output that crosses just before and just after its input leaves the rail, and leakage under the operating point's resolution, over it and just past its negative bound |
 | `test_spice.py` | the models load under an empty HOME with `PDK=nokit`, ngspice errors, a deck that stops early, a missing ngspice or `PDK_ROOT` |
-| `test_cells.py` | a missing netlist or LEF, a missing port, corners read from the locked limits |
+| `test_cells.py` | a missing netlist or LEF, a missing port, corners read from the locked limits, a tie cell loaded as a constant, and a cell without inputs whose output is not constant, which must stop |
+| `test_liberty.py` | a tie cell's constant function with no timing or energy group, its leakage with no empty `when`, and a cell of two states that keeps a leakage group each |
 | `test_figures.py` | leakage by state against the off transistor simulated alone (within 2 %), the inverter's internal rise and fall energy at the middle entry against ngspice's own `meas integ` of the supply and load currents (within 0.5 fJ), and AMA2's A rising at slew 2 ns and 30 fF: CO's energy where A moves CO alone, the sum of both outputs' shares where A moves both, and the committed `rise_power` of CO against the mean of the four states from the second simulation (within 1 %, 1 % and 2 %) |
 | `test_specify.py`, `test_libread.py` | the `specify` generator and the Liberty reader |
 | `test_datasheet.py` | the committed datasheet against a fresh run, the worst arc with unequal values in both orders, the middle entry of odd and even indices, units, missing and garbled Liberty and LEF, the plots, the corner table, and one area and one delay by hand from the LEF and the Liberty |
