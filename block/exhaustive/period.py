@@ -85,8 +85,10 @@ def longest(root, lib, verilog):
     """Longest input-to-output delay in ns, the worst of rise and fall, and its path."""
     lib, verilog = Path(root) / lib, Path(root) / verilog
     commands = setup(lib, verilog)
-    commands.append("report_checks -unconstrained -path_delay max -group_path_count 1000 "
-                    "-endpoint_path_count 2 -digits 4")
+
+    # Only the block's outputs end a path, so that the sign's open CO does not
+    commands.append("report_checks -from [all_inputs] -to [all_outputs] -unconstrained -path_delay max "
+                    "-group_path_count 1000 -endpoint_path_count 2 -digits 4")
     return worst(paths(sta(commands, f"longest path of {verilog.name} on {lib.name}")))
 
 

@@ -19,6 +19,9 @@ from . import transient
 
 LOW, HIGH = 0.9, 1.1    # OpenSTA over ngspice
 SCOPE = "bench/dut"
+
+# block/ripple4.v leaves the sign's CO open, so that pin drives no net that the SPEF could annotate
+OPEN_PINS = ("sign/CO",)
 SPEF = "ripple4.spef"
 DONE = "ripple4-power-complete"
 
@@ -206,7 +209,8 @@ def check_parasitics(lines):
     for line in lines:
         if not (line.startswith(" ") or re.match(r"^Found \d+ (partially )?unannotated drivers\.$", line)):
             raise PowerError(f"{what}: cannot read {line!r}")
-    missing = [name for name in listed(lines, "unannotated drivers", what) if name not in transient.SUPPLIES]
+    missing = [name for name in listed(lines, "unannotated drivers", what)
+               if name not in transient.SUPPLIES + list(OPEN_PINS)]
     partial = listed(lines, "partially unannotated drivers", what)
     if missing or partial:
         raise PowerError(f"{what}: no wires from the SPEF on {', '.join(missing + partial)}")

@@ -27,7 +27,7 @@ def stubs(monkeypatch, tmp_path):
     def longest(root, lib, verilog):
         if "period" in raised:
             raise raised["period"]
-        return 0.95, "A[2] rise to CO rise"
+        return 2.5127, "B[0] rise to D[4] rise"
 
     def run(root, corner, netlist, period_ns, folder):
         if corner in raised:
@@ -86,9 +86,9 @@ def test_runs_that_agree(stubs, tmp_path, capsys):
     assert "| ngspice tt_3p30V_27C | 318 of 512 |" in chain2
     assert "| ngspice ss_3p00V_125C | 318 of 512 |" in chain2
     assert "- ngspice ss_3p00V_125C: the same vectors as Icarus Verilog." in chain2
-    assert f"period is {period.vector_period(0.95):g} ns" in report
-    assert "0.950 ns for the longest path of block/ripple4.v on lib/evt_hv_ss_3p00V_125C.lib" in report
-    assert "(A[2] rise to CO rise)" in report
+    assert f"period is {period.vector_period(2.5127):g} ns" in report
+    assert "2.513 ns for the longest path of block/ripple4.v on lib/evt_hv_ss_3p00V_125C.lib" in report
+    assert "(B[0] rise to D[4] rise)" in report
     assert "| CI -> S[1] | rise | 0.512 | 0.498 | 1.03 |" in report
     assert "| A[2] -> CO | fall | 0.931 | 0.900 | 1.03 |" in report
     assert "Every run gives the same result on both chains for all 512 vectors." in report

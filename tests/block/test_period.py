@@ -43,10 +43,20 @@ def test_garbled_or_empty_report_fails(name):
 
 # OpenSTA runs
 def test_longest_path_on_the_slow_liberty():
+    # B[0] through its inverter, the four carries of chain 2, the sign and its buffer
     delay, description = period.longest(ROOT, SLOW, "block/ripple4.v")
-    assert description == "A[2] fall to S[3] rise"
-    assert delay == pytest.approx(1.1035, abs=1e-4)
-    assert period.vector_period(delay) == 2.5
+    assert description == "B[0] rise to D[4] rise"
+    assert delay == pytest.approx(2.5127, abs=1e-4)
+    assert period.vector_period(delay) == 5.5
+
+
+def test_open_pin_ends_no_path(tmp_path):
+    # The sign's CO is an endpoint of its own in an unconstrained report, but not an output of the block
+    commands = period.setup(ROOT / SLOW, ROOT / "block" / "ripple4.v")
+    commands.append("report_checks -unconstrained -path_delay max -group_path_count 1000 -digits 4")
+    with pytest.raises(period.PeriodError, match=r"unparsed sta path"):
+        period.paths(period.sta(commands, "every endpoint"))
+    assert period.longest(ROOT, SLOW, "block/ripple4.v")[1].endswith("to D[4] rise")
 
 
 def test_missing_liberty_fails():

@@ -82,6 +82,19 @@ def test_garbled_report_fails(old, new, message):
         power.read_report(REPORT.replace(old, new))
 
 
+def test_open_pin_without_wires_passes():
+    text = REPORT.replace("Found 2 unannotated drivers.\n VDD\n VSS\n", "Found 3 unannotated drivers.\n VDD\n VSS\n sign/CO\n")
+    assert text != REPORT
+    assert power.read_report(text)["total"] == 8.000002e-05
+
+
+@pytest.mark.parametrize("pin", ["sub3/CO", "sign/S", "sign"])
+def test_other_pin_without_wires_fails(pin):
+    text = REPORT.replace("Found 2 unannotated drivers.\n VDD\n VSS\n", f"Found 3 unannotated drivers.\n VDD\n VSS\n {pin}\n")
+    with pytest.raises(PowerError, match=rf"no wires from the SPEF on {pin}$"):
+        power.read_report(text)
+
+
 @pytest.mark.parametrize("name, following", [
     ("parasitics", "== activities"), ("activities", "== power"), ("power", power.DONE)])
 def test_missing_section_fails(name, following):
