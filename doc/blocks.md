@@ -8,11 +8,11 @@ Any design made of our cells is placed, routed, streamed and extracted by the sa
 | --- | --- | --- |
 | `DESIGN_NAME` | top module, which also names the results | `ripple4` |
 | `VERILOG_FILES` | gate-level Verilog of our cells, separated by spaces | `block/ripple4.v` |
-| `CORE_ROWS` | rows of `evt_hv_site` | 2 |
-| `CORE_SITES` | sites in each row | 90 |
+| `CORE_ROWS` | rows of `evt_hv_site` | 4 |
+| `CORE_SITES` | sites in each row | 128 |
 | `RESULTS_DIR` | folder for the odb, the DEF, the routed netlist and the router's violation report | `build/block` |
 
-`DESIGN_NAME` and `VERILOG_FILES` are given together or not at all. The name must be a plain Verilog identifier, every file must exist, and one of them must hold the module. Rows and sites must be whole numbers above 0. The flow stops with a line starting `block:` that names the setting when any of this fails, and it also refuses a `RESULTS_DIR` in which the routed netlist would overwrite the design's own Verilog. The die is the core plus 9 sites at each side and a row height above and below. `make block` clears all five variables, so it builds `ripple4` even when the shell has a design's settings exported.
+`DESIGN_NAME` and `VERILOG_FILES` are given together or not at all. The name must be a plain Verilog identifier, every file must exist, and one of them must hold the module. Rows and sites must be whole numbers above 0. The flow stops with a line starting `block:` that names the setting when any of this fails, and it also refuses a `RESULTS_DIR` in which the routed netlist would overwrite the design's own Verilog. Once the design is linked, every net other than VDD and VSS must be a signal net, so a constant must come from `evt_tiehi` or `evt_tielo` (see below). The die is the core plus 9 sites at each side and a row height above and below. `make block` clears all five variables, so it builds `ripple4` even when the shell has a design's settings exported.
 
 An 8-bit ripple of `evt_ema_1` (`tests/cases/block/ripple8.v`) is built like this, after `make cells` has written the cells' GDS into `build/gds/`:
 
@@ -44,7 +44,7 @@ The row template allows ties at most 36 µm apart. `tapcell` puts its first tap 
 Yosys maps `A + B + CI` onto `evt_ema_1` with this recipe (the adder is `tests/cases/block/add4.v`):
 
 ```
-read_verilog -specify -lib verilog/evt_ema_1.v verilog/evt_ama2_1.v verilog/evt_inv_1.v
+read_verilog -specify -lib verilog/evt_ema_1.v verilog/evt_ama2_1.v verilog/evt_inv_1.v verilog/evt_buf_1.v verilog/evt_tiehi.v verilog/evt_tielo.v
 read_verilog tests/cases/block/add4.v
 synth -top add4 -flatten
 extract_fa
@@ -52,31 +52,35 @@ techmap -map block/fa_map.v
 opt_clean
 abc -liberty lib/evt_hv_tt_3p30V_27C.lib
 opt_clean
+hilomap -singleton -hicell evt_tiehi HI -locell evt_tielo LO
 write_verilog -noattr add4_mapped.v
 ```
 
-Our models carry `specify` blocks with polarity arcs such as `(A +=> CO)`, which `read_verilog` rejects as a syntax error unless `-specify` is given, and `-lib` keeps the models as black boxes. `synth` leaves the sum as fine-grained gates. `extract_fa` finds the full adders among them and replaces each with a `$fa` cell, and `block/fa_map.v` maps every bit of a `$fa` onto one `evt_ema_1`. `opt_clean` then removes the gates that the adders replaced, so `abc` is handed only the logic that is left. For `add4` nothing is left and Yosys skips ABC. A SystemVerilog design can be read with `read_slang` in place of the second `read_verilog`, and it gives the same four adders for `add4.v`. The approximate adders are never inferred, so AMA2 is placed by instantiating `evt_ama2_1` by hand, as in `ripple4`.
+Our models carry `specify` blocks with polarity arcs such as `(A +=> CO)`, which `read_verilog` rejects as a syntax error unless `-specify` is given, and `-lib` keeps the models as black boxes. `synth` leaves the sum as fine-grained gates. `extract_fa` finds the full adders among them and replaces each with a `$fa` cell, and `block/fa_map.v` maps every bit of a `$fa` onto one `evt_ema_1`. `opt_clean` then removes the gates that the adders replaced, so `abc` is handed only the logic that is left. For `add4` nothing is left and Yosys skips ABC. `hilomap` replaces every constant with the output of a tie cell, and `-singleton` makes one `evt_tiehi` or `evt_tielo` serve all the constants of its value. A SystemVerilog design can be read with `read_slang` in place of the second `read_verilog`, and it gives the same four adders for `add4.v`. The approximate adders are never inferred, so AMA2, SMA and AMA1 are placed by instantiating them by hand, as in `ripple4`.
 
 | Design | Gates after `synth` | Cells after the recipe |
 | --- | --- | --- |
 | `add4` (`{CO, S} = A + B + CI`, 4 bits) | 12 `$_NAND_`, 8 `$_XOR_` | 4 `evt_ema_1` |
-| `add8_no_carry` (`S = A + B`, 8 bits) | 22 `$_NAND_`, 13 `$_XOR_`, 1 `$_XNOR_`, 1 `$_AND_`, 1 `$_OR_` | 8 `evt_ema_1`, bit 0's CI tied to `1'h0` |
-| `add4_not_b` (`{CO, S} = A + ~B + CI`) | 7 `$_NAND_`, 4 `$_XOR_`, 4 `$_XNOR_`, 4 `$_ORNOT_`, 1 `$_AND_` | 4 `evt_ema_1` and 14 `$_NOT_`, then `abc` stops |
+| `add8_no_carry` (`S = A + B`, 8 bits) | 22 `$_NAND_`, 13 `$_XOR_`, 1 `$_XNOR_`, 1 `$_AND_`, 1 `$_OR_` | 8 `evt_ema_1`, and one `evt_tielo` for bit 0's CI |
+| `add4_not_b` (`{CO, S} = A + ~B + CI`) | 7 `$_NAND_`, 4 `$_XOR_`, 4 `$_XNOR_`, 4 `$_ORNOT_`, 1 `$_AND_` | 4 `evt_ema_1`, 10 `evt_inv_1` and 2 `evt_buf_1` |
 | `add4_and` (`add4` and `ALL = &A`) | 13 `$_NAND_`, 6 `$_XOR_`, 1 `$_XNOR_`, 3 `$_AND_`, 1 `$_OR_` | 4 `evt_ema_1` and 3 `$_AND_`, then `abc` stops |
 
-These are the results of Yosys 0.69 on commit a2dd799, 2026-12-20, one core. The mapped `add4` was then built by the flow with 2 rows of 112 sites, streamed and extracted on the same commit (one core, 50 s for the flow). Detailed routing ended with no violation, the block holds 4 `evt_ema_1`, 8 `evt_tap` and 16 `evt_fill_4`, and its extraction has 112 devices. We have not run the kit's DRC or LVS on it.
+These are the results of Yosys 0.69 on commit bb92432, 2026-12-20, one core. Icarus Verilog runs each mapped netlist beside its source over every input vector, and the two agree for `add4`, `add8_no_carry` and `add4_not_b`. The mapped `add8_no_carry` was then built by the flow with 4 rows of 112 sites on the same commit (one core, 47 s). Its `evt_tielo` drives bit 0's CI through a net of type SIGNAL, and detailed routing ended with no violation. We did not stream or extract it.
+
+An earlier mapped `add4`, without the tie cells in the recipe, was built by the flow with 2 rows of 112 sites, streamed and extracted (commit a2dd799, one core, 50 s for the flow). Detailed routing ended with no violation, the block holds 4 `evt_ema_1`, 8 `evt_tap` and 16 `evt_fill_4`, and its extraction has 112 devices. We have not run the kit's DRC or LVS on either block.
 
 ## What does not work yet
 
-- Any logic left beside the adders stops `abc`, even a lone inverter. ABC ignores multi-output cells, so of our Liberty it keeps only `evt_inv_1`, and it warns that it cannot find a buffer or an AND2, NAND2, OR2 or NOR2 gate. The three `$_AND_` left in `add4_and` and the 14 `$_NOT_` left in `add4_not_b` both end the run with `ERROR: ABC failed with status B`, and so does a design of nothing but `Y = ~A`.
-- A constant needs a tie cell, which is not built yet. A sum without a carry in leaves bit 0's CI at `1'h0`. When the mapped `add8_no_carry` was given to the flow, OpenROAD turned that constant into a net `zero_` of type GROUND, and the router stopped with `[ERROR DRT-0305] Net zero_ of signal type GROUND is not routable by TritonRoute`. Until the tie cell exists, the carry in of a sum must come from a port.
-- OpenSTA's `report_power` with our Liberty reads about 14 % low on a block whose cells see several inputs move at once, because a Liberty file holds the energy of one input at a time. On `ripple4` in counting order it gave 0.862 of ngspice's supply energy, and 0.972 when one input moves at a time (the ripple4 document, section "Several inputs at once").
+- Logic beside the adders that needs a gate of two or more inputs stops `abc`. ABC ignores multi-output cells, so of our Liberty it keeps `evt_inv_1` and `evt_buf_1` (and the tie cells, which it does not use), and it warns that it cannot find an AND2, NAND2, OR2 or NOR2 gate. The three `$_AND_` left in `add4_and` end the run with `ERROR: ABC failed with status 6`. Inverters alone are mapped since the buffer is in the Liberty, as in `add4_not_b` and in a design of nothing but `Y = ~A`, which gives one `evt_inv_1`.
+- OpenSTA's `report_power` with our Liberty reads about 14 % low on a block whose cells see several inputs move at once, because a Liberty file holds the energy of one input at a time. On the one-chain `ripple4` in counting order it gave 0.862 of ngspice's supply energy, and 0.972 when one input moves at a time (the ripple4 document, section "Several inputs at once").
 - signoff's routed check covers `ripple4` alone. A block of one's own gets no DRC, LVS or exhaustive run from the project's make rules.
 
-`tests/block/test_yosys.py` runs the recipe on the four designs. `add4` must give exactly four `evt_ema_1`, and the other three are listed as expected failures until the library has logic cells that ABC can use and a tie cell.
+A constant written in the Verilog (`1'b0` or `1'b1`) reaches OpenROAD as a net of type GROUND or POWER, which the router cannot route (`[ERROR DRT-0305] Net zero_ of signal type GROUND is not routable by TritonRoute`). The flow therefore stops right after linking, with `block: net zero_ is of type GROUND, not SIGNAL`, on any such net. The `hilomap` step of the recipe above gives every constant a tie cell, whose output is an ordinary signal net.
+
+`tests/block/test_yosys.py` runs the recipe on the four designs. `add4`, `add8_no_carry` and `add4_not_b` must give the cells of the table and agree with their sources in Icarus, and `add4_and` is listed as an expected failure until the library has a logic cell of two inputs that ABC can use.
 
 ## Tests and run time
 
-`tests/block/test_flow.py` builds ripple8 with 4 rows of 112 sites, streams it and extracts it. It checks that routing ended with 0 violations, that the GDS has `ripple8` as its only top cell and holds every component of the DEF (8 `evt_ema_1`, 14 `evt_tap`, 34 `evt_fill_4`), that no two taps in a row are farther apart than the template's tap pitch, and that the extraction holds 8 × 28 devices. Two runs gave the same DEF. The other cases of the file give the flow a missing or garbled setting and expect it to stop before it reads a view.
+`tests/block/test_flow.py` builds ripple8 with 4 rows of 112 sites, streams it and extracts it. It checks that routing ended with 0 violations, that the GDS has `ripple8` as its only top cell and holds every component of the DEF (8 `evt_ema_1`, 14 `evt_tap`, 34 `evt_fill_4`), that no two taps in a row are farther apart than the template's tap pitch, and that the extraction holds 8 × 28 devices. Two runs gave the same DEF. The other cases of the file give the flow a missing or garbled setting and expect it to stop before it reads a view. Two more give it an adder whose carry in is `1'b0` or `1'b1` (`tests/cases/block/constant_carry.v`) and expect it to stop after linking, and one reads the DEF of `make block` and checks that the nets of `ripple4`'s tie cells are routed signal nets.
 
 A run of any block takes about a minute, nearly all of it in the detailed router's pin access. A design of one `evt_inv_1` took 61 s on one core, 57 s of it in pin access. In the run of commit 5c4ae03, 2026-12-20, on two cores (`taskset -c 3,4`, beside other jobs), the whole of `tests/block` took 76 s, and the ripple8 build 55 s of it.
