@@ -42,7 +42,7 @@ The locked limits state that S and CO of every adder swing at least 95 % of VDD 
 
 ## The routed block
 
-`ripple4` is a 4-bit ripple-carry adder with the EMA in bits 0 and 3 and AMA2 in bits 1 and 2, placed and routed by OpenROAD from our cells. `make block` runs `block/flow.tcl` (rows of `evt_hv_site`, taps, rails, placement, fill and routing), streams the result to GDS with `block/stream.py` (KLayout) and extracts it with `block/extract.tcl` (Magic). `make exhaustive` runs all 512 input vectors in Icarus Verilog on the routed netlist and in ngspice on the extraction at both CI corners, and fails on any difference between them. `doc/ripple4.md` gives the flow, signoff's routed check and the error figures, each with its run. The same flow builds any design of our cells, and `doc/blocks.md` describes how to build one's own block, from the Yosys mapping of a sum onto `evt_ema_1` to the streamed GDS.
+`ripple4` runs two ripple chains on the same 4-bit operands, placed and routed by OpenROAD from our cells. Chain 1 adds A + B + CI with the EMA in bits 0 and 3 and AMA2 in bits 1 and 2. Chain 2 gives D = A - B as a 5-bit two's-complement number, as A + ~B + 1 from four inverters, SMA and AMA1, with its carry in and the sign's constants from the tie cells, and every output leaves through a buffer, so the block uses every row cell built so far. `make block` runs `block/flow.tcl` (rows of `evt_hv_site`, taps, rails, placement, fill and routing), streams the result to GDS with `block/stream.py` (KLayout) and extracts it with `block/extract.tcl` (Magic). `make exhaustive` runs all 512 input vectors in Icarus Verilog on the routed netlist and in ngspice on the extraction at both CI corners, reads every output of both chains, and fails on any difference between them. In the run of commit 6323312 (2026-12-20, three cores of the shared 8-core machine) it took 2264 s, and all three runs agree on both chains. The document "ripple4" gives the design, the flow, signoff's routed check and the error figures of each chain, each with its run. The same flow builds any design of our cells, and the document "Building a block" describes how to build one's own block, from the Yosys mapping of a sum onto `evt_ema_1`, with its constants on tie cells, to the streamed GDS.
 
 ## Corners
 

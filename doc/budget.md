@@ -32,9 +32,11 @@ In the run of 1ade78b the synthesiser's tcltest cases took about 40 of the unit 
 | ngspice ss_3p00V_125C, 512 vectors at 2.5 ns | 307 s | 327 s | 377 s |
 | the whole of `make exhaustive`, with the path comparison | 342 s | 361 s | 412 s |
 
-Neither the block nor the exhaustive run changed between the first two commits. On 1ade78b the tap's substrate tie is taller and has one more contact, and the block's extraction differs from that of f2ec32e only in a few capacitances in their fifth digit, with the same 84 devices. The ngspice time moves with the machine's other load. The tt run of the unchanged commit 5413b15 took 366 s and, in a second run beside other jobs, 585 s on 8 cores on 2026-12-20. With the figures of 1ade78b the stage takes 7.7 of its 8 minutes. The ngspice time hardly depends on the maximum step, because most steps fall on the input edges. The slow corner took 320 s with a 0.5 ns maximum step and 323 s with 0.25 ns, each on a core of its own (`taskset`, commit 155812b, the step set by a script that imports the module, 2026-12-19), against 307 s with the 0.1 ns that the run uses. A second chain of adders will add devices to the same two runs, and we will measure its cost when it lands.
+Neither the block nor the exhaustive run changed between the first two commits. On 1ade78b the tap's substrate tie is taller and has one more contact, and the block's extraction differs from that of f2ec32e only in a few capacitances in their fifth digit, with the same 84 devices. The ngspice time moves with the machine's other load. The tt run of the unchanged commit 5413b15 took 366 s and, in a second run beside other jobs, 585 s on 8 cores on 2026-12-20. With the figures of 1ade78b the stage takes 7.7 of its 8 minutes. The ngspice time hardly depends on the maximum step, because most steps fall on the input edges. The slow corner took 320 s with a 0.5 ns maximum step and 323 s with 0.25 ns, each on a core of its own (`taskset`, commit 155812b, the step set by a script that imports the module, 2026-12-19), against 307 s with the 0.1 ns that the run uses.
 
 The energy comparison adds an OpenROAD run of RCX on the routed database and one OpenSTA run, 0.5 s together, and the Icarus run now writes its VCD in the same under 0.1 s. The charge of the VDD source is measured inside the tt transient, once the transient has finished, so the stage needs no second 512-vector run. On commit 39472ec the whole of `make exhaustive` took 391 s on two cores of the shared 8-core machine (`taskset -c 5,6`, 2026-12-20), with 383 s for tt and 355 s for ss, and an earlier run of the same decks, before the commit, took 419 s. That is within the spread of the runs above, and the stage stays under its 8 minutes.
+
+The two-chain ripple4 adds chain 2, four inverters, ten buffers and the tie cells, which bring the extraction from 84 to 226 devices, and its longest path on the slow Liberty (2.513 ns, B[0] to D[4]) brings the vector period from 2.5 ns to 5.5 ns. On commit 6323312 (2026-12-20, `taskset -c 0-2 make exhaustive` on the shared 8-core machine) the whole of `make exhaustive` took 2264 s, with 2243 s for tt and 2030 s for ss as two workers side by side, under 0.1 s for Icarus and 0.5 s for the energy comparison. The block flow took 61 s on commit be393f6 (same day, same cores). That is about 38 minutes against the stage's 8, and no two-core CI run of this block has been timed yet.
 
 ## Specification rows
 
