@@ -1,0 +1,180 @@
+"""The level bench: a tie cell's output under a 10 uA load, from a power-up.
+
+VDD ramps linearly from 0 V while an ideal current source already loads the
+output, drawing 10 uA towards VSS from a constant-1 output or pushing 10 uA
+from VSS into a constant-0 output. The level is read at the end of a settling
+time after the ramp, and the output must not move over the second half of it.
+"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from characterise import libread, logic
+from characterise import spice as characterise_spice
+
+from benches.swing.bench import ERROR_LINE, instance, subckt_ports
+
+# Power-up and load
+RAMP = 10e-6
+SETTLE = 10e-6
+LOAD = 10e-6
+# Output step, which ngspice also takes as its longest time step
+STEP = 10e-9
+
+# Largest peak-to-peak move of the output over the second half of the settling time
+SETTLED_PCT = 0.01
+
+SUPPLY_NETS = {"VDD": "vdd", "VSS": "0"}
+MEASURES = ["level", "spread", "supply"]
+
+# A measure line, with the times that ngspice adds after the value of min, max and pp
+MEASURED = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)((?:\s+(?:at|from|to)=\s*\S+)*)\s*$", re.I)
+FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*failed!", re.I)
+
+
+class LevelError(Exception):
+    pass
+
+
+def tie_output(path, cell):
+    """(output pin, 0 or 1) of a tie cell from its Liberty function."""
+    library = libread.read(path)
+    group = library.one("cell", cell)
+    if group is None:
+        raise LevelError(f"{path} has no cell {cell}")
+    inputs, functions = [], {}
+    for pin in group.find("pin"):
+        direction = pin.value("direction")
+        if direction == "input":
+            inputs.append(pin.args[0])
+        elif direction == "output":
+            functions[pin.args[0]] = pin.value("function")
+    if inputs:
+        raise LevelError(f"{cell} has inputs ({', '.join(inputs)}), so its output is not a constant")
+    if len(functions) != 1:
+        raise LevelError(f"{cell} has {len(functions)} outputs in {path}, where a tie cell has one")
+
+    output, function = next(iter(functions.items()))
+    if not function:
+        raise LevelError(f"{cell} output {output} has no function in {path}")
+    tree = logic.parse(function)
+    if logic.pins(tree):
+        raise LevelError(f"{cell} output {output} = {function} is not a constant")
+    return output, logic.evaluate(tree, {})
+
+
+def microseconds(seconds):
+    return f"{seconds * 1e6:.6g}u"
+
+
+def deck(cell, output, value, header, netlist):
+    """The deck's text for a tie whose output holds value (0 or 1)."""
+    for what, path in (("header", header), ("netlist", netlist)):
+        if not Path(path).is_file():
+            raise LevelError(f"the {what} {path} does not exist")
+    cell_ports = subckt_ports(Path(netlist).read_text(), cell)
+    node = output.lower()
+    stop = RAMP + SETTLE
+
+    if value:
+        title = f"* level of {cell}: {output} at 1 while {LOAD * 1e6:g} uA is drawn from it, from a power-up"
+        load = f"iload {node} 0 {LOAD:g}"
+    else:
+        title = f"* level of {cell}: {output} at 0 while {LOAD * 1e6:g} uA is pushed into it, from a power-up"
+        load = f"iload 0 {node} {LOAD:g}"
+
+    lines = [
+        title,
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        f"* supply from 0 V over {RAMP * 1e6:g} us",
+        f"vsupply vdd 0 pwl(0 0 {microseconds(RAMP)} {{vdd}})",
+        "",
+        "* cell under test",
+        instance("xdut", cell, cell_ports, {output: node} | SUPPLY_NETS),
+        "",
+        # Nothing can carry the load while VDD is near 0 V, so the output starts tens of volts beyond its rail,
+        # where the kit's junction models break down, and comes back once the tie's output transistor conducts.
+        "* load, present from the start",
+        load,
+        "",
+        ".options method=gear",
+        f".tran {microseconds(STEP)} {microseconds(stop)}",
+        f".meas tran level find v({node}) at={microseconds(stop)}",
+        f".meas tran spread pp v({node}) from={microseconds(stop - SETTLE / 2)} to={microseconds(stop)}",
+        f".meas tran supply find v(vdd) at={microseconds(stop)}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_measures(log, names):
+    """{name: value} of the wanted measures in an ngspice log; any that is missing, failed or garbled stops."""
+    wanted = {name.lower() for name in names}
+    found = {}
+    for line in log.splitlines():
+        failed = FAILED.match(line)
+        if failed and failed.group(1).lower() in wanted:
+            raise LevelError(f"the measure {failed.group(1)} failed")
+        words = line.split()
+        if not words or words[0].lower() not in wanted:
+            continue
+        name = words[0].lower()
+        match = MEASURED.match(line)
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise LevelError(f"the line for {name} is not 'name = number': {line.strip()!r}")
+        if name in found:
+            raise LevelError(f"{name} is printed twice")
+        found[name] = value
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise LevelError(f"ngspice printed no {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+def figures(values, value):
+    """{level_pct, level, supply}; for a constant 0 the share is VDD less the level."""
+    supply, level, spread = values["supply"], values["level"], values["spread"]
+    if supply <= 0:
+        raise LevelError(f"the supply is {supply} V")
+    if spread < 0 or 100 * spread / supply > SETTLED_PCT:
+        raise LevelError(f"the output moved {spread:.6g} V over the last {SETTLE / 2 * 1e6:g} us, "
+                         f"more than {SETTLED_PCT:g} % of {supply:g} V, so it has not settled")
+    held = level if value else supply - level
+    return {"level_pct": 100 * held / supply, "level": level, "supply": supply}
+
+
+def run(folder, text):
+    """Runs the deck in folder on one thread; returns the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "level.sp").write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # signoff points ngspice at its own start-up file; a run outside signoff brings the characteriser's
+    if "SPICE_USERINIT_DIR" not in environment:
+        try:
+            (folder / ".spiceinit").write_text(characterise_spice.spiceinit())
+        except characterise_spice.SpiceError as error:
+            raise LevelError(str(error)) from None
+        environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
+    try:
+        finished = subprocess.run(["ngspice", "-b", "level.sp"], cwd=folder, env=environment,
+                                  stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise LevelError("ngspice is not installed") from None
+    log = finished.stdout + finished.stderr
+    (folder / "level.log").write_text(log)
+    if finished.returncode != 0:
+        raise LevelError(f"ngspice exited with {finished.returncode}; see {folder / 'level.log'}")
+    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise LevelError(f"ngspice says {errors[0]!r}; see {folder / 'level.log'}")
+    return log
