@@ -112,3 +112,12 @@ def test_run_outside_signoff_needs_its_files(monkeypatch):
         monkeypatch.delenv(variable, raising=False)
     with pytest.raises(SystemExit):
         level.main(["known_tiehi"])
+
+
+# The library's tie cells from their schematics
+@pytest.mark.parametrize("cell", ["evt_tiehi", "evt_tielo"])
+def test_tie_schematic_holds_its_rail(capsys, tmp_path, cell):
+    code, values, err = run(capsys, tmp_path, cell, liberty=ROOT / "lib" / "evt_hv_tt_3p30V_27C.lib",
+                            netlist=ROOT / "cells" / f"{cell}.spice")
+    assert code == 0, err
+    assert values["level_pct"] > 95
