@@ -48,11 +48,11 @@ The slow hot corner is the slowest, as CI assumes, and the fast cold corner the 
 
 ## Swing
 
-The specification's swing rows (`swing_ema`, `swing_ama2` and those of the adders still to come) are measured by `benches/swing`, which signoff runs as a [[bench]] command of `signoff/evertemp-library.toml` once for each corner and temperature, on the extracted cells. CI takes every row at -40, 27 and 125 °C at both of its corners, and `make corners` at the temperature of each of its four.
+The specification's swing rows (`swing_ema`, `swing_ama2`, `swing_sma`, `swing_ama1` and those of the adders still to come) are measured by `benches/swing`, which signoff runs as a [[bench]] command of `signoff/evertemp-library.toml` once for each corner and temperature, on the extracted cells. CI takes every row at -40, 27 and 125 °C at both of its corners, and `make corners` at the temperature of each of its four.
 
 The bench is one transient. Every input of the adder is driven by an `evt_inv_1`, whose input is an ideal source with a 0.1 ns edge (0 to 100 %), and S and CO each carry four `evt_inv_1`. The inputs step through an Eulerian circuit of the complete directed graph on the eight vectors of (A, B, CI), so the run makes each of the 56 changes exactly once and starts and ends at A = B = CI = 0. The circuit is Hierholzer's walk from vector 0 that always takes the lowest unused successor, so it is the same on every run. The changes are 6 ns apart, and S and CO are sampled 5 ns after the source edge of each change. The adder's inputs cross half the supply about 0.08 ns after the source edge begins (tt, 27 °C), so the adder itself gets slightly less than 5 ns, which is the stricter reading. ngspice integrates with gear and a longest step of 0.2 ns, because trapezoidal integration rang on the settled levels at long steps (by 17 mV on the EMA's CO at 1 ns). Whether a sample is a high or a low comes from the output's function in `lib/evt_hv_tt_3p30V_27C.lib`, so an output at the wrong level drives the swing low or negative instead of being skipped. The swing is the lowest high less the highest low over both outputs, as a share of the supply. A missing or garbled measure, a failed ngspice run or a Liberty file without the cell stops the command with an error, and it prints no figure. `samples.csv` in each run folder lists every sample with its vector and expected level.
 
-The levels below are from the runs of commit 01d1afb on 2026-12-20: `taskset -c 0,1 signoff run signoff/evertemp.toml --only spec` on two cores (the six CI rows of each cell), and `taskset -c 0-2 signoff run signoff/evertemp-corners.toml --only spec -j 3` on three cores (the `make corners` rows). Both ended in SIGNOFF PARTIAL with the spec check OPEN, where `swing_ema` and `swing_ama2` passed and every failing row belongs to a cell not designed yet. The corner Liberty files of `build/lib/corners/` are not needed for these rows. A high is given as its distance below VDD, in µV. ngspice prints a measure to 7 digits, so the highs are resolved to 1 µV.
+The levels below are from the runs of commit 1e2a797 on 2026-12-20: `taskset -c 0,1 signoff run signoff/evertemp.toml --only spec -j 2` on two cores (the six CI rows of each cell), and `taskset -c 0,1 signoff run signoff/evertemp-corners.toml --only spec -j 2` on two cores (the `make corners` rows). Both ended in SIGNOFF PARTIAL with the spec check OPEN, where the four swing rows and the two level rows passed and the four failing rows (`swing_exa`, `swing_axa3` and their mismatch rows) belong to cells not designed yet. The EMA and AMA2 levels are the same to every printed digit as in the runs of commit 01d1afb. The corner Liberty files of `build/lib/corners/` are not needed for these rows. A high is given as its distance below VDD, in µV. ngspice prints a measure to 7 digits, so the highs are resolved to 1 µV.
 
 | Cell | Corner | Temperature | S high (µV below VDD) | S low (µV) | CO high (µV below VDD) | CO low (µV) | Swing (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -76,5 +76,60 @@ The levels below are from the runs of commit 01d1afb on 2026-12-20: `taskset -c 
 | `evt_ama2_1` | `tt_3p30V_125C` | 125 °C | 0 | 0.3 | 0 | 0.29 | 100.0000 |
 | `evt_ama2_1` | `ss_3p00V_m40C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
 | `evt_ama2_1` | `ff_3p60V_m40C` | -40 °C | 0 | 0.0017 | 0 | 0.0023 | 100.0000 |
+| `evt_sma_1` | `tt_3p30V_27C` | -40 °C | 0 | 0.063 | 0 | < 0.001 | 100.0000 |
+| `evt_sma_1` | `tt_3p30V_27C` | 27 °C | 0 | 0.11 | 0 | 0.0025 | 100.0000 |
+| `evt_sma_1` | `tt_3p30V_27C` | 125 °C | 0 | 0.54 | 0 | 0.3 | 100.0000 |
+| `evt_sma_1` | `ss_3p00V_125C` | -40 °C | 0 | 0.08 | 0 | < 0.001 | 100.0000 |
+| `evt_sma_1` | `ss_3p00V_125C` | 27 °C | 0 | 0.15 | 0 | 0.0032 | 100.0000 |
+| `evt_sma_1` | `ss_3p00V_125C` | 125 °C | 0 | 0.51 | 0 | 0.14 | 100.0000 |
+| `evt_sma_1` | `tt_3p30V_m40C` | -40 °C | 0 | 0.063 | 0 | < 0.001 | 100.0000 |
+| `evt_sma_1` | `tt_3p30V_125C` | 125 °C | 0 | 0.54 | 0 | 0.3 | 100.0000 |
+| `evt_sma_1` | `ss_3p00V_m40C` | -40 °C | 0 | 0.08 | 0 | < 0.001 | 100.0000 |
+| `evt_sma_1` | `ff_3p60V_m40C` | -40 °C | 0 | 0.041 | 0 | 0.0018 | 100.0000 |
+| `evt_ama1_1` | `tt_3p30V_27C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_ama1_1` | `tt_3p30V_27C` | 27 °C | 0 | < 0.001 | 0 | 0.0025 | 100.0000 |
+| `evt_ama1_1` | `tt_3p30V_27C` | 125 °C | 0 | 0.29 | 0 | 0.31 | 100.0000 |
+| `evt_ama1_1` | `ss_3p00V_125C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_ama1_1` | `ss_3p00V_125C` | 27 °C | 0 | < 0.001 | 0 | 0.0012 | 100.0000 |
+| `evt_ama1_1` | `ss_3p00V_125C` | 125 °C | 0 | 0.13 | 0 | 0.14 | 100.0000 |
+| `evt_ama1_1` | `tt_3p30V_m40C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_ama1_1` | `tt_3p30V_125C` | 125 °C | 0 | 0.29 | 0 | 0.31 | 100.0000 |
+| `evt_ama1_1` | `ss_3p00V_m40C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_ama1_1` | `ff_3p60V_m40C` | -40 °C | 0 | 0.0017 | 0 | 0.0033 | 100.0000 |
 
-Both adders are static CMOS, so every output settles within microvolts of its rail long before the sample. The EMA's CO has the worst high and low, 9 µV below VDD and 8.7 µV above ground at `ss_3p00V_125C` and 125 °C. The levels follow leakage, so the hot runs are the worst. The rows at `tt_3p30V_m40C`, `tt_3p30V_125C` and `ss_3p00V_m40C` repeat the CI runs at the same process, supply and temperature, and agree with them to every printed digit.
+All four adders are static CMOS, so every output settles within microvolts of its rail long before the sample. The EMA's CO has the worst high and low, 9 µV below VDD and 8.7 µV above ground at `ss_3p00V_125C` and 125 °C. The levels follow leakage, so the hot runs are the worst. The rows at `tt_3p30V_m40C`, `tt_3p30V_125C` and `ss_3p00V_m40C` repeat the CI runs at the same process, supply and temperature, and agree with them to every printed digit.
+
+## Level
+
+The tie cells' rows (`level_tiehi` and `level_tielo`) are measured by `benches/level`, which signoff runs as a [[bench]] command of `signoff/evertemp-library.toml` on the extracted cell, at the same corners and temperatures as the swing rows.
+
+The bench is one transient from a power-up. VDD ramps linearly from 0 V to the corner's supply in 10 µs, and an ideal current source loads the output from the start, drawing 10 µA from HI to ground or pushing 10 µA from ground into LO. The load pulls the output towards the wrong rail for the whole ramp, so a tie that could settle in the wrong state would show it as a low or negative figure. While VDD is near 0 V nothing in the cell can carry 10 µA, so the output starts tens of volts beyond its rail (-28 V for HI and +20 V for LO at tt and 27 °C), where the kit's junction models break down. When the tt, 27 °C decks of the runs below were run again with measures added, HI was back above 0 V once VDD passed 1.55 V, and LO back below 3.3 V once VDD passed 1.33 V, less than halfway up the ramp. The level is read 10 µs after the ramp ends, and ngspice integrates with gear and a longest step of 10 ns. If the output moves by more than 0.01 % of VDD over the last 5 µs, the bench stops with an error instead of printing a level.
+
+The output pin and its rail come from the output's function in `lib/evt_hv_tt_3p30V_27C.lib`, which is "1" for `evt_tiehi` and "0" for `evt_tielo`. A cell with inputs or more than one output, or whose function is not a constant, stops the bench. For a constant 1 the figure `level_pct` is the level as a share of the supply, and for a constant 0 it is VDD less the level as a share of the supply. The bench also prints the level in volts and the supply. A missing header or netlist, a failed ngspice run and a missing or garbled measure stop it with an error, and it prints no figure.
+
+The levels below are from the same two runs of commit 1e2a797 as the swing table. The distance from the rail is HI's drop below VDD or LO's rise above ground.
+
+| Cell | Corner | Temperature | VDD (V) | Output (V) | Distance from its rail (mV) | Level (%) |
+| --- | --- | --- | --- | --- | --- | --- |
+| `evt_tiehi` | `tt_3p30V_27C` | -40 °C | 3.3 | 3.2644 | 35.56 | 98.92 |
+| `evt_tiehi` | `tt_3p30V_27C` | 27 °C | 3.3 | 3.2591 | 40.95 | 98.76 |
+| `evt_tiehi` | `tt_3p30V_27C` | 125 °C | 3.3 | 3.2504 | 49.58 | 98.50 |
+| `evt_tiehi` | `ss_3p00V_125C` | -40 °C | 3 | 2.9503 | 49.71 | 98.34 |
+| `evt_tiehi` | `ss_3p00V_125C` | 27 °C | 3 | 2.9433 | 56.66 | 98.11 |
+| `evt_tiehi` | `ss_3p00V_125C` | 125 °C | 3 | 2.9324 | 67.59 | 97.75 |
+| `evt_tiehi` | `tt_3p30V_m40C` | -40 °C | 3.3 | 3.2644 | 35.56 | 98.92 |
+| `evt_tiehi` | `tt_3p30V_125C` | 125 °C | 3.3 | 3.2504 | 49.58 | 98.50 |
+| `evt_tiehi` | `ss_3p00V_m40C` | -40 °C | 3 | 2.9503 | 49.71 | 98.34 |
+| `evt_tiehi` | `ff_3p60V_m40C` | -40 °C | 3.6 | 3.5731 | 26.87 | 99.25 |
+| `evt_tielo` | `tt_3p30V_27C` | -40 °C | 3.3 | 0.0294 | 29.38 | 99.11 |
+| `evt_tielo` | `tt_3p30V_27C` | 27 °C | 3.3 | 0.0372 | 37.25 | 98.87 |
+| `evt_tielo` | `tt_3p30V_27C` | 125 °C | 3.3 | 0.0504 | 50.37 | 98.47 |
+| `evt_tielo` | `ss_3p00V_125C` | -40 °C | 3 | 0.0327 | 32.69 | 98.91 |
+| `evt_tielo` | `ss_3p00V_125C` | 27 °C | 3 | 0.0421 | 42.09 | 98.60 |
+| `evt_tielo` | `ss_3p00V_125C` | 125 °C | 3 | 0.0577 | 57.72 | 98.08 |
+| `evt_tielo` | `tt_3p30V_m40C` | -40 °C | 3.3 | 0.0294 | 29.38 | 99.11 |
+| `evt_tielo` | `tt_3p30V_125C` | 125 °C | 3.3 | 0.0504 | 50.37 | 98.47 |
+| `evt_tielo` | `ss_3p00V_m40C` | -40 °C | 3 | 0.0327 | 32.69 | 98.91 |
+| `evt_tielo` | `ff_3p60V_m40C` | -40 °C | 3.6 | 0.0264 | 26.45 | 99.27 |
+
+Under 10 µA the output transistor of each tie is in its linear region, so the distance from the rail is the load times its on-resistance, 41.0 mV for HI and 37.2 mV for LO at tt and 27 °C (about 4.1 kΩ and 3.7 kΩ). The on-resistance rises with temperature and falls with supply, so the worst levels are at `ss_3p00V_125C` and 125 °C, where HI is 67.6 mV below VDD (97.75 %) and LO 57.7 mV above ground (98.08 %). The rows allow 5 % of VDD, 150 mV at 3.0 V. As for the swing, the three `make corners` rows that repeat a CI process, supply and temperature agree with the CI runs to every printed digit.
