@@ -33,7 +33,7 @@ Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.tom
 
 ## The specification's limits
 
-The locked limits state that S and CO of every adder swing at least 95 % of VDD into four `evt_inv_1`, taken 5 ns after each of the 56 changes between the eight input vectors, at -40, 27 and 125 °C at both CI corners, and that each tie cell holds its output within 5 % of its rail under 10 µA. signoff's spec check runs our bench `benches/swing` for every row. In the same run `swing_ema` and `swing_ama2` pass at all three temperatures of both CI corners, and the `make corners` run of the same commit passes them at its four corners. The rows of the cells not built yet stand on `signoff/pending`, and `doc/corners.md` gives the levels.
+The locked limits state that S and CO of every adder swing at least 95 % of VDD into four `evt_inv_1`, taken 5 ns after each of the 56 changes between the eight input vectors, at -40, 27 and 125 °C at both CI corners, and that each tie cell holds its output within 5 % of its rail under 10 µA. signoff's spec check runs our bench `benches/swing` for every swing row and `benches/level` for the two tie rows. In the same run `swing_ema` and `swing_ama2` pass at all three temperatures of both CI corners, and the `make corners` run of the same commit passes them at its four corners. In the spec runs of commit 1e2a797, `swing_sma`, `swing_ama1`, `level_tiehi` and `level_tielo` pass as well, at both CI corners and at the four of `make corners`. The rows of the cells not built yet stand on `signoff/pending`, and `doc/corners.md` gives the levels.
 
 ## The routed block
 
@@ -60,7 +60,7 @@ The kit on this machine has no `sg13g2_fa_1`, so our adders are compared with a 
 | `characterise/` | the characteriser, the Liberty reader, the `specify` generator and the datasheet generator |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog, checked against rebuilt copies |
 | `block/` | the block flow, stream and extraction, the routed block `ripple4`, the Yosys adder map and the exhaustive runs |
-| `benches/` | our own SPICE benches: the comparison with the kit's cells, and the swing bench that signoff runs for the specification's swing rows |
+| `benches/` | our own SPICE benches: the comparison with the kit's cells, and the swing and level benches that signoff runs for the specification's swing and tie rows |
 | `study/` | the check of the study's Tables 1 and 2 |
 | `signoff/` | the sign-off configurations (CI and corners), the locked limits and the pending list |
 | `doc/` | row template, cells, characterisation, datasheet, corners, the comparison, the block, building one's own block, the study's tables, budget and the design review table |

@@ -44,6 +44,8 @@ The rows still to come will need 24 more runs of the same kind for SMA, AMA1, EX
 
 The tests in `tests/swing/` (61 cases, seven of them ngspice runs) took 17.5 s on two cores (`taskset -c 0,1`, same commit and day).
 
+With the SMA and AMA1 swing rows and the two level rows, `taskset -c 0,1 signoff run signoff/evertemp.toml --only spec -j 2` took 65 s on commit 1e2a797 (2026-12-20), all but 1 s of it in the spec check, for 36 runs. ngspice took 3.5 to 5.2 s for a swing run (the EMA's the longest) and about 0.5 s for a level run, whose circuit is three transistors and one load. The same rows of `signoff/evertemp-corners.toml` took 46 s on the same two cores (`-j 2`). The tests in `tests/level/` (47 cases, seven of them ngspice runs) took 2.2 s on two cores (`taskset -c 0,1`, same commit and day).
+
 ## Synthesis per cell
 
 One Magic process pinned to one core (`taskset -c 0`), wall time of the whole run including Magic's start-up, commit 7aa039a, 2026-12-19.
