@@ -1,9 +1,11 @@
 """The level bench: a tie cell's output under a 10 uA load, from a power-up.
 
-VDD ramps linearly from 0 V while an ideal current source already loads the
-output, drawing 10 uA towards VSS from a constant-1 output or pushing 10 uA
-from VSS into a constant-0 output. The level is read at the end of a settling
-time after the ramp, and the output must not move over the second half of it.
+VDD ramps linearly from 0 V while a current source already loads the output,
+drawing current towards VSS from a constant-1 output or pushing it from VSS
+into a constant-0 output. The load is 10 uA times the share of the supply that
+has come up, so it is exactly 10 uA once VDD is up. The level is read at the
+end of a settling time after the ramp, and the output must not move over the
+second half of it.
 """
 
 import math
@@ -81,10 +83,10 @@ def deck(cell, output, value, header, netlist):
 
     if value:
         title = f"* level of {cell}: {output} at 1 while {LOAD * 1e6:g} uA is drawn from it, from a power-up"
-        load = f"iload {node} 0 {LOAD:g}"
+        load = f"bload {node} 0 i={LOAD:g}*v(vdd)/{{vdd}}"
     else:
         title = f"* level of {cell}: {output} at 0 while {LOAD * 1e6:g} uA is pushed into it, from a power-up"
-        load = f"iload 0 {node} {LOAD:g}"
+        load = f"bload 0 {node} i={LOAD:g}*v(vdd)/{{vdd}}"
 
     lines = [
         title,
@@ -97,8 +99,8 @@ def deck(cell, output, value, header, netlist):
         "* cell under test",
         instance("xdut", cell, cell_ports, {output: node} | SUPPLY_NETS),
         "",
-        # Nothing can carry the load while VDD is near 0 V, so the output starts tens of volts beyond its rail,
-        # where the kit's junction models break down, and comes back once the tie's output transistor conducts.
+        # The load follows the supply up, because a fixed 10 uA with VDD near 0 V would drive the output
+        # tens of volts beyond its rail, where the kit's junction models break down.
         "* load, present from the start",
         load,
         "",

@@ -54,12 +54,12 @@ def test_a_garbled_liberty_stops(tmp_path):
 def test_supply_ramps_from_0_v_and_the_load_is_there_from_the_start(header):
     lines = deck(header).splitlines()
     assert "vsupply vdd 0 pwl(0 0 10u {vdd})" in lines
-    assert [line for line in lines if line.startswith("iload")] == ["iload hi 0 1e-05"]
+    assert [line for line in lines if line.startswith("bload")] == ["bload hi 0 i=1e-05*v(vdd)/{vdd}"]
 
 
 def test_a_constant_0_has_the_current_pushed_into_it(header):
     lines = deck(header, "known_tielo", "LO", 0).splitlines()
-    assert [line for line in lines if line.startswith("iload")] == ["iload 0 lo 1e-05"]
+    assert [line for line in lines if line.startswith("bload")] == ["bload 0 lo i=1e-05*v(vdd)/{vdd}"]
     assert "pushed into it" in lines[0]
 
 

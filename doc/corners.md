@@ -103,7 +103,7 @@ All four adders are static CMOS, so every output settles within microvolts of it
 
 The tie cells' rows (`level_tiehi` and `level_tielo`) are measured by `benches/level`, which signoff runs as a [[bench]] command of `signoff/evertemp-library.toml` on the extracted cell, at the same corners and temperatures as the swing rows.
 
-The bench is one transient from a power-up. VDD ramps linearly from 0 V to the corner's supply in 10 µs, and an ideal current source loads the output from the start, drawing 10 µA from HI to ground or pushing 10 µA from ground into LO. The load pulls the output towards the wrong rail for the whole ramp, so a tie that could settle in the wrong state would show it as a low or negative figure. While VDD is near 0 V nothing in the cell can carry 10 µA, so the output starts tens of volts beyond its rail (-28 V for HI and +20 V for LO at tt and 27 °C), where the kit's junction models break down. When the tt, 27 °C decks of the runs below were run again with measures added, HI was back above 0 V once VDD passed 1.55 V, and LO back below 3.3 V once VDD passed 1.33 V, less than halfway up the ramp. The level is read 10 µs after the ramp ends, and ngspice integrates with gear and a longest step of 10 ns. If the output moves by more than 0.01 % of VDD over the last 5 µs, the bench stops with an error instead of printing a level.
+The bench is one transient from a power-up. VDD ramps linearly from 0 V to the corner's supply in 10 µs, and a current source loads the output from the start, drawing current from HI to ground or pushing it from ground into LO. The load is 10 µA times V(VDD) over the corner's supply, so it is exactly 10 µA once VDD is up, and it pulls the output towards the wrong rail for the whole ramp, so a tie that could settle in the wrong state would show it as a low figure. A fixed 10 µA from the start would drive the output tens of volts beyond its rail while VDD is near 0 V (-28 V for HI at tt and 27 °C, in a first version of the bench), where the kit's junction models break down. The level is read 10 µs after the ramp ends, and ngspice integrates with gear and a longest step of 10 ns. If the output moves by more than 0.01 % of VDD over the last 5 µs, the bench stops with an error instead of printing a level.
 
 The output pin and its rail come from the output's function in `lib/evt_hv_tt_3p30V_27C.lib`, which is "1" for `evt_tiehi` and "0" for `evt_tielo`. A cell with inputs or more than one output, or whose function is not a constant, stops the bench. For a constant 1 the figure `level_pct` is the level as a share of the supply, and for a constant 0 it is VDD less the level as a share of the supply. The bench also prints the level in volts and the supply. A missing header or netlist, a failed ngspice run and a missing or garbled measure stop it with an error, and it prints no figure.
 
