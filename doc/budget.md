@@ -58,7 +58,17 @@ One Magic process pinned to one core (`taskset -c 0`), wall time of the whole ru
 | `evt_ama2_1` | 2.06 s |
 | `evt_ema_1` | 4.81 s |
 
-The EMA is well under the 60 s we allow it on one core. Most of its time is the router, which finished in 6 rounds.
+The same measure on commit d4e67df (2026-12-20, `taskset -c 7`, while other jobs ran on the other cores) for the cells added since:
+
+| Cell | Time | Router rounds |
+| --- | --- | --- |
+| `evt_buf_1` | 1.03 s | 4 |
+| `evt_tiehi` | 0.85 s | 1 |
+| `evt_tielo` | 0.92 s | 1 |
+| `evt_ama1_1` | 3.27 s | 6 |
+| `evt_sma_1` | 8.78 s | 6 |
+
+The EMA is well under the 60 s we allow it on one core. Most of its time is the router, which finished in 6 rounds. SMA takes longer than the EMA's 4.81 s of the older run with fewer devices. We have not measured the EMA again beside the same load, so the two figures are not a fair comparison.
 
 ## Faults
 
@@ -77,7 +87,22 @@ One characteriser process with one worker (`--jobs 1`) pinned to a core of its o
 | `evt_ema_1` | tt 3.3 V 27 °C | 600 | 165 s |
 | `evt_ema_1` | ss 3.0 V 125 °C | 600 | 149 s |
 
-The tap and fill cells are only read for their area. The three cells take 398 s of one core for both corners. On commit f26a972, when only the slowest states were swept (446 transients for the EMA and 280 or 302 for AMA2), the same runs took 390 s, and 7 × 7 tables took 1.7 times as long, so the library keeps 5 × 5 tables. The EMA's 600 transients took about as long as its 446 did then. We have not measured why, and the machine's other load differed between the two runs. The cells still to come (buffer, ties, SMA, AMA1, EXA and AXA3) are smaller than the EMA or about its size, and we expect them to add no more than 800 s of one core, which keeps the stage near 10 minutes on two cores against its 14.
+The cells added since, measured the same way on commit d4e67df (2026-12-20, `taskset -c 7`, while other jobs ran on the other cores). A tie cell runs only its leakage operating point.
+
+| Cell | Corner | Transients | Time |
+| --- | --- | --- | --- |
+| `evt_buf_1` | tt 3.3 V 27 °C | 50 | 3.8 s |
+| `evt_buf_1` | ss 3.0 V 125 °C | 50 | 3.6 s |
+| `evt_tiehi` | tt 3.3 V 27 °C | 0 | 0.4 s |
+| `evt_tiehi` | ss 3.0 V 125 °C | 0 | 0.4 s |
+| `evt_tielo` | tt 3.3 V 27 °C | 0 | 0.4 s |
+| `evt_tielo` | ss 3.0 V 125 °C | 0 | 0.4 s |
+| `evt_ama1_1` | tt 3.3 V 27 °C | 320 | 41 s |
+| `evt_ama1_1` | ss 3.0 V 125 °C | 320 | 42 s |
+| `evt_sma_1` | tt 3.3 V 27 °C | 480 | 109 s |
+| `evt_sma_1` | ss 3.0 V 125 °C | 480 | 92 s |
+
+The tap and fill cells are only read for their area. The three cells take 398 s of one core for both corners. On commit f26a972, when only the slowest states were swept (446 transients for the EMA and 280 or 302 for AMA2), the same runs took 390 s, and 7 × 7 tables took 1.7 times as long, so the library keeps 5 × 5 tables. The EMA's 600 transients took about as long as its 446 did then. We have not measured why, and the machine's other load differed between the two runs. The buffer, the tie cells, SMA and AMA1 added 293 s of one core for both corners, against the 800 s we allowed the six cells still to come then, so the characterisation of the ten logic cells takes about 690 s of one core, near 6 minutes on two cores against the stage's 14. EXA and AXA3 remain.
 
 ## The comparison and the corners
 
