@@ -107,7 +107,7 @@ The bench is one transient from a power-up. VDD ramps linearly from 0 V to the c
 
 The output pin and its rail come from the output's function in `lib/evt_hv_tt_3p30V_27C.lib`, which is "1" for `evt_tiehi` and "0" for `evt_tielo`. A cell with inputs or more than one output, or whose function is not a constant, stops the bench. For a constant 1 the figure `level_pct` is the level as a share of the supply, and for a constant 0 it is VDD less the level as a share of the supply. The bench also prints the level in volts and the supply. A missing header or netlist, a failed ngspice run and a missing or garbled measure stop it with an error, and it prints no figure.
 
-The levels below are from the same two runs of commit 1e2a797 as the swing table. The distance from the rail is HI's drop below VDD or LO's rise above ground.
+The levels below are from the same two runs of commit 1e2a797 as the swing table. The bench's load then was a fixed 10 µA from the start. With the load that follows the supply up, the same two commands on commit 6ab79ce (2026-12-20, two cores) gave every level below to the printed digit. The distance from the rail is HI's drop below VDD or LO's rise above ground.
 
 | Cell | Corner | Temperature | VDD (V) | Output (V) | Distance from its rail (mV) | Level (%) |
 | --- | --- | --- | --- | --- | --- | --- |
