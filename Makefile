@@ -55,8 +55,8 @@ corners: extract block
 	signoff run signoff/evertemp-corners.toml; status=$$?; \
 	echo "time corners signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Our adders beside the kit's four-cell adder at its 1.2 V typical corner
-KIT_CELLS := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1 sg13g2_inv_1
+# Our adders and buffer beside the kit's cells at the kit's 1.2 V typical corner
+KIT_CELLS := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1 sg13g2_inv_1 sg13g2_buf_1
 
 compare: extract
 	@start=$$(date +%s); \

@@ -30,7 +30,7 @@ def commit(root):
 
 
 def measure_all(duts, folder, workers):
-    """Runs every job of every adder; returns {adder: (results, levels)} and the job count."""
+    """Runs every job of every cell; returns {cell: (results, levels)} and the job count."""
     bench_setup = bench.Bench()
     planned = []
     for dut in duts:
@@ -93,12 +93,18 @@ def main(arguments=None):
 
     start = time.monotonic()
     try:
-        ours = bench.our_side(options.root)
-        kit = bench.kit_side(options.kit)
-        duts = [bench.our_adder(options.root, ours, name) for name in bench.ADDERS] + [bench.reference_adder(kit)]
+        our_side = bench.our_side(options.root)
+        kit_side = bench.kit_side(options.kit)
+        reference = bench.reference_adder(kit_side)
+        pairs = [(bench.our_cell(options.root, our_side, name), reference) for name in bench.ADDERS]
+        pairs.append((bench.our_cell(options.root, our_side, bench.BUFFER), bench.kit_buffer(kit_side, options.kit)))
+        ties = [report.AreaRow(name, bench.our_area(options.root, name), bench.KIT_TIES[name],
+                               bench.kit_area(bench.KIT_TIES[name]), "area only") for name in bench.TIES]
+        duts = [ours for ours, _ in pairs] + list({kit.name: kit for _, kit in pairs}.values())
         found, count = measure_all(duts, runs, options.jobs)
         workers = min(options.jobs, count)
-        figures = [report.Figures(dut, *found[dut.name]) for dut in duts]
+        figures = {dut.name: report.Figures(dut, *found[dut.name]) for dut in duts}
+        comparisons = [report.Comparison(figures[ours.name], figures[kit.name]) for ours, kit in pairs]
         run = {
             "commit": commit(options.root),
             "date": datetime.date.today().isoformat(),
@@ -107,8 +113,8 @@ def main(arguments=None):
             "jobs": count,
             "seconds": time.monotonic() - start,
         }
-        report.write_markdown(markdown, figures[:-1], figures[-1], run)
-        report.write_csv(table, figures)
+        report.write_markdown(markdown, comparisons, ties, run)
+        report.write_csv(table, list(figures.values()))
     except ERRORS as error:
         markdown.unlink(missing_ok=True)
         print(f"compare: {error}", file=sys.stderr)

@@ -1,6 +1,6 @@
-"""Adders on a bench made of their own side's inverters.
+"""Cells on a bench made of their own side's inverters.
 
-Every input of the adder under test (the DUT) is driven by an inverter of its
+Every input of the cell under test (the DUT) is driven by an inverter of its
 side from a straight ramp, every output carries FANOUT more, and drivers, DUT
 and loads have supplies of their own. A job is one ngspice process that runs a
 list of transitions, each from a settled start, and a transition whose outputs
@@ -19,6 +19,8 @@ OUR_CORNER = "tt_3p30V_27C"
 OUR_INVERTER = "evt_inv_1"
 # Every cell of ours with the two outputs of an adder
 ADDERS = [name for name, functions in cells.FUNCTIONS.items() if set(functions) == {"CO", "S"}]
+BUFFER = "evt_buf_1"
+TIES = ["evt_tiehi", "evt_tielo"]
 
 # The corner of the kit's sg13g2_stdcell_typ_1p20V_25C Liberty
 KIT_CORNER = corners.Corner("typ_1p20V_25C", "tt", 1.2, 25, None)
@@ -27,6 +29,12 @@ KIT_INVERTER = "sg13g2_inv_1"
 REFERENCE = "ref_adder"
 REFERENCE_NETLIST = HERE / "ref_adder.spice"
 EXACT = {"CO": "(A&B)+(CI&(A^B))", "S": "A^B^CI"}
+KIT_LEF = "sg13g2_stdcell.lef"
+
+# Our cell beside the kit cell it stands in for, on the bench or by area alone
+KIT_BUFFER = "sg13g2_buf_1"
+KIT_BUFFER_FUNCTIONS = {"X": "A"}
+KIT_TIES = {"evt_tiehi": "sg13g2_tiehi", "evt_tielo": "sg13g2_tielo"}
 
 # ref_adder.spice connects the kit's cells by position, in this port order
 KIT_PORTS = {
@@ -110,6 +118,10 @@ class Bench:
         return 1 - value if self.driver == "inverter" else value
 
 
+def state_text(state):
+    return " ".join(f"{name}={value}" for name, value in state.items()) or "none"
+
+
 class Transition:
     def __init__(self, pin, edge, state):
         self.pin = pin
@@ -123,7 +135,7 @@ class Transition:
         return {**self.state, self.pin: 1 if self.edge == "rise" else 0}
 
     def side_state(self):
-        return " ".join(f"{name}={value}" for name, value in self.state.items()) or "none"
+        return state_text(self.state)
 
     def describe(self, dut):
         return f"{dut.name} at {dut.side.corner.name}: {self.pin} {self.edge}, side state {self.side_state()}"
@@ -160,16 +172,42 @@ def kit_side(extracted):
     return Side(KIT_CORNER, False, KIT_INVERTER, netlists)
 
 
-def our_adder(root, side, name):
+def our_area(root, name):
+    return cells.lef_area(Path(root) / "lef" / f"{name}.lef", name)
+
+
+def kit_area(name):
+    return cells.lef_area(spice.kit() / "libs.ref" / "sg13g2_stdcell" / "lef" / KIT_LEF, name)
+
+
+def our_cell(root, side, name):
     netlist = Path(root) / "build" / "extracted" / f"{name}.spice"
-    area = cells.lef_area(Path(root) / "lef" / f"{name}.lef", name)
-    return Dut(name, side, cells.FUNCTIONS[name], netlist, area)
+    return Dut(name, side, cells.FUNCTIONS[name], netlist, our_area(root, name))
 
 
 def reference_adder(side):
-    lef = spice.kit() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
-    area = round(sum(cells.lef_area(lef, name) for name in reference_cells()), 6)
+    area = round(sum(kit_area(name) for name in reference_cells()), 6)
     return Dut(REFERENCE, side, EXACT, REFERENCE_NETLIST, area)
+
+
+def kit_buffer(side, extracted):
+    netlist = Path(extracted) / f"{KIT_BUFFER}.spice"
+    return Dut(KIT_BUFFER, side, KIT_BUFFER_FUNCTIONS, netlist, kit_area(KIT_BUFFER))
+
+
+def failing_vectors(inputs, functions, exact):
+    """Input vectors where functions differ from exact, each with the outputs that differ."""
+    if set(functions) != set(exact):
+        raise logic.FunctionError(f"outputs {', '.join(functions)} are not those of the exact cell, "
+                                  f"{', '.join(exact)}")
+    found = []
+    for vector in logic.vectors(inputs):
+        ours = logic.outputs_at(functions, vector)
+        theirs = logic.outputs_at(exact, vector)
+        wrong = [name for name in functions if ours[name] != theirs[name]]
+        if wrong:
+            found.append((vector, wrong))
+    return found
 
 
 # Decks

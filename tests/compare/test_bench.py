@@ -303,3 +303,176 @@ def test_ratio_is_ours_over_the_kit(ours, theirs, shown):
 def test_ratio_to_a_kit_figure_of_zero_fails():
     with pytest.raises(measure.MeasureError, match="a kit figure of 0 gives no ratio"):
         report.ratio(1.0, 0.0)
+
+
+# Exactness
+ADDER_PORTS = ["A", "B", "CI", "CO", "S", "VDD", "VSS"]
+
+
+def ports_only(folder, name, ports):
+    netlist = folder / f"{name}.spice"
+    netlist.write_text(f".subckt {name} {' '.join(ports)}\n.ends\n")
+    return netlist
+
+
+def our_dut(folder, name, side=SIDE):
+    return bench.Dut(name, side, cells.FUNCTIONS[name], ports_only(folder, name, ADDER_PORTS), 0)
+
+
+# Worked out from each cell's function against S = A^B^CI and CO = (A&B)+(CI&(A^B)); the vectors are
+# those of Table 2 of the approximation study
+@pytest.mark.parametrize("name, failing", [
+    ("evt_ema_1", []),
+    ("evt_sma_1", [("010", ["CO", "S"]), ("100", ["S"])]),
+    ("evt_ama1_1", [("000", ["S"]), ("010", ["CO", "S"]), ("111", ["S"])]),
+    ("evt_ama2_1", [("010", ["S"]), ("011", ["CO", "S"]), ("100", ["CO", "S"])]),
+])
+def test_failing_vectors_by_hand(name, failing):
+    found = bench.failing_vectors(["A", "B", "CI"], cells.FUNCTIONS[name], bench.EXACT)
+    assert [("".join(str(bit) for bit in vector.values()), wrong) for vector, wrong in found] == failing
+
+
+def test_failing_vectors_name_which_way_each_output_is_wrong(tmp_path):
+    comparison = report.Comparison(figures(our_dut(tmp_path, "evt_sma_1")), figures(bench.reference_adder(SIDE)))
+    assert report.failing_table([comparison])[2:] == [
+        "| `evt_sma_1` | `ref_adder` | A=0 B=1 CI=0 | CO=1 S=0 | CO=0 S=1 | CO, S |",
+        "| `evt_sma_1` | `ref_adder` | A=1 B=0 CI=0 | CO=0 S=0 | CO=0 S=1 | S |",
+    ]
+    assert comparison.logic() == "approximate, 2 of 8 vectors wrong"
+
+
+def test_exact_cells_have_no_failing_rows():
+    comparison = report.Comparison(figures(ADDER), figures(bench.reference_adder(SIDE)))
+    assert comparison.logic() == "exact"
+    assert report.failing_table([comparison]) == ["Every cell is exact."]
+
+
+def test_failing_vectors_of_other_outputs_fail():
+    with pytest.raises(logic.FunctionError, match="outputs Y are not those of the exact cell, CO, S"):
+        bench.failing_vectors(["A", "B", "CI"], {"Y": "A"}, bench.EXACT)
+
+
+def test_exact_function_of_a_missing_input_fails():
+    with pytest.raises(logic.FunctionError, match="pin CI has no value"):
+        bench.failing_vectors(["A", "B"], {"CO": "A&B", "S": "A^B"}, bench.EXACT)
+
+
+# Single-input cells and areas
+BUFFER = bench.Dut("evt_buf_1", SIDE, {"X": "A"}, CASES / "buffer.spice", 16.128)
+KIT_SIDE = bench.Side(bench.KIT_CORNER, False, "sg13g2_inv_1", [CASES / "kit_ports" / "sg13g2_inv_1.spice"])
+KIT_BUFFER = bench.Dut("sg13g2_buf_1", KIT_SIDE, bench.KIT_BUFFER_FUNCTIONS, CASES / "kit_buffer.spice", 7.2576)
+
+
+def test_buffer_has_one_transition_an_edge():
+    found = [(name, [(transition.pin, transition.edge, transition.side_state()) for transition in transitions])
+             for name, transitions in bench.jobs(BUFFER)]
+    assert found == [("a_rise", [("A", "rise", "none")]), ("a_fall", [("A", "fall", "none")])]
+
+
+def test_buffer_levels_deck_has_both_vectors():
+    deck, vectors = bench.levels_deck(BUFFER, bench.Bench(), "levels")
+    assert vectors == [{"A": 0}, {"A": 1}]
+    assert "xdut a x vdd_dut 0 evt_buf_1" in deck.splitlines()
+    assert "print level1_x" in deck.splitlines()
+
+
+def test_missing_kit_buffer_netlist_fails(tmp_path):
+    with pytest.raises(cells.CellError, match="sg13g2_buf_1: no extracted netlist"):
+        bench.kit_buffer(SIDE, tmp_path)
+
+
+def test_kit_areas_by_hand():
+    # SIZE 1.92 BY 3.78 for each of the three in the kit's LEF
+    for name in ("sg13g2_buf_1", "sg13g2_tiehi", "sg13g2_tielo"):
+        assert bench.kit_area(name) == pytest.approx(7.2576, rel=1e-9, abs=0)
+
+
+def test_our_tie_and_buffer_areas_by_hand():
+    # SIZE 2.880 BY 4.200 for the tie cells and 3.840 BY 4.200 for the buffer
+    assert bench.our_area(ROOT, "evt_tiehi") == pytest.approx(12.096, rel=1e-9, abs=0)
+    assert bench.our_area(ROOT, "evt_tielo") == pytest.approx(12.096, rel=1e-9, abs=0)
+    assert bench.our_area(ROOT, "evt_buf_1") == pytest.approx(16.128, rel=1e-9, abs=0)
+
+
+def test_tie_area_row():
+    row = report.AreaRow("evt_tiehi", 12.096, "sg13g2_tiehi", 7.2576, "area only")
+    assert report.area_table([row])[2] == "| `evt_tiehi` | area only | 12.096 | `sg13g2_tiehi` | 7.2576 | 1.67 |"
+
+
+# Report
+def figures(dut, delay=1e-10, energy=1e-15):
+    """Figures of a cell whose every transition moves every output it can, at its rails."""
+    found = []
+    for _, transitions in bench.jobs(dut):
+        for transition in transitions:
+            one = bench.Result(transition, 3e-9)
+            before = logic.outputs_at(dut.functions, transition.start())
+            after = logic.outputs_at(dut.functions, transition.end())
+            for name in dut.outputs:
+                if before[name] != after[name]:
+                    one.delay[name] = delay
+                    one.out_edge[name] = "rise" if after[name] else "fall"
+            one.energy = energy
+            found.append(one)
+    levels = [(vector, {name: dut.side.vdd * value for name, value in logic.outputs_at(dut.functions, vector).items()})
+              for vector in logic.vectors(dut.inputs)]
+    return report.Figures(dut, found, levels)
+
+
+RUN = {"commit": "abc1234", "date": "2026-12-20", "cores": 2, "workers": 2, "jobs": 41, "seconds": 50}
+
+
+def comparisons(tmp_path):
+    reference = figures(bench.reference_adder(KIT_SIDE), 2e-10, 2e-15)
+    return [report.Comparison(figures(ADDER, 3e-10), reference),
+            report.Comparison(figures(our_dut(tmp_path, "evt_sma_1"), 1e-10), reference),
+            report.Comparison(figures(BUFFER, 1.5e-10, 3e-15), figures(KIT_BUFFER, 0.5e-10, 1e-15))]
+
+
+def test_markdown_puts_exactness_beside_every_figure(tmp_path):
+    ties = [report.AreaRow("evt_tiehi", 12.096, "sg13g2_tiehi", 7.2576, "area only")]
+    path = tmp_path / "report.md"
+    report.write_markdown(path, comparisons(tmp_path), ties, RUN)
+    lines = path.read_text().splitlines()
+    assert "| `evt_sma_1` | `ref_adder` | A=1 B=0 CI=0 | CO=0 S=0 | CO=0 S=1 | S |" in lines
+    assert "| `evt_ema_1` | exact | S | 300.0 | `ref_adder` | 200.0 | 1.50 |" in lines
+    assert "| `evt_sma_1` | approximate, 2 of 8 vectors wrong | CO | 100.0 | `ref_adder` | 200.0 | 0.50 |" in lines
+    assert "| `evt_buf_1` | exact | X | 150.0 | `sg13g2_buf_1` | 50.0 | 3.00 |" in lines
+    assert "| `evt_sma_1` | approximate, 2 of 8 vectors wrong | mean of 24 transitions | 1.0 | `ref_adder` | 2.0 " \
+           "| 0.50 |" in lines
+    assert "| `evt_buf_1` | exact | mean of 2 transitions | 3.0 | `sg13g2_buf_1` | 1.0 | 3.00 |" in lines
+    assert "| `evt_sma_1` | approximate, 2 of 8 vectors wrong | 0 | `ref_adder` | 50.8032 | 0.00 |" in lines
+    assert "| `evt_tiehi` | area only | 12.096 | `sg13g2_tiehi` | 7.2576 | 1.67 |" in lines
+    assert "| Cell | Input | Edge | Side state | CO | S | Energy (fJ) |" in lines
+    assert "| Cell | Input | Edge | Side state | X | Energy (fJ) |" in lines
+    assert "| `evt_buf_1` | A | rise | none | rise 150.0 ps | 3.0 |" in lines
+    tables = [index for index, line in enumerate(lines) if line.startswith("| Cell | Input |")]
+    adders = [line.split(" | ")[0] for line in lines[tables[0] + 2:tables[1] - 1]]
+    assert list(dict.fromkeys(adders)) == ["| `evt_ema_1`", "| `evt_sma_1`", "| `ref_adder`"]
+
+
+def test_markdown_without_the_reference_adder_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no cell is compared with ref_adder"):
+        report.write_markdown(tmp_path / "report.md", comparisons(tmp_path)[2:], [], RUN)
+
+
+def test_energy_of_unequal_transition_counts_fails(tmp_path):
+    comparison = report.Comparison(figures(BUFFER), figures(KIT_BUFFER))
+    comparison.kit.results = comparison.kit.results[:1]
+    with pytest.raises(measure.MeasureError, match="evt_buf_1 has 2 transitions and sg13g2_buf_1 1"):
+        report.energy_table([comparison])
+
+
+def test_transitions_of_cells_with_other_outputs_fail():
+    with pytest.raises(measure.MeasureError, match="evt_buf_1 has outputs X, not CO, S"):
+        report.transition_table([figures(ADDER), figures(BUFFER)])
+
+
+def test_csv_has_a_column_pair_for_every_output(tmp_path):
+    path = tmp_path / "transitions.csv"
+    report.write_csv(path, [figures(ADDER), figures(BUFFER)])
+    lines = path.read_text().splitlines()
+    assert lines[1] == ("cell,corner,input,edge,side_state,co_edge,co_delay_ps,s_edge,s_delay_ps,"
+                        "x_edge,x_delay_ps,energy_fj,window_ns")
+    assert "evt_buf_1,tt_3p30V_27C,A,fall,none,,,,,fall,100.00,1.000,3" in lines
+    assert "evt_ema_1,tt_3p30V_27C,A,rise,B=0 CI=0,,,rise,100.00,,,1.000,3" in lines

@@ -20,11 +20,16 @@ def pinned(monkeypatch, tmp_path):
     monkeypatch.setattr(driver.os, "sched_getaffinity", lambda pid: {0, 1})
     monkeypatch.setattr(bench, "our_side", lambda root: None)
     monkeypatch.setattr(bench, "kit_side", lambda extracted: None)
-    monkeypatch.setattr(bench, "our_adder", lambda root, side, name: SimpleNamespace(name=name))
+    monkeypatch.setattr(bench, "our_cell", lambda root, side, name: SimpleNamespace(name=name))
     monkeypatch.setattr(bench, "reference_adder", lambda side: SimpleNamespace(name="reference"))
+    monkeypatch.setattr(bench, "kit_buffer", lambda side, extracted: SimpleNamespace(name="buffer"))
+    monkeypatch.setattr(bench, "our_area", lambda root, name: 1.0)
+    monkeypatch.setattr(bench, "kit_area", lambda name: 1.0)
     monkeypatch.setattr(driver, "measure_all", measure_all)
     monkeypatch.setattr(report, "Figures", lambda dut, results, levels: dut)
-    monkeypatch.setattr(report, "write_markdown", lambda path, ours, kit, run: seen.update(run))
+    monkeypatch.setattr(report, "Comparison", lambda ours, kit: (ours, kit))
+    monkeypatch.setattr(report, "write_markdown",
+                        lambda path, comparisons, ties, run: seen.update(run, comparisons=comparisons, ties=ties))
     monkeypatch.setattr(report, "write_csv", lambda path, everything: None)
 
     def run(*arguments):
@@ -51,3 +56,11 @@ def test_workers_reported_are_no_more_than_the_jobs(pinned):
     seen = pinned("--jobs", "64")
     assert seen["pool"] == 64
     assert seen["workers"] == JOBS
+
+
+def test_every_adder_against_the_reference_and_the_buffer_against_the_kit_buffer(pinned):
+    seen = pinned()
+    pairs = [(ours.name, kit.name) for ours, kit in seen["comparisons"]]
+    assert pairs == [(name, "reference") for name in bench.ADDERS] + [("evt_buf_1", "buffer")]
+    assert [(row.name, row.kit_name, row.logic) for row in seen["ties"]] == [
+        ("evt_tiehi", "sg13g2_tiehi", "area only"), ("evt_tielo", "sg13g2_tielo", "area only")]
