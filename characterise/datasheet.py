@@ -41,6 +41,7 @@ VOLTAGE_UNITS = {"1V": 1, "100mV": 0.1, "10mV": 0.01, "1mV": 0.001}
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
 EDGES = {"cell_rise": "rise", "cell_fall": "fall"}
+CONSTANTS = ("0", "1")
 SIZE = re.compile(r"SIZE (\d+(?:\.\d*)?|\.\d+) BY (\d+(?:\.\d*)?|\.\d+) ;")
 
 
@@ -73,6 +74,7 @@ class Arc:
 class CellFigures:
     name: str
     inputs: dict = field(default_factory=dict)     # pin name to capacitance (fF)
+    functions: dict = field(default_factory=dict)  # output pin name to its function, or None
     arcs: list = field(default_factory=list)
     worst: Arc = None
     leakage: float = None                           # pW
@@ -80,6 +82,11 @@ class CellFigures:
     @property
     def logic(self):
         return bool(self.arcs)
+
+    @property
+    def tie(self):
+        return (not self.arcs and not self.inputs and bool(self.functions)
+                and all(function in CONSTANTS for function in self.functions.values()))
 
 
 @dataclass
@@ -194,18 +201,40 @@ def cell_figures(library, shown, cell, load_ff, power_pw):
         return figures
 
     for pin in pins:
-        if pin.require("direction") == "input":
+        direction = pin.require("direction")
+        if direction == "input":
             capacitance = number(pin, "capacitance") * load_ff
             for pin_name in pin.args:
                 figures.inputs[pin_name] = capacitance
+        elif direction == "output":
+            for pin_name in pin.args:
+                figures.functions[pin_name] = pin.value("function")
         for timing in pin.find("timing"):
             for edge in EDGES:
                 figures.arcs.append(read_arc(library, pin, timing, edge, where))
     if not figures.arcs:
-        raise DatasheetError(f"{where}: the cell has pins but no timing group")
-    figures.worst = worst(figures.arcs)
+        untimed(figures, where)
+    else:
+        figures.worst = worst(figures.arcs)
     figures.leakage = number(cell, "cell_leakage_power") * power_pw
     return figures
+
+
+def untimed(figures, where):
+    """A cell with pins and no timing group must be a tie cell: no inputs, every output a constant."""
+    reason = None
+    if figures.inputs:
+        reason = f"it has the input {', '.join(figures.inputs)}"
+    elif not figures.functions:
+        reason = "it has no output"
+    else:
+        for name, function in figures.functions.items():
+            if function not in CONSTANTS:
+                shown = "no function" if function is None else f"the function '{function}'"
+                reason = f"output {name} has {shown}, not a constant"
+                break
+    if reason:
+        raise DatasheetError(f"{where}: the cell has pins but no timing group, and {reason}")
 
 
 def corner_name(library):
@@ -354,16 +383,22 @@ def same_logic(corners):
             if figures.logic != other.logic or list(figures.inputs) != list(other.inputs):
                 raise DatasheetError(f"cell {name} has other pins in {first.path} than "
                                      f"in {corner.path}")
+            if figures.tie and figures.functions != other.functions:
+                raise DatasheetError(f"cell {name} has other functions in {first.path} than "
+                                     f"in {corner.path}")
 
 
 # Datasheet
 def cell_text(name, corners, size):
     lines = [f"## {name}", ""]
-    if not corners[0].cells[name].logic:
+    if not corners[0].cells[name].logic and not corners[0].cells[name].tie:
         return lines + [f"`{name}` has no logic and no signal pins, so only its area is given.",
                         "", "| Figure | Value |", "| --- | --- |",
                         f"| Area (µm²) | {area(size)} |", ""]
 
+    tie = corners[0].cells[name].tie
+    if tie:
+        lines += [f"`{name}` has no inputs and holds its output at a constant, so it has no delay.", ""]
     lines.append("| Figure | " + " | ".join(corner.name for corner in corners) + " |")
     lines.append("| --- " * (len(corners) + 1) + "|")
 
@@ -371,6 +406,11 @@ def cell_text(name, corners, size):
         lines.append(f"| {label} | " + " | ".join(values) + " |")
 
     row("Area (µm²)", [area(size)] * len(corners))
+    if tie:
+        for pin in corners[0].cells[name].functions:
+            row(f"Function of {pin}", [corner.cells[name].functions[pin] for corner in corners])
+        row("Leakage (pW)", [rounded(corner.cells[name].leakage) for corner in corners])
+        return lines + [""]
     for pin in corners[0].cells[name].inputs:
         row(f"Capacitance of {pin} (fF)",
             [rounded(corner.cells[name].inputs[pin]) for corner in corners])
@@ -413,7 +453,9 @@ def datasheet(typical, slow, sizes, files):
         f"the typical corner {corner_text(typical)} and the slow corner {corner_text(slow)}. "
         f"The area is the width times the height of the cell's SIZE in its LEF. The "
         f"capacitance of an input is its Liberty `capacitance`, and the leakage is the "
-        f"cell's `cell_leakage_power`, the mean over its input vectors.",
+        f"cell's `cell_leakage_power`, the mean over its input vectors. A tie cell has no "
+        f"inputs and no timing group, so its section gives the Liberty `function` of its "
+        f"output in place of the delay.",
         "",
         f"The worst delay is the largest `cell_rise` or `cell_fall` of any timing group of "
         f"the cell at the middle entry of the table, which is the middle point of "

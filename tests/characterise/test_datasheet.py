@@ -122,10 +122,28 @@ def test_ema_delay_by_hand(committed):
 
 
 def test_committed_plots(committed):
-    for cell in ("evt_ema_1", "evt_ama2_1"):
+    for cell in ("evt_ema_1", "evt_sma_1", "evt_ama1_1", "evt_ama2_1"):
         assert (committed / "plots" / f"{cell}.png").read_bytes().startswith(PNG)
     assert sorted(path.name for path in (committed / "plots").iterdir()) == [
-        "evt_ama2_1.png", "evt_ema_1.png"]
+        "evt_ama1_1.png", "evt_ama2_1.png", "evt_ema_1.png", "evt_sma_1.png"]
+
+
+def test_tie_by_hand(committed):
+    lef = (ROOT / "lef" / "evt_tiehi.lef").read_text(encoding="utf-8")
+    assert re.search(r"^\s*SIZE 2\.880 BY 4\.200 ;$", lef, re.M)
+    liberty = (ROOT / TYPICAL).read_text(encoding="utf-8")
+    cell = liberty.split("  cell (evt_tiehi) {\n", 1)[1].split("\n  }\n", 1)[0]
+    assert "    cell_leakage_power : 0.0033;\n" in cell
+    assert '      function : "1";\n' in cell and "timing" not in cell
+    text = (committed / "datasheet.md").read_text(encoding="utf-8")
+    # 2.880 µm × 4.200 µm, and 0.0033 pW to three figures
+    assert section(text, "evt_tiehi") == {
+        "Figure": ["tt_3p30V_27C", "ss_3p00V_125C"],
+        "Area (µm²)": ["12.096", "12.096"],
+        "Function of HI": ["1", "1"],
+        "Leakage (pW)": ["0.00330", "0.00300"],
+    }
+    assert section(text, "evt_tielo")["Function of LO"] == ["0", "0"]
 
 
 # Case figures and units
@@ -389,6 +407,81 @@ def test_cell_with_pins_and_no_timing(project):
     assert "cell case_fill: the cell has pins but no timing group" in fails(project)
 
 
+TIE = """  cell (case_tie) {
+    area : 2.016;
+    cell_leakage_power : 0.004;
+    pin (HI) {
+      direction : output;
+      function : "1";
+    }
+  }
+"""
+TIE_LEF = """VERSION 5.7 ;
+MACRO case_tie
+  CLASS CORE ;
+  SIZE 0.960 BY 4.200 ;
+END case_tie
+END LIBRARY
+"""
+
+
+def add_tie(project, typical=TIE, slow=TIE):
+    for path, text in ((TYPICAL, typical), (SLOW, slow)):
+        edit(project / path, "  cell (case_and2) {\n", text + "  cell (case_and2) {\n")
+    (project / "lef" / "case_tie.lef").write_text(TIE_LEF, encoding="utf-8")
+
+
+def test_tie_cell_has_function_area_and_leakage_and_no_delay(project):
+    # The slow file's leakage unit is 1nW
+    add_tie(project, slow=TIE.replace("0.004", "0.4"))
+    status, output = sheet(project)
+    assert status == 0, output
+    text = (project / "doc" / "datasheet.md").read_text(encoding="utf-8")
+    assert section(text, "case_tie") == {
+        "Figure": ["tt_3p30V_27C", "case_ss_3p00V_125C"],
+        "Area (µm²)": ["4.032", "4.032"],
+        "Function of HI": ["1", "1"],
+        "Leakage (pW)": ["0.00400", "400"],
+    }
+    assert "`case_tie` has no inputs and holds its output at a constant, so it has no delay." in text
+    assert [line for line in text.splitlines() if line.startswith("## ")] == [
+        "## case_inv", "## case_fill", "## case_tie", "## case_and2"]
+    status, output = run(project, "corners", str(project / TYPICAL), str(project / SLOW))
+    assert status == 0, output
+    assert "case_tie" not in output
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('function : "1";', 'function : "A";', "output HI has the function 'A', not a constant"),
+    ('function : "1";', 'function : "11";', "output HI has the function '11', not a constant"),
+    ('      function : "1";\n', "", "output HI has no function, not a constant"),
+    ("    pin (HI) {\n", "    pin (A) {\n      direction : input;\n      capacitance : 0.001;\n    }\n"
+                          "    pin (HI) {\n", "it has the input A"),
+    ("      direction : output;\n", "      direction : inout;\n", "it has no output"),
+], ids=["pin", "number", "no-function", "input", "no-output"])
+def test_untimed_cell_that_is_not_a_tie_fails(project, old, new, message):
+    add_tie(project, typical=TIE.replace(old, new))
+    assert f"cell case_tie: the cell has pins but no timing group, and {message}" in fails(project)
+
+
+def test_tie_with_other_functions_at_the_corners_fails(project):
+    add_tie(project, slow=TIE.replace('function : "1";', 'function : "0";'))
+    assert ("cell case_tie has other functions in lib/evt_hv_tt_3p30V_27C.lib than in "
+            "lib/evt_hv_ss_3p00V_125C.lib") in fails(project)
+
+
+def test_garbled_tie(project):
+    add_tie(project, typical=TIE.replace('function : "1";', 'function : "1"'))
+    output = fails(project)
+    assert re.search(rf"{re.escape(str(project / TYPICAL))}:\d+: attribute 'function' is "
+                     r"not closed by ';'", output), output
+
+
+def test_tie_without_leakage_fails(project):
+    add_tie(project, typical=TIE.replace("    cell_leakage_power : 0.004;\n", ""))
+    assert re.search(r"cell case_tie: .*attribute 'cell_leakage_power' is missing", fails(project))
+
+
 def test_missing_leakage(project):
     edit(project / TYPICAL, "    cell_leakage_power : 1.25;\n", "")
     assert re.search(r"cell case_and2: .*attribute 'cell_leakage_power' is missing",
@@ -447,8 +540,9 @@ def test_corner_table_of_the_committed_files():
     status, output = run(ROOT, "corners", str(ROOT / TYPICAL), str(ROOT / SLOW))
     assert status == 0, output
     lines = output.splitlines()
-    assert lines[5] == "| `evt_ema_1` | 486 | 741 |"
-    assert lines[13] == "| `evt_ema_1` | 2.28 | 311 |"
+    assert lines[6] == "| `evt_ema_1` | 486 | 741 |"
+    assert lines[17] == "| `evt_ema_1` | 2.28 | 311 |"
+    assert "evt_tiehi" not in output and "evt_tielo" not in output
 
 
 def test_corner_table_with_one_corner_twice(project):
