@@ -28,6 +28,15 @@ def kit_netlists(tmp_path_factory):
     return folder / "extracted"
 
 
+@pytest.fixture(scope="module")
+def our_buffer(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ours")
+    subprocess.run(["signoff", "extract", "signoff/evertemp.toml", "--out", str(folder / "signoff"),
+                    "--to", str(folder / "extracted"), "evt_buf_1"],
+                   cwd=ROOT, check=True, capture_output=True, text=True)
+    return folder / "extracted" / "evt_buf_1.spice"
+
+
 def test_inverter_energy_per_output_edge_against_its_load(tmp_path):
     # C is what the inverter's supply has to charge when Y rises: the A capacitance of the four
     # load inverters, as our characteriser measured it into the committed typical Liberty, and
@@ -90,3 +99,35 @@ def test_kit_delay_against_the_kit_liberty(kit_netlists, tmp_path):
         edge = found.transition.edge
         assert found.out_edge == {"X": edge}
         assert found.delay["X"] * 1e9 == pytest.approx(expected[edge], rel=0.10)
+
+
+def test_buffer_delay_against_our_liberty(our_buffer, tmp_path):
+    # At the fastest slew and the lightest load evt_buf_1 rises 16 % more slowly than it falls, and
+    # the bench and the characteriser drive and measure alike, so 5 % separates the edges. A cell
+    # of the wrong sense fails on its starting level.
+    library = libread.read(OUR_LIBERTY)
+    lower = float(library.require("slew_lower_threshold_pct_rise"))
+    upper = float(library.require("slew_upper_threshold_pct_rise"))
+    derate = float(library.require("slew_derate_from_library"))
+    assert float(library.require("nom_voltage")) == TYPICAL.vdd
+    assert float(library.require("nom_temperature")) == TYPICAL.temp
+
+    output = library.one("cell", "evt_buf_1").one("pin", "X")
+    (timing,) = output.find("timing")
+    assert (timing.value("related_pin"), timing.value("timing_sense")) == ("A", "positive_unate")
+    rise = libread.table(timing.one("cell_rise"), library)
+    fall = libread.table(timing.one("cell_fall"), library)
+    slew, load = rise.index_1[0], rise.index_2[0]
+    expected = {"rise": rise.values[0][0], "fall": fall.values[0][0]}
+    assert expected["rise"] > 1.12 * expected["fall"]
+
+    side = bench.Side(TYPICAL, True, "evt_inv_1", [INVERTER])
+    dut = bench.Dut("evt_buf_1", side, {"X": "A"}, our_buffer, 0)
+    setup = bench.Bench("ramp", slew * 1e-9 / derate / ((upper - lower) / 100), load * 1e-12)
+    transitions = [bench.Transition("A", edge, {}) for edge in ("rise", "fall")]
+    results, _ = bench.run_transitions(dut, setup, tmp_path, transitions)
+
+    for found in results:
+        edge = found.transition.edge
+        assert found.out_edge == {"X": edge}
+        assert found.delay["X"] * 1e9 == pytest.approx(expected[edge], rel=0.05)
