@@ -49,7 +49,7 @@ A release is cut only when `signoff/pending` is empty and `make corners` has pas
 
 ## The kit's reference adder
 
-The kit on this machine has no `sg13g2_fa_1`, so our adders are compared with a reference adder built from two `sg13g2_xor2_1`, one `sg13g2_and2_1` and one `sg13g2_a21o_1` at the kit's typical 1.2 V corner. `make compare` runs the benches in `benches/compare/` on both sides, and `doc/comparison.md` gives delay, energy, swing and area side by side with the run.
+The kit on this machine has no `sg13g2_fa_1`, so our adders are compared with a reference adder built from two `sg13g2_xor2_1`, one `sg13g2_and2_1` and one `sg13g2_a21o_1` at the kit's typical 1.2 V corner. Our buffer is compared with `sg13g2_buf_1` in the same way, and our tie cells with `sg13g2_tiehi` and `sg13g2_tielo` by area. `make compare` runs the benches in `benches/compare/` on both sides, and `doc/comparison.md` gives delay, energy, swing and area side by side with the run, and the failing vectors of each approximate adder.
 
 ## Layout of the repository
 
