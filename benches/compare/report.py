@@ -196,7 +196,8 @@ def write_markdown(path, comparisons, ties, run):
         f"`{sides[0].inverter}`. The kit's cells ran at {sides[1].corner.name} (thin-oxide models, "
         f"{sides[1].vdd:g} V, {sides[1].corner.temp:g} °C) on their extractions, driven and loaded by "
         f"`{sides[1].inverter}`. `{reference.dut.name}` is an exact full adder of two `sg13g2_xor2_1`, one "
-        f"`sg13g2_and2_1` and one `sg13g2_a21o_1` joined by ideal wires. Tie cells are compared by area alone.",
+        f"`sg13g2_and2_1` and one `sg13g2_a21o_1` joined by ideal wires."
+        + (" Tie cells are compared by area alone." if ties else ""),
         "",
         f"Every input is driven by one inverter from a {bench.RAMP * 1e12:g} ps rail-to-rail ramp, and every "
         f"output carries {bench.FANOUT} inverters. Delay runs from {bench.INPUT_PCT:g} % of the cell's input "

@@ -446,9 +446,16 @@ def test_markdown_puts_exactness_beside_every_figure(tmp_path):
     assert "| Cell | Input | Edge | Side state | CO | S | Energy (fJ) |" in lines
     assert "| Cell | Input | Edge | Side state | X | Energy (fJ) |" in lines
     assert "| `evt_buf_1` | A | rise | none | rise 150.0 ps | 3.0 |" in lines
+    assert lines[4].endswith("joined by ideal wires. Tie cells are compared by area alone.")
     tables = [index for index, line in enumerate(lines) if line.startswith("| Cell | Input |")]
     adders = [line.split(" | ")[0] for line in lines[tables[0] + 2:tables[1] - 1]]
     assert list(dict.fromkeys(adders)) == ["| `evt_ema_1`", "| `evt_sma_1`", "| `ref_adder`"]
+
+
+def test_markdown_without_tie_cells_does_not_name_them(tmp_path):
+    path = tmp_path / "report.md"
+    report.write_markdown(path, comparisons(tmp_path), [], RUN)
+    assert "Tie cells" not in path.read_text() and "area only" not in path.read_text()
 
 
 def test_markdown_without_the_reference_adder_fails(tmp_path):
