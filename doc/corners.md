@@ -17,6 +17,8 @@ The library is specified for 3.0 to 3.6 V and -40 to 125 °C. CI characterises a
 
 `make corners` on commit d920836 (2026-12-19, 8 cores, 186 s in all) ended in SIGNOFF OPEN. Every check passed for the seven built cells at all four corners, logic, liberty and arcs among them. Every failing item belongs to one of the seven cells that are not designed yet, and each is on `signoff/pending`. The rows of the unbuilt cells there are keyed `evertemp*`, so that they hold for both configurations. The corner rows `library:corners:*` stay until `make corners` ends in SIGNOFF PASS with every cell. A second run on commit 7702ab3, after the cell list had moved into `signoff/evertemp-library.toml`, ended in the same verdict and gave the same tables. A third run on commit 64f4bfe (2026-12-20, 8 cores), with every moving side state swept by the characteriser and the swing rows in the configuration, ended in the same verdict with `swing_ema` and `swing_ama2` passing at all four corners, and gave the same tables below. It took 141 s to characterise the four corners and 41 s for signoff.
 
+A fourth run on commit 81e7c6d (2026-12-20, two cores under `taskset -c 6,7`), the first with the buffer, the tie cells, SMA and AMA1, took 1034 s in all, 748 s of it to characterise the four corners and 222 s for signoff. It ended in SIGNOFF FAIL. The routed check fails on `uses/evt_buf_1`, `uses/evt_tiehi`, `uses/evt_tielo`, `uses/evt_sma_1` and `uses/evt_ama1_1`, because `ripple4` has no instance of the five new cells, and the pending rows `evertemp*:routed:CELL` of those cells do not name these items. Every other failing item is on the pending list. Every item of the five new cells in the logic and liberty checks passes at all four corners, and so does every arcs item of the buffer, SMA and AMA1. The arcs check has no Liberty arc of the tie cells to simulate.
+
 | Step | Time |
 | --- | --- |
 | characterise the four corners, 8 workers | 100 s |
@@ -26,23 +28,29 @@ At `ff_3p60V_m40C` two entries of AMA2's B to S rise table are negative (-42 ps 
 
 ## Delay and leakage
 
-The worst delay of a cell is the largest `cell_rise` or `cell_fall` of any of its timing groups at the middle entry of the table (slew 0.2 ns, load 10 fF), as in the datasheet. The figures are from the Liberty files of the run above. The two CI columns are the committed files, which the CI run of the same commit rebuilds and compares.
+The worst delay of a cell is the largest `cell_rise` or `cell_fall` of any of its timing groups at the middle entry of the table (slew 0.2 ns, load 10 fF), as in the datasheet. The tables below are the output of `python3 characterise/datasheet.py corners` in the run of `make corners` on commit 81e7c6d (2026-12-20, two cores under `taskset -c 6,7`), which characterised the buffer, SMA and AMA1 at the four corners beside the earlier cells. The two CI columns are the committed files, which the CI run of the same commit rebuilds and compares. The rows of the inverter, the EMA and AMA2 are those of the earlier runs to every printed digit. The tie cells have no timing group and are not listed, and their leakage is given in the datasheet.
 
 Worst delay (ps) at a slew of 0.2 ns and a load of 10 fF:
 
 | Cell | tt_3p30V_27C | ss_3p00V_125C | tt_3p30V_m40C | tt_3p30V_125C | ss_3p00V_m40C | ff_3p60V_m40C |
 | --- | --- | --- | --- | --- | --- | --- |
 | `evt_inv_1` | 152 | 201 | 139 | 172 | 166 | 121 |
+| `evt_buf_1` | 207 | 280 | 187 | 238 | 221 | 164 |
 | `evt_ema_1` | 486 | 741 | 428 | 592 | 541 | 353 |
 | `evt_ama2_1` | 388 | 560 | 345 | 457 | 428 | 289 |
+| `evt_sma_1` | 442 | 657 | 386 | 534 | 480 | 321 |
+| `evt_ama1_1` | 379 | 563 | 338 | 448 | 427 | 284 |
 
 Leakage (pW), the mean over the input vectors:
 
 | Cell | tt_3p30V_27C | ss_3p00V_125C | tt_3p30V_m40C | tt_3p30V_125C | ss_3p00V_m40C | ff_3p60V_m40C |
 | --- | --- | --- | --- | --- | --- | --- |
 | `evt_inv_1` | 0.362 | 41.0 | 0.0273 | 139 | 0.00941 | 1.19 |
+| `evt_buf_1` | 1.26 | 139 | 0.0884 | 464 | 0.0279 | 4.07 |
 | `evt_ema_1` | 2.28 | 311 | 0.151 | 948 | 0.0543 | 6.58 |
 | `evt_ama2_1` | 1.67 | 197 | 0.122 | 639 | 0.0407 | 5.51 |
+| `evt_sma_1` | 1.92 | 258 | 0.134 | 772 | 0.0442 | 6.12 |
+| `evt_ama1_1` | 1.66 | 217 | 0.122 | 662 | 0.0402 | 5.58 |
 
 The slow hot corner is the slowest, as CI assumes, and the fast cold corner the fastest. Delay rises with temperature at both tt and ss, so heat, not the higher thresholds at -40 °C, sets the worst case for these cells at the middle entry. Leakage is set by temperature. It is highest at `tt_3p30V_125C`, three times the slow hot corner's, because the slow process has the higher thresholds. The library has no fast hot corner, which would leak more still.
 
