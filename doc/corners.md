@@ -17,6 +17,8 @@ The library is specified for 3.0 to 3.6 V and -40 to 125 °C. CI characterises a
 
 `make corners` on commit d920836 (2026-12-19, 8 cores, 186 s in all) ended in SIGNOFF OPEN. Every check passed for the seven built cells at all four corners, logic, liberty and arcs among them. Every failing item belongs to one of the seven cells that are not designed yet, and each is on `signoff/pending`. The rows of the unbuilt cells there are keyed `evertemp*`, so that they hold for both configurations. The corner rows `library:corners:*` stay until `make corners` ends in SIGNOFF PASS with every cell. A second run on commit 7702ab3, after the cell list had moved into `signoff/evertemp-library.toml`, ended in the same verdict and gave the same tables. A third run on commit 64f4bfe (2026-12-20, 8 cores), with every moving side state swept by the characteriser and the swing rows in the configuration, ended in the same verdict with `swing_ema` and `swing_ama2` passing at all four corners, and gave the same tables below. It took 141 s to characterise the four corners and 41 s for signoff.
 
+A fourth run on commit 81e7c6d (2026-12-20, two cores under `taskset -c 6,7`), the first with the buffer, the tie cells, SMA and AMA1, took 1034 s in all, 748 s of it to characterise the four corners and 222 s for signoff. It ended in SIGNOFF FAIL. The routed check fails on `uses/evt_buf_1`, `uses/evt_tiehi`, `uses/evt_tielo`, `uses/evt_sma_1` and `uses/evt_ama1_1`, because `ripple4` has no instance of the five new cells, and the pending rows `evertemp*:routed:CELL` of those cells do not name these items. Every other failing item is on the pending list. Every item of the five new cells in the logic and liberty checks passes at all four corners, and so does every arcs item of the buffer, SMA and AMA1. The arcs check has no Liberty arc of the tie cells to simulate.
+
 | Step | Time |
 | --- | --- |
 | characterise the four corners, 8 workers | 100 s |
@@ -26,33 +28,39 @@ At `ff_3p60V_m40C` two entries of AMA2's B to S rise table are negative (-42 ps 
 
 ## Delay and leakage
 
-The worst delay of a cell is the largest `cell_rise` or `cell_fall` of any of its timing groups at the middle entry of the table (slew 0.2 ns, load 10 fF), as in the datasheet. The figures are from the Liberty files of the run above. The two CI columns are the committed files, which the CI run of the same commit rebuilds and compares.
+The worst delay of a cell is the largest `cell_rise` or `cell_fall` of any of its timing groups at the middle entry of the table (slew 0.2 ns, load 10 fF), as in the datasheet. The tables below are the output of `python3 characterise/datasheet.py corners` in the run of `make corners` on commit 81e7c6d (2026-12-20, two cores under `taskset -c 6,7`), which characterised the buffer, SMA and AMA1 at the four corners beside the earlier cells. The two CI columns are the committed files, which the CI run of the same commit rebuilds and compares. The rows of the inverter, the EMA and AMA2 are those of the earlier runs to every printed digit. The tie cells have no timing group and are not listed, and their leakage is given in the datasheet.
 
 Worst delay (ps) at a slew of 0.2 ns and a load of 10 fF:
 
 | Cell | tt_3p30V_27C | ss_3p00V_125C | tt_3p30V_m40C | tt_3p30V_125C | ss_3p00V_m40C | ff_3p60V_m40C |
 | --- | --- | --- | --- | --- | --- | --- |
 | `evt_inv_1` | 152 | 201 | 139 | 172 | 166 | 121 |
+| `evt_buf_1` | 207 | 280 | 187 | 238 | 221 | 164 |
 | `evt_ema_1` | 486 | 741 | 428 | 592 | 541 | 353 |
 | `evt_ama2_1` | 388 | 560 | 345 | 457 | 428 | 289 |
+| `evt_sma_1` | 442 | 657 | 386 | 534 | 480 | 321 |
+| `evt_ama1_1` | 379 | 563 | 338 | 448 | 427 | 284 |
 
 Leakage (pW), the mean over the input vectors:
 
 | Cell | tt_3p30V_27C | ss_3p00V_125C | tt_3p30V_m40C | tt_3p30V_125C | ss_3p00V_m40C | ff_3p60V_m40C |
 | --- | --- | --- | --- | --- | --- | --- |
 | `evt_inv_1` | 0.362 | 41.0 | 0.0273 | 139 | 0.00941 | 1.19 |
+| `evt_buf_1` | 1.26 | 139 | 0.0884 | 464 | 0.0279 | 4.07 |
 | `evt_ema_1` | 2.28 | 311 | 0.151 | 948 | 0.0543 | 6.58 |
 | `evt_ama2_1` | 1.67 | 197 | 0.122 | 639 | 0.0407 | 5.51 |
+| `evt_sma_1` | 1.92 | 258 | 0.134 | 772 | 0.0442 | 6.12 |
+| `evt_ama1_1` | 1.66 | 217 | 0.122 | 662 | 0.0402 | 5.58 |
 
 The slow hot corner is the slowest, as CI assumes, and the fast cold corner the fastest. Delay rises with temperature at both tt and ss, so heat, not the higher thresholds at -40 °C, sets the worst case for these cells at the middle entry. Leakage is set by temperature. It is highest at `tt_3p30V_125C`, three times the slow hot corner's, because the slow process has the higher thresholds. The library has no fast hot corner, which would leak more still.
 
 ## Swing
 
-The specification's swing rows (`swing_ema`, `swing_ama2` and those of the adders still to come) are measured by `benches/swing`, which signoff runs as a [[bench]] command of `signoff/evertemp-library.toml` once for each corner and temperature, on the extracted cells. CI takes every row at -40, 27 and 125 °C at both of its corners, and `make corners` at the temperature of each of its four.
+The specification's swing rows (`swing_ema`, `swing_ama2`, `swing_sma`, `swing_ama1` and those of the adders still to come) are measured by `benches/swing`, which signoff runs as a [[bench]] command of `signoff/evertemp-library.toml` once for each corner and temperature, on the extracted cells. CI takes every row at -40, 27 and 125 °C at both of its corners, and `make corners` at the temperature of each of its four.
 
 The bench is one transient. Every input of the adder is driven by an `evt_inv_1`, whose input is an ideal source with a 0.1 ns edge (0 to 100 %), and S and CO each carry four `evt_inv_1`. The inputs step through an Eulerian circuit of the complete directed graph on the eight vectors of (A, B, CI), so the run makes each of the 56 changes exactly once and starts and ends at A = B = CI = 0. The circuit is Hierholzer's walk from vector 0 that always takes the lowest unused successor, so it is the same on every run. The changes are 6 ns apart, and S and CO are sampled 5 ns after the source edge of each change. The adder's inputs cross half the supply about 0.08 ns after the source edge begins (tt, 27 °C), so the adder itself gets slightly less than 5 ns, which is the stricter reading. ngspice integrates with gear and a longest step of 0.2 ns, because trapezoidal integration rang on the settled levels at long steps (by 17 mV on the EMA's CO at 1 ns). Whether a sample is a high or a low comes from the output's function in `lib/evt_hv_tt_3p30V_27C.lib`, so an output at the wrong level drives the swing low or negative instead of being skipped. The swing is the lowest high less the highest low over both outputs, as a share of the supply. A missing or garbled measure, a failed ngspice run or a Liberty file without the cell stops the command with an error, and it prints no figure. `samples.csv` in each run folder lists every sample with its vector and expected level.
 
-The levels below are from the runs of commit 01d1afb on 2026-12-20: `taskset -c 0,1 signoff run signoff/evertemp.toml --only spec` on two cores (the six CI rows of each cell), and `taskset -c 0-2 signoff run signoff/evertemp-corners.toml --only spec -j 3` on three cores (the `make corners` rows). Both ended in SIGNOFF PARTIAL with the spec check OPEN, where `swing_ema` and `swing_ama2` passed and every failing row belongs to a cell not designed yet. The corner Liberty files of `build/lib/corners/` are not needed for these rows. A high is given as its distance below VDD, in µV. ngspice prints a measure to 7 digits, so the highs are resolved to 1 µV.
+The levels below are from the runs of commit 1e2a797 on 2026-12-20: `taskset -c 0,1 signoff run signoff/evertemp.toml --only spec -j 2` on two cores (the six CI rows of each cell), and `taskset -c 0,1 signoff run signoff/evertemp-corners.toml --only spec -j 2` on two cores (the `make corners` rows). Both ended in SIGNOFF PARTIAL with the spec check OPEN, where the four swing rows and the two level rows passed and the four failing rows (`swing_exa`, `swing_axa3` and their mismatch rows) belong to cells not designed yet. The EMA and AMA2 levels are the same to every printed digit as in the runs of commit 01d1afb. The corner Liberty files of `build/lib/corners/` are not needed for these rows. A high is given as its distance below VDD, in µV. ngspice prints a measure to 7 digits, so the highs are resolved to 1 µV.
 
 | Cell | Corner | Temperature | S high (µV below VDD) | S low (µV) | CO high (µV below VDD) | CO low (µV) | Swing (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -76,5 +84,60 @@ The levels below are from the runs of commit 01d1afb on 2026-12-20: `taskset -c 
 | `evt_ama2_1` | `tt_3p30V_125C` | 125 °C | 0 | 0.3 | 0 | 0.29 | 100.0000 |
 | `evt_ama2_1` | `ss_3p00V_m40C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
 | `evt_ama2_1` | `ff_3p60V_m40C` | -40 °C | 0 | 0.0017 | 0 | 0.0023 | 100.0000 |
+| `evt_sma_1` | `tt_3p30V_27C` | -40 °C | 0 | 0.063 | 0 | < 0.001 | 100.0000 |
+| `evt_sma_1` | `tt_3p30V_27C` | 27 °C | 0 | 0.11 | 0 | 0.0025 | 100.0000 |
+| `evt_sma_1` | `tt_3p30V_27C` | 125 °C | 0 | 0.54 | 0 | 0.3 | 100.0000 |
+| `evt_sma_1` | `ss_3p00V_125C` | -40 °C | 0 | 0.08 | 0 | < 0.001 | 100.0000 |
+| `evt_sma_1` | `ss_3p00V_125C` | 27 °C | 0 | 0.15 | 0 | 0.0032 | 100.0000 |
+| `evt_sma_1` | `ss_3p00V_125C` | 125 °C | 0 | 0.51 | 0 | 0.14 | 100.0000 |
+| `evt_sma_1` | `tt_3p30V_m40C` | -40 °C | 0 | 0.063 | 0 | < 0.001 | 100.0000 |
+| `evt_sma_1` | `tt_3p30V_125C` | 125 °C | 0 | 0.54 | 0 | 0.3 | 100.0000 |
+| `evt_sma_1` | `ss_3p00V_m40C` | -40 °C | 0 | 0.08 | 0 | < 0.001 | 100.0000 |
+| `evt_sma_1` | `ff_3p60V_m40C` | -40 °C | 0 | 0.041 | 0 | 0.0018 | 100.0000 |
+| `evt_ama1_1` | `tt_3p30V_27C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_ama1_1` | `tt_3p30V_27C` | 27 °C | 0 | < 0.001 | 0 | 0.0025 | 100.0000 |
+| `evt_ama1_1` | `tt_3p30V_27C` | 125 °C | 0 | 0.29 | 0 | 0.31 | 100.0000 |
+| `evt_ama1_1` | `ss_3p00V_125C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_ama1_1` | `ss_3p00V_125C` | 27 °C | 0 | < 0.001 | 0 | 0.0012 | 100.0000 |
+| `evt_ama1_1` | `ss_3p00V_125C` | 125 °C | 0 | 0.13 | 0 | 0.14 | 100.0000 |
+| `evt_ama1_1` | `tt_3p30V_m40C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_ama1_1` | `tt_3p30V_125C` | 125 °C | 0 | 0.29 | 0 | 0.31 | 100.0000 |
+| `evt_ama1_1` | `ss_3p00V_m40C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_ama1_1` | `ff_3p60V_m40C` | -40 °C | 0 | 0.0017 | 0 | 0.0033 | 100.0000 |
 
-Both adders are static CMOS, so every output settles within microvolts of its rail long before the sample. The EMA's CO has the worst high and low, 9 µV below VDD and 8.7 µV above ground at `ss_3p00V_125C` and 125 °C. The levels follow leakage, so the hot runs are the worst. The rows at `tt_3p30V_m40C`, `tt_3p30V_125C` and `ss_3p00V_m40C` repeat the CI runs at the same process, supply and temperature, and agree with them to every printed digit.
+All four adders are static CMOS, so every output settles within microvolts of its rail long before the sample. The EMA's CO has the worst high and low, 9 µV below VDD and 8.7 µV above ground at `ss_3p00V_125C` and 125 °C. The levels follow leakage, so the hot runs are the worst. The rows at `tt_3p30V_m40C`, `tt_3p30V_125C` and `ss_3p00V_m40C` repeat the CI runs at the same process, supply and temperature, and agree with them to every printed digit.
+
+## Level
+
+The tie cells' rows (`level_tiehi` and `level_tielo`) are measured by `benches/level`, which signoff runs as a [[bench]] command of `signoff/evertemp-library.toml` on the extracted cell, at the same corners and temperatures as the swing rows.
+
+The bench is one transient from a power-up. VDD ramps linearly from 0 V to the corner's supply in 10 µs, and a current source loads the output from the start, drawing current from HI to ground or pushing it from ground into LO. The load is 10 µA times V(VDD) over the corner's supply, so it is exactly 10 µA once VDD is up, and it pulls the output towards the wrong rail for the whole ramp, so a tie that could settle in the wrong state would show it as a low figure. A fixed 10 µA from the start would drive the output tens of volts beyond its rail while VDD is near 0 V (-28 V for HI at tt and 27 °C, in a first version of the bench), where the kit's junction models break down. The level is read 10 µs after the ramp ends, and ngspice integrates with gear and a longest step of 10 ns. If the output moves by more than 0.01 % of VDD over the last 5 µs, the bench stops with an error instead of printing a level.
+
+The output pin and its rail come from the output's function in `lib/evt_hv_tt_3p30V_27C.lib`, which is "1" for `evt_tiehi` and "0" for `evt_tielo`. A cell with inputs or more than one output, or whose function is not a constant, stops the bench. For a constant 1 the figure `level_pct` is the level as a share of the supply, and for a constant 0 it is VDD less the level as a share of the supply. The bench also prints the level in volts and the supply. A missing header or netlist, a failed ngspice run and a missing or garbled measure stop it with an error, and it prints no figure.
+
+The levels below are from the same two runs of commit 1e2a797 as the swing table. The bench's load then was a fixed 10 µA from the start. With the load that follows the supply up, the same two commands on commit 6ab79ce (2026-12-20, two cores) gave every level below to the printed digit. The distance from the rail is HI's drop below VDD or LO's rise above ground.
+
+| Cell | Corner | Temperature | VDD (V) | Output (V) | Distance from its rail (mV) | Level (%) |
+| --- | --- | --- | --- | --- | --- | --- |
+| `evt_tiehi` | `tt_3p30V_27C` | -40 °C | 3.3 | 3.2644 | 35.56 | 98.92 |
+| `evt_tiehi` | `tt_3p30V_27C` | 27 °C | 3.3 | 3.2591 | 40.95 | 98.76 |
+| `evt_tiehi` | `tt_3p30V_27C` | 125 °C | 3.3 | 3.2504 | 49.58 | 98.50 |
+| `evt_tiehi` | `ss_3p00V_125C` | -40 °C | 3 | 2.9503 | 49.71 | 98.34 |
+| `evt_tiehi` | `ss_3p00V_125C` | 27 °C | 3 | 2.9433 | 56.66 | 98.11 |
+| `evt_tiehi` | `ss_3p00V_125C` | 125 °C | 3 | 2.9324 | 67.59 | 97.75 |
+| `evt_tiehi` | `tt_3p30V_m40C` | -40 °C | 3.3 | 3.2644 | 35.56 | 98.92 |
+| `evt_tiehi` | `tt_3p30V_125C` | 125 °C | 3.3 | 3.2504 | 49.58 | 98.50 |
+| `evt_tiehi` | `ss_3p00V_m40C` | -40 °C | 3 | 2.9503 | 49.71 | 98.34 |
+| `evt_tiehi` | `ff_3p60V_m40C` | -40 °C | 3.6 | 3.5731 | 26.87 | 99.25 |
+| `evt_tielo` | `tt_3p30V_27C` | -40 °C | 3.3 | 0.0294 | 29.38 | 99.11 |
+| `evt_tielo` | `tt_3p30V_27C` | 27 °C | 3.3 | 0.0372 | 37.25 | 98.87 |
+| `evt_tielo` | `tt_3p30V_27C` | 125 °C | 3.3 | 0.0504 | 50.37 | 98.47 |
+| `evt_tielo` | `ss_3p00V_125C` | -40 °C | 3 | 0.0327 | 32.69 | 98.91 |
+| `evt_tielo` | `ss_3p00V_125C` | 27 °C | 3 | 0.0421 | 42.09 | 98.60 |
+| `evt_tielo` | `ss_3p00V_125C` | 125 °C | 3 | 0.0577 | 57.72 | 98.08 |
+| `evt_tielo` | `tt_3p30V_m40C` | -40 °C | 3.3 | 0.0294 | 29.38 | 99.11 |
+| `evt_tielo` | `tt_3p30V_125C` | 125 °C | 3.3 | 0.0504 | 50.37 | 98.47 |
+| `evt_tielo` | `ss_3p00V_m40C` | -40 °C | 3 | 0.0327 | 32.69 | 98.91 |
+| `evt_tielo` | `ff_3p60V_m40C` | -40 °C | 3.6 | 0.0264 | 26.45 | 99.27 |
+
+Under 10 µA the output transistor of each tie is in its linear region, so the distance from the rail is the load times its on-resistance, 41.0 mV for HI and 37.2 mV for LO at tt and 27 °C (about 4.1 kΩ and 3.7 kΩ). The on-resistance rises with temperature and falls with supply, so the worst levels are at `ss_3p00V_125C` and 125 °C, where HI is 67.6 mV below VDD (97.75 %) and LO 57.7 mV above ground (98.08 %). The rows allow 5 % of VDD, 150 mV at 3.0 V. As for the swing, the three `make corners` rows that repeat a CI process, supply and temperature agree with the CI runs to every printed digit.
