@@ -38,7 +38,7 @@ The longest path runs from B[0] through its inverter, the four carries of chain 
 `make block` runs three steps, each from the committed views and the cells' GDS.
 
 1. `block/flow.tcl` (OpenROAD) reads the kit's technology LEF, `lef/evt_hv_site.lef`, our cell LEF and the typical Liberty, and links `block/ripple4.v`. The core is four rows of 128 `evt_hv_site` sites (61.44 µm by 16.8 µm), one row height and 9 sites inside a 70.08 µm by 25.2 µm die. The 25 logic cells take 304 of the 512 sites, and global placement reports 70 % utilisation with the taps, under its target density of 0.75. Tracks follow the cells' own grid, 0.48 µm across and 0.42 µm up, so every Metal2 track lies on a site line where our pins sit.
-2. `tapcell` puts `evt_tap` at both ends of every row as the end cap and gets half the row template's 36 µm tap spacing as its distance. The Metal1 rails follow the rows, and a VDD and VSS pair of Metal2 straps over the end caps at each side joins the rails of all rows and carries the block's supply pins. Pins go on Metal3 at the sides and Metal2 at the top and bottom. Global and detailed placement, then `filler_placement` with `evt_fill_4`, `evt_fill_2` and `evt_fill_1`. The router uses Metal2 to Metal5 and reaches our pins through Via1. The flow stops if detailed routing leaves any violation, and it writes `build/block/ripple4.odb`, a DEF and the routed netlist. The router's seed is fixed.
+2. `tapcell` puts `evt_tap` at both ends of every row as the end cap and gets half the row template's 36 µm tap spacing as its distance. The Metal1 rails follow the rows, and a VDD and VSS pair of Metal2 straps over the end caps at each side joins the rails of all rows and carries the block's supply pins. Pins go on Metal3 at the sides and Metal2 at the top and bottom. Global and detailed placement, then `filler_placement` with `evt_fill_4`, `evt_fill_2` and `evt_fill_1`. The router uses Metal2 to Metal5 and reaches our pins through Via1. The flow stops if detailed routing leaves any violation, and it writes `build/block/ripple4.odb`, a DEF and the routed netlist. The router's seed is fixed, and a trial run of the same design and core, made before commit be393f6 with the same flow less its check of the net types, gave the same DEF.
 3. `block/stream.py` (KLayout) reads the DEF with the kit's layer map and fills every cell with its GDS from `build/gds/` into `build/block/ripple4.gds`. `block/extract.tcl` (Magic) flattens that GDS, keeping only the block's pin labels, and extracts it with coupling capacitance into `build/block/ripple4.spice`. Every device gets `pre_layout=0`, as in the netlists the cells were characterised on.
 
 In the run of commit be393f6 (2026-12-20, `taskset -c 0-2 make block` on the shared 8-core machine, 61 s for the flow) the block holds 89 instances.
