@@ -208,7 +208,7 @@ test views-lef-conventions {the built and committed LEF of every cell in the Mak
         }
     }
     list [llength [built_cells]] $faults
-} -result {7 {}}
+} -result {12 {}}
 
 test views-lef-conventions-classes {one class in place of the other is a fault, both ways round} -body {
     set build [file join $synthtest::root build lef]
