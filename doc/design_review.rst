@@ -79,7 +79,7 @@ Tests are tcltest cases in ``tests/synth/`` and ``tests/faults/`` and pytest cas
    * - DR13
      - The exhaustive run's vector period has no margin over the block's delay, and the budget has no line for the block flow and the exhaustive runs.
      - medium
-     - ``make exhaustive`` takes the vector period from OpenSTA's longest path on the slow Liberty times 2 (2.5 ns for 1.103 ns) and runs the two corners as two workers. ``doc/budget.md`` gives the block flow and each exhaustive run a line of their own beside the set-up, faults and reserve.
+     - ``make exhaustive`` takes the vector period from OpenSTA's longest path on the slow Liberty times 2 (5.5 ns for 2.513 ns, B[0] to D[4], in the two-chain block of commit 6323312) and runs the two corners as two workers. ``doc/budget.md`` gives the block flow and each exhaustive run a line of their own beside the set-up, faults and reserve.
      - Tests ``test_period_is_twice_the_delay_rounded_up_to_half_a_nanosecond``, ``test_worst_of_two_paths_in_either_order``, ``test_longest_path_on_the_slow_liberty`` (``tests/block/test_period.py``).
    * - R2-1
      - Corners after a change. ``make corners`` runs the four corners that CI leaves out, but nothing makes it run again when a cell is added or redrawn. A cell that works at 27 and 125 °C and fails at ss, 3.0 V, -40 °C, where the thick-oxide thresholds are highest, could then be released.
@@ -94,7 +94,7 @@ Tests are tcltest cases in ``tests/synth/`` and ``tests/faults/`` and pytest cas
    * - R2-3
      - The block's exhaustive run. The extracted simulation of the routed block is the only proof that the block works after routing, and the plan only lists vectors where the runs disagree, so a missing output, a missing vector or a level between the rails would go unnoticed.
      - medium
-     - Rule: the run compares every output of the block, the second chain's too once it exists, at every vector and both corners, and fails on any difference, any level between the rails and any missing vector. ``make exhaustive`` follows this rule for the block as built, with its one chain. It reads all five outputs at every vector in Icarus Verilog and at both CI corners in ngspice, and fails on any difference, any level more than 10 % of VDD from a rail and any missing vector. The second chain's outputs join the run when that chain is added.
+     - Rule: the run compares every output of the block, the second chain's too, at every vector and both corners, and fails on any difference, any level between the rails and any missing vector. ``make exhaustive`` reads all ten outputs of both chains (S, CO and D) at every vector in Icarus Verilog and at both CI corners in ngspice, and fails on any difference, any level more than 10 % of VDD from a rail and any missing vector. Its report gives the error rate, the mean and the largest error distance of each chain, recomputed from the outputs.
      - ``make exhaustive``. Tests in ``tests/block/test_transient.py`` and ``tests/block/test_cli.py`` cover the level band, a short waveform and a run that differs.
    * - L1
      - The saved ``.mag`` loses the ThickGateOx and pSD bands, because the mask hints were passed to ``property`` as one string. A reloaded ``evt_tap`` then fails TGO.e, and abutment fails TGO.e and pSD.b.

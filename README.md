@@ -34,7 +34,7 @@ Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.tom
 
 ## Timing and power views
 
-`lib/evt_hv_tt_3p30V_27C.lib` and `lib/evt_hv_ss_3p00V_125C.lib` are written by our characteriser from the netlists that `signoff extract` gives, with 5 × 5 tables of delay, slew and internal energy, input capacitance and leakage by state. `doc/characterise.md` describes how they are measured. `verilog/` holds a model for every cell, written by hand from the function table, whose `specify` block `characterise/specify.py` generates from the committed typical Liberty. In the `make check` run of commit 64f4bfe (2026-12-20, 8 cores), signoff's logic, liberty and arcs checks pass for `evt_inv_1`, `evt_ema_1` and `evt_ama2_1` at both CI corners, its rebuilt check passes for LEF, Liberty and Verilog, and its faults check catches A and CI swapped in AMA2.
+`lib/evt_hv_tt_3p30V_27C.lib` and `lib/evt_hv_ss_3p00V_125C.lib` are written by our characteriser from the netlists that `signoff extract` gives, with 5 × 5 tables of delay, slew and internal energy, input capacitance and leakage by state. `doc/characterise.md` describes how they are measured. `verilog/` holds a model for every cell, written by hand from the function table, whose `specify` block `characterise/specify.py` generates from the committed typical Liberty. In the `make check` run of commit 64f4bfe (2026-12-20, 8 cores), signoff's logic, liberty and arcs checks pass for `evt_inv_1`, `evt_ema_1` and `evt_ama2_1` at both CI corners, its rebuilt check passes for LEF, Liberty and Verilog, and its faults check catches A and CI swapped in AMA2. In `signoff run signoff/evertemp.toml --only logic,liberty,arcs,rebuilt,lef` on commit 10864aa (2026-12-20, 8 cores) the same checks pass for the buffer, the tie cells, SMA and AMA1 too. A tie cell has no arc, and its Liberty gives its constant function and a leakage bound.
 
 ## The specification's limits
 
