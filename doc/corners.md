@@ -19,7 +19,7 @@ The library is specified for 3.0 to 3.6 V and -40 to 125 °C. CI characterises a
 
 A fourth run on commit 81e7c6d (2026-12-20, two cores under `taskset -c 6,7`), the first with the buffer, the tie cells, SMA and AMA1, took 1034 s in all, 748 s of it to characterise the four corners and 222 s for signoff. It ended in SIGNOFF FAIL. The routed check fails on `uses/evt_buf_1`, `uses/evt_tiehi`, `uses/evt_tielo`, `uses/evt_sma_1` and `uses/evt_ama1_1`, because `ripple4` has no instance of the five new cells, and the pending rows `evertemp*:routed:CELL` of those cells do not name these items. Every other failing item is on the pending list. Every item of the five new cells in the logic and liberty checks passes at all four corners, and so does every arcs item of the buffer, SMA and AMA1. The arcs check has no Liberty arc of the tie cells to simulate.
 
-A fifth run on commit 9c5e1e3 (2026-12-20, 8 cores, beside two other ngspice runs, 430 s in all), with the two-chain `ripple4` that uses every built cell, ended in SIGNOFF OPEN. It took 67 s for the block flow, 269 s to characterise the four corners and 86 s for signoff. Every item of every built cell passed at all four corners, the routed check included, and every failing item belongs to EXA or AXA3 and is on `signoff/pending`. The corner tables below were the same to every printed digit.
+A fifth run on commit 6c1c859 (2026-12-20, 8 cores, beside two other ngspice runs, 430 s in all), with the two-chain `ripple4` that uses every built cell, ended in SIGNOFF OPEN. It took 67 s for the block flow, 269 s to characterise the four corners and 86 s for signoff. Every item of every built cell passed at all four corners, the routed check included, and every failing item belongs to EXA or AXA3 and is on `signoff/pending`. The corner tables below were the same to every printed digit.
 
 | Step | Time |
 | --- | --- |
