@@ -22,6 +22,10 @@ SLEW_NS = 0.2           # 20-80 %, middle of the Liberty slew axis
 LOAD_PF = 0.01          # every output, middle of the Liberty load axis
 BAND = 0.1              # share of VDD on either side of each rail
 MAX_STEP_NS = 0.1
+# ngspice's default truncation-error factor for the 512-vector run, in place of
+# signoff's 0.15, which took three times as long on the two-chain block and gave
+# the same results at both corners (doc/ripple4.md). The path decks keep 0.15.
+VECTOR_TRTOL = 7
 READ_EARLY_NS = 0.005   # read this long before the next vector's ramp starts
 
 # wrdata writes 8 decimals by default, which merges time points less than 10 fs
@@ -124,14 +128,25 @@ def deck(corner, netlist, period_ns):
         lines += pwl_source(port, input_points(port, period_ns), corner.vdd)
     lines += [f"cload_{node(port)} {node(port)} 0 {LOAD_PF:g}p" for port in OUTPUTS]
     lines += transient_run(corner, COUNT * period_ns, MAX_STEP_NS, WAVES, OUTPUTS,
-                           charge_measure(*energy_window(period_ns)))
+                           charge_measure(*energy_window(period_ns)), trtol=VECTOR_TRTOL)
     return "\n".join(lines)
 
 
-def transient_run(corner, stop_ns, max_step_ns, waves, ports, measures=()):
+def options(corner, trtol=None):
+    """signoff's transient options, with another trtol where one is given."""
+    text = spice.TRAN_OPTIONS.format(abstol=corner.vdd * 1e-9)
+    if trtol is None:
+        return text
+    text, count = re.subn(r"\btrtol=\S+", f"trtol={trtol:g}", text)
+    if count != 1:
+        raise TransientError(f"the transient options hold {count} trtol settings, not one")
+    return text
+
+
+def transient_run(corner, stop_ns, max_step_ns, waves, ports, measures=(), trtol=None):
     """Options and control block: one transient, the measures, the ports' voltages written to waves."""
     written = " ".join(f"v({node(port)})" for port in ports)
-    return [".option " + spice.TRAN_OPTIONS.format(abstol=corner.vdd * 1e-9),
+    return [".option " + options(corner, trtol),
             ".control", "set wr_singlescale", f"set numdgt={DIGITS}",
             f"tran {max_step_ns / 10:g}n {stop_ns:.6f}n 0 {max_step_ns:g}n",
             *measures,

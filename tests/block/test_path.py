@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from block.exhaustive import path, transient
-from characterise import libread
+from characterise import corners, libread, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 TYPICAL = ROOT / "lib" / "evt_hv_tt_3p30V_27C.lib"
@@ -162,3 +162,11 @@ def test_liberty_sum_of_a2_to_co_by_hand(edge):
     sums = dict(zip([(source, edge_name) for source, _, edge_name, _ in path.windows()],
                     path.liberty(TYPICAL, VERILOG)))
     assert sums[("A[2]", edge)] == pytest.approx(first + second + third, rel=0.02)
+
+
+def test_path_deck_keeps_signoff_trtol():
+    corner = corners.load(ROOT, "tt_3p30V_27C")
+    text = path.deck(corner, ROOT / "tests" / "cases" / "block" / "ports_continued.spice")
+    options = [line for line in text.splitlines() if line.startswith(".option ")]
+    assert options == [".option " + spice.TRAN_OPTIONS.format(abstol=corner.vdd * 1e-9)]
+    assert "trtol=0.15" in options[0]

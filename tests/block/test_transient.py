@@ -164,3 +164,30 @@ def test_deck_measures_the_vcd_window():
     deck = transient.deck(corners.load(ROOT, "tt_3p30V_27C"), CASES / "ports_continued.spice", 2.5)
     assert "meas tran vdd_charge integ i(vvdd) from=2.499000n to=1280.000000n" in deck.splitlines()
     assert transient.energy_window(2.5) == (2.5 - icarus.STEP_NS, 1280.0)
+
+
+# Tolerances
+def option_words(deck):
+    lines = [line for line in deck.splitlines() if line.startswith(".option ")]
+    assert len(lines) == 1
+    return lines[0].split()[1:]
+
+
+def test_vector_run_keeps_signoff_options_but_trtol():
+    corner = corners.load(ROOT, "tt_3p30V_27C")
+    words = option_words(transient.deck(corner, CASES / "ports_continued.spice", 2.5))
+    signoff = spice.TRAN_OPTIONS.format(abstol=corner.vdd * 1e-9).split()
+    assert [word for word in words if not word.startswith("trtol=")] == [
+        word for word in signoff if not word.startswith("trtol=")]
+    assert "trtol=7" in words and "trtol=0.15" in signoff
+
+
+def test_options_without_another_trtol_are_signoff_own():
+    corner = corners.load(ROOT, "ss_3p00V_125C")
+    assert transient.options(corner) == spice.TRAN_OPTIONS.format(abstol=corner.vdd * 1e-9)
+
+
+def test_options_without_a_trtol_to_replace_fail(monkeypatch):
+    monkeypatch.setattr(spice, "TRAN_OPTIONS", "noinit klu reltol=1e-3 abstol={abstol:.4g}")
+    with pytest.raises(transient.TransientError, match="0 trtol settings"):
+        transient.options(corners.load(ROOT, "tt_3p30V_27C"), trtol=7)

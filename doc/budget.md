@@ -36,7 +36,7 @@ Neither the block nor the exhaustive run changed between the first two commits. 
 
 The energy comparison adds an OpenROAD run of RCX on the routed database and one OpenSTA run, 0.5 s together, and the Icarus run now writes its VCD in the same under 0.1 s. The charge of the VDD source is measured inside the tt transient, once the transient has finished, so the stage needs no second 512-vector run. On commit 39472ec the whole of `make exhaustive` took 391 s on two cores of the shared 8-core machine (`taskset -c 5,6`, 2026-12-20), with 383 s for tt and 355 s for ss, and an earlier run of the same decks, before the commit, took 419 s. That is within the spread of the runs above, and the stage stays under its 8 minutes.
 
-The two-chain ripple4 adds chain 2, four inverters, ten buffers and the tie cells, which bring the extraction from 84 to 226 devices, and its longest path on the slow Liberty (2.513 ns, B[0] to D[4]) brings the vector period from 2.5 ns to 5.5 ns. On commit 6323312 (2026-12-20, `taskset -c 0-2 make exhaustive` on the shared 8-core machine) the whole of `make exhaustive` took 2264 s, with 2243 s for tt and 2030 s for ss as two workers side by side, under 0.1 s for Icarus and 0.5 s for the energy comparison. The block flow took 61 s on commit be393f6 (same day, same cores). That is about 38 minutes against the stage's 8, and no two-core CI run of this block has been timed yet.
+The two-chain ripple4 adds chain 2, four inverters, ten buffers and the tie cells, which bring the extraction from 84 to 226 devices, and its longest path on the slow Liberty (2.513 ns, B[0] to D[4]) brings the vector period from 2.5 ns to 5.5 ns. On commit 6323312 (2026-12-20, `taskset -c 0-2 make exhaustive` on the shared 8-core machine) the whole of `make exhaustive` took 2264 s, with 2243 s for tt and 2030 s for ss as two workers side by side, under 0.1 s for Icarus and 0.5 s for the energy comparison. The block flow took 61 s on commit be393f6 (same day, same cores). That is about 38 minutes against the stage's 8. The 512-vector runs now take ngspice's default `trtol` of 7 in place of signoff's 0.15, which gave the same results at a third of the time (705 s at tt and 771 s at ss, each on a core of its own beside other jobs, 2026-12-20). The document "ripple4" gives the comparison under Run time.
 
 ## Specification rows
 

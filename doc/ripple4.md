@@ -69,7 +69,7 @@ The `[routed]` section of `signoff/evertemp.toml` names the odb and the GDS. In 
 | ngspice tt_3p30V_27C | the extraction `build/block/ripple4.spice` | the kit's thick-oxide models |
 | ngspice ss_3p00V_125C | the same extraction | the kit's thick-oxide models |
 
-The two ngspice runs go in parallel as two workers, one thread each, with signoff's transient tolerances, an adaptive step of at most 0.1 ns, 0.2 ns input slews and 10 fF on every output. The vector period comes from the slow Liberty. OpenSTA gives 2.513 ns for the longest path from an input to an output (B[0] rise to D[4] rise) on `lib/evt_hv_ss_3p00V_125C.lib`, and the period is twice that, rounded up to 5.5 ns. The sign cell's open CO is left out as an endpoint, because no output of the block follows it. The run fails on an output of either chain that is not within 10 % of VDD of a rail at the read, a missing vector, a failed simulation, or any difference on either chain between Icarus and either ngspice corner, and it names the vector.
+The two ngspice runs go in parallel as two workers, one thread each, with signoff's transient tolerances but for the truncation-error factor (`trtol` 7, ngspice's default, in place of signoff's 0.15, as under Run time), an adaptive step of at most 0.1 ns, 0.2 ns input slews and 10 fF on every output. The vector period comes from the slow Liberty. OpenSTA gives 2.513 ns for the longest path from an input to an output (B[0] rise to D[4] rise) on `lib/evt_hv_ss_3p00V_125C.lib`, and the period is twice that, rounded up to 5.5 ns. The sign cell's open CO is left out as an endpoint, because no output of the block follows it. The run fails on an output of either chain that is not within 10 % of VDD of a rail at the read, a missing vector, a failed simulation, or any difference on either chain between Icarus and either ngspice corner, and it names the vector.
 
 The error distance of a vector is computed from each run's outputs. For chain 1 it is the difference between the 5-bit result (CO << 4) | S and A + B + CI, and for chain 2 the difference between D, read as a signed 5-bit number, and A - B. The error rate counts the vectors whose distance is not zero, and the mean is taken over all 512. In the run of commit 6323312 (2026-12-20, `taskset -c 0-2 make exhaustive` on the shared 8-core machine) all three runs give the same 512 results on both chains.
 
@@ -151,4 +151,6 @@ Both figures were checked by hand. One inverter with A toggled ten times in 100 
 
 ## Run time
 
-In the run of commit 6323312 `make exhaustive` took 2264 s: under 0.1 s for Icarus, 2243 s for the tt_3p30V_27C transient and 2030 s for ss_3p00V_125C beside it, and 0.5 s for the energy comparison. The one-chain block took 342 to 412 s in the two-core CI runs. The second chain, the inverters and the buffers bring the devices from 84 to 226, and the period grows from 2.5 ns to 5.5 ns.
+In the run of commit 6323312 `make exhaustive` took 2264 s: under 0.1 s for Icarus, 2243 s for the tt_3p30V_27C transient and 2030 s for ss_3p00V_125C beside it, and 0.5 s for the energy comparison. The one-chain block took 342 to 412 s in the two-core CI runs. The second chain, the inverters and the buffers bring the devices from 84 to 226, and the period grows from 2.5 ns to 5.5 ns. The time does not depend on the longest step. On the first 51 vectors at tt (the decks of commit 6323312 cut short, each on a core of its own, 2026-12-20) a step of at most 0.1, 0.5 and 1 ns took 192, 191 and 185 s. A count of the time points on the first 11 vectors gave about 300 accepted and 100 rejected points a vector, three quarters of the time in the device models' evaluation. So the cost follows the devices and the events, which switch both chains at different times.
+
+That is far over the stage's 8 minutes, so the 512-vector runs now take ngspice's default `trtol` of 7, and every other option stays signoff's (`reltol` 1e-3, `abstol`, `chgtol`, gear). The same decks of commit 6323312 with only `trtol` changed took 705 s at tt and 771 s at ss, each on a core of its own beside `make corners` on the other cores (2026-12-20). Both corners gave the same result at all 512 vectors as with 0.15, the output nearest the middle at any read was 0.38 µV from its rail at tt and 0.96 µV at ss with either setting, and the VDD energy over the window differed by 0.11 % (276.29 against 275.98 pJ). The path decks keep signoff's 0.15, because their delays are compared with the Liberty to a few percent. `tests/block/test_transient.py` and `tests/block/test_path.py` check that each deck carries the options it should.
