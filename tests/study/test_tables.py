@@ -65,7 +65,9 @@ def test_printed_tables_and_models():
     assert "AXA2: Table 2 lists 001, but Table 1 gives the exact S Cout 1 0 there" in output
     assert "model evt_ema_1 (EXATO): matches" in output
     assert "model evt_ama2_1 (AMA2): matches" in output
-    assert "model evt_sma_1 (SMA): not built yet" in output
+    assert "model evt_sma_1 (SMA): matches" in output
+    assert "model evt_ama1_1 (AMA1): matches" in output
+    assert "model evt_exa_1 (EXATO): not built yet" in output
 
 
 def test_report_is_current(tmp_path):

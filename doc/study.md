@@ -33,7 +33,7 @@ Each model in `verilog/` is compiled with Icarus Verilog (`iverilog -g2012`) and
 | --- | --- | --- | --- |
 | EXATO | `evt_ema_1` | matches | S and CO equal Table 1 on all 8 vectors |
 | EXATO | `evt_exa_1` | not built yet | no evt_exa_1.v, and library:cell:evt_exa_1 is on the pending list |
-| SMA | `evt_sma_1` | not built yet | no evt_sma_1.v, and library:cell:evt_sma_1 is on the pending list |
-| AMA1 | `evt_ama1_1` | not built yet | no evt_ama1_1.v, and library:cell:evt_ama1_1 is on the pending list |
+| SMA | `evt_sma_1` | matches | S and CO equal Table 1 on all 8 vectors |
+| AMA1 | `evt_ama1_1` | matches | S and CO equal Table 1 on all 8 vectors |
 | AMA2 | `evt_ama2_1` | matches | S and CO equal Table 1 on all 8 vectors |
 | AXA3 | `evt_axa3_1` | not built yet | no evt_axa3_1.v, and library:cell:evt_axa3_1 is on the pending list |
