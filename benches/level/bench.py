@@ -9,15 +9,13 @@ second half of it.
 """
 
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 from characterise import libread, logic
-from characterise import spice as characterise_spice
 
-from benches.swing.bench import ERROR_LINE, instance, subckt_ports
+from benches.swing import bench as swing_bench
+from benches.swing.bench import instance, subckt_ports
 
 # Power-up and load
 RAMP = 10e-6
@@ -156,27 +154,4 @@ def figures(values, value):
 
 def run(folder, text):
     """Runs the deck in folder on one thread; returns the log."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "level.sp").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    # signoff points ngspice at its own start-up file; a run outside signoff brings the characteriser's
-    if "SPICE_USERINIT_DIR" not in environment:
-        try:
-            (folder / ".spiceinit").write_text(characterise_spice.spiceinit())
-        except characterise_spice.SpiceError as error:
-            raise LevelError(str(error)) from None
-        environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
-    try:
-        finished = subprocess.run(["ngspice", "-b", "level.sp"], cwd=folder, env=environment,
-                                  stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise LevelError("ngspice is not installed") from None
-    log = finished.stdout + finished.stderr
-    (folder / "level.log").write_text(log)
-    if finished.returncode != 0:
-        raise LevelError(f"ngspice exited with {finished.returncode}; see {folder / 'level.log'}")
-    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise LevelError(f"ngspice says {errors[0]!r}; see {folder / 'level.log'}")
-    return log
+    return swing_bench.run(folder, text, "level", LevelError)

@@ -174,29 +174,29 @@ def read_measures(log, names):
     return {name: found[name.lower()] for name in names}
 
 
-def run(folder, text):
-    """Runs the deck in folder on one thread; returns the log."""
+def run(folder, text, name="swing", error=SwingError):
+    """Runs the deck in folder on one thread as NAME.sp; returns the log, also kept as NAME.log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "swing.sp").write_text(text)
+    (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     # signoff points ngspice at its own start-up file; a run outside signoff brings the characteriser's
     if "SPICE_USERINIT_DIR" not in environment:
         try:
             (folder / ".spiceinit").write_text(characterise_spice.spiceinit())
-        except characterise_spice.SpiceError as error:
-            raise SwingError(str(error)) from None
+        except characterise_spice.SpiceError as failure:
+            raise error(str(failure)) from None
         environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
     try:
-        finished = subprocess.run(["ngspice", "-b", "swing.sp"], cwd=folder, env=environment,
+        finished = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                                   stdin=subprocess.DEVNULL, capture_output=True, text=True)
     except FileNotFoundError:
-        raise SwingError("ngspice is not installed") from None
+        raise error("ngspice is not installed") from None
     log = finished.stdout + finished.stderr
-    (folder / "swing.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if finished.returncode != 0:
-        raise SwingError(f"ngspice exited with {finished.returncode}; see {folder / 'swing.log'}")
+        raise error(f"ngspice exited with {finished.returncode}; see {folder / f'{name}.log'}")
     errors = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
     if errors:
-        raise SwingError(f"ngspice says {errors[0]!r}; see {folder / 'swing.log'}")
+        raise error(f"ngspice says {errors[0]!r}; see {folder / f'{name}.log'}")
     return log
