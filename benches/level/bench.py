@@ -8,7 +8,6 @@ end of a settling time after the ramp, and the output must not move over the
 second half of it.
 """
 
-import math
 import re
 from pathlib import Path
 
@@ -32,7 +31,6 @@ MEASURES = ["level", "spread", "supply"]
 
 # A measure line, with the times that ngspice adds after the value of min, max and pp
 MEASURED = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)((?:\s+(?:at|from|to)=\s*\S+)*)\s*$", re.I)
-FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*failed!", re.I)
 
 
 class LevelError(Exception):
@@ -114,30 +112,7 @@ def deck(cell, output, value, header, netlist):
 
 def read_measures(log, names):
     """{name: value} of the wanted measures in an ngspice log; any that is missing, failed or garbled stops."""
-    wanted = {name.lower() for name in names}
-    found = {}
-    for line in log.splitlines():
-        failed = FAILED.match(line)
-        if failed and failed.group(1).lower() in wanted:
-            raise LevelError(f"the measure {failed.group(1)} failed")
-        words = line.split()
-        if not words or words[0].lower() not in wanted:
-            continue
-        name = words[0].lower()
-        match = MEASURED.match(line)
-        try:
-            value = float(match.group(2)) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise LevelError(f"the line for {name} is not 'name = number': {line.strip()!r}")
-        if name in found:
-            raise LevelError(f"{name} is printed twice")
-        found[name] = value
-    missing = [name for name in names if name.lower() not in found]
-    if missing:
-        raise LevelError(f"ngspice printed no {', '.join(missing)}")
-    return {name: found[name.lower()] for name in names}
+    return swing_bench.read_measures(log, names, MEASURED, LevelError)
 
 
 def figures(values, value):

@@ -145,32 +145,32 @@ def measure_names(signals, changes):
     return [f"{signal}_{number}" for signal in signals for number in range(1, changes + 1)] + ["supply"]
 
 
-def read_measures(log, names):
+def read_measures(log, names, measured=MEASURED, error=SwingError):
     """{name: value} of the wanted measures in an ngspice log; any that is missing, failed or garbled stops."""
     wanted = {name.lower() for name in names}
     found = {}
     for line in log.splitlines():
         failed = FAILED.match(line)
         if failed and failed.group(1).lower() in wanted:
-            raise SwingError(f"the measure {failed.group(1)} failed")
+            raise error(f"the measure {failed.group(1)} failed")
         words = line.split()
         if not words or words[0].lower() not in wanted:
             continue
         name = words[0].lower()
-        match = MEASURED.match(line)
+        match = measured.match(line)
         try:
             value = float(match.group(2)) if match else math.nan
         except ValueError:
             value = math.nan
         if not math.isfinite(value):
-            raise SwingError(f"the line for {name} is not 'name = number': {line.strip()!r}")
+            raise error(f"the line for {name} is not 'name = number': {line.strip()!r}")
         if name in found:
-            raise SwingError(f"{name} is printed twice")
+            raise error(f"{name} is printed twice")
         found[name] = value
     missing = [name for name in names if name.lower() not in found]
     if missing:
         shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
-        raise SwingError(f"ngspice printed no {shown}")
+        raise error(f"ngspice printed no {shown}")
     return {name: found[name.lower()] for name in names}
 
 
