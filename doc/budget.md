@@ -15,7 +15,7 @@ CI must finish within 60 minutes on a two-core machine. The figures below are me
 | faults | 7 min | 44 s for both faults | the two-core CI run |
 | reserve | 3 min, the plan's 4 less the comparison's minute | none left, see below | the two-core CI run |
 
-Two stages are over their lines. The block stage takes 709 s against its 8 minutes, 229 s over, because the two-chain block has 226 devices against 84 and its events switch both chains at different times (the document "ripple4" gives the cost under Run time). The unit tests take 196 s against their 2 minutes, 76 s over, and in a run of pytest alone with `--durations` on two cores of the same commit the slowest were the ripple8 build (55 s) and the two path tests, which simulate the larger block's paths at signoff's tolerances (25 s on the extraction, 20 s on the schematic). Together that is 305 s, more than the 3 minutes of reserve. The characterisation stage uses 393 s of its 14 minutes, so we take the rest from its unused time, and the whole run stays at 27 of its 60 minutes. The characterisation grew from 220 s to 388 s with the buffer, the tie cells, SMA and AMA1, as the per-cell table below predicts. The spec check grew from 97 s to 183 s with the four new rows, and it runs beside signoff's other checks.
+Two stages are over their lines. The block stage takes 709 s against its 8 minutes, 229 s over, because the two-chain block has 226 devices against 84 and its events switch both chains at different times (the document "ripple4" gives the cost under Run time). The unit tests take 196 s against their 2 minutes, 76 s over, and in a run of pytest alone with `--durations` on two cores of commit 2090bdd (2026-12-20) the slowest were the ripple8 build (55 s) and the two path tests, which simulate the larger block's paths at signoff's tolerances (25 s on the extraction, 20 s on the schematic). Together that is 305 s, more than the 3 minutes of reserve. The characterisation stage uses 393 s of its 14 minutes, so we take the rest from its unused time, and the whole run stays at 27 of its 60 minutes. The characterisation grew from 220 s to 388 s with the buffer, the tie cells, SMA and AMA1, as the per-cell table below predicts. The spec check grew from 97 s to 183 s with the four new rows, and it runs beside signoff's other checks.
 
 In the run of 1ade78b the synthesiser's tcltest cases took about 40 of the unit tests' 82 s. Most of it is `tests/synth/checks.test`, which draws every built cell twice without Magic (once with the kit's rules and once with TGO.c lowered), and the EMA's routing takes about 9 s of each drawing.
 
