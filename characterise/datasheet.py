@@ -455,7 +455,9 @@ def datasheet(typical, slow, sizes, files):
         f"capacitance of an input is its Liberty `capacitance`, and the leakage is the "
         f"cell's `cell_leakage_power`, the mean over its input vectors. A tie cell has no "
         f"inputs and no timing group, so its section gives the Liberty `function` of its "
-        f"output in place of the delay.",
+        f"output in place of the delay. A leakage of exactly the operating point's current "
+        f"resolution times VDD (0.0033 pW at 3.3 V) is the characteriser's lower bound, "
+        f"not a measured figure.",
         "",
         f"The worst delay is the largest `cell_rise` or `cell_fall` of any timing group of "
         f"the cell at the middle entry of the table, which is the middle point of "
