@@ -1,0 +1,3 @@
+* case_fill: no device
+.subckt case_fill VDD VSS
+.ends
