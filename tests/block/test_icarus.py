@@ -16,6 +16,30 @@ UNIT_DELAY = CASES / "unit_delay"
 UNIT_DELAY_LONGEST_NS = 7.0
 
 
+# Faulty copies of the block, each one edit of block/ripple4.v
+VARIANTS = {
+    # the buffer of S[3] drives a net of its own, so S[3] is undriven
+    "ripple4_open_s3.v": ("  evt_buf_1  s_buf3 (.A(sum3), .X(S[3]));",
+                          "  wire s3;\n  evt_buf_1  s_buf3 (.A(sum3), .X(s3));"),
+    # the buffer of D[4] drives a net of its own, so D[4] is undriven
+    "ripple4_open_d4.v": ("  evt_buf_1  d_buf4 (.A(diff4), .X(D[4]));",
+                          "  wire d4_open;\n  evt_buf_1  d_buf4 (.A(diff4), .X(d4_open));"),
+    # the instance of sub1 lacks its semicolon
+    "ripple4_syntax.v": (".CO(d2), .S(diff1));", ".CO(d2), .S(diff1))"),
+    # bit 0 takes two bits of A on its one-bit port
+    "ripple4_wide_a.v": ("bit0 (.A(A[0]),", "bit0 (.A(A[1:0]),"),
+}
+
+
+def variant(folder, name):
+    old, new = VARIANTS[name]
+    text = (ROOT / "block" / "ripple4.v").read_text()
+    assert text.count(old) == 1, f"{old!r} occurs {text.count(old)} times in block/ripple4.v"
+    path = folder / name
+    path.write_text(text.replace(old, new))
+    return path
+
+
 def full_adder(a, b, ci):
     return (a & b) | (ci & (a ^ b)), a ^ b ^ ci
 
@@ -145,12 +169,12 @@ def test_output_not_yet_driven_reads_x(tmp_path):
 ])
 def test_undriven_output_of_either_chain_fails(tmp_path, case, message):
     with pytest.raises(IcarusError, match=message):
-        icarus.run(UNIT_DELAY, CASES / case, 5.0, tmp_path / "run")
+        icarus.run(UNIT_DELAY, variant(tmp_path, case), 5.0, tmp_path / "run")
 
 
 def test_netlist_that_does_not_compile_fails(tmp_path):
     with pytest.raises(IcarusError, match="iverilog exited with"):
-        icarus.run(ROOT, CASES / "ripple4_syntax.v", 5.0, tmp_path / "run")
+        icarus.run(ROOT, variant(tmp_path, "ripple4_syntax.v"), 5.0, tmp_path / "run")
     assert "ripple4_syntax.v" in (tmp_path / "run" / "compile.log").read_text()
 
 
@@ -233,4 +257,4 @@ def test_bad_bench_output_fails(text, message):
 
 def test_port_width_warning_fails(tmp_path):
     with pytest.raises(IcarusError, match="warns"):
-        icarus.run(ROOT, CASES / "ripple4_wide_a.v", 5.0, tmp_path / "run")
+        icarus.run(ROOT, variant(tmp_path, "ripple4_wide_a.v"), 5.0, tmp_path / "run")
