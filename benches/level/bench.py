@@ -11,7 +11,7 @@ second half of it.
 import re
 from pathlib import Path
 
-from characterise import libread, logic
+from characterise import logic
 
 from benches.swing import bench as swing_bench
 from benches.swing.bench import instance, subckt_ports
@@ -39,17 +39,7 @@ class LevelError(Exception):
 
 def tie_output(path, cell):
     """(output pin, 0 or 1) of a tie cell from its Liberty function."""
-    library = libread.read(path)
-    group = library.one("cell", cell)
-    if group is None:
-        raise LevelError(f"{path} has no cell {cell}")
-    inputs, functions = [], {}
-    for pin in group.find("pin"):
-        direction = pin.value("direction")
-        if direction == "input":
-            inputs.append(pin.args[0])
-        elif direction == "output":
-            functions[pin.args[0]] = pin.value("function")
+    inputs, functions = swing_bench.cell_pins(path, cell, LevelError)
     if inputs:
         raise LevelError(f"{cell} has inputs ({', '.join(inputs)}), so its output is not a constant")
     if len(functions) != 1:

@@ -38,22 +38,28 @@ FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*failed!", re.I)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|singular|can't parse|ignored|no such vector", re.I)
 
 
-def liberty_pins(path, cell):
-    """(inputs, {output: function}) of a cell in a Liberty file, in file order."""
+def cell_pins(path, cell, error=SwingError):
+    """(inputs, {output: function or None}) of a cell in a Liberty file, in file order."""
     library = libread.read(path)
     group = library.one("cell", cell)
     if group is None:
-        raise SwingError(f"{path} has no cell {cell}")
+        raise error(f"{path} has no cell {cell}")
     inputs, functions = [], {}
     for pin in group.find("pin"):
         direction = pin.value("direction")
         if direction == "input":
             inputs.append(pin.args[0])
         elif direction == "output":
-            function = pin.value("function")
-            if not function:
-                raise SwingError(f"{cell} output {pin.args[0]} has no function in {path}")
-            functions[pin.args[0]] = function
+            functions[pin.args[0]] = pin.value("function")
+    return inputs, functions
+
+
+def liberty_pins(path, cell):
+    """(inputs, {output: function}) of a cell in a Liberty file, in file order."""
+    inputs, functions = cell_pins(path, cell)
+    for output, function in functions.items():
+        if not function:
+            raise SwingError(f"{cell} output {output} has no function in {path}")
     if not inputs or not functions:
         raise SwingError(f"{cell} in {path} has {len(inputs)} inputs and {len(functions)} outputs")
     return inputs, functions
