@@ -1,3 +1,5 @@
+import re
+import sys
 from pathlib import Path
 
 import pytest
@@ -192,6 +194,43 @@ def test_sta_error_fails(tmp_path):
     lines = power.commands("inverter", TYPICAL_LIB, CASES / "power_inverter.v", None, tmp_path / "absent.vcd", 10.0)
     with pytest.raises(PowerError, match=r"sta exited with \d+: Error"):
         power.sta(lines, tmp_path, "inverter")
+
+
+# Tool runs, on a stand-in script that prints lines and exits with a given code
+def stand_in(lines, code):
+    text = "\n".join(lines)
+    return [sys.executable, "-c", f"import sys; print({text!r}); sys.exit({code})"]
+
+
+def test_clean_tool_passes(tmp_path):
+    output = power.tool("stand-in", stand_in(["extracted", power.DONE], 0), tmp_path, "tool.log")
+    assert output.splitlines() == ["extracted", power.DONE]
+    assert (tmp_path / "tool.log").read_text() == output
+
+
+@pytest.mark.parametrize("problem", ["Warning: ripple4.vcd line 80, unknown variable",
+                                     "Error: no net c1",
+                                     "[WARNING RCX-0111] no layer for Metal5",
+                                     "[ERROR ORD-0005] cannot read ripple4.odb"])
+def test_tool_that_warns_and_exits_0_fails(tmp_path, problem):
+    with pytest.raises(PowerError, match=rf"exited with 0: {re.escape(problem)}; see "):
+        power.tool("stand-in", stand_in(["extracted", problem, power.DONE], 0), tmp_path, "tool.log")
+
+
+def test_tool_without_its_closing_line_fails(tmp_path):
+    with pytest.raises(PowerError, match=r"exited with 0: extracted; see "):
+        power.tool("stand-in", stand_in(["extracted"], 0), tmp_path, "tool.log")
+
+
+def test_failed_tool_gives_the_last_300_characters(tmp_path):
+    # Every tail of this text differs from the next longer one in its first character
+    text = "".join(chr(ord("a") + index % 26) for index in range(1000))
+    arguments = stand_in([text, power.DONE], 3)
+    with pytest.raises(PowerError) as raised:
+        power.tool("stand-in", arguments, tmp_path, "tool.log")
+    tail = (text + "\n" + power.DONE)[-300:]
+    assert len(tail) == 300
+    assert str(raised.value) == f"stand-in: {sys.executable} exited with 3: {tail}; see {tmp_path / 'tool.log'}"
 
 
 # The routed block
