@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -165,3 +166,21 @@ def test_a_measure_printed_twice_stops():
     text = log(GOOD) + "s_3                 =  0.000000e+00\n"
     with pytest.raises(SwingError, match="s_3 is printed twice"):
         bench.read_measures(text, NAMES)
+
+
+# Runner
+def test_a_kit_missing_from_pdk_root_is_named_and_ngspice_never_starts(tmp_path, monkeypatch):
+    # A stand-in ngspice on PATH records each start
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    stand_in = tools / "ngspice"
+    stand_in.write_text(f'#!/bin/sh\necho "$@" >> {tmp_path / "ngspice_calls"}\nexit 1\n')
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    (tmp_path / "pdk").mkdir()
+
+    with pytest.raises(SwingError, match=r"no ihp-sg13g2 under PDK_ROOT"):
+        bench.run(tmp_path / "run", "* swing\n.end\n")
+    assert not (tmp_path / "ngspice_calls").exists()
