@@ -79,14 +79,33 @@ def run(folder, deck, what):
 
     log = finished.stdout + finished.stderr
     (folder / "run.log").write_text(log)
+    error = first_error(log)
     if finished.returncode != 0:
-        raise SpiceError(f"{what}: ngspice exited with {finished.returncode}; see {folder / 'run.log'}")
-    for line in log.splitlines():
-        if ERROR_LINE.search(line):
-            raise SpiceError(f"{what}: ngspice says {line.strip()!r}; see {folder / 'run.log'}")
+        said = f"saying {error!r}" if error else "with no error line in its log"
+        raise SpiceError(f"{what}: ngspice exited with {finished.returncode} on {netlists(deck)}, {said}; "
+                         f"see {folder / 'run.log'}")
+    if error:
+        raise SpiceError(f"{what}: ngspice says {error!r}; see {folder / 'run.log'}")
     if DONE not in log:
         raise SpiceError(f"{what}: ngspice stopped before the end of its deck; see {folder / 'run.log'}")
     return log, seconds
+
+
+def netlists(deck):
+    """The files that a deck's .include lines name, for messages."""
+    found = []
+    for line in deck.splitlines():
+        words = line.split(maxsplit=1)
+        if len(words) == 2 and words[0].lower() == ".include":
+            found.append(words[1].strip().strip('"'))
+    return ", ".join(found) if found else "a deck that includes no netlist"
+
+
+def first_error(log):
+    for line in log.splitlines():
+        if ERROR_LINE.search(line):
+            return line.strip()
+    return None
 
 
 def printed(log, names, what):

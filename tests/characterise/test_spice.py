@@ -55,6 +55,42 @@ def test_deck_that_stops_early_fails(tmp_path):
         spice.run(tmp_path / "run", deck, "off NMOS")
 
 
+def inverter_deck(netlist):
+    lines = spice.header("inverter", Typical, netlist)
+    lines += ["xinv a y vdd 0 evt_inv_1", "vdd vdd 0 3.3", "va a 0 0", ".control", "op", "print v(y)",
+              f"echo {spice.DONE}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_netlist_cut_short_names_the_netlist_and_the_error(tmp_path):
+    netlist = CASES / "inv_cut_short.spice"
+    message = (f"inverter: ngspice exited with 1 on {netlist}, "
+               "saying 'Error: Mismatch of .subckt ... .ends statements!'; "
+               f"see {tmp_path / 'run' / 'run.log'}")
+    with pytest.raises(spice.SpiceError) as failure:
+        spice.run(tmp_path / "run", inverter_deck(netlist), "inverter")
+    assert str(failure.value) == message
+
+
+def test_unknown_model_names_the_netlist_and_the_error(tmp_path):
+    netlist = CASES / "inv_unknown_model.spice"
+    message = (f"inverter: ngspice exited with 1 on {netlist}, "
+               "saying 'Error: unknown subckt: xinv.x1 y a 0 0 xinv.nokit_nmos xinv.ad=0.136p xinv.pd=1.48u "
+               "xinv.as=0.136p xinv.ps=1.48u xinv.w=0.4u xinv.l=0.45u pre_layout=0'; "
+               f"see {tmp_path / 'run' / 'run.log'}")
+    with pytest.raises(spice.SpiceError) as failure:
+        spice.run(tmp_path / "run", inverter_deck(netlist), "inverter")
+    assert str(failure.value) == message
+
+
+def test_exit_without_an_error_line_says_so(tmp_path):
+    # A deck that quits with a status of its own leaves no error line
+    deck = "* early quit\n.control\nquit 3\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match=r"^early: ngspice exited with 3 on a deck that includes no netlist, "
+                                               r"with no error line in its log; see "):
+        spice.run(tmp_path / "run", deck, "early")
+
+
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SpiceError, match="not installed"):

@@ -22,7 +22,7 @@ The table size was chosen from the measured cost in `doc/budget.md`. A 7 × 7 gr
 
 A delay can be negative. At `ff_3p60V_m40C` a 2 ns input edge into AMA2's B, with the smallest load, moves S through 50 % about 40 ps before B gets there, because the stage that B drives switches while B is still well below half the supply. Liberty allows such entries, and signoff's arcs check compares them like any other. An output that crosses before its input has left the rail (by 1 % of VDD) can't be a response to it, so that stops the run.
 
-A missing netlist, an ngspice run that exits with an error or stops early, a `wrdata` file that can't be read, an output that starts at the wrong rail, and an output that has not settled after the retries each stop the run. The message names the cell, the corner, the input and its edge, the side state and the table point, and no Liberty file is written.
+A missing netlist, an ngspice run that exits with an error or stops early, a `wrdata` file that can't be read, an output that starts at the wrong rail, and an output that has not settled after the retries each stop the run. The message names the cell, the corner, the input and its edge, the side state and the table point, and no Liberty file is written. When ngspice exits with an error, the message also names the netlist that the deck includes and the first error line of ngspice's log, such as `Error: Mismatch of .subckt ... .ends statements!` for an extraction cut short.
 
 ## Arcs and side states
 
@@ -71,7 +71,7 @@ signoff's arcs check re-simulates delays and slews to 5 % or 2 ps, and capacitan
 | `test_choice.py` | on made-up results without ngspice: delay and transition each the worst of the group's states in both orders, the `non_unate` group's choice in both orders, the output energy as the mean share over the moving states with a shared event halved, the output edge by each state's sense, the quiet energy as the largest state in both orders, the capacitance as the mean in both orders, the transients planned, and a missing run |
 | `test_logic.py` | function parsing and precedence, garbled functions, groups and `when` of the EMA, AMA2 and the inverter |
 | `test_simulate.py` | errors that name cell, arc and point, the settle limit just inside and outside, the retry count, garbled `wrdata`, a negative delay, an output that crosses just before and just after its input leaves the rail, and leakage under the operating point's resolution, over it and just past its negative bound |
-| `test_spice.py` | the models load under an empty HOME with `PDK=nokit`, ngspice errors, a deck that stops early, a missing ngspice or `PDK_ROOT` |
+| `test_spice.py` | the models load under an empty HOME with `PDK=nokit`, ngspice errors, the messages for a netlist cut short and for an unknown model, a deck that stops early, a missing ngspice or `PDK_ROOT` |
 | `test_cells.py` | a missing netlist or LEF, a missing port, corners read from the locked limits, a tie cell loaded as a constant, and a cell without inputs whose output is not constant, which must stop |
 | `test_liberty.py` | a tie cell's constant function with no timing or energy group, its leakage with no empty `when`, and a cell of two states that keeps a leakage group each |
 | `test_figures.py` | leakage by state against the off transistor simulated alone (within 2 %), the inverter's internal rise and fall energy at the middle entry against ngspice's own `meas integ` of the supply and load currents (within 0.5 fJ), and AMA2's A rising at slew 2 ns and 30 fF: CO's energy where A moves CO alone, the sum of both outputs' shares where A moves both, and the committed `rise_power` of CO against the mean of the four states from the second simulation (within 1 %, 1 % and 2 %) |
