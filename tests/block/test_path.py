@@ -74,34 +74,54 @@ def test_ratio_just_past_either_limit_fails(ratio):
 
 
 # Measurement
+def level(edge, moved):
+    return 3.3 if (edge == "rise") == moved else 0.0
+
+
 def waves():
     """Each input steps 0.01 to 1 ns into its window and its output 1 to 2 ns in."""
     rows = []
-    for source, _, edge, start in path.windows():
-        column = 1 if source == "CI" else 3
-        before, after = (0.0, 3.3) if edge == "rise" else (3.3, 0.0)
-        for offset, levels in [(0.01, (before, before)), (1, (after, before)),
-                               (2, (after, after)), (5, (after, after))]:
-            point = [(start + offset) * 1e-9, 0.0, 0.0, 0.0, 0.0]
-            point[column:column + 2] = levels
+    sources = [source for source, _, _ in path.PATHS]
+    for source, _, edge, target_edge, start in path.windows():
+        column = 1 + 2 * sources.index(source)
+        for offset, moved in [(0.01, (False, False)), (1, (True, False)), (2, (True, True)), (5, (True, True))]:
+            point = [(start + offset) * 1e-9] + [0.0] * (2 * len(sources))
+            point[column:column + 2] = [level(edge, moved[0]), level(target_edge, moved[1])]
             rows.append(point)
     return [list(column) for column in zip(*rows)]
 
 
+def test_windows_in_the_order_of_the_deck():
+    assert [window[:4] for window in path.windows()] == [
+        ("CI", "S[1]", "rise", "rise"), ("CI", "S[1]", "fall", "fall"),
+        ("A[2]", "CO", "rise", "rise"), ("A[2]", "CO", "fall", "fall"),
+        ("B[1]", "D[2]", "rise", "fall"), ("B[1]", "D[2]", "fall", "rise")]
+    assert [window[4] for window in path.windows()] == [0, 5, 10, 15, 20, 25]
+
+
 def test_delay_of_each_window():
-    assert path.simulated(waves(), 3.3) == pytest.approx([0.995] * 4)
+    assert path.simulated(waves(), 3.3) == pytest.approx([0.995] * 6)
 
 
 def test_output_at_the_wrong_rail_fails():
     data = waves()
     data[2][3] = 1.5
-    with pytest.raises(path.PathError, match=r"CI rise to S\[1\]: S\[1\] ends its window at 1.5 V"):
+    with pytest.raises(path.PathError, match=r"CI rise to S\[1\] rise: S\[1\] ends its window at 1.5 V"):
+        path.simulated(data, 3.3)
+
+
+# D[2] following B[1] in place of its inverse
+def test_inverting_path_with_the_output_in_phase_fails():
+    data = waves()
+    for index, time in enumerate(data[0]):
+        data[6][index] = data[5][index] if time > 20e-9 else data[6][index]
+    with pytest.raises(path.PathError, match=r"B\[1\] rise to D\[2\] fall: D\[2\] ends its window at 3.3 V"):
         path.simulated(data, 3.3)
 
 
 def test_short_waveform_fails():
     data = [column[:-4] for column in waves()]
-    with pytest.raises(path.PathError, match=r"ends at 15 ns, before 20 ns"):
+    with pytest.raises(path.PathError, match=r"ends at 25 ns, before 30 ns"):
         path.simulated(data, 3.3)
 
 
@@ -114,7 +134,8 @@ def test_missing_netlist_fails(tmp_path):
 def test_schematic_paths_at_typical(schematic, tmp_path):
     rows = path.compare(ROOT, "tt_3p30V_27C", schematic, tmp_path / "run")
     assert [(row["path"], row["edge"]) for row in rows] == [
-        ("CI -> S[1]", "rise"), ("CI -> S[1]", "fall"), ("A[2] -> CO", "rise"), ("A[2] -> CO", "fall")]
+        ("CI -> S[1]", "rise"), ("CI -> S[1]", "fall"), ("A[2] -> CO", "rise"), ("A[2] -> CO", "fall"),
+        ("B[1] -> D[2]", "rise to fall"), ("B[1] -> D[2]", "fall to rise")]
     for found in rows:
         assert path.LOW <= found["ratio"] <= path.HIGH
 
@@ -159,9 +180,28 @@ def test_liberty_sum_of_a2_to_co_by_hand(edge):
                          capacitance(library, "evt_buf_1", "A", edge))
     third, _ = stage(library, "evt_buf_1", "X", "A", edge, slew, transient.LOAD_PF)
 
-    sums = dict(zip([(source, edge_name) for source, _, edge_name, _ in path.windows()],
+    sums = dict(zip([(source, edge_name) for source, _, edge_name, _, _ in path.windows()],
                     path.liberty(TYPICAL, VERILOG)))
     assert sums[("A[2]", edge)] == pytest.approx(first + second + third, rel=0.02)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_liberty_sum_of_b1_to_d2_by_hand(edge):
+    library = libread.read(TYPICAL)
+    inverse = {"rise": "fall", "fall": "rise"}[edge]
+
+    # b_inv1, sub1 B to CO, sub2 CI to S, then the buffer of D[2]
+    first, slew = stage(library, "evt_inv_1", "Y", "A", inverse, transient.SLEW_NS,
+                        capacitance(library, "evt_ama1_1", "B", inverse))
+    second, slew = stage(library, "evt_ama1_1", "CO", "B", inverse, slew,
+                         capacitance(library, "evt_sma_1", "CI", inverse))
+    third, slew = stage(library, "evt_sma_1", "S", "CI", inverse, slew,
+                        capacitance(library, "evt_buf_1", "A", inverse))
+    fourth, _ = stage(library, "evt_buf_1", "X", "A", inverse, slew, transient.LOAD_PF)
+
+    sums = dict(zip([(source, edge_name) for source, _, edge_name, _, _ in path.windows()],
+                    path.liberty(TYPICAL, VERILOG)))
+    assert sums[("B[1]", edge)] == pytest.approx(first + second + third + fourth, rel=0.02)
 
 
 def test_path_deck_keeps_signoff_trtol():
