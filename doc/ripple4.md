@@ -86,7 +86,17 @@ The figures of chain 1 are those of the one-chain block before it. Its largest d
 
 ## Path delays
 
-The same run times two carry paths of chain 1 at tt_3p30V_27C on the extraction, with the side inputs held (A[0] = 1 and B[0] = 0 pass CI to bit 0's CO, A[1] = 0 opens bit 1's S to its CI, A[3] = 1 and B[3] = 0 pass bit 3's CI to CO). Both paths end in an output buffer. OpenSTA gives the sum of the committed typical Liberty's delays for the same edges with the same slew and loads. The run fails when a ratio lies outside 0.75 to 1.33.
+The same run times three carry paths at tt_3p30V_27C on the extraction, two in chain 1 and one in chain 2. Each input moves up and then down in a 5 ns window of its own while the other inputs are held, and every path ends in an output buffer. OpenSTA gives the sum of the committed typical Liberty's delays for the same edges with the same slew and loads. The run fails when a ratio lies outside 0.75 to 1.33.
+
+| Path | Through | Side inputs that open it |
+| --- | --- | --- |
+| CI to S[1] | bit 0's CO, bit 1's S, `s_buf1` | A[0] = 1 and B[0] = 0 pass CI to bit 0's CO, A[1] = 0 opens bit 1's S to its CI |
+| A[2] to CO | bit 2's CO, bit 3's CO, `co_buf` | A[3] = 1 and B[3] = 0 pass bit 3's CI to CO |
+| B[1] to D[2] | `b_inv1`, `sub1`'s CO, `sub2`'s S, `d_buf2` | A[1] = 0 makes `sub1`'s CO its B (~B[1]), A[2] = 0 and B[2] = 1 put 0 on both of `sub2`'s operands, so its S is its CI |
+
+The path of chain 2 inverts, so a rising B[1] gives a falling D[2]. It times the inverter, AMA1's B to CO, SMA's CI to S and the buffer. Each moving input rests at 0 outside its own windows. B[2] was 0 in the runs before chain 2's path was added, and bit 2 of chain 1 does not depend on it because AMA2's CO follows its A alone.
+
+The figures below come from the path comparison alone on commit 1caa22a (2026-12-20, one single-threaded ngspice run on the shared 8-core machine, 35 s). Chain 1's four rows are the same to the digits shown as in the run of commit 6323312.
 
 | Path | Edge | ngspice (ns) | Liberty (ns) | Ratio |
 | --- | --- | --- | --- | --- |
@@ -94,8 +104,12 @@ The same run times two carry paths of chain 1 at tt_3p30V_27C on the extraction,
 | CI to S[1] | fall | 0.629 | 0.618 | 1.02 |
 | A[2] to CO | rise | 0.722 | 0.676 | 1.07 |
 | A[2] to CO | fall | 0.770 | 0.744 | 1.03 |
+| B[1] to D[2] | rise to fall | 0.755 | 0.712 | 1.06 |
+| B[1] to D[2] | fall to rise | 0.672 | 0.675 | 1.00 |
 
-The extraction is 2 to 7 % slower because it carries the routed wires' capacitance, which the Liberty sum leaves out. Since CI does not reach CO in this block, the carry path into CO is timed from A[2]. No path of chain 2 is timed this way yet, so SMA's and AMA1's delays in the block are checked only through the period and the agreement of the Icarus and ngspice runs.
+The extraction is up to 7 % slower because it carries the routed wires' capacitance, which the Liberty sum leaves out. B[1] fall to D[2] rise is the exception at 0.995. The same comparison on the block built from the cells' own netlists, as in the schematic test of `tests/block/test_path.py`, gives 0.625 ns there (0.925 of the Liberty sum) and 0.706 ns for the opposite edge (0.992). So the wires add about 7 % on both edges of this path (0 to 7 % on chain 1's), and it is the Liberty sum for D[2]'s rise that lies 8 % above the cells' own netlists. We have not looked into which of the four arcs holds that difference.
+
+Since CI does not reach CO in this block, the carry path into CO is timed from A[2]. The arcs of chain 2 that no path here passes through, SMA's A and B to CO and AMA1's CI to S among them, and the sign cell, are checked only through the period and the agreement of the Icarus and ngspice runs. The third path adds two windows, so the deck runs 30 ns in place of 20 ns. The four-window deck of commit 2d4c674 took 29 s on the same extraction, beside the schematic run. On commit 1caa22a the whole of `tests/block/test_path.py`, the schematic run among it, took 25 s and the test on the extraction 38 s, run side by side on the shared machine.
 
 ## Energy
 
