@@ -1,3 +1,6 @@
+import os
+import re
+import sys
 from pathlib import Path
 
 import pytest
@@ -75,3 +78,35 @@ def test_sta_error_fails(tmp_path):
     broken.write_text("library (broken) {\n  cell (x) {\n")
     with pytest.raises(period.PeriodError, match=r"sta exited"):
         period.longest(ROOT, broken, "block/ripple4.v")
+
+
+# A stand-in sta on the PATH that prints the given lines and exits with the given code
+def stand_in_sta(folder, lines, code, monkeypatch):
+    script = folder / "sta"
+    body = "".join(f"print({line!r})\n" for line in lines)
+    script.write_text(f"#!{sys.executable}\n{body}raise SystemExit({code})\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("problem", ["Warning: liberty.lib line 3, unused attribute.", "Error: no cell evt_x."])
+def test_sta_that_warns_and_exits_0_fails(tmp_path, monkeypatch, problem):
+    stand_in_sta(tmp_path, ["report", problem, period.DONE], 0, monkeypatch)
+    with pytest.raises(period.PeriodError, match=rf"sta exited with 0: {re.escape(problem)}$"):
+        period.sta(["report_checks"], "stand-in")
+
+
+def test_sta_without_its_closing_line_fails(tmp_path, monkeypatch):
+    stand_in_sta(tmp_path, ["report"], 0, monkeypatch)
+    with pytest.raises(period.PeriodError, match=r"sta exited with 0: report$"):
+        period.sta(["report_checks"], "stand-in")
+
+
+def test_failed_sta_gives_the_last_300_characters(tmp_path, monkeypatch):
+    # Every tail of this text differs from the next longer one in its first character
+    text = "".join(chr(ord("a") + index % 26) for index in range(1000))
+    stand_in_sta(tmp_path, [text, period.DONE], 3, monkeypatch)
+    with pytest.raises(period.PeriodError) as raised:
+        period.sta(["report_checks"], "stand-in")
+    tail = (text + "\n" + period.DONE)[-300:]
+    assert str(raised.value) == f"stand-in: sta exited with 3: {tail}"
