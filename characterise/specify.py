@@ -10,6 +10,7 @@ written, so a failing run leaves no new model behind.
 import argparse
 import re
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 import libread
@@ -183,6 +184,13 @@ def arc_path(library, groups, where):
 
 
 # Model generation
+def picoseconds(delay):
+    # Whole picoseconds, since Yosys turns a real delay into a string parameter
+    # with a warning. The exact binary value is rounded, half to even, because
+    # delay * 1000 in floating point can move a value across the half.
+    return round(Fraction(delay) * 1000)
+
+
 def generate(path, library, cells):
     try:
         text = Path(path).read_bytes().decode("utf-8")
@@ -210,9 +218,9 @@ def generate(path, library, cells):
                                f"Liberty but no marker and specify block")
         return name, text
     timescale = re.search(r"`timescale\s+(\S+)\s*/\s*(\S+)", strip_comments(text))
-    if not timescale or timescale.groups() != ("1ns", "1ps"):
+    if not timescale or timescale.groups() != ("1ps", "1ps"):
         raise SpecifyError(f"{path}: cell {name}: the model must set `timescale "
-                           f"1ns/1ps before its delays are written in ns")
+                           f"1ps/1ps before its delays are written in ps")
 
     paths = []
     for (source, output), groups in arcs.items():
@@ -228,7 +236,8 @@ def generate(path, library, cells):
         except libread.LibertyError as error:
             raise SpecifyError(f"{arc}: {error}") from None
         paths.append((ports.index(output), ports.index(source),
-                      f"({source} {SENSES[sense]} {output}) = ({rise:.3f}, {fall:.3f});"))
+                      f"({source} {SENSES[sense]} {output}) = "
+                      f"({picoseconds(rise)}, {picoseconds(fall)});"))
     paths.sort()
 
     _, start, end = block

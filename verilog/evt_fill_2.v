@@ -1,4 +1,4 @@
 // evt_fill_2: filler, no logic
-`timescale 1ns/1ps
+`timescale 1ps/1ps
 module evt_fill_2 ();
 endmodule

@@ -1,4 +1,4 @@
 // evt_tap: well and substrate tie, no logic
-`timescale 1ns/1ps
+`timescale 1ps/1ps
 module evt_tap ();
 endmodule

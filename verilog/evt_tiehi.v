@@ -1,5 +1,5 @@
 // evt_tiehi: constant 1
-`timescale 1ns/1ps
+`timescale 1ps/1ps
 module evt_tiehi (HI);
   output HI;
 

@@ -1,5 +1,5 @@
 // evt_tielo: constant 0
-`timescale 1ns/1ps
+`timescale 1ps/1ps
 module evt_tielo (LO);
   output LO;
 

@@ -29,7 +29,7 @@ def run_specify(root, *names, script=SCRIPT, cwd=None, use_root=True):
     files = [str(root / "verilog" / f"{name}.v") for name in names or MODELS]
     options = ["--root", str(root)] if use_root else []
     result = subprocess.run([sys.executable, str(script), *options, *files],
-                            capture_output=True, text=True, cwd=cwd, timeout=60)
+                            capture_output=True, text=True, cwd=cwd)
     return result.returncode, result.stdout + result.stderr
 
 
@@ -77,36 +77,42 @@ def fails(root, *names):
 def test_middle_of_a_5x5_table(project):
     status, output = run_specify(project)
     assert status == 0, output
-    assert block(generated(project, "case_inv")) == ["(A -=> Y) = (1.220, 0.872);"]
+    assert block(generated(project, "case_inv")) == ["(A -=> Y) = (1220, 872);"]
+
+
+def test_delay_rounded_to_the_nearest_picosecond(project):
+    edit(project / LIBERTY, "1.2204", "1.2206")
+    assert run_specify(project, "case_inv")[0] == 0
+    assert block(generated(project, "case_inv")) == ["(A -=> Y) = (1221, 872);"]
 
 
 def test_middle_of_an_even_table_replaces_old_paths(project):
     assert run_specify(project)[0] == 0
-    assert block(generated(project, "case_even")) == ["(A +=> Y) = (3.120, 4.120);"]
+    assert block(generated(project, "case_even")) == ["(A +=> Y) = (3120, 4120);"]
 
 
 def test_largest_over_when_groups_in_both_orders(project):
     assert run_specify(project)[0] == 0
     assert block(generated(project, "case_xor2")) == [
-        "(A => Y) = (0.500, 0.400);",
-        "(B => Y) = (0.610, 0.410);",
+        "(A => Y) = (500, 400);",
+        "(B => Y) = (610, 410);",
     ]
 
 
 def test_group_without_when_and_port_order(project):
     assert run_specify(project)[0] == 0
     assert block(generated(project, "case_half")) == [
-        "(A +=> CO) = (0.250, 0.150);",
-        "(B +=> CO) = (0.270, 0.170);",
-        "(A => S) = (0.700, 0.600);",
-        "(B => S) = (0.720, 0.620);",
+        "(A +=> CO) = (250, 150);",
+        "(B +=> CO) = (270, 170);",
+        "(A => S) = (700, 600);",
+        "(B => S) = (720, 620);",
     ]
 
 
 def test_one_group_without_when_is_taken_over_the_other(project):
     drop_when(project / LIBERTY, "!B", "0.500")
     assert run_specify(project, "case_xor2")[0] == 0
-    assert block(generated(project, "case_xor2"))[0] == "(A +=> Y) = (0.500, 0.200);"
+    assert block(generated(project, "case_xor2"))[0] == "(A +=> Y) = (500, 200);"
 
 
 @pytest.mark.parametrize("sense, operator", [
@@ -117,7 +123,7 @@ def test_one_group_without_when_is_taken_over_the_other(project):
 def test_sense(project, sense, operator):
     set_inverter_sense(project / LIBERTY, sense)
     assert run_specify(project, "case_inv")[0] == 0
-    assert block(generated(project, "case_inv")) == [f"(A {operator} Y) = (1.220, 0.872);"]
+    assert block(generated(project, "case_inv")) == [f"(A {operator} Y) = (1220, 872);"]
 
 
 def set_inverter_sense(path, sense):
@@ -154,9 +160,9 @@ def test_reproducible(project, tmp_path_factory):
 
 def test_root_in_a_copy(project):
     result = subprocess.run([sys.executable, str(SCRIPT), "--root", ".", "verilog/case_inv.v"],
-                            capture_output=True, text=True, cwd=project, timeout=60)
+                            capture_output=True, text=True, cwd=project)
     assert result.returncode == 0, result.stderr
-    assert block(generated(project, "case_inv")) == ["(A -=> Y) = (1.220, 0.872);"]
+    assert block(generated(project, "case_inv")) == ["(A -=> Y) = (1220, 872);"]
     assert not (ROOT / "build" / "verilog" / "case_inv.v").exists()
 
 
@@ -167,7 +173,7 @@ def test_default_root_is_the_scripts_parent(project):
     status, output = run_specify(project, "case_inv", script=project / "characterise" / "specify.py",
                                  use_root=False)
     assert status == 0, output
-    assert block(generated(project, "case_inv")) == ["(A -=> Y) = (1.220, 0.872);"]
+    assert block(generated(project, "case_inv")) == ["(A -=> Y) = (1220, 872);"]
 
 
 def test_only_the_typical_corner_is_read(project):
@@ -175,7 +181,7 @@ def test_only_the_typical_corner_is_read(project):
         text = (project / LIBERTY).read_text(encoding="utf-8").replace("1.2204", "7.7777")
         (project / "lib" / corner).write_text(text, encoding="utf-8")
     assert run_specify(project, "case_inv")[0] == 0
-    assert block(generated(project, "case_inv")) == ["(A -=> Y) = (1.220, 0.872);"]
+    assert block(generated(project, "case_inv")) == ["(A -=> Y) = (1220, 872);"]
 
     (project / LIBERTY).unlink()
     shutil.rmtree(project / "build")
@@ -192,9 +198,9 @@ def test_icarus_shows_the_path_delays(project):
     compiled = project / "tb_case_half.vvp"
     subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(compiled),
                     str(project / "build" / "verilog" / "case_half.v"),
-                    str(CASES / "tb_case_half.v")], check=True, timeout=60)
+                    str(CASES / "tb_case_half.v")], check=True)
     result = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True,
-                            check=True, timeout=60)
+                            check=True)
     events = [line for line in result.stdout.splitlines() if re.match(r"\d+\.\d{3} ", line)]
     assert events == [
         "0.150 CO=0",
@@ -205,6 +211,23 @@ def test_icarus_shows_the_path_delays(project):
         "30.150 CO=0",
         "30.700 S=1",
     ]
+
+
+# Yosys
+def test_yosys_reads_the_delays_as_integers_without_warning(project):
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not installed")
+    assert run_specify(project)[0] == 0
+    models = sorted(str(path) for path in (project / "build" / "verilog").glob("*.v"))
+    assert len(models) == len(MODELS)
+    result = subprocess.run(["yosys", "-p", f"read_verilog -specify -lib {' '.join(models)}; write_rtlil -"],
+                            capture_output=True, text=True, cwd=project, stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    assert [line for line in result.stdout.splitlines() if "warning" in line.lower()] == []
+    inverter = re.search(r"module \\case_inv\n(.*?)\nend\n", result.stdout, re.S)
+    assert inverter, result.stdout[-2000:]
+    assert re.findall(r"parameter signed \\T_(RISE|FALL)_MAX (\d+)", inverter.group(1)) == [
+        ("RISE", "1220"), ("FALL", "872")]
 
 
 # Errors in the Liberty file
@@ -271,9 +294,10 @@ def test_specify_without_endspecify_fails(project):
         in fails(project)
 
 
-def test_model_without_timescale_fails(project):
-    edit(project / "verilog" / "case_inv.v", "`timescale 1ns/1ps\n", "`timescale 1ps/1ps\n")
-    assert "case_inv.v: cell case_inv: the model must set `timescale 1ns/1ps" in fails(project)
+@pytest.mark.parametrize("timescale", ["`timescale 1ns/1ps\n", "`timescale 1ps/1fs\n", ""])
+def test_model_without_timescale_fails(project, timescale):
+    edit(project / "verilog" / "case_inv.v", "`timescale 1ps/1ps\n", timescale)
+    assert "case_inv.v: cell case_inv: the model must set `timescale 1ps/1ps" in fails(project)
 
 
 def test_tap_missing_from_liberty_fails(project):

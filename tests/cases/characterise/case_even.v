@@ -1,5 +1,5 @@
 // case_even: buffer on 4x6 tables
-`timescale 1ns/1ps
+`timescale 1ps/1ps
 module case_even (A, Y);
   input A;
   output Y;

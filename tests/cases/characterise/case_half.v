@@ -1,5 +1,5 @@
 // case_half: half adder, ports in a different order from the Liberty pins
-`timescale 1ns/1ps
+`timescale 1ps/1ps
 module case_half (A, B, CO, S);
   input A, B;
   output CO, S;

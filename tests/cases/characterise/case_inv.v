@@ -1,5 +1,5 @@
 // case_inv: inverter, one negative-unate arc on 5x5 tables
-`timescale 1ns/1ps
+`timescale 1ps/1ps
 module case_inv (A, Y);
   input A;
   output Y;

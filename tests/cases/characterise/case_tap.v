@@ -1,4 +1,4 @@
 // case_tap: no ports and no logic
-`timescale 1ns/1ps
+`timescale 1ps/1ps
 module case_tap ();
 endmodule

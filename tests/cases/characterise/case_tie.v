@@ -1,5 +1,5 @@
 // case_tie: constant output, no arcs and no specify block
-`timescale 1ns/1ps
+`timescale 1ps/1ps
 module case_tie (Y);
   output Y;
 

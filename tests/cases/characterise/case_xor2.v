@@ -1,5 +1,5 @@
 // case_xor2: exclusive or, arcs split by when only
-`timescale 1ns/1ps
+`timescale 1ps/1ps
 module case_xor2 (A, B, Y);
   input A, B;
   output Y;
