@@ -9,18 +9,26 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "block"
 LIBERTY = ROOT / "lib" / "evt_hv_tt_3p30V_27C.lib"
-MODELS = [ROOT / "verilog" / f"{cell}.v"
-          for cell in ("evt_ema_1", "evt_ama2_1", "evt_inv_1", "evt_buf_1", "evt_tiehi", "evt_tielo")]
+MODELS = sorted((ROOT / "verilog").glob("*.v"))
+
+# ABC's notes on our Liberty, which holds no two-input gate and four multi-output adders
+ABC_NOTES = [
+    r'ABC: Warning: The network is combinational \(run "fraig" or "fraig_sweep"\)\.',
+    r"ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate\.",
+    r'ABC: Warning: Detected \d+ multi-output cells \(for example, "evt_\w+"\)\.',
+]
 
 
-def yosys(top, netlist):
+def yosys(top, netlist, models=MODELS):
     # A missing yosys fails outright, never as one of the expected misses below
     if not shutil.which("yosys"):
         pytest.fail("yosys is not installed")
+    if not models:
+        pytest.fail("no cell models in verilog/")
     script = "; ".join([
-        f"read_verilog -specify -lib {' '.join(str(model) for model in MODELS)}",
+        f"read_verilog -specify -lib {' '.join(str(model) for model in models)}",
         f"read_verilog {CASES / (top + '.v')}",
-        f"synth -top {top} -flatten",
+        f"synth -top {top} -flatten -extra-map {ROOT / 'block' / 'alu_map.v'}",
         "extract_fa",
         f"techmap -map {ROOT / 'block' / 'fa_map.v'}",
         "opt_clean",
@@ -35,6 +43,39 @@ def yosys(top, netlist):
 
 def cells(netlist):
     return Counter(re.findall(r"^\s*(\S+) \S+ \($", netlist.read_text(), re.MULTILINE))
+
+
+def instances(netlist):
+    """Each cell of a mapped netlist as (cell, {pin: net})."""
+    found = re.findall(r"^\s*(\S+) \S+ \((.*?)\);", netlist.read_text(), re.MULTILINE | re.DOTALL)
+    return [(cell, dict(re.findall(r"\.(\w+)\(([^)]*)\)", pins))) for cell, pins in found]
+
+
+def driver(found, net):
+    drivers = [(cell, pins) for cell, pins in found
+               if any(pins.get(pin) == net for pin in ("Y", "X", "CO", "S", "HI", "LO"))]
+    assert len(drivers) == 1, f"{net} has {len(drivers)} drivers"
+    return drivers[0]
+
+
+def ripple(found, width):
+    """The adders by bit, each CO read by the next adder's CI and by nothing else."""
+    adders = {pins["A"]: pins for cell, pins in found if cell == "evt_ema_1"}
+    assert sorted(adders) == sorted(f"A[{bit}]" for bit in range(width))
+    chain = [adders[f"A[{bit}]"] for bit in range(width)]
+    for bit, (low, high) in enumerate(zip(chain, chain[1:])):
+        readers = [(cell, pin) for cell, pins in found for pin, net in pins.items()
+                   if net == low["CO"] and pin != "CO"]
+        assert high["CI"] == low["CO"] and readers == [("evt_ema_1", "CI")], \
+            f"bit {bit}'s CO {low['CO']} reaches {readers}, bit {bit + 1}'s CI is {high['CI']}"
+    return chain
+
+
+def warnings(result):
+    """Lines of the log that warn, less ABC's notes on our Liberty."""
+    lines = [line.strip() for line in (result.stdout + result.stderr).splitlines()]
+    return [line for line in lines if "warning" in line.lower()
+            and not any(re.fullmatch(note, line) for note in ABC_NOTES)]
 
 
 def same_function(tmp_path, design, netlist, inputs, outputs):
@@ -81,17 +122,62 @@ def test_sum_with_carry_maps_onto_mirror_adders(tmp_path):
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr
     assert cells(netlist) == {"evt_ema_1": 4}
     assert "1'h" not in netlist.read_text()
+    chain = ripple(instances(netlist), 4)
+    assert chain[0]["CI"] == "CI" and chain[-1]["CO"] == "CO"
     same_function(tmp_path, "add4", netlist, {"A": 4, "B": 4, "CI": 1}, {"CO": 1, "S": 4})
 
 
-def test_complement_beside_the_sum_maps_onto_inverters_and_buffers(tmp_path):
-    # With the buffer in the Liberty ABC maps the complement of B, though it still finds no two-input gate
+def test_eight_bit_sum_is_one_chain(tmp_path):
+    netlist = tmp_path / "add8c.v"
+    result = yosys("add8c", netlist)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    assert cells(netlist) == {"evt_ema_1": 8}
+    chain = ripple(instances(netlist), 8)
+    assert [adder["S"] for adder in chain] == [f"S[{bit}]" for bit in range(8)]
+    assert chain[0]["CI"] == "CI" and chain[-1]["CO"] == "CO"
+    same_function(tmp_path, "add8c", netlist, {"A": 8, "B": 8, "CI": 1}, {"CO": 1, "S": 8})
+
+
+def test_difference_is_one_chain_with_b_inverted_and_a_tied_carry(tmp_path):
+    netlist = tmp_path / "sub8.v"
+    result = yosys("sub8", netlist)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    assert cells(netlist) == {"evt_ema_1": 8, "evt_inv_1": 9, "evt_tiehi": 1}
+    found = instances(netlist)
+    chain = ripple(found, 8)
+    for bit, adder in enumerate(chain):
+        assert driver(found, adder["B"]) == ("evt_inv_1", {"A": f"B[{bit}]", "Y": adder["B"]})
+        assert adder["S"] == f"D[{bit}]"
+    assert driver(found, chain[0]["CI"])[0] == "evt_tiehi"
+    assert driver(found, "D[8]") == ("evt_inv_1", {"A": chain[-1]["CO"], "Y": "D[8]"})
+    same_function(tmp_path, "sub8", netlist, {"A": 8, "B": 8}, {"D": 9})
+
+
+def test_cell_between_adders_is_found(tmp_path):
+    netlist = tmp_path / "sub8.v"
+    assert yosys("sub8", netlist).returncode == 0
+    chain = ripple(instances(netlist), 8)
+    text = netlist.read_text()
+    assert text.count(f".CI({chain[3]['CI']})") == 1
+    buffered = tmp_path / "sub8_buffered.v"
+    buffered.write_text(text.replace(f".CI({chain[3]['CI']})", ".CI(planted)").replace("endmodule", (
+        "  // Deliberate test bug: a buffer between bits 2 and 3 of the chain\n"
+        f"  wire planted;\n  evt_buf_1 planted_buffer (.A({chain[2]['CO']}), .X(planted));\nendmodule")))
+    with pytest.raises(AssertionError, match=r"bit 2's CO .* reaches \[\('evt_buf_1', 'A'\)\]"):
+        ripple(instances(buffered), 8)
+
+
+def test_complement_beside_the_sum_maps_onto_inverters_on_b(tmp_path):
     netlist = tmp_path / "add4_not_b.v"
     result = yosys("add4_not_b", netlist)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr
-    found = cells(netlist)
-    assert found["evt_ema_1"] == 4
-    assert set(found) <= {"evt_ema_1", "evt_inv_1", "evt_buf_1"}
+    assert cells(netlist) == {"evt_ema_1": 4, "evt_inv_1": 5}
+    found = instances(netlist)
+    chain = ripple(found, 4)
+    for bit, adder in enumerate(chain):
+        assert driver(found, adder["B"]) == ("evt_inv_1", {"A": f"B[{bit}]", "Y": adder["B"]})
+    assert chain[0]["CI"] == "CI"
+    assert driver(found, "CO") == ("evt_inv_1", {"A": chain[-1]["CO"], "Y": "CO"})
     same_function(tmp_path, "add4_not_b", netlist, {"A": 4, "B": 4, "CI": 1}, {"CO": 1, "S": 4})
 
 
@@ -112,3 +198,31 @@ def test_sum_without_carry_takes_its_zero_from_a_tie_cell(tmp_path):
     assert cells(netlist) == {"evt_ema_1": 8, "evt_tielo": 1}
     assert "1'h" not in netlist.read_text()
     same_function(tmp_path, "add8_no_carry", netlist, {"A": 8, "B": 8}, {"S": 9})
+
+
+# Warnings
+@pytest.mark.parametrize("design", ["add4", "sub8", "add8_no_carry"])
+def test_recipe_reads_every_model_without_warning(tmp_path, design):
+    result = yosys(design, tmp_path / f"{design}.v")
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    assert len(MODELS) == len(list((ROOT / "verilog").glob("*.v"))) > 0
+    assert warnings(result) == []
+
+
+def test_model_with_a_real_delay_warns(tmp_path):
+    models = tmp_path / "verilog"
+    models.mkdir()
+    for model in MODELS:
+        shutil.copy(model, models)
+    # Deliberate test bug: the inverter's delays in ns as real numbers
+    inverter = models / "evt_inv_1.v"
+    text = inverter.read_text()
+    delays = re.search(r"\(A -=> Y\) = \((\d+), (\d+)\);", text)
+    assert delays, text
+    inverter.write_text(text.replace(delays.group(0), f"(A -=> Y) = ({int(delays.group(1)) / 1000}, "
+                                                      f"{int(delays.group(2)) / 1000});"))
+    result = yosys("sub8", tmp_path / "sub8.v", sorted(models.glob("*.v")))
+    found = warnings(result)
+    assert len(found) == 7, found
+    assert all("evt_inv_1.v" in line and "Replacing floating point parameter" in line for line in found[:6])
+    assert found[6] == "Warnings: 6 unique messages, 6 total"
