@@ -41,12 +41,12 @@ The row template allows ties at most 36 µm apart. `tapcell` puts its first tap 
 
 ## Mapping a sum with Yosys
 
-Yosys maps `A + B + CI` onto `evt_ema_1` with this recipe (the adder is `tests/cases/block/add4.v`):
+Yosys maps a sum or a difference onto `evt_ema_1` with this recipe (the adder is `tests/cases/block/add4.v`):
 
 ```
-read_verilog -specify -lib verilog/evt_ema_1.v verilog/evt_ama2_1.v verilog/evt_inv_1.v verilog/evt_buf_1.v verilog/evt_tiehi.v verilog/evt_tielo.v
+read_verilog -specify -lib verilog/*.v
 read_verilog tests/cases/block/add4.v
-synth -top add4 -flatten
+synth -top add4 -flatten -extra-map block/alu_map.v
 extract_fa
 techmap -map block/fa_map.v
 opt_clean
@@ -56,16 +56,26 @@ hilomap -singleton -hicell evt_tiehi HI -locell evt_tielo LO
 write_verilog -noattr add4_mapped.v
 ```
 
-Our models carry `specify` blocks with polarity arcs such as `(A +=> CO)`, which `read_verilog` rejects as a syntax error unless `-specify` is given, and `-lib` keeps the models as black boxes. `synth` leaves the sum as fine-grained gates. `extract_fa` finds the full adders among them and replaces each with a `$fa` cell, and `block/fa_map.v` maps every bit of a `$fa` onto one `evt_ema_1`. `opt_clean` then removes the gates that the adders replaced, so `abc` is handed only the logic that is left. For `add4` nothing is left and Yosys skips ABC. `hilomap` replaces every constant with the output of a tie cell, and `-singleton` makes one `evt_tiehi` or `evt_tielo` serve all the constants of its value. A SystemVerilog design can be read with `read_slang` in place of the second `read_verilog`, and it gives the same four adders for `add4.v`. The approximate adders are never inferred, so AMA2, SMA and AMA1 are placed by instantiating them by hand, as in `ripple4`.
+Our models carry `specify` blocks with polarity arcs such as `(A +=> CO)`, which `read_verilog` rejects as a syntax error unless `-specify` is given, and `-lib` keeps the models as black boxes. The delays are whole picoseconds under `` `timescale 1ps/1ps``, because Yosys turns a real delay into a string parameter and warns once for each. A testbench compiled after the models must therefore set its own `timescale`, or it runs in picoseconds too.
 
-| Design | Gates after `synth` | Cells after the recipe |
+`synth` turns every `+` and `-` into a `$alu` cell, and `-extra-map` makes its final `techmap` try `block/alu_map.v` before Yosys's own map. That file lays each `$alu` out as one ripple of `evt_ema_1`, with an adder for every result bit that has an operand bit which is not constant. A difference is taken as `A + ~B + 1`, with an inverter on each bit of B and the carry in tied high, as in chain 2 of `ripple4`. Every adder's CO then drives the next adder's CI with no cell between them. Without this map, `extract_fa` finds a difference's adders in the opposite polarity, as `~(~A + B)`, and leaves inverters and buffers between them. A bit above both operands adds only constants to its carry, and `opt` folds it into a wire or an inverter, so the sign of `sub8` is the inverse of the last carry. A `$alu` whose BI is a signal rather than a constant is left to Yosys's own map.
+
+`extract_fa` then finds any full adders left among the gates and replaces each with a `$fa` cell, and `block/fa_map.v` maps every bit of a `$fa` onto one `evt_ema_1`. `opt_clean` removes the gates that the adders replaced, so `abc` is handed only the logic that is left, which is mostly the inverters on B. For `add4` nothing is left and Yosys skips ABC. `hilomap` replaces every constant with the output of a tie cell, and `-singleton` makes one `evt_tiehi` or `evt_tielo` serve all the constants of its value. A SystemVerilog design can be read with `read_slang` in place of the second `read_verilog`, and it gives the same four adders for `add4.v`. The approximate adders are never inferred, so AMA2, SMA and AMA1 are placed by instantiating them by hand, as in `ripple4`.
+
+| Design | Cells after `synth` | Cells after the recipe |
 | --- | --- | --- |
-| `add4` (`{CO, S} = A + B + CI`, 4 bits) | 12 `$_NAND_`, 8 `$_XOR_` | 4 `evt_ema_1` |
-| `add8_no_carry` (`S = A + B`, 8 bits) | 22 `$_NAND_`, 13 `$_XOR_`, 1 `$_XNOR_`, 1 `$_AND_`, 1 `$_OR_` | 8 `evt_ema_1`, and one `evt_tielo` for bit 0's CI |
-| `add4_not_b` (`{CO, S} = A + ~B + CI`) | 7 `$_NAND_`, 4 `$_XOR_`, 4 `$_XNOR_`, 4 `$_ORNOT_`, 1 `$_AND_` | 4 `evt_ema_1`, 10 `evt_inv_1` and 2 `evt_buf_1` |
-| `add4_and` (`add4` and `ALL = &A`) | 13 `$_NAND_`, 6 `$_XOR_`, 1 `$_XNOR_`, 3 `$_AND_`, 1 `$_OR_` | 4 `evt_ema_1` and 3 `$_AND_`, then `abc` stops |
+| `add4` (`{CO, S} = A + B + CI`, 4 bits) | 4 `evt_ema_1` | 4 `evt_ema_1` |
+| `add8c` (`{CO, S} = A + B + CI`, 8 bits) | 8 `evt_ema_1` | 8 `evt_ema_1` |
+| `add8_no_carry` (`S = A + B`, 8 bits) | 8 `evt_ema_1` | 8 `evt_ema_1`, and one `evt_tielo` for bit 0's CI |
+| `add4_not_b` (`{CO, S} = A + ~B + CI`) | 4 `evt_ema_1`, 5 `$_NOT_` | 4 `evt_ema_1` and 5 `evt_inv_1`, four on B and one for CO |
+| `sub8` (`D = A - B`, 8 bits, with the sign in `D[8]`) | 8 `evt_ema_1`, 9 `$_NOT_` | 8 `evt_ema_1`, 9 `evt_inv_1` (eight on B and one for `D[8]`) and one `evt_tiehi` for bit 0's CI |
+| `add4_and` (`add4` and `ALL = &A`) | 4 `evt_ema_1`, 3 `$_AND_` | 4 `evt_ema_1` and 3 `$_AND_`, then `abc` stops |
 
-These are the results of Yosys 0.69 on commit bb92432, 2026-12-20, one core. Icarus Verilog runs each mapped netlist beside its source over every input vector, and the two agree for `add4`, `add8_no_carry` and `add4_not_b`. The mapped `add8_no_carry` was then built by the flow with 4 rows of 112 sites on the same commit (one core, 47 s). Its `evt_tielo` drives bit 0's CI through a net of type SIGNAL, and detailed routing ended with no violation. We did not stream or extract it.
+These are the results of Yosys 0.69 on commit 1856255, 2026-12-20, one core. Icarus Verilog runs each mapped netlist beside its source over every input vector, and the two agree for every design but `add4_and`. The tests also follow the chains of `add4`, `add8c`, `add4_not_b` and `sub8` from bit to bit, and every CO is read by the next adder's CI alone. The logs of `add4`, `add8_no_carry` and `sub8` hold no warning about our models. When ABC runs (for `sub8` and `add4_not_b`), it prints three notes about our Liberty: the network is combinational, the genlib reader finds no AND2, NAND2, OR2 or NOR2 gate, and it sets aside the four multi-output adders.
+
+In the same run, a difference with a borrow in, such as `A - B - BI`, reached `synth` as a sum of three terms, which Yosys lowers to a row of full adders in front of a `$alu`, so it took two rows of adders (8 `evt_ema_1` for 4 bits). Written as `A + ~B + !BI`, the same difference gave one `$alu` and one row of 4 `evt_ema_1` with 6 `evt_inv_1`.
+
+The `add8_no_carry` mapped on commit bb92432, before `block/alu_map.v` and with the same cells, was built by the flow with 4 rows of 112 sites on that commit (one core, 47 s). Its `evt_tielo` drives bit 0's CI through a net of type SIGNAL, and detailed routing ended with no violation. We did not stream or extract it.
 
 An earlier mapped `add4`, without the tie cells in the recipe, was built by the flow with 2 rows of 112 sites, streamed and extracted (commit a2dd799, one core, 50 s for the flow). Detailed routing ended with no violation, the block holds 4 `evt_ema_1`, 8 `evt_tap` and 16 `evt_fill_4`, and its extraction has 112 devices. We have not run the kit's DRC or LVS on either block.
 
