@@ -11,7 +11,8 @@ CASES = ROOT / "tests" / "cases" / "block"
 LIBERTY = ROOT / "lib" / "evt_hv_tt_3p30V_27C.lib"
 MODELS = sorted((ROOT / "verilog").glob("*.v"))
 
-# ABC's notes on our Liberty, which holds no two-input gate and four multi-output adders
+# ABC's own notes, on a network without latches and on our Liberty, which has no two-input gate
+# and has multi-output adders
 ABC_NOTES = [
     r'ABC: Warning: The network is combinational \(run "fraig" or "fraig_sweep"\)\.',
     r"ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate\.",
@@ -205,7 +206,7 @@ def test_sum_without_carry_takes_its_zero_from_a_tie_cell(tmp_path):
 def test_recipe_reads_every_model_without_warning(tmp_path, design):
     result = yosys(design, tmp_path / f"{design}.v")
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr
-    assert len(MODELS) == len(list((ROOT / "verilog").glob("*.v"))) > 0
+    assert all(f"Verilog-2005 frontend: {model}\n" in result.stdout for model in MODELS)
     assert warnings(result) == []
 
 
