@@ -9,7 +9,7 @@ from pathlib import Path
 
 from characterise import libread, logic
 
-from . import bench, levels, sequence
+from . import bench, delays, levels, sequence
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 LIBERTY = ROOT / "lib" / "evt_hv_tt_3p30V_27C.lib"
@@ -43,26 +43,44 @@ def probes(texts):
 
 
 def measure(options):
+    """{figure: value} in the order printed."""
     inputs, functions = bench.liberty_pins(options.liberty, options.cell)
     inner = probes(options.probe)
     clash = set(inner) & {output.lower() for output in functions}
     if clash:
         raise levels.SwingError(f"probe {', '.join(sorted(clash))} has the name of an output")
 
-    walk = sequence.vectors(inputs)[1:]
+    walk = sequence.vectors(inputs)
     signals = {output.lower(): function for output, function in functions.items()} | {name: function for name, (_, function) in inner.items()}
-    bits = levels.expected(signals, walk)
+    bits = levels.expected(signals, walk[1:])
 
     text = bench.deck(options.cell, inputs, list(functions), {name: node for name, (node, _) in inner.items()},
                       Path(options.header).resolve(), Path(options.netlist).resolve())
     log = bench.run(options.folder, text)
-    values = bench.read_measures(log, bench.measure_names(signals, len(walk)))
-    samples = {signal: [values[f"{signal}_{number}"] for number in range(1, len(walk) + 1)] for signal in signals}
-    write_samples(Path(options.folder) / "samples.csv", inputs, walk, samples, bits)
+    values = bench.read_measures(log, bench.measure_names(signals, len(walk) - 1))
+    samples = {signal: [values[f"{signal}_{number}"] for number in range(1, len(walk))] for signal in signals}
+    write_samples(Path(options.folder) / "samples.csv", inputs, walk[1:], samples, bits)
 
     found = levels.pick(samples, bits)
+    supply = values["supply"]
     outputs = [found[output.lower()] for output in functions]
-    return found, values["supply"], levels.swing_pct(outputs, values["supply"])
+    swing = levels.swing_pct(outputs, supply)
+
+    # A railed probe prints the walk's slowest delay in place of its levels
+    railed = [name for name in inner if levels.railed(found[name], supply)]
+    figures = {}
+    for level in [*outputs, *(found[name] for name in inner if name not in railed)]:
+        figures[f"{level.signal}_high"] = level.high
+        figures[f"{level.signal}_low"] = level.low
+    figures["supply"] = supply
+    figures["swing_pct"] = swing
+    if railed:
+        times, waves = bench.read_waves(options.folder, [*inputs, *functions])
+        expected = levels.expected({output.lower(): function for output, function in functions.items()}, walk)
+        timed = delays.walk_delays(times, waves, walk, expected, supply, bench.PERIOD)
+        delays.write_delays(Path(options.folder) / "delays.csv", timed)
+        figures["slowest_delay_ns"] = delays.slowest(timed).seconds * 1e9
+    return figures
 
 
 def write_samples(path, inputs, walk, samples, bits):
@@ -79,15 +97,12 @@ def write_samples(path, inputs, walk, samples, bits):
 def main(argv=None):
     options = arguments(argv)
     try:
-        found, supply, swing = measure(options)
+        figures = measure(options)
     except (levels.SwingError, libread.LibertyError, logic.FunctionError, OSError) as error:
         print(f"swing {options.cell}: {error}", file=sys.stderr)
         return 1
-    for level in found.values():
-        print(f"{level.signal}_high = {level.high:.9g}")
-        print(f"{level.signal}_low = {level.low:.9g}")
-    print(f"supply = {supply:.9g}")
-    print(f"swing_pct = {swing:.9g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.9g}")
     return 0
 
 

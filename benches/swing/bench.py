@@ -5,6 +5,8 @@ source holds the complement of the input. The cell's outputs each carry four
 evt_inv_1, and a .meas samples each output 5 ns after the source edge of every
 change, which leaves the cell 5 ns less its driver's delay. The cell, driver
 and loads come from the netlist that signoff hands over, connected by port name.
+A deck with probes inside the cell also writes the pins' waveforms, from which
+the walk's delays are taken.
 """
 
 import math
@@ -25,6 +27,12 @@ SETTLE = 5e-9
 EDGE = 0.1e-9
 # Output step, which ngspice also takes as its longest time step
 STEP = 0.2e-9
+
+# Waveforms of the cell's pins, written where the deck has probes
+WAVES = "walk.txt"
+# Tolerances of a deck with probes, whose waveforms may be timed; at ngspice's own the EMA's
+# slowest delay reads 4 % longer than at the characteriser's, and 0.2 % longer at these
+DELAY_OPTIONS = "reltol=1e-4 trtol=1"
 
 # Drivers and loads
 DRIVER = "evt_inv_1"
@@ -138,13 +146,28 @@ def deck(cell, inputs, outputs, probes, header, netlist):
                                   {"A": output.lower(), "Y": f"load_{output.lower()}_{number}", **SUPPLY_NETS}))
 
     # Trapezoidal integration rings on settled levels at long steps (17 mV on the EMA's CO at 1 ns), so gear
-    lines += ["", ".options method=gear", f".tran {nanoseconds(STEP)} {nanoseconds((changes + 1) * PERIOD)}"]
+    options = f"method=gear {DELAY_OPTIONS}" if probes else "method=gear"
+    lines += ["", f".options {options}", f".tran {nanoseconds(STEP)} {nanoseconds((changes + 1) * PERIOD)}"]
     nodes = {output.lower(): output.lower() for output in outputs} | {name: f"xdut.{node}" for name, node in probes.items()}
     for name, node in nodes.items():
         lines += [f".meas tran {name}_{number} find v({node}) at={nanoseconds(time)}" for number, time in enumerate(times, 1)]
     lines.append(f".meas tran supply find v(vdd) at={nanoseconds(times[-1])}")
+
+    # Batch mode runs the .tran by itself as well, so the block quits after its own run
+    if probes:
+        pins = " ".join(f"v({pin.lower()})" for pin in [*inputs, *outputs])
+        lines += ["", "* waveforms of the pins", ".control", "set wr_singlescale", "run", f"wrdata {WAVES} {pins}", "quit", ".endc"]
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def read_waves(folder, pins):
+    """(times, {pin: values}) from the waveform file that a deck with probes writes."""
+    try:
+        data = characterise_spice.read_table(Path(folder) / WAVES, len(pins), "swing")
+    except characterise_spice.SpiceError as failure:
+        raise SwingError(str(failure)) from None
+    return data[0], {pin.lower(): values for pin, values in zip(pins, data[1:])}
 
 
 def measure_names(signals, changes):

@@ -6,6 +6,11 @@ from dataclasses import dataclass
 from characterise import logic
 
 
+# A signal whose lowest high and highest low both lie within this share of the supply
+# from their rails is railed, and mismatch hardly moves its levels
+RAILED_PCT = 1.0
+
+
 class SwingError(Exception):
     pass
 
@@ -59,3 +64,11 @@ def swing_pct(levels, supply):
     lowest_high = min(level.high for level in levels)
     highest_low = max(level.low for level in levels)
     return 100 * (lowest_high - highest_low) / supply
+
+
+def railed(level, supply):
+    """Whether a signal's lowest high and highest low are both within RAILED_PCT of their rails."""
+    if not math.isfinite(supply) or supply <= 0:
+        raise SwingError(f"the supply is {supply} V")
+    margin = supply * RAILED_PCT / 100
+    return level.high >= supply - margin and level.low <= margin

@@ -100,6 +100,21 @@ def test_probe_samples_a_node_inside_the_cell(netlist):
     assert ".meas tran x1_n_56 find v(xdut.x1.n) at=341n" in text.splitlines()
 
 
+def test_probe_deck_writes_the_pins_waveforms_after_its_one_run(netlist):
+    text = bench.deck("known_adder", INPUTS, OUTPUTS, {"x1_n": "x1.n"}, Path("header.spice"), netlist)
+    lines = text.splitlines()
+    assert f".options method=gear {bench.DELAY_OPTIONS}" in lines
+    control = lines[lines.index(".control"):]
+    assert control == [".control", "set wr_singlescale", "run", "wrdata walk.txt v(a) v(b) v(ci) v(co) v(s)",
+                       "quit", ".endc", ".end"]
+
+
+def test_deck_without_probes_has_no_control_block(deck):
+    lines = deck.splitlines()
+    assert ".options method=gear" in lines
+    assert ".control" not in lines
+
+
 def test_port_that_is_neither_pin_nor_supply_stops():
     with pytest.raises(SwingError, match="known_adder port BIAS is neither a Liberty pin nor a supply"):
         bench.instance("xdut", "known_adder", ["A", "BIAS"], {"A": "a"})
@@ -184,3 +199,20 @@ def test_a_kit_missing_from_pdk_root_is_named_and_ngspice_never_starts(tmp_path,
     with pytest.raises(SwingError, match=r"no ihp-sg13g2 under PDK_ROOT"):
         bench.run(tmp_path / "run", "* swing\n.end\n")
     assert not (tmp_path / "ngspice_calls").exists()
+
+
+# Waveforms
+def test_waveforms_are_read_by_pin(tmp_path):
+    (tmp_path / bench.WAVES).write_text("0 0 3.3\n1e-10 1.65 1.65\n2e-10 3.3 0\n")
+    times, waves = bench.read_waves(tmp_path, ["A", "Y"])
+    assert times == [0.0, 1e-10, 2e-10]
+    assert waves == {"a": [0.0, 1.65, 3.3], "y": [3.3, 1.65, 0.0]}
+
+
+@pytest.mark.parametrize("text, message", [(None, "wrote no walk.txt"), ("0 0 3.3\n1e-10 1.65\n2e-10 3.3 0\n", "line 2 has 2 columns"),
+                                           ("0 0 3.3\n1e-10 x 1.65\n2e-10 3.3 0\n", "line 2 is not numeric")])
+def test_missing_or_garbled_waveforms_stop(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / bench.WAVES).write_text(text)
+    with pytest.raises(SwingError, match=message):
+        bench.read_waves(tmp_path, ["A", "Y"])

@@ -81,3 +81,29 @@ def test_a_supply_that_is_not_positive_stops(supply):
 def test_no_levels_give_no_swing():
     with pytest.raises(levels.SwingError, match="no signal"):
         levels.swing_pct([], 3.3)
+
+
+# Railed or short of a rail, 1 % of the supply from each rail
+@pytest.mark.parametrize("high, low, railed", [
+    (0.9901 * 3.3, 0.0, True),
+    (0.9899 * 3.3, 0.0, False),
+    (3.3, 0.0099 * 3.3, True),
+    (3.3, 0.0101 * 3.3, False),
+    (0.9899 * 3.3, 0.0101 * 3.3, False),
+])
+def test_a_signal_is_railed_only_within_1_pct_of_both_rails(high, low, railed):
+    level = levels.Level("n", high, 1, low, 2)
+    assert levels.railed(level, 3.3) is railed
+
+
+def test_the_rail_margin_follows_the_supply():
+    # 3.27 V is within 1 % of 3.3 V but not of 3.5 V
+    level = levels.Level("n", 3.27, 1, 0.0, 2)
+    assert levels.railed(level, 3.3)
+    assert not levels.railed(level, 3.5)
+
+
+@pytest.mark.parametrize("supply", [0.0, -3.3, math.nan])
+def test_railed_needs_a_positive_supply(supply):
+    with pytest.raises(levels.SwingError, match="supply"):
+        levels.railed(levels.Level("n", 3.3, 1, 0.0, 2), supply)
