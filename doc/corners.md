@@ -109,6 +109,16 @@ The levels below are from the runs of commit 1e2a797 on 2026-12-20: `taskset -c 
 
 All four adders are static CMOS, so every output settles within microvolts of its rail long before the sample. The EMA's CO has the worst high and low, 9 µV below VDD and 8.7 µV above ground at `ss_3p00V_125C` and 125 °C. The levels follow leakage, so the hot runs are the worst. The rows at `tt_3p30V_m40C`, `tt_3p30V_125C` and `ss_3p00V_m40C` repeat the CI runs at the same process, supply and temperature, and agree with them to every printed digit.
 
+### Probes for the sampled rows
+
+A restored output reaches its rail in every mismatch sample, so its swing prints one value over all of them, and signoff refuses a sampled row in which nothing moves. The bench of a sampled row therefore also prints a figure that mismatch moves. `--probe NODE=FUNCTION` samples a node inside the cell, such as the restoring stage's input, at the same times as the outputs, with its expected level from the Liberty function given. Where the node stops short of a rail, as behind an NMOS pass network, the bench prints its lowest high and highest low (`NODE_high` and `NODE_low`). A restorer with a keeper pulls its input to the rail as well, and then the bench prints the walk's slowest delay (`slowest_delay_ns`) in place of the node's levels.
+
+A node is railed when its lowest high is within 1 % of the supply below VDD and its highest low within 1 % above ground. A static stage or a keeper holds a node within microvolts of its rail (the outputs in the table above are within 9 µV), while a pass node stops about a threshold short, so the margin lies far from both.
+
+The delay of a change runs from the first of its changing inputs to cross half the supply to the last crossing of each output that the change moves, both taken before the next change, so a glitch ahead of the real edge is not counted. The inputs here are the cell's pins behind the drivers. An output that does not cross in time stops the bench with an error. `delays.csv` in the run folder lists every timed change, and `slowest_delay_ns` is the largest delay in it. A deck with probes writes the pins' waveforms and runs with `reltol=1e-4 trtol=1`, because at ngspice's default tolerances the delay's error is larger than the spread that mismatch gives it. On commit 01e8fd5 (2026-12-20, one core by `taskset -c 7`), the EMA schematic at tt and 27 °C with the probe on `con` gave a slowest delay (change 24, S rising) of 0.5916 ns at the defaults in 5.4 s, 0.5702 ns at these tolerances in 17.5 s and 0.5691 ns at the characteriser's in 34.4 s. The same walk without a probe took 6.2 s, so a probe roughly triples the run time.
+
+The tests use two stand-in cells in which an NMOS passes A to an inner node `n` and an `evt_inv_1` restores it, one with a weak PMOS keeper and one without. With the kit's `mos_tt_mismatch` section and seeds 1 and 2 (`.options seed=N` in the header), the kept cell printed a swing of 99.9999998 % both times and slowest delays of 0.3232 and 0.3178 ns, and the cell without a keeper printed `n_high` at 2.3911 and 2.4045 V. The stand-in's two delays agree within 1 % with those that ngspice's own `.measure` gives on a deck written by hand at the characteriser's tolerances.
+
 ## Level
 
 The tie cells' rows (`level_tiehi` and `level_tielo`) are measured by `benches/level`, which signoff runs as a [[bench]] command of `signoff/evertemp-library.toml` on the extracted cell, at the same corners and temperatures as the swing rows.
