@@ -86,7 +86,7 @@ views: lef lib
 BLOCK_VIEWS := lef/evt_hv_site.lef $(CELLS:%=lef/%.lef) lib/evt_hv_tt_3p30V_27C.lib
 
 # Empty settings give ripple4 in build/block, whatever design the caller's environment names
-RIPPLE4 := DESIGN_NAME= VERILOG_FILES= CORE_ROWS= CORE_SITES= RESULTS_DIR=
+RIPPLE4 := DESIGN_NAME= VERILOG_FILES= CORE_ROWS= CORE_SITES= INSERT_TIE_CELLS= BUFFER_PORTS= RESULTS_DIR=
 
 block: build/block/ripple4.gds build/block/ripple4.spice
 

@@ -1,4 +1,4 @@
-# Block flow: floorplan, taps, rails, placement, fill and routing of any design on our own cells
+# Block flow: floorplan, taps, rails, placement, fill, routing and parasitics of any design on our own cells
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
@@ -16,6 +16,35 @@ proc check_signal_nets {} {
             fail "net [$net getName] is of type [$net getSigType], not SIGNAL, so the router would leave it"
         }
     }
+}
+
+# Resistance and capacitance a micron of each layer, and resistance of each via,
+# from the LAYERS_RC and VIAS_R entries of the kit's LibreLane configuration
+proc kit_layer_rc {path layers vias} {
+    if {![file isfile $path]} {
+        fail "the kit has no LibreLane configuration $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set values [dict create]
+    foreach {- table name quantity value} [regexp -all -inline -line \
+            {^\s*dict set ::env\((LAYERS_RC|VIAS_R)\) "\*" (\S+) (res|cap) (\S+)\s*$} $text] {
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "$path gives $name $quantity '$value', not a positive number"
+        }
+        dict set values $name $quantity $value
+    }
+    foreach {names quantities} [list $layers {res cap} $vias {res}] {
+        foreach name $names {
+            foreach quantity $quantities {
+                if {![dict exists $values $name $quantity]} {
+                    fail "$path gives no $quantity for $name"
+                }
+            }
+        }
+    }
+    return $values
 }
 
 # An unset or empty variable takes the default, as in OpenROAD-flow-scripts
@@ -69,11 +98,37 @@ foreach {name value} [list CORE_ROWS $rows CORE_SITES $sites] {
     }
 }
 
+# Tie cells on constant nets and buffers on the ports, both off for ripple4
+set insert_tie_cells [setting INSERT_TIE_CELLS 0]
+set buffer_ports [setting BUFFER_PORTS 0]
+foreach {name value} [list INSERT_TIE_CELLS $insert_tie_cells BUFFER_PORTS $buffer_ports] {
+    if {$value ni {0 1}} {
+        fail "$name must be 0 or 1, not '$value'"
+    }
+}
+
 set out [file normalize [setting RESULTS_DIR [file join $root build block]]]
 if {[file join $out $design.v] in $sources} {
     fail "RESULTS_DIR $out would overwrite the design's own $design.v"
 }
+
+# The kit's wire RC and RCX rules, as its LibreLane configuration gives them
+set librelane [file join $kit libs.tech librelane]
+set rcx_rules [file join $librelane openrcx IHP_rcx_patterns.rules]
+if {![file isfile $rcx_rules]} {
+    fail "the kit has no RCX rules $rcx_rules"
+}
+set layer_rc [kit_layer_rc [file join $librelane config.tcl] {Metal2 Metal3 Metal4 Metal5} {Via1 Via2 Via3 Via4}]
+
+# A run that stops leaves no result behind, so a stale one can't pass for a new one
+set results [dict create]
+foreach kind {odb v spef def} {
+    dict set results $kind [file join $out $design.$kind]
+}
 file mkdir $out
+foreach path [dict values $results] {
+    file delete $path $path.partial
+}
 
 # Site, tracks, rails and tap pitch from the row template, which the synthesiser checks against the rules
 source [file join $root synth row.tcl]
@@ -98,6 +153,21 @@ foreach path $sources {
     read_verilog $path
 }
 link_design $design
+
+# Wire RC for the resizer's estimates, averaged over the router's layers
+dict for {name rc} $layer_rc {
+    if {[dict exists $rc cap]} {
+        set_layer_rc -layer $name -resistance [dict get $rc res] -capacitance [dict get $rc cap]
+    } else {
+        set_layer_rc -via $name -resistance [dict get $rc res]
+    }
+}
+set_wire_rc -signal -layers {Metal2 Metal3 Metal4 Metal5}
+
+if {$insert_tie_cells} {
+    insert_tiecells evt_tielo/LO
+    insert_tiecells evt_tiehi/HI
+}
 check_signal_nets
 
 # Floorplan
@@ -133,6 +203,14 @@ set_routing_layers -signal Metal2-Metal5
 global_placement -density 0.75 -skip_io
 place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement -density 0.75
+if {$buffer_ports} {
+    estimate_parasitics -placement
+    buffer_ports -inputs -outputs -buffer_cell evt_buf_1
+    repair_design
+
+    # The new buffers' supply pins join VDD and VSS only through another global connect
+    global_connect
+}
 detailed_placement
 check_placement -verbose
 filler_placement {evt_fill_4 evt_fill_2 evt_fill_1}
@@ -148,7 +226,24 @@ if {[file exists $report] && [file size $report] > 0} {
     fail "detailed routing left violations, listed in $report"
 }
 
-# Results
-write_db [file join $out $design.odb]
-write_def [file join $out $design.def]
-write_verilog [file join $out $design.v]
+# Results under temporary names, then into place with the DEF last,
+# because the DEF is make's target and a crash must not leave one behind
+write_db [dict get $results odb].partial
+write_verilog [dict get $results v].partial
+write_def [dict get $results def].partial
+
+# Parasitics of the routed wires
+define_process_corner -ext_model_index 0 typical
+extract_parasitics -ext_model_file $rcx_rules
+write_spef [dict get $results spef].partial
+
+foreach kind {odb v spef def} {
+    set path [dict get $results $kind]
+    if {![file isfile $path.partial] || [file size $path.partial] == 0} {
+        fail "$path.partial was not written"
+    }
+}
+foreach kind {odb v spef def} {
+    set path [dict get $results $kind]
+    file rename -force $path.partial $path
+}

@@ -3,9 +3,9 @@
 KLayout reads the DEF with the kit's layer map, which leaves every component an
 empty ghost cell, and then reads each cell's GDS from build/gds into the same
 layout, which fills the ghost of that name. The top cell is named by the DEF's
-own DESIGN statement. A DEF without exactly one DESIGN, a component whose GDS is
-missing or empty, a top cell other than the design and an instance that did not
-arrive in it each stop the run.
+own DESIGN statement. A DEF cut short, one without exactly one DESIGN, a
+component whose GDS is missing or empty, a top cell other than the design and an
+instance that did not arrive in it each stop the run.
 """
 
 import argparse
@@ -30,9 +30,18 @@ def kit():
     return Path(root) / "ihp-sg13g2"
 
 
+def read(def_path):
+    """Text of a DEF, which must end with END DESIGN as every complete one does."""
+    text = def_path.read_text()
+    if text.split()[-2:] != ["END", "DESIGN"]:
+        raise StreamError(f"{def_path} does not end with END DESIGN, so it was cut short; "
+                          "delete it and run the flow again")
+    return text
+
+
 def design(def_path):
     names = []
-    for line in def_path.read_text().splitlines():
+    for line in read(def_path).splitlines():
         words = line.split()
         if words[:1] == ["DESIGN"]:
             if len(words) != 3 or words[2] != ";":
@@ -48,7 +57,7 @@ def design(def_path):
 def instances(def_path):
     placed = {}
     declared = None
-    for line in def_path.read_text().splitlines():
+    for line in read(def_path).splitlines():
         words = line.split()
         if words[:1] == ["COMPONENTS"]:
             if len(words) != 3 or not words[1].isdigit():

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -9,10 +10,13 @@ from types import SimpleNamespace
 
 import pytest
 
+from block import spice_path
+
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "block"
 RIPPLE8 = CASES / "ripple8.v"
-SETTINGS = ("DESIGN_NAME", "VERILOG_FILES", "CORE_ROWS", "CORE_SITES", "RESULTS_DIR")
+SETTINGS = ("DESIGN_NAME", "VERILOG_FILES", "CORE_ROWS", "CORE_SITES", "INSERT_TIE_CELLS", "BUFFER_PORTS",
+            "RESULTS_DIR")
 
 
 def tool(name):
@@ -27,8 +31,8 @@ def environment(settings):
     return names
 
 
-def flow(folder, **settings):
-    return subprocess.run([tool("openroad"), "-no_init", "-exit", str(ROOT / "block" / "flow.tcl")],
+def flow(folder, script=ROOT / "block" / "flow.tcl", **settings):
+    return subprocess.run([tool("openroad"), "-no_init", "-exit", str(script)],
                           cwd=folder, env=environment(settings), stdin=subprocess.DEVNULL,
                           capture_output=True, text=True)
 
@@ -41,10 +45,38 @@ def extract(folder, **settings):
                           capture_output=True, text=True)
 
 
-def placed(def_path):
+def components(def_path):
     text = def_path.read_text()
     section = text[text.index("\nCOMPONENTS "):text.index("\nEND COMPONENTS")]
-    return Counter(re.findall(r"^\s+- \S+ (\S+)", section, re.MULTILINE))
+    return dict(re.findall(r"^\s+- (\S+) (\S+)", section, re.MULTILINE))
+
+
+def placed(def_path):
+    return Counter(components(def_path).values())
+
+
+def routed_nets(def_path):
+    text = def_path.read_text()
+    section = text[text.index("\nNETS "):text.index("\nEND NETS")]
+    return {match[0]: match[1] for match in re.findall(r"^\s+- (\S+) (.*?);$", section, re.MULTILINE | re.DOTALL)}
+
+
+def connections(net):
+    """(instance, pin) pairs of a DEF net, without the coordinates of its wires."""
+    return re.findall(r"\( ([A-Za-z_]\S*) ([A-Za-z_]\S*) \)", net)
+
+
+def special_nets(def_path):
+    text = def_path.read_text()
+    section = text.split("\nSPECIALNETS ")[1].split("\nEND SPECIALNETS")[0]
+    return {match[0]: match[1] for match in re.findall(r"^\s+- (\S+) (.*?);$", section, re.MULTILINE | re.DOTALL)}
+
+
+def spef_nets(spef_path):
+    """Names of the nets that a SPEF gives wires for, through its name map."""
+    text = spef_path.read_text()
+    names = dict(re.findall(r"^(\*\d+) (\S+)$", text.split("*NAME_MAP")[1].split("*PORTS")[0], re.MULTILINE))
+    return {names.get(net, net) for net in re.findall(r"^\*D_NET (\S+) ", text, re.MULTILINE)}
 
 
 # Flow, stream and extraction of ripple8
@@ -78,6 +110,16 @@ def test_ripple8_routes_without_violations(ripple8):
     assert re.findall(r"^ROW \S+ evt_hv_site \d+ \d+ \S+ DO (\d+) BY 1 ", text, re.MULTILINE) == ["112"] * 4
     assert (ripple8.out / "ripple8.odb").is_file()
     assert "module ripple8" in (ripple8.out / "ripple8.v").read_text()
+    assert not list(ripple8.out.glob("*.partial"))
+
+
+def test_ripple8_parasitics_cover_every_signal_net(ripple8):
+    spef = ripple8.out / "ripple8.spef"
+    assert re.search(r'^\*DESIGN "ripple8"$', spef.read_text(), re.MULTILINE)
+    nets = set(routed_nets(ripple8.out / "ripple8.def"))
+    assert len(nets) == 8 + 8 + 1 + 8 + 1 + 7
+    assert spef_nets(spef) == nets
+    assert "[WARNING EST" not in ripple8.log
 
 
 def test_ripple8_taps_within_the_template_pitch(ripple8):
@@ -119,6 +161,86 @@ def test_ripple8_extracts_eight_adders(ripple8):
     assert len(re.findall(r"pre_layout=0$", netlist, re.MULTILINE)) == 8 * devices
 
 
+# The ngspice band of block/spice_path.py holds the routed wires on both sides, so it is narrower than
+# the 0.75 to 1.33 of ripple4's carry paths, whose OpenSTA side has no wires
+def test_ripple8_longest_path_agrees_with_ngspice(ripple8):
+    figures = spice_path.compare(ROOT, "ripple8", ripple8.out, ["A=255", "B=0", "CI=0"])
+    assert re.fullmatch(r"[AB]\[0\] fall to (S\[7\] rise|CO fall)", figures["path"]), figures["path"]
+    assert figures["sta_ns"] > 2
+    assert spice_path.LOW <= figures["ratio"] <= spice_path.HIGH, figures
+
+
+# signoff's routed check on a block of one's own, the configuration of doc/blocks.md
+def test_signoff_of_ripple8_passes_drc_and_lvs_and_misses_the_unused_cells(ripple8):
+    result = subprocess.run([tool("signoff"), "run", "tests/cases/block/block_signoff.toml", "--only", "routed",
+                             "-D", "design=ripple8", "-D", f"results={ripple8.out}"],
+                            cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    report = json.loads((ROOT / "build" / "signoff" / "ripple8" / "report.json").read_text())
+    assert report["name"] == "ripple8" and report["verdict"] == "FAIL", result.stdout[-2000:]
+    items = {item["name"]: item for item in report["checks"]["routed"]["items"]}
+    assert items["lvs"]["status"] == "pass" and items["drc/KLayout"]["status"] == "pass", items
+
+    used = set(placed(ripple8.out / "ripple8.def"))
+    uses = {name.split("/")[1]: item for name, item in items.items() if name.startswith("uses/")}
+    assert used < set(uses)
+    for cell, item in uses.items():
+        if cell in used:
+            assert item["status"] == "pass", item
+        else:
+            assert (item["status"], item["text"]) == ("fail", "ripple8 has no instance of it")
+    assert result.returncode == 1
+
+
+# Tie cells and port buffers, both asked for
+
+@pytest.fixture(scope="module")
+def constant_carries(tmp_path_factory):
+    out = tmp_path_factory.mktemp("constant_carries")
+    routed = flow(out, DESIGN_NAME="constant_carries", VERILOG_FILES=str(CASES / "constant_carries.v"),
+                  CORE_ROWS="2", CORE_SITES="128", INSERT_TIE_CELLS="1", BUFFER_PORTS="1", RESULTS_DIR=str(out))
+    log = routed.stdout + routed.stderr
+    (out / "flow.log").write_text(log)
+    assert routed.returncode == 0, routed.stdout[-2000:] + routed.stderr[-2000:]
+    assert re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", log)[-1:] == ["0"]
+    return SimpleNamespace(out=out, log=log, def_path=out / "constant_carries.def")
+
+
+def test_tie_cells_drive_the_constant_carries(constant_carries):
+    cells = components(constant_carries.def_path)
+    nets = routed_nets(constant_carries.def_path)
+    for master, pin, load in (("evt_tielo", "LO", "bit0"), ("evt_tiehi", "HI", "bit1")):
+        (tie,) = [name for name, cell in cells.items() if cell == master]
+        (net,) = [text for text in nets.values() if f"( {tie} {pin} )" in text]
+        assert sorted(connections(net)) == sorted([(tie, pin), (load, "CI")])
+        assert "+ USE SIGNAL" in net and "+ ROUTED " in net
+
+
+def test_every_port_of_constant_carries_has_its_own_buffer(constant_carries):
+    cells = components(constant_carries.def_path)
+    nets = routed_nets(constant_carries.def_path)
+    ports = {"A[0]": "A", "A[1]": "A", "B[0]": "A", "B[1]": "A", "S[0]": "X", "S[1]": "X", "CO[0]": "X", "CO[1]": "X"}
+    buffers = []
+    for port, pin in ports.items():
+        (net,) = [text for text in nets.values() if f"( PIN {port} )" in text]
+        (load,) = [found for found in connections(net) if found[0] != "PIN"]
+        assert cells[load[0]] == "evt_buf_1" and load[1] == pin, f"{port}: {net}"
+        buffers.append(load[0])
+    assert len(set(buffers)) == 8
+    assert placed(constant_carries.def_path)["evt_buf_1"] == 8
+
+    # Buffers inserted after the first global connect still sit on the rails' nets
+    supplies = special_nets(constant_carries.def_path)
+    for buffer in buffers:
+        assert f"( {buffer} VDD )" in supplies["VDD"] and f"( {buffer} VSS )" in supplies["VSS"]
+
+
+def test_resizer_of_constant_carries_takes_the_kit_wire_rc(constant_carries):
+    assert "[INFO RSZ-0027] Inserted 4 evt_buf_1 input buffers." in constant_carries.log
+    assert "[INFO RSZ-0028] Inserted 4 evt_buf_1 output buffers." in constant_carries.log
+    assert not re.search(r"EST-00(18|27)", constant_carries.log)
+    assert "[WARNING EST" not in constant_carries.log
+
+
 # Parameters that stop the flow before it reads a view
 
 @pytest.mark.parametrize("settings, message", [
@@ -133,6 +255,10 @@ def test_ripple8_extracts_eight_adders(ripple8):
     ({"CORE_SITES": "90.5"}, "CORE_SITES must be a whole number above 0, not '90.5'"),
     ({"CORE_SITES": "090"}, "CORE_SITES must be a whole number above 0, not '090'"),
     ({"CORE_SITES": "ninety"}, "CORE_SITES must be a whole number above 0, not 'ninety'"),
+    ({"INSERT_TIE_CELLS": "yes"}, "INSERT_TIE_CELLS must be 0 or 1, not 'yes'"),
+    ({"INSERT_TIE_CELLS": "01"}, "INSERT_TIE_CELLS must be 0 or 1, not '01'"),
+    ({"BUFFER_PORTS": "2"}, "BUFFER_PORTS must be 0 or 1, not '2'"),
+    ({"BUFFER_PORTS": "on"}, "BUFFER_PORTS must be 0 or 1, not 'on'"),
 ])
 def test_bad_setting_stops_the_flow(tmp_path, settings, message):
     out = tmp_path / "out"
@@ -162,13 +288,47 @@ def test_constant_without_a_tie_cell_stops_the_flow(tmp_path, design, net, kind)
     assert not (out / f"{design}.def").exists()
 
 
+# A crash while the results are written
+
+# The wrapper skips the router's pin access and stops halfway through writing the DEF, as a crash would
+CRASH = """rename detailed_route {{}}
+proc detailed_route {{args}} {{}}
+rename write_def real_write_def
+proc write_def {{path}} {{
+    real_write_def $path
+    set handle [open $path r+]
+    chan truncate $handle [expr {{[file size $path] / 2}}]
+    close $handle
+    exit 1
+}}
+source {flow}
+"""
+
+
+def test_crash_while_writing_leaves_no_def_for_make(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "ripple8.def").write_text("DESIGN ripple8 ;\nEND DESIGN\n")
+    wrapper = tmp_path / "crash.tcl"
+    wrapper.write_text(CRASH.format(flow=ROOT / "block" / "flow.tcl"))
+    result = flow(tmp_path, script=wrapper, DESIGN_NAME="ripple8", VERILOG_FILES=str(RIPPLE8), CORE_ROWS="4",
+                  CORE_SITES="112", RESULTS_DIR=str(out))
+    assert result.returncode != 0
+
+    # No DEF, old or cut short, stands in the target's place, so make runs the flow again
+    assert not (out / "ripple8.def").exists()
+    partial = out / "ripple8.def.partial"
+    assert partial.is_file() and not partial.read_text().rstrip().endswith("END DESIGN")
+
+    streamed = subprocess.run([sys.executable, str(ROOT / "block" / "stream.py"), "--def", str(partial)],
+                              capture_output=True, text=True)
+    assert streamed.returncode == 1
+    assert streamed.stderr.strip() == (f"stream: {partial} does not end with END DESIGN, so it was cut short; "
+                                       "delete it and run the flow again")
+    assert not (out / "ripple8.gds").exists()
+
+
 # The routed ripple4 of make block
-
-def routed_nets(def_path):
-    text = def_path.read_text()
-    section = text[text.index("\nNETS "):text.index("\nEND NETS")]
-    return {match[0]: match[1] for match in re.findall(r"^\s+- (\S+) (.*?);$", section, re.MULTILINE | re.DOTALL)}
-
 
 def test_tie_nets_of_ripple4_are_routed_signal_nets():
     routed = ROOT / "build" / "block" / "ripple4.def"
