@@ -223,9 +223,11 @@ def run(folder, text, name="swing", error=SwingError):
         raise error("ngspice is not installed") from None
     log = finished.stdout + finished.stderr
     (folder / f"{name}.log").write_text(log)
-    if finished.returncode != 0:
-        raise error(f"ngspice exited with {finished.returncode}; see {folder / f'{name}.log'}")
     errors = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
+    if finished.returncode != 0:
+        said = f"saying {errors[0]!r}" if errors else "with no error line in its log"
+        raise error(f"ngspice exited with {finished.returncode} on {characterise_spice.netlists(text)}, {said}; "
+                    f"see {folder / f'{name}.log'}")
     if errors:
         raise error(f"ngspice says {errors[0]!r}; see {folder / f'{name}.log'}")
     return log

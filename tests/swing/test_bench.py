@@ -201,6 +201,23 @@ def test_a_kit_missing_from_pdk_root_is_named_and_ngspice_never_starts(tmp_path,
     assert not (tmp_path / "ngspice_calls").exists()
 
 
+def test_a_netlist_cut_short_is_named_with_the_error(tmp_path):
+    netlist = ROOT / "tests" / "cases" / "characterise" / "inv_cut_short.spice"
+    text = f'* cut short\n.include "{netlist}"\n.end\n'
+    message = (f"ngspice exited with 1 on {netlist}, saying 'Error: Mismatch of .subckt ... .ends statements!'; "
+               f"see {tmp_path / 'run' / 'swing.log'}")
+    with pytest.raises(SwingError) as failure:
+        bench.run(tmp_path / "run", text)
+    assert str(failure.value) == message
+
+
+def test_an_exit_without_an_error_line_says_so(tmp_path):
+    text = "* early quit\n.control\nquit 3\n.endc\n.end\n"
+    with pytest.raises(SwingError, match=r"^ngspice exited with 3 on a deck that includes no netlist, "
+                                         r"with no error line in its log; see "):
+        bench.run(tmp_path / "run", text)
+
+
 # Waveforms
 def test_waveforms_are_read_by_pin(tmp_path):
     (tmp_path / bench.WAVES).write_text("0 0 3.3\n1e-10 1.65 1.65\n2e-10 3.3 0\n")
