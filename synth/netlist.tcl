@@ -51,6 +51,48 @@ proc netlist::logical_lines {path} {
     return $lines
 }
 
+# SPICE reads names without regard to case, while the layout's labels and the LEF
+# keep it, so two spellings of one name stop the run rather than being folded.
+proc netlist::spell_port {name port number where} {
+    upvar 1 $name spellings
+    set key [string tolower $port]
+    if {[dict exists $spellings $key]} {
+        set first [lindex [dict get $spellings $key] 0]
+        if {$first eq $port} {
+            fail "$where: port $port is listed twice on the .subckt line"
+        }
+        fail "$where: ports $first and $port differ only in case, and SPICE reads them as one net"
+    }
+    dict set spellings $key [list $port $number]
+}
+
+proc netlist::spell_net {name net number where} {
+    upvar 1 $name spellings
+    set key [string tolower $net]
+    if {![dict exists $spellings $key]} {
+        dict set spellings $key [list $net $number]
+        return
+    }
+    lassign [dict get $spellings $key] first line
+    if {$first ne $net} {
+        fail "$where: net $net differs only in case from $first on line $line, and SPICE reads them as one net"
+    }
+}
+
+proc netlist::spell_device {name device number where} {
+    upvar 1 $name names
+    set key [string tolower $device]
+    if {![dict exists $names $key]} {
+        dict set names $key [list $device $number]
+        return
+    }
+    lassign [dict get $names $key] first line
+    if {$first eq $device} {
+        fail "$where: device $device is named twice, first on line $line"
+    }
+    fail "$where: device $device differs only in case from $first on line $line, and SPICE reads them as one name"
+}
+
 # One .subckt as {name ports devices}
 proc netlist::load {path cellname} {
     variable models
@@ -60,6 +102,8 @@ proc netlist::load {path cellname} {
     }
     set ports ""
     set devices {}
+    set names {}
+    set spellings {}
     set inside 0
     set ended 0
     foreach entry [logical_lines $path] {
@@ -77,6 +121,9 @@ proc netlist::load {path cellname} {
                 }
                 set ports [lrange $words 2 end]
                 set inside 1
+                foreach port $ports {
+                    spell_port spellings $port $number $where
+                }
             }
             continue
         }
@@ -115,6 +162,14 @@ proc netlist::load {path cellname} {
             fail "$where: a device needs drain, gate, source, body and model: $line"
         }
         lassign $nodes drain gate source body model
+        set name [lindex $words 0]
+        spell_device names $name $number $where
+        foreach net [list $drain $gate $source $body] {
+            spell_net spellings $net $number $where
+        }
+        if {$drain eq $source} {
+            fail "$where: device $name has drain and source both on net $drain"
+        }
         if {![dict exists $models $model]} {
             fail "$where: device [lindex $words 0] is $model, not sg13_hv_nmos or sg13_hv_pmos"
         }

@@ -181,6 +181,44 @@ test netlist-pmos-body-on-vss-stops {a PMOS body on VSS stops, naming the line} 
     }] pmos_body
 } -returnCodes error -match glob -result {*pmos_body.spice:4: body of XP1 is VSS; the row ties it to VDD}
 
+# Names as SPICE reads them
+test netlist-port-listed-twice-stops {a port listed twice on the .subckt line stops, naming the port and the line} -body {
+    load_case port_twice
+} -returnCodes error -match glob -result {synth port_twice: netlist: *port_twice.spice:2: port A is listed twice on the .subckt line}
+
+test netlist-ports-differing-in-case-stop {ports A and a stop, naming both spellings and the line} -body {
+    load_case port_case
+} -returnCodes error -match glob -result {synth port_case: netlist: *port_case.spice:2: ports A and a differ only in case, and SPICE reads them as one net}
+
+test netlist-device-named-twice-stops {a second XN1 in the buffer stops, naming the device and both lines} -body {
+    load_case device_twice
+} -returnCodes error -match glob -result {synth device_twice: netlist: *device_twice.spice:5: device XN1 is named twice, first on line 3}
+
+test netlist-devices-differing-in-case-stop {xn1 beside XN1 stops, naming both spellings and lines} -body {
+    load_case device_case
+} -returnCodes error -match glob -result {synth device_case: netlist: *device_case.spice:5: device xn1 differs only in case from XN1 on line 3, and SPICE reads them as one name}
+
+test netlist-nets-differing-in-case-stop {XN beside xn in the buffer stops, naming both spellings and lines} -body {
+    load_case net_case
+} -returnCodes error -match glob -result {synth net_case: netlist: *net_case.spice:6: net XN differs only in case from xn on line 3, and SPICE reads them as one net}
+
+test netlist-rail-differing-in-case-stops {a source spelled vss beside the port VSS stops, naming both} -body {
+    load_case rail_case
+} -returnCodes error -match glob -result {synth rail_case: netlist: *rail_case.spice:3: net vss differs only in case from VSS on line 2, and SPICE reads them as one net}
+
+test netlist-drain-on-source-stops {a device with drain and source on one net stops, naming the device and the net} -body {
+    load_case drain_is_source
+} -returnCodes error -match glob -result {synth drain_is_source: netlist: *drain_is_source.spice:3: device XN1 has drain and source both on net Y}
+
+test netlist-same-spelling-reads {nets spelled alike on every line load} -body {
+    set netlist [netlist::load [deck spelled {
+        XN1 Y A mid VSS sg13_hv_nmos w=0.6u l=0.45u
+        XN2 mid A VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+        XP1 Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u
+    }] spelled]
+    lmap device [dict get $netlist devices] {dict get $device name}
+} -result {XN1 XN2 XP1}
+
 # Unobserved diffusion
 test netlist-unported-output-stops {an inverter with Y off the port list stops on Y, with the cell named} -body {
     load_case no_y_port
@@ -211,7 +249,8 @@ test netlist-series-stack-loads {the middle node of an NMOS series stack loads} 
 
 test netlist-built-cells-load {every built cell loads, the tap and fill cells without devices} -body {
     set counts {}
-    foreach cell {evt_inv_1 evt_ema_1 evt_ama2_1 evt_tap evt_fill_1 evt_fill_2 evt_fill_4} {
+    foreach cell {evt_inv_1 evt_buf_1 evt_tiehi evt_tielo evt_ema_1 evt_sma_1 evt_ama1_1 evt_ama2_1
+            evt_tap evt_fill_1 evt_fill_2 evt_fill_4} {
         set synth::cell $cell
         set netlist [netlist::load [file join $synthtest::root cells $cell.spice] $cell]
         lappend counts $cell [llength [dict get $netlist devices]]
@@ -219,7 +258,8 @@ test netlist-built-cells-load {every built cell loads, the tap and fill cells wi
     set counts
 } -cleanup {
     set synth::cell ""
-} -result {evt_inv_1 2 evt_ema_1 28 evt_ama2_1 12 evt_tap 0 evt_fill_1 0 evt_fill_2 0 evt_fill_4 0}
+} -result {evt_inv_1 2 evt_buf_1 4 evt_tiehi 3 evt_tielo 3 evt_ema_1 28 evt_sma_1 18 evt_ama1_1 12 evt_ama2_1 12\
+    evt_tap 0 evt_fill_1 0 evt_fill_2 0 evt_fill_4 0}
 
 # Good netlist
 test netlist-inverter-sizes {the inverter reads with W and L in nm, the PMOS L from a continuation line} -body {
