@@ -65,13 +65,21 @@ proc synth::draw_cell {root cellname} {
             if {$placement eq ""} {
                 fail place "no devices in a logic cell"
             }
-            set routing [route::run $placement $netlist]
+            try {
+                set routing [route::run $placement $netlist]
+            } on error {message options} {
+                # The order a stopped search kept may be the cause
+                if {[dict get $placement search_stopped]} {
+                    append message " ([place::outcome $placement])"
+                }
+                return -options $options $message
+            }
             set width [draw::frame [dict get $placement width_sites] CORE]
             draw::gates $placement
             draw::regions $placement
             draw::wires $placement $routing
             draw::ports $netlist $routing $width
-            set summary "[dict get $placement width_sites] sites, [dict get $placement breaks] breaks, routed in [dict get $routing rounds] rounds"
+            set summary "[dict get $placement width_sites] sites, [dict get $placement breaks] breaks, [place::outcome $placement], routed in [dict get $routing rounds] rounds"
         }
     }
     draw::check_areas

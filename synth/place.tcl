@@ -2,8 +2,9 @@
 # finger of the same gate net and L, in a column under one straight poly gate. A
 # depth-first search with a step limit orders the columns for the fewest diffusion
 # breaks and then the shortest net spans, trying candidates in a fixed order so that
-# one netlist always gives one layout. Slots then alternate diffusion and gate on the
-# site pitch, and a break leaves one empty slot between two diffusion slots.
+# one netlist always gives one layout. A search stopped at its limit keeps the best
+# order found so far. Slots then alternate diffusion and gate on the site pitch, and a
+# break leaves one empty slot between two diffusion slots.
 
 namespace eval place {
     variable step_limit 20000
@@ -129,9 +130,11 @@ proc place::search {columns} {
     variable best
     variable best_cost
     variable steps
+    variable stopped
     set best {}
     set best_cost inf
     set steps 0
+    set stopped 0
     extend $columns {} 0 {}
     if {$best eq ""} {
         fail "no column order found within $step_limit steps"
@@ -155,9 +158,12 @@ proc place::extend {columns sequence cost last_seen} {
     variable best_cost
     variable steps
     variable break_weight
-    if {[incr steps] > $step_limit} {
+    variable stopped
+    if {$steps >= $step_limit} {
+        set stopped 1
         return
     }
+    incr steps
     set position [llength $sequence]
     if {$position == [llength $columns]} {
         if {$cost < $best_cost} {
@@ -193,6 +199,9 @@ proc place::extend {columns sequence cost last_seen} {
         incr index
     }
     foreach candidate [lsort -integer -index 0 $candidates] {
+        if {$stopped} {
+            return
+        }
         lassign $candidate added index flips
         if {$cost + $added >= $best_cost} {
             continue
@@ -314,12 +323,41 @@ proc place::finish {placement netlist} {
     return $placement
 }
 
+# A cell must fit between two taps at the tap pitch, left edge to left edge
+proc place::check_width {placement} {
+    set room [expr {[row::get tap_pitch] / [row::get site_width] - [row::get tap_sites]}]
+    set width [dict get $placement width_sites]
+    if {$width > $room} {
+        set message "the cell is $width sites wide with [dict get $placement breaks] breaks, over the $room sites between two taps at the tap pitch"
+        if {[dict get $placement search_stopped]} {
+            append message ", and the [outcome $placement]"
+        }
+        fail $message
+    }
+}
+
 proc place::run {netlist} {
+    variable step_limit
+    variable steps
+    variable stopped
     set fingers [fingers [dict get $netlist devices]]
     if {[llength $fingers] == 0} {
         return ""
     }
     set columns [columns $fingers]
     set order [search $columns]
-    return [finish [slots $columns $order] $netlist]
+    set placement [finish [slots $columns $order] $netlist]
+    dict set placement search_steps $steps
+    dict set placement search_limit $step_limit
+    dict set placement search_stopped $stopped
+    check_width $placement
+    return $placement
+}
+
+# Search outcome for the synthesis line
+proc place::outcome {placement} {
+    if {[dict get $placement search_stopped]} {
+        return "placement search stopped at its [dict get $placement search_limit]-step limit"
+    }
+    return "placement search complete in [dict get $placement search_steps] steps"
 }

@@ -26,6 +26,17 @@ proc place_with_limit {cell limit} {
     }
 }
 
+# A built cell placed with the given step limit
+proc place_built {cell limit} {
+    set saved $place::step_limit
+    set place::step_limit $limit
+    try {
+        return [place::run [netlist::load [file join $synthtest::root cells $cell.spice] $cell]]
+    } finally {
+        set place::step_limit $saved
+    }
+}
+
 # Widths, height and contact height of the NMOS region of one net
 proc region_heights {cell net} {
     set result {}
@@ -152,6 +163,63 @@ test place-length-under-gat-a3-stops {a device 5 nm shorter than Gat.a3 stops, n
     place_case length_under
 } -returnCodes error -result "synth place: place: line 3: XN1 has L = [expr {$gat_a3 - 5}] nm; the row draws every gate at Gat.a3 ($gat_a3 nm)"
 
+# Cell width
+# Two taps at the 36000 nm pitch, left edge to left edge, leave 36000 / 480 - 4 = 71
+# sites between them for a cell.
+proc width_outcome {width stopped} {
+    place::check_width [dict create width_sites $width breaks 3 search_steps 7 search_limit 7 search_stopped $stopped]
+    return fits
+}
+
+test place-width-at-room-fits {a cell of 71 sites fits between two taps} -body {
+    width_outcome 71 0
+} -result fits
+
+test place-width-one-site-over-stops {a cell of 72 sites stops, naming its width and the room} -body {
+    width_outcome 72 0
+} -returnCodes error -result {synth place: place: the cell is 72 sites wide with 3 breaks, over the 71 sites between two taps at the tap pitch}
+
+test place-width-over-after-stopped-search {a cell too wide after a stopped search says the search stopped} -body {
+    width_outcome 72 1
+} -returnCodes error -result {synth place: place: the cell is 72 sites wide with 3 breaks, over the 71 sites between two taps at the tap pitch, and the placement search stopped at its 7-step limit}
+
+# Copies of one inverter abut without breaks, two sites a column and two at the ends.
+# The step limit of 100 leaves room for the first complete order of 36 steps.
+test place-copies-at-70-sites-place {34 copies of an inverter place in 70 sites} -body {
+    dict get [place_with_limit copies_fit 100] width_sites
+} -result 70
+
+test place-copies-at-72-sites-stop {35 copies of an inverter stop at 72 sites} -body {
+    place_with_limit copies_over 100
+} -returnCodes error -match glob -result {synth place: place: the cell is 72 sites wide with 0 breaks, over the 71 sites*}
+
+# Chains of inverters as a new user would write them
+proc chain_netlist {count} {
+    set name chain$count
+    set lines [list "* $name: $count inverters from A to Y" ".subckt $name A Y VDD VSS"]
+    for {set index 1} {$index <= $count} {incr index} {
+        set input [expr {$index == 1 ? "A" : "n[expr {$index - 1}]"}]
+        set output [expr {$index == $count ? "Y" : "n$index"}]
+        lappend lines "XN$index $output $input VSS VSS sg13_hv_nmos w=0.40u l=0.45u" \
+            "XP$index $output $input VDD VDD sg13_hv_pmos w=1.20u l=0.45u"
+    }
+    lappend lines .ends
+    return [makeFile [join $lines \n] $name.spice]
+}
+
+test place-chain-of-20-stops-on-width {a chain of 20 inverters (40 devices) stops on its width after a stopped search} -body {
+    place::run [netlist::load [chain_netlist 20] chain20]
+} -returnCodes error -match glob -result "synth place: place: the cell is * sites wide with * breaks, over the 71 sites between two taps at the tap pitch, and the placement search stopped at its $default_steps-step limit"
+
+test place-chain-of-100-ends {a chain of 100 inverters (200 devices) ends in Magic with the width message and no view} -body {
+    set folder [synthtest::scratch chain100 [chain_netlist 100]]
+    lassign [synthtest::synth $folder chain100] code output
+    set message ""
+    regexp -line {^synth chain100: .*$} $output message
+    list $code [string match "synth chain100: place: the cell is * sites wide with * breaks, over the 71 sites between two taps at the tap pitch, and the placement search stopped at its $default_steps-step limit" $message] \
+        [glob -nocomplain [file join $folder build * chain100.*]]
+} -result {1 1 {}}
+
 # Search step limit
 # The first complete order of N columns is reached on step N + 1, one step
 # for the empty order and one for each column added.
@@ -162,6 +230,19 @@ test place-step-limit-at-first-order-places {oai21 places with the step limit at
 test place-step-limit-one-short-stops {oai21 stops with the step limit one under its first complete order, naming the limit} -body {
     place_with_limit oai21 3
 } -returnCodes error -result {synth place: place: no column order found within 3 steps}
+
+# A stopped search still places, and says so. The buffer's search is complete in
+# 51 steps, so a limit of 51 lets it finish and a limit of 50 stops it.
+test place-search-complete-at-its-steps {the buffer's search with the limit at the 51 steps it needs is complete} -body {
+    set placement [place_built evt_buf_1 51]
+    list [dict get $placement search_steps] [dict get $placement search_stopped] [place::outcome $placement]
+} -result {51 0 {placement search complete in 51 steps}}
+
+test place-search-one-step-short-stopped {the buffer's search with the limit one under its needs stops, places and says so} -body {
+    set placement [place_built evt_buf_1 50]
+    list [dict get $placement search_steps] [dict get $placement search_stopped] \
+        [dict get $placement width_sites] [place::outcome $placement]
+} -result {50 1 8 {placement search stopped at its 50-step limit}}
 
 test place-step-limit-restored {the step limit is back to its default after the tests} -body {
     set place::step_limit
