@@ -321,3 +321,25 @@ proc rules::kit_json {} {
     }
     return [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
 }
+
+# Kit folder and the tech Magic has loaded. Magic starts with its own minimum tech
+# when the start-up file given to -rcfile is missing, so the tech is named here
+# rather than left to fail on a section that tech lacks.
+proc rules::check_kit {techname techfile} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+    set startup [file join $kit libs.tech magic ihp-sg13g2.magicrc]
+    set problems {}
+    if {![file isdirectory $kit]} {
+        lappend problems "no kit folder $kit under PDK_ROOT"
+    }
+    if {$techname ne "ihp-sg13g2"} {
+        lappend problems "Magic has loaded the tech $techname ($techfile), not ihp-sg13g2 from the kit's start-up file $startup"
+    }
+    if {[llength $problems] > 0} {
+        fail [join $problems ", and "]
+    }
+}

@@ -14,6 +14,7 @@ proc synth::run {root cellname} {
     views::remove $root $cellname
 
     # Rules, template and site
+    rules::check_kit [tech name] [tech filename]
     rules::load [tech filename] [rules::kit_json]
     row::load
     file mkdir [file join $root build lef]

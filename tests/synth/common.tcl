@@ -77,13 +77,16 @@ proc synthtest::scratch {name args} {
 }
 
 # Run the synthesiser in a scratch root: {exit_code output}
-proc synthtest::synth {folder cell {environment {}}} {
+proc synthtest::synth {folder cell {environment {}} {startup ""}} {
     variable magicrc
+    if {$startup eq ""} {
+        set startup $magicrc
+    }
     set log [file join $folder $cell.log]
     set here [pwd]
     cd $folder
     try {
-        set status [catch {exec env {*}$environment CELL=$cell magic -dnull -noconsole -rcfile $magicrc \
+        set status [catch {exec env {*}$environment CELL=$cell magic -dnull -noconsole -rcfile $startup \
             synth/synth.tcl < /dev/null >& $log} message options]
     } finally {
         cd $here

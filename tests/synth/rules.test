@@ -113,6 +113,39 @@ test rules-klayout-edit-moves-klayout-rules-only {a KLayout value change reaches
     list [rules::get Cnt.f] [rules::get TGO.a] [rules::get TGO.c]
 } -result {110 300 350}
 
+# Kit and Magic's tech
+proc check_kit_with {pdk_root techname techfile} {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $pdk_root
+    set synth::cell kit
+    try {
+        rules::check_kit $techname $techfile
+        return passed
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+}
+
+test rules-kit-and-tech-pass {the kit's folder and the kit's tech pass} -body {
+    check_kit_with $::env(PDK_ROOT) ihp-sg13g2 $synthtest::tech
+} -result passed
+
+test rules-kit-copy-tech-passes {a copy of the kit's tech, as the relaxed-spacing fault loads, passes} -body {
+    check_kit_with $::env(PDK_ROOT) ihp-sg13g2 /elsewhere/magic/ihp-sg13g2.tech
+} -result passed
+
+test rules-no-kit-folder-stops {PDK_ROOT at a folder without the kit stops, naming the folder looked for} -body {
+    check_kit_with [makeDirectory nokit] ihp-sg13g2 $synthtest::tech
+} -returnCodes error -match glob -result {synth kit: rules: no kit folder */nokit/ihp-sg13g2 under PDK_ROOT}
+
+test rules-other-tech-stops {Magic's minimum tech stops, naming the tech and the kit's start-up file} -body {
+    check_kit_with $::env(PDK_ROOT) minimum /usr/local/lib/magic/sys/minimum.tech
+} -returnCodes error -result "synth kit: rules: Magic has loaded the tech minimum (/usr/local/lib/magic/sys/minimum.tech), not ihp-sg13g2 from the kit's start-up file $synthtest::magicrc"
+
+test rules-no-kit-and-other-tech-stop {without the kit and with another tech, both are named} -body {
+    check_kit_with [makeDirectory nokit] minimum /usr/local/lib/magic/sys/minimum.tech
+} -returnCodes error -match glob -result {synth kit: rules: no kit folder */nokit/ihp-sg13g2 under PDK_ROOT, and Magic has loaded the tech minimum (*), not ihp-sg13g2 from the kit's start-up file */nokit/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc}
+
 # Statements on types we never draw
 test rules-thick-oxide-cnt-f-lowered {lowering only the thick-oxide Cnt.f statement gives the lower value and no stop} -setup {
     set copy [synthtest::kit_copy lowered_cnt_f]

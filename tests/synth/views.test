@@ -73,6 +73,55 @@ test views-no-pdk-root-names-cell {a run without PDK_ROOT stops with the cell na
     list [expr {$code != 0}] [regexp -line {^synth inverter: rules: PDK_ROOT is not set$} $output] $left
 } -result {1 1 {}}
 
+test views-missing-kit-names-kit-and-startup {PDK_ROOT at a folder without the kit, with Magic started as make starts it, names the kit folder, the tech and the start-up file} -setup {
+    set folder [synthtest::scratch no_kit [synthtest::case inverter.spice]]
+    plant_stale_views $folder inverter
+    set nokit [file join $folder nokit]
+    file mkdir $nokit
+    set startup [file join $nokit ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+} -body {
+    lassign [synthtest::synth $folder inverter [list PDK_ROOT=$nokit] $startup] code output
+    set left {}
+    foreach {kind path} [view_paths $folder inverter] {
+        if {[file exists $path]} {
+            lappend left $kind
+        }
+    }
+    set expected "synth inverter: rules: no kit folder $nokit/ihp-sg13g2 under PDK_ROOT, and Magic has loaded the tech minimum (*), not ihp-sg13g2 from the kit's start-up file $startup"
+    list [expr {$code != 0}] [string match $expected [lindex [split [string trim $output] \n] end]] $left
+} -result {1 1 {}}
+
+# The synthesis line
+proc synthesis_line {output cell} {
+    set line ""
+    regexp -line "^synth $cell: \\d+ sites.*\$" $output line
+    return $line
+}
+
+test views-line-complete-search {the inverter's synthesis line gives the steps of its complete placement search} -setup {
+    set folder [synthtest::scratch line_complete [synthtest::case inverter.spice]]
+} -body {
+    lassign [synthtest::synth $folder inverter] code output
+    list $code [synthesis_line $output inverter]
+} -result {0 {synth inverter: 4 sites, 0 breaks, placement search complete in 2 steps, routed in 1 rounds}}
+
+test views-line-stopped-search {the buffer's synthesis line says its search stopped at a limit of 50, one under the 51 steps it needs} -setup {
+    set folder [synthtest::scratch line_stopped [file join $synthtest::root cells evt_buf_1.spice]]
+    synthtest::edit_once [file join $folder synth place.tcl] "variable step_limit 20000\n" "variable step_limit 50\n"
+} -body {
+    lassign [synthtest::synth $folder evt_buf_1] code output
+    list $code [synthesis_line $output evt_buf_1] [file exists [file join $folder build gds evt_buf_1.gds]]
+} -result {0 {synth evt_buf_1: 8 sites, 0 breaks, placement search stopped at its 50-step limit, routed in 4 rounds} 1}
+
+test views-route-stop-after-stopped-search {a route that stops after a stopped search says the search stopped} -setup {
+    set folder [synthtest::scratch route_stopped [synthtest::case oai21.spice]]
+    synthtest::edit_once [file join $folder synth place.tcl] "variable step_limit 20000\n" "variable step_limit 5\n"
+    synthtest::edit_once [file join $folder synth route.tcl] "variable round_limit 40\n" "variable round_limit 1\n"
+} -body {
+    lassign [synthtest::synth $folder oai21] code output
+    list $code [regexp -line {^synth oai21: route: nets .* still share nodes after 1 rounds \(placement search stopped at its 5-step limit\)$} $output]
+} -result {1 1}
+
 test views-failed-run-clears-scratch {a run that stops removes the scratch folder an earlier crash left} -setup {
     set folder [synthtest::scratch failed_scratch [synthtest::case bad_model.spice]]
     set leftover [file join $folder build tmp bad_model]
