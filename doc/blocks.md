@@ -1,6 +1,6 @@
 # Building a block
 
-Any design made of our cells is placed, routed, streamed and extracted by the same three scripts that build `ripple4`. The design comes to the flow through environment variables, in the way OpenROAD-flow-scripts passes a design's settings to its scripts, and a run with none of them set builds `ripple4` exactly as `make block` does. `doc/ripple4.md` describes the steps of the flow itself.
+Any design made of our cells is placed, routed, streamed and extracted by the same three scripts that build `ripple4`, and timed by a fourth. The design comes to the flow through environment variables, in the way OpenROAD-flow-scripts passes a design's settings to its scripts, and a run with none of them set builds `ripple4` exactly as `make block` does. `doc/ripple4.md` describes the steps of the flow itself.
 
 ## Settings
 
@@ -10,9 +10,17 @@ Any design made of our cells is placed, routed, streamed and extracted by the sa
 | `VERILOG_FILES` | gate-level Verilog of our cells, separated by spaces | `block/ripple4.v` |
 | `CORE_ROWS` | rows of `evt_hv_site` | 4 |
 | `CORE_SITES` | sites in each row | 128 |
-| `RESULTS_DIR` | folder for the odb, the DEF, the routed netlist and the router's violation report | `build/block` |
+| `INSERT_TIE_CELLS` | 1 gives every constant net its own `evt_tielo` or `evt_tiehi` | 0 |
+| `BUFFER_PORTS` | 1 puts an `evt_buf_1` on every input and output port and then runs `repair_design` | 0 |
+| `RESULTS_DIR` | folder for the odb, the DEF, the routed netlist, the SPEF and the router's violation report | `build/block` |
 
-`DESIGN_NAME` and `VERILOG_FILES` are given together or not at all. The name must be a plain Verilog identifier, every file must exist, and one of them must hold the module. Rows and sites must be whole numbers above 0. The flow stops with a line starting `block:` that names the setting when any of this fails, and it also refuses a `RESULTS_DIR` in which the routed netlist would overwrite the design's own Verilog. Once the design is linked, every net other than VDD and VSS must be a signal net, so a constant must come from `evt_tiehi` or `evt_tielo` (see below). The die is the core plus 9 sites at each side and a row height above and below. `make block` clears all five variables, so it builds `ripple4` even when the shell has a design's settings exported.
+`DESIGN_NAME` and `VERILOG_FILES` are given together or not at all. The name must be a plain Verilog identifier, every file must exist, and one of them must hold the module. Rows and sites must be whole numbers above 0, and `INSERT_TIE_CELLS` and `BUFFER_PORTS` are 0 or 1. The flow stops with a line starting `block:` that names the setting when any of this fails, and it also refuses a `RESULTS_DIR` in which the routed netlist would overwrite the design's own Verilog. Once the design is linked, every net other than VDD and VSS must be a signal net, so a constant must come from `evt_tiehi` or `evt_tielo` (see below). The die is the core plus 9 sites at each side and a row height above and below. `make block` clears all seven variables, so it builds `ripple4` even when the shell has a design's settings exported.
+
+With `INSERT_TIE_CELLS=1` the flow runs OpenROAD's `insert_tiecells` with `evt_tielo/LO` and `evt_tiehi/HI` right after linking, ahead of the check of the net types. Each constant net then gets one tie cell, which drives all of its loads through a net of type SIGNAL. This serves a netlist written by hand or by a tool that has no `hilomap` step, which does the same job in the Yosys recipe below. With `BUFFER_PORTS=1` the flow runs `buffer_ports` with `evt_buf_1` after global placement, so that every input port drives one buffer and every output port is driven by one, and then `repair_design`, which mends slew, capacitance and fanout against the Liberty's limits with the same buffer. The new buffers join VDD and VSS through a second `global_connect`. Without it their supply pins stay unconnected in the odb, and signoff's LVS of the routed block fails on them.
+
+The resizer estimates its wires from the resistance and capacitance a micron of the router's layers. The flow reads them on every run from the `LAYERS_RC` and `VIAS_R` entries of the kit's LibreLane configuration, `libs.tech/librelane/config.tcl` (the values that OpenROAD-flow-scripts keeps in its platform's `setRC.tcl`), sets them with `set_layer_rc` for Metal2 to Metal5 and Via1 to Via4, and gives the resizer their mean with `set_wire_rc -signal -layers`. Without them the resizer warns EST-0018 and EST-0027 and falls back on wire-load models. The two settings and the wire RC leave `ripple4` as it was. With every setting unset, the flow of commit 4f0f7e0 wrote the same `ripple4.def` and `ripple4.v`, byte for byte, as the flow of commit 97433e8 before them. Only the odb differs, because `set_layer_rc` also stores the values in its layers, and RCX on it gave the same SPEF as on the odb of commit 97433e8.
+
+The flow writes its results under temporary names (`ripple4.def.partial` and the like) and moves them into place once all are written, the DEF last, because the DEF is the target of `make block`. A run also deletes the design's earlier results when it starts. A run that stops or crashes therefore leaves no DEF behind that make could take as up to date, and the next `make block` runs the flow again.
 
 An 8-bit ripple of `evt_ema_1` (`tests/cases/block/ripple8.v`) is built like this, after `make cells` has written the cells' GDS into `build/gds/`:
 
@@ -23,7 +31,7 @@ python3 block/stream.py --def build/ripple8/ripple8.def
 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc block/extract.tcl
 ```
 
-`block/stream.py` names the top cell after the DEF's `DESIGN` statement and writes the GDS beside the DEF under that name unless `--out` is given. It stops on a DEF with no `DESIGN` or more than one, and when the streamed top cell does not hold every component of the DEF. `block/extract.tcl` reads `DESIGN_NAME` and `RESULTS_DIR` as the flow does and writes the extraction into the same folder.
+`block/stream.py` names the top cell after the DEF's `DESIGN` statement and writes the GDS beside the DEF under that name unless `--out` is given. It stops on a DEF that does not end with `END DESIGN` (`stream: FILE does not end with END DESIGN, so it was cut short; delete it and run the flow again`), on one with no `DESIGN` or more than one, and when the streamed top cell does not hold every component of the DEF. `block/extract.tcl` reads `DESIGN_NAME` and `RESULTS_DIR` as the flow does and writes the extraction into the same folder.
 
 ## Views, tracks and taps
 
@@ -33,7 +41,7 @@ The flow reads the LEF in this order:
 2. our site LEF, `lef/evt_hv_site.lef`, because every cell LEF names the site `evt_hv_site`,
 3. the cell LEF in `lef/`, one file a cell.
 
-The design is linked against the typical Liberty, `lib/evt_hv_tt_3p30V_27C.lib`. The kit's own cell LEF and Liberty are never read, so no kit cell can end up in the block.
+The design is linked against the typical Liberty, `lib/evt_hv_tt_3p30V_27C.lib`. The kit's own cell LEF and Liberty are never read, so no kit cell can end up in the block. Two more files come from the kit's LibreLane folder, `config.tcl` with the wire RC (see above) and the RCX rules `openrcx/IHP_rcx_patterns.rules`, with which the flow extracts the routed wires into `DESIGN.spef` (see "Parasitics and timing" below).
 
 Tracks are made on every routing layer, Metal1 to Metal5, 0.48 µm across and 0.42 µm up from the die origin. These are the site width and the track pitch of the row template, so every Metal2 track lies on a site line, where our pins sit. The router uses Metal2 to Metal5 and leaves Metal1 to the cells and rails.
 
@@ -79,11 +87,112 @@ The `add8_no_carry` mapped on commit bb92432, before `block/alu_map.v` and with 
 
 An earlier mapped `add4`, without the tie cells in the recipe, was built by the flow with 2 rows of 112 sites, streamed and extracted (commit a2dd799, one core, 50 s for the flow). Detailed routing ended with no violation, the block holds 4 `evt_ema_1`, 8 `evt_tap` and 16 `evt_fill_4`, and its extraction has 112 devices. We have not run the kit's DRC or LVS on either block.
 
+## From Verilog to a timed block
+
+A block of one's own goes from plain Verilog to a routed, extracted and timed block through the commands below, run from the project's root after `make cells`. Our example is `tests/cases/block/add8c.v`, which holds `{CO, S} = A + B + CI` on 8 bits. Its mapping is the recipe above, saved as `build/add8c/map.ys` with `add8c` in place of `add4` and the netlist written to `build/add8c/add8c_mapped.v`.
+
+```
+yosys -q -s build/add8c/map.ys
+export DESIGN_NAME=add8c VERILOG_FILES=build/add8c/add8c_mapped.v CORE_ROWS=6 CORE_SITES=112 BUFFER_PORTS=1 RESULTS_DIR=build/add8c
+openroad -no_init -exit block/flow.tcl
+python3 block/stream.py --def build/add8c/add8c.def
+magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc block/extract.tcl
+sta -no_init -no_splash -exit block/timing.tcl
+python3 -m block.spice_path --hold A=255 --hold B=0 --hold CI=0
+signoff run tests/cases/block/block_signoff.toml --only routed
+```
+
+The 8 adders need 8 gaps of 32 sites between taps, and the 26 port buffers (17 inputs and 9 outputs) 208 sites more, so the core has 6 rows of 112 sites. We ran these commands on commit 4f0f7e0 (2026-12-20, one core with `taskset -c 4`, beside other jobs).
+
+| Step | Result | Time |
+| --- | --- | ---: |
+| Yosys | 8 `evt_ema_1` | 0.2 s |
+| flow | 17 input and 9 output buffers, nothing added by `repair_design`, no EST warning, 0 violations after detailed routing, 59 nets in the SPEF | 59 s |
+| stream | 8 `evt_ema_1`, 26 `evt_buf_1`, 20 `evt_tap`, 30 `evt_fill_4`, 2 `evt_fill_2` and 4 `evt_fill_1` | 0.7 s |
+| extraction | 380 devices | 1.2 s |
+| timing | longest path 3.790 ns at tt_3p30V_27C and 5.761 ns at ss_3p00V_125C | 0.15 s |
+| path in ngspice | 3.902 ns, 1.030 times OpenSTA's | 37 s |
+| signoff | KLayout DRC without violation, LVS of 328 devices | 37 s |
+
+The next two sections explain the last three steps.
+
+## Parasitics and timing
+
+After detailed routing the flow runs OpenROAD's RCX on the routed wires with the kit's `IHP_rcx_patterns.rules`, the rule set that the kit's own LibreLane configuration and `block/exhaustive/power.py` use, and writes `DESIGN.spef` into `RESULTS_DIR`. It holds a net for every signal net of the DEF.
+
+`block/timing.tcl` is an OpenSTA script that times a routed block at both CI corners in one run. It reads `DESIGN_NAME` and `RESULTS_DIR` as the flow does, and it takes its constraints from `block/block.sdc` unless `SDC_FILE` names another file. It defines the two corners with the committed Liberty files `lib/evt_hv_tt_3p30V_27C.lib` and `lib/evt_hv_ss_3p00V_125C.lib`, reads the routed netlist `DESIGN.v`, the SDC and the one SPEF for both corners, and prints the longest path of each corner in full and then as one line.
+
+`block/block.sdc` times every path from an input port to an output port against a virtual clock of 10 ns with no input or output delay, as a block without a clock of its own is usually constrained. The slack is then 10 ns less the arrival, and a block with a real budget gets an SDC of its own with that period. Every input has a 0.2 ns slew (20 to 80 %) and every output a 10 fF load, the figures of the ngspice runs of `ripple4`.
+
+The script stops with a line starting `timing DESIGN:` and a non-zero exit on a missing Liberty, netlist, SPEF or SDC file, on any line from OpenSTA that starts with `Warning` or `Error` (such as a port of the SDC or a net of the SPEF that the netlist lacks), and on any net with two or more pins that the SPEF gives no wires. A driver whose net reaches nothing else, such as the supply ports or the open CO of `ripple4`'s sign cell, has no wires to annotate and is let through. OpenSTA sends Tcl's standard error to its own report, so the line appears on standard output. For add8c the script printed these lines:
+
+```
+timing add8c tt_3p30V_27C: longest path B[0] fall to S[7] rise, arrival 3.790 ns, slack 6.210 ns
+timing add8c ss_3p00V_125C: longest path B[0] fall to S[7] rise, arrival 5.761 ns, slack 4.239 ns
+```
+
+The path runs through B[0]'s input buffer, the carries of bits 0 to 6, the sum of bit 7 and the output buffer of S[7].
+
+`python3 -m block.spice_path` checks the longest path at tt_3p30V_27C against ngspice on the Magic extraction. It runs `block/timing.tcl`, takes the path that it names, and simulates `DESIGN.spice` once. In that transient the path's start moves in the same direction on a straight ramp with the SDC's slew, every other input is held at the level given with `--hold` (a bus takes a whole number, whose bit 0 goes to NAME[0]), and every output carries the SDC's load. The delay runs from the input's 50 % crossing to the output's last 50 % crossing. The run stops when the output does not go from one rail to the other, because the held levels then do not open the path, and it fails when ngspice over OpenSTA lies outside 0.9 to 1.1. The transient uses signoff's tolerances, as the carry paths of `ripple4` do. For add8c, A = 255, B = 0 and CI = 0 let the carry pass from bit 0 to bit 7, so a falling B[0] pulls every carry low and raises S[7].
+
+| Path at tt_3p30V_27C | OpenSTA with the SPEF (ns) | ngspice on the extraction (ns) | Ratio |
+| --- | ---: | ---: | ---: |
+| B[0] fall to S[7] rise | 3.790 | 3.902 | 1.030 |
+
+This is the run of commit 4f0f7e0 in the table above. Both sides carry the routed wires, OpenSTA from RCX and ngspice from Magic's extraction, so the band is narrower than the 0.75 to 1.33 of `ripple4`'s carry paths in the ripple4 document, where OpenSTA has no wires.
+
+## Signoff of one's own block
+
+signoff's routed check judges a routed block against the library's row cells. `signoff/evertemp.toml` points it at `ripple4`, which must use every row cell. A block of one's own is judged through a configuration of its own, with the library's cells and a `[routed]` section that names the block's odb and GDS. `tests/cases/block/block_signoff.toml` is such a configuration, with the block's name and folder as variables:
+
+```toml
+kind = "cells"
+kit = "ihp-sg13g2"
+name = "$design"
+
+[vars]
+design = "add8c"
+results = "build/add8c"
+
+[library]
+cells = [
+    "evt_inv_1", "evt_buf_1", "evt_tiehi", "evt_tielo",
+    "evt_tap", "evt_fill_1", "evt_fill_2", "evt_fill_4",
+    "evt_ema_1", "evt_ama2_1", "evt_sma_1", "evt_ama1_1",
+]
+layout = "build/gds/{cell}.gds"
+schematic = "cells/{cell}.spice"
+lef = ["lef/evt_hv_site.lef", "lef/{cell}.lef"]
+tap = "evt_tap"
+verilog = "verilog/{cell}.v"
+
+[routed]
+odb = "$results/$design.odb"
+gds = "$results/$design.gds"
+```
+
+`signoff run tests/cases/block/block_signoff.toml --only routed` runs the kit's KLayout DRC and signoff's LVS on `build/add8c`, and `-D design=NAME -D results=FOLDER` points it at another block. The check also has a `uses/CELL` item for every cell of `[library]`, which asks that the block use that cell as it is now drawn. That item fails by design for every cell the block does not use, so the verdict on a block of one's own is FAIL however clean its layout is, and its `lvs` and `drc/KLayout` items are read on their own. A `[library]` that lists only the cells the block uses has no such items to fail. With the six cells of add8c it printed `PASS  routed       8 of 8 items passed` (and the verdict PARTIAL, because `--only` leaves the other groups out), but such a list has to follow the block, so our example keeps the library's whole list and reads the two items. The run of commit 4f0f7e0 in the table above printed these lines:
+
+```
+signoff 1.6c: add8c (cells, ihp-sg13g2); logs in build/signoff/add8c
+FAIL  routed       8 of 14 items passed, 36 s
+        fail uses/evt_ama1_1: add8c has no instance of it
+        fail uses/evt_ama2_1: add8c has no instance of it
+        fail uses/evt_inv_1: add8c has no instance of it
+        fail uses/evt_sma_1: add8c has no instance of it
+        fail uses/evt_tiehi: add8c has no instance of it
+        fail uses/evt_tielo: add8c has no instance of it
+        note: the block's timing, antennas and density are not checked here
+SIGNOFF FAIL add8c (not signed off): 0 passed; failed: routed; not run: lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt, goals, faults
+```
+
+The eight items that passed are printed with `-v` and stand in `build/signoff/add8c/report.json`: `uses` of `evt_buf_1`, `evt_ema_1`, `evt_fill_1`, `evt_fill_2`, `evt_fill_4` and `evt_tap`, `lvs: 328 devices match` and `drc/KLayout: no violation`. LVS counts 52 devices fewer than the extraction, because signoff merges the two fingers of each buffer's output stage, which Magic extracts as devices of their own.
+
 ## What does not work yet
 
 - Logic beside the adders that needs a gate of two or more inputs stops `abc`. ABC ignores multi-output cells, so of our Liberty it keeps `evt_inv_1` and `evt_buf_1` (and the tie cells, which it does not use), and it warns that it cannot find an AND2, NAND2, OR2 or NOR2 gate. The three `$_AND_` left in `add4_and` end the run with `ERROR: ABC failed with status 6`. Inverters alone are mapped since the buffer is in the Liberty, as in `add4_not_b` and in a design of nothing but `Y = ~A`, which gives one `evt_inv_1`.
 - OpenSTA's `report_power` with our Liberty reads about 14 % low on a block whose cells see several inputs move at once, because a Liberty file holds the energy of one input at a time. On the one-chain `ripple4` in counting order it gave 0.862 of ngspice's supply energy, and 0.972 when one input moves at a time (the ripple4 document, section "Several inputs at once").
-- signoff's routed check covers `ripple4` alone. A block of one's own gets no DRC, LVS or exhaustive run from the project's make rules.
+- A block of one's own gets no make rule and no exhaustive run. Its DRC and LVS run through a signoff configuration of its own, whose verdict is FAIL by design (section "Signoff of one's own block").
 
 A constant written in the Verilog (`1'b0` or `1'b1`) reaches OpenROAD as a net of type GROUND or POWER, which the router cannot route (`[ERROR DRT-0305] Net zero_ of signal type GROUND is not routable by TritonRoute`). The flow therefore stops right after linking, with `block: net zero_ is of type GROUND, not SIGNAL`, on any such net. The `hilomap` step of the recipe above gives every constant a tie cell, whose output is an ordinary signal net.
 
@@ -91,6 +200,12 @@ A constant written in the Verilog (`1'b0` or `1'b1`) reaches OpenROAD as a net o
 
 ## Tests and run time
 
-`tests/block/test_flow.py` builds ripple8 with 4 rows of 112 sites, streams it and extracts it. It checks that routing ended with 0 violations, that the GDS has `ripple8` as its only top cell and holds every component of the DEF (8 `evt_ema_1`, 14 `evt_tap`, 34 `evt_fill_4`), that no two taps in a row are farther apart than the template's tap pitch, and that the extraction holds 8 × 28 devices. Two runs gave the same DEF. The other cases of the file give the flow a missing or garbled setting and expect it to stop before it reads a view. Two more give it an adder whose carry in is `1'b0` or `1'b1` (`tests/cases/block/constant_carry.v`) and expect it to stop after linking, and one reads the DEF of `make block` and checks that the nets of `ripple4`'s tie cells are routed signal nets.
+`tests/block/test_flow.py` builds ripple8 with 4 rows of 112 sites, streams it and extracts it. It checks that routing ended with 0 violations, that no `.partial` file is left, that the SPEF holds every signal net of the DEF, that the log holds no EST warning, that the GDS has `ripple8` as its only top cell and holds every component of the DEF (8 `evt_ema_1`, 14 `evt_tap`, 34 `evt_fill_4`), that no two taps in a row are farther apart than the template's tap pitch, and that the extraction holds 8 × 28 devices. Two runs gave the same DEF. On the same build it checks the longest path (A[0] or B[0] falling to S[7] or CO) with `block/spice_path.py` within 0.9 to 1.1, and it runs `tests/cases/block/block_signoff.toml` with `-D design=ripple8`, which must pass DRC and LVS and fail a `uses` item for exactly the cells that ripple8 does not use.
 
-A run of any block takes about a minute, nearly all of it in the detailed router's pin access. A design of one `evt_inv_1` took 61 s on one core, 57 s of it in pin access. In the run of commit 5c4ae03, 2026-12-20, on two cores (`taskset -c 3,4`, beside other jobs), the whole of `tests/block` took 76 s, and the ripple8 build 55 s of it.
+A second build, of `tests/cases/block/constant_carries.v` (two adders whose carries in are `1'b0` and `1'b1`) with `INSERT_TIE_CELLS=1` and `BUFFER_PORTS=1`, checks that one `evt_tielo` and one `evt_tiehi` drive the two CI pins through routed signal nets, that the net of every port reaches exactly one `evt_buf_1` of its own, whose supply pins are on VDD and VSS, and that the log holds no EST warning.
+
+The other cases of the file give the flow a missing or garbled setting, the two new ones included, and expect it to stop before it reads a view. Two give it an adder whose carry in is `1'b0` or `1'b1` (`tests/cases/block/constant_carry.v`) with the tie cells left off and expect it to stop after linking. One runs the flow through a wrapper that skips detailed routing and cuts the DEF short halfway through writing it, then expects no DEF under the design's name, the cut file beside it as `ripple8.def.partial`, and the stream's message above on that file. One reads the DEF of `make block` and checks that the nets of `ripple4`'s tie cells are routed signal nets.
+
+`tests/block/test_timing.py` runs `block/timing.tcl` on `tests/cases/block/ripple4_routed.v` and `ripple4_routed.spef`, a SPEF that the flow wrote for `ripple4`. It expects the path B[0] rise to D[4] rise at both corners, slower at ss, and a longer arrival with the SPEF's capacitance than with it set to zero. It expects the script to stop on a garbled setting, a missing netlist, SPEF or SDC, a net without wires, a warning or an error from OpenSTA, and an SDC without a clock. The rest of the file checks the parts of `block/spice_path.py` that need no ngspice run.
+
+A run of any block takes about a minute, nearly all of it in the detailed router's pin access. A design of one `evt_inv_1` took 61 s on one core, 57 s of it in pin access. In the run of commit 4f0f7e0, 2026-12-20, on two cores (`taskset -c 4,5`, beside other jobs), `tests/block/test_flow.py` and `tests/block/test_timing.py` took 113 s together. Of that, the ripple8 build took 42 s, the constant_carries build 25 s, signoff 22 s and the ngspice path 17 s, while `test_timing.py` took under 2 s.
