@@ -49,7 +49,20 @@ The row template allows ties at most 36 µm apart. `tapcell` puts its first tap 
 
 ## Mapping a sum with Yosys
 
-Yosys maps a sum or a difference onto `evt_ema_1` with this recipe (the adder is `tests/cases/block/add4.v`):
+Yosys maps a sum or a difference onto `evt_ema_1` with our recipe, the Yosys Tcl script `block/map.tcl`. It reads its settings from the environment as the flow does, and it writes the mapped netlist as `DESIGN_mapped.v` into `RESULTS_DIR`, where the flow can take it as `VERILOG_FILES`. For the adder `tests/cases/block/add4.v` it is run like this:
+
+```
+export DESIGN_NAME=add4 RTL_FILES=tests/cases/block/add4.v RESULTS_DIR=build/add4
+yosys -c block/map.tcl
+```
+
+| Variable | Meaning | Default |
+| --- | --- | --- |
+| `DESIGN_NAME` | top module, which also names the netlist | none |
+| `RTL_FILES` | the design's Verilog or SystemVerilog, separated by spaces | none |
+| `RESULTS_DIR` | folder for `DESIGN_mapped.v` | `build/block` |
+
+The script finds our models, its two maps and the Liberty from its own folder, so it runs from any working folder. A file that ends in `.sv` is read with `read_slang`, which is built into our Yosys, and any other file with `read_verilog`. For `add4` the script runs these commands, shown here with paths from the project's root:
 
 ```
 read_verilog -specify -lib verilog/*.v
@@ -61,14 +74,14 @@ opt_clean
 abc -liberty lib/evt_hv_tt_3p30V_27C.lib
 opt_clean
 hilomap -singleton -hicell evt_tiehi HI -locell evt_tielo LO
-write_verilog -noattr add4_mapped.v
+write_verilog -noattr build/add4/add4_mapped.v
 ```
 
 Our models carry `specify` blocks with polarity arcs such as `(A +=> CO)`, which `read_verilog` rejects as a syntax error unless `-specify` is given, and `-lib` keeps the models as black boxes. The delays are whole picoseconds under `` `timescale 1ps/1ps``, because Yosys turns a real delay into a string parameter and warns once for each. A testbench compiled after the models must therefore set its own `timescale`, or it runs in picoseconds too.
 
 `synth` turns every `+` and `-` into a `$alu` cell, and `-extra-map` makes its final `techmap` try `block/alu_map.v` before Yosys's own map. That file lays each `$alu` out as one ripple of `evt_ema_1`, with an adder for every result bit that has an operand bit which is not constant. A difference is taken as `A + ~B + 1`, with an inverter on each bit of B and the carry in tied high, as in chain 2 of `ripple4`. Every adder's CO then drives the next adder's CI with no cell between them. Without this map, `extract_fa` finds a difference's adders in the opposite polarity, as `~(~A + B)`, and leaves inverters and buffers between them. A bit above both operands adds only constants to its carry, and `opt` folds it into a wire or an inverter, so the sign of `sub8` is the inverse of the last carry. A `$alu` whose BI is a signal rather than a constant is left to Yosys's own map.
 
-`extract_fa` then finds any full adders left among the gates and replaces each with a `$fa` cell, and `block/fa_map.v` maps every bit of a `$fa` onto one `evt_ema_1`. `opt_clean` removes the gates that the adders replaced, so `abc` is handed only the logic that is left, which is mostly the inverters on B. For `add4` nothing is left and Yosys skips ABC. `hilomap` replaces every constant with the output of a tie cell, and `-singleton` makes one `evt_tiehi` or `evt_tielo` serve all the constants of its value. A SystemVerilog design can be read with `read_slang` in place of the second `read_verilog`, and it gives the same four adders for `add4.v`. The approximate adders are never inferred, so AMA2, SMA and AMA1 are placed by instantiating them by hand, as in `ripple4`.
+`extract_fa` then finds any full adders left among the gates and replaces each with a `$fa` cell, and `block/fa_map.v` maps every bit of a `$fa` onto one `evt_ema_1`. `opt_clean` removes the gates that the adders replaced, so `abc` is handed only the logic that is left, which is mostly the inverters on B. For `add4` nothing is left, and the script skips `abc`. Otherwise the script writes the design out as RTLIL, runs `abc` on it in a second Yosys and reads the result back. A failing ABC ends Yosys at once, so in the script's own Yosys it would leave no chance to name the cells that ABC was given. `hilomap` replaces every constant with the output of a tie cell, and `-singleton` makes one `evt_tiehi` or `evt_tielo` serve all the constants of its value. `tests/cases/block/add4.sv`, the same adder in SystemVerilog, is read with `read_slang` and gives the same four adders. The approximate adders are never inferred, so AMA2, SMA and AMA1 are placed by instantiating them by hand, as in `ripple4`.
 
 | Design | Cells after `synth` | Cells after the recipe |
 | --- | --- | --- |
@@ -79,7 +92,15 @@ Our models carry `specify` blocks with polarity arcs such as `(A +=> CO)`, which
 | `sub8` (`D = A - B`, 8 bits, with the sign in `D[8]`) | 8 `evt_ema_1`, 9 `$_NOT_` | 8 `evt_ema_1`, 9 `evt_inv_1` (eight on B and one for `D[8]`) and one `evt_tiehi` for bit 0's CI |
 | `add4_and` (`add4` and `ALL = &A`) | 4 `evt_ema_1`, 3 `$_AND_` | 4 `evt_ema_1` and 3 `$_AND_`, then `abc` stops |
 
-These are the results of Yosys 0.69 on commit 1856255, 2026-12-20, one core. Icarus Verilog runs each mapped netlist beside its source over every input vector, and the two agree for every design but `add4_and`. The tests also follow the chains of `add4`, `add8c`, `add4_not_b` and `sub8` from bit to bit, and every CO is read by the next adder's CI alone. The logs of `add4`, `add8_no_carry` and `sub8` hold no warning about our models. When ABC runs (for `sub8` and `add4_not_b`), it prints three notes about our Liberty: the network is combinational, the genlib reader finds no AND2, NAND2, OR2 or NOR2 gate, and it sets aside the four multi-output adders.
+The script stops with a line starting `map:` and a non-zero exit when `DESIGN_NAME` or `RTL_FILES` is missing, when the name is not a plain Verilog identifier, when a file does not exist, when none of the files holds the module, and when `RESULTS_DIR` would put the netlist over one of the design's own files. It deletes the earlier netlist when it starts and writes the new one only once every cell in it is one of ours, so a run that stops leaves no netlist for the flow. When ABC fails, the stop names the cells it was given, as for `add4_and`:
+
+```
+map: abc failed on the cells of add4_and that are not ours, 3 $_AND_ (ERROR: ABC failed with status 6)
+```
+
+A cell that ABC leaves alone stops the script after `hilomap`. The register of `tests/cases/block/add4_reg.v`, a sum held in flip-flops, gives `map: add4_reg keeps cells that are not ours, 5 $_DFF_P_`.
+
+These are the results of Yosys 0.69 on commit 1856255, 2026-12-20, one core, from the commands run one by one. On commit 57a0fdc (2026-12-20, one core with `taskset -c 6`), `block/map.tcl` wrote the same netlists, byte for byte, as those commands for `add4`, `add8c`, `add8_no_carry`, `add4_not_b` and `sub8`, in 0.12 s to 0.42 s each. Icarus Verilog runs each mapped netlist beside its source over every input vector, and the two agree for every design but `add4_and`. The tests also follow the chains of `add4`, `add8c`, `add4_not_b` and `sub8` from bit to bit, and every CO is read by the next adder's CI alone. The logs of `add4`, `add8_no_carry` and `sub8` hold no warning about our models. When ABC runs (for `sub8` and `add4_not_b`), it prints three notes about our Liberty: the network is combinational, the genlib reader finds no AND2, NAND2, OR2 or NOR2 gate, and it sets aside the four multi-output adders.
 
 In the same run, a difference with a borrow in, such as `A - B - BI`, reached `synth` as a sum of three terms, which Yosys lowers to a row of full adders in front of a `$alu`, so it took two rows of adders (8 `evt_ema_1` for 4 bits). Written as `A + ~B + !BI`, the same difference gave one `$alu` and one row of 4 `evt_ema_1` with 6 `evt_inv_1`.
 
@@ -89,11 +110,11 @@ An earlier mapped `add4`, without the tie cells in the recipe, was built by the 
 
 ## From Verilog to a timed block
 
-A block of one's own goes from plain Verilog to a routed, extracted and timed block through the commands below, run from the project's root after `make cells`. Our example is `tests/cases/block/add8c.v`, which holds `{CO, S} = A + B + CI` on 8 bits. Its mapping is the recipe above, saved as `build/add8c/map.ys` with `add8c` in place of `add4` and the netlist written to `build/add8c/add8c_mapped.v`.
+A block of one's own goes from plain Verilog to a routed, extracted and timed block through the commands below, run from the project's root after `make cells`. Our example is `tests/cases/block/add8c.v`, which holds `{CO, S} = A + B + CI` on 8 bits. One set of settings serves every step. `block/map.tcl` maps `RTL_FILES` into `build/add8c/add8c_mapped.v`, which the flow then reads as `VERILOG_FILES`. The run in the table below mapped add8c before the script existed, with the same Yosys commands saved as `build/add8c/map.ys`. On commit 57a0fdc the script wrote the same `add8c_mapped.v`, byte for byte, as that run left in `build/add8c`.
 
 ```
-yosys -q -s build/add8c/map.ys
-export DESIGN_NAME=add8c VERILOG_FILES=build/add8c/add8c_mapped.v CORE_ROWS=6 CORE_SITES=112 BUFFER_PORTS=1 RESULTS_DIR=build/add8c
+export DESIGN_NAME=add8c RTL_FILES=tests/cases/block/add8c.v VERILOG_FILES=build/add8c/add8c_mapped.v CORE_ROWS=6 CORE_SITES=112 BUFFER_PORTS=1 RESULTS_DIR=build/add8c
+yosys -q -c block/map.tcl
 openroad -no_init -exit block/flow.tcl
 python3 block/stream.py --def build/add8c/add8c.def
 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc block/extract.tcl
