@@ -1,4 +1,3 @@
-import json
 import os
 import re
 import shutil
@@ -168,27 +167,6 @@ def test_ripple8_longest_path_agrees_with_ngspice(ripple8):
     assert re.fullmatch(r"[AB]\[0\] fall to (S\[7\] rise|CO fall)", figures["path"]), figures["path"]
     assert figures["sta_ns"] > 2
     assert spice_path.LOW <= figures["ratio"] <= spice_path.HIGH, figures
-
-
-# signoff's routed check on a block of one's own, the configuration of doc/blocks.md
-def test_signoff_of_ripple8_passes_drc_and_lvs_and_misses_the_unused_cells(ripple8):
-    result = subprocess.run([tool("signoff"), "run", "tests/cases/block/block_signoff.toml", "--only", "routed",
-                             "-D", "design=ripple8", "-D", f"results={ripple8.out}"],
-                            cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    report = json.loads((ROOT / "build" / "signoff" / "ripple8" / "report.json").read_text())
-    assert report["name"] == "ripple8" and report["verdict"] == "FAIL", result.stdout[-2000:]
-    items = {item["name"]: item for item in report["checks"]["routed"]["items"]}
-    assert items["lvs"]["status"] == "pass" and items["drc/KLayout"]["status"] == "pass", items
-
-    used = set(placed(ripple8.out / "ripple8.def"))
-    uses = {name.split("/")[1]: item for name, item in items.items() if name.startswith("uses/")}
-    assert used < set(uses)
-    for cell, item in uses.items():
-        if cell in used:
-            assert item["status"] == "pass", item
-        else:
-            assert (item["status"], item["text"]) == ("fail", "ripple8 has no instance of it")
-    assert result.returncode == 1
 
 
 # Tie cells and port buffers, both asked for

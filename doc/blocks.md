@@ -120,7 +120,7 @@ python3 block/stream.py --def build/add8c/add8c.def
 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc block/extract.tcl
 sta -no_init -no_splash -exit block/timing.tcl
 python3 -m block.spice_path --hold A=255 --hold B=0 --hold CI=0
-signoff run tests/cases/block/block_signoff.toml --only routed
+signoff run block/signoff.toml --only routed
 ```
 
 The 8 adders need 8 gaps of 32 sites between taps, and the 26 port buffers (17 inputs and 9 outputs) 208 sites more, so the core has 6 rows of 112 sites. We ran these commands on commit 4f0f7e0 (2026-12-20, one core with `taskset -c 4`, beside other jobs).
@@ -164,7 +164,7 @@ This is the run of commit 4f0f7e0 in the table above. Both sides carry the route
 
 ## Signoff of one's own block
 
-signoff's routed check judges a routed block against the library's row cells. `signoff/evertemp.toml` points it at `ripple4`, which must use every row cell. A block of one's own is judged through a configuration of its own, with the library's cells and a `[routed]` section that names the block's odb and GDS. `tests/cases/block/block_signoff.toml` is such a configuration, with the block's name and folder as variables:
+signoff's routed check judges a routed block against the library's row cells. `signoff/evertemp.toml` points it at `ripple4`, which must use every row cell. A block of one's own is judged through a configuration of its own, with the library's cells and a `[routed]` section that names the block's odb and GDS. `block/signoff.toml` is such a configuration, with the block's name and folder as variables:
 
 ```toml
 kind = "cells"
@@ -192,7 +192,7 @@ odb = "$results/$design.odb"
 gds = "$results/$design.gds"
 ```
 
-`signoff run tests/cases/block/block_signoff.toml --only routed` runs the kit's KLayout DRC and signoff's LVS on `build/add8c`, and `-D design=NAME -D results=FOLDER` points it at another block. The check also has a `uses/CELL` item for every cell of `[library]`, which asks that the block use that cell as it is now drawn. That item fails by design for every cell the block does not use, so the verdict on a block of one's own is FAIL however clean its layout is, and its `lvs` and `drc/KLayout` items are read on their own. A `[library]` that lists only the cells the block uses has no such items to fail. With the six cells of add8c it printed `PASS  routed       8 of 8 items passed` (and the verdict PARTIAL, because `--only` leaves the other groups out), but such a list has to follow the block, so our example keeps the library's whole list and reads the two items. The run of commit 4f0f7e0 in the table above printed these lines:
+`signoff run block/signoff.toml --only routed` runs the kit's KLayout DRC and signoff's LVS on `build/add8c`, and `-D design=NAME -D results=FOLDER` points it at another block. The check also has a `uses/CELL` item for every cell of `[library]`, which fails for every cell that the block does not use. The verdict on a block of one's own is therefore FAIL however clean its layout is, and its `lvs` and `drc/KLayout` items are read on their own. A `[library]` that lists only the block's cells has no such items to fail, but it has to follow the block, so the example keeps the library's whole list. The run of commit 4f0f7e0 in the table above, when the file was still `tests/cases/block/block_signoff.toml`, printed these lines:
 
 ```
 signoff 1.6c: add8c (cells, ihp-sg13g2); logs in build/signoff/add8c
@@ -221,7 +221,7 @@ A constant written in the Verilog (`1'b0` or `1'b1`) reaches OpenROAD as a net o
 
 ## Tests and run time
 
-`tests/block/test_flow.py` builds ripple8 with 4 rows of 112 sites, streams it and extracts it. It checks that routing ended with 0 violations, that no `.partial` file is left, that the SPEF holds every signal net of the DEF, that the log holds no EST warning, that the GDS has `ripple8` as its only top cell and holds every component of the DEF (8 `evt_ema_1`, 14 `evt_tap`, 34 `evt_fill_4`), that no two taps in a row are farther apart than the template's tap pitch, and that the extraction holds 8 × 28 devices. Two runs gave the same DEF. On the same build it checks the longest path (A[0] or B[0] falling to S[7] or CO) with `block/spice_path.py` within 0.9 to 1.1, and it runs `tests/cases/block/block_signoff.toml` with `-D design=ripple8`, which must pass DRC and LVS and fail a `uses` item for exactly the cells that ripple8 does not use.
+`tests/block/test_flow.py` builds ripple8 with 4 rows of 112 sites, streams it and extracts it. It checks that routing ended with 0 violations, that no `.partial` file is left, that the SPEF holds every signal net of the DEF, that the log holds no EST warning, that the GDS has `ripple8` as its only top cell and holds every component of the DEF (8 `evt_ema_1`, 14 `evt_tap`, 34 `evt_fill_4`), that no two taps in a row are farther apart than the template's tap pitch, and that the extraction holds 8 × 28 devices. Two runs gave the same DEF. On the same build it checks the longest path (A[0] or B[0] falling to S[7] or CO) with `block/spice_path.py` within 0.9 to 1.1.
 
 A second build, of `tests/cases/block/constant_carries.v` (two adders whose carries in are `1'b0` and `1'b1`) with `INSERT_TIE_CELLS=1` and `BUFFER_PORTS=1`, checks that one `evt_tielo` and one `evt_tiehi` drive the two CI pins through routed signal nets, that the net of every port reaches exactly one `evt_buf_1` of its own, whose supply pins are on VDD and VSS, and that the log holds no EST warning.
 
