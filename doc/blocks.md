@@ -215,9 +215,9 @@ The eight items that passed are printed with `-v` and stand in `build/signoff/ad
 - OpenSTA's `report_power` with our Liberty reads about 14 % low on a block whose cells see several inputs move at once, because a Liberty file holds the energy of one input at a time. On the one-chain `ripple4` in counting order it gave 0.862 of ngspice's supply energy, and 0.972 when one input moves at a time (the ripple4 document, section "Several inputs at once").
 - A block of one's own gets no make rule and no exhaustive run. Its DRC and LVS run through a signoff configuration of its own, whose verdict is FAIL by design (section "Signoff of one's own block").
 
-A constant written in the Verilog (`1'b0` or `1'b1`) reaches OpenROAD as a net of type GROUND or POWER, which the router cannot route (`[ERROR DRT-0305] Net zero_ of signal type GROUND is not routable by TritonRoute`). The flow therefore stops right after linking, with `block: net zero_ is of type GROUND, not SIGNAL`, on any such net. The `hilomap` step of the recipe above gives every constant a tie cell, whose output is an ordinary signal net.
+A constant written in the Verilog (`1'b0` or `1'b1`) reaches OpenROAD as a net of type GROUND or POWER, which the router cannot route (`[ERROR DRT-0305] Net zero_ of signal type GROUND is not routable by TritonRoute`). With the tie cells left off, the flow therefore stops right after linking, with `block: net zero_ is of type GROUND, not SIGNAL`, on any such net. The `hilomap` step of the recipe above and the flow's `INSERT_TIE_CELLS=1` each give every constant a tie cell, whose output is an ordinary signal net.
 
-`tests/block/test_yosys.py` runs the recipe on the four designs. `add4`, `add8_no_carry` and `add4_not_b` must give the cells of the table and agree with their sources in Icarus, and `add4_and` is listed as an expected failure until the library has a logic cell of two inputs that ABC can use.
+`tests/block/test_yosys.py` maps the six designs of the table above. Five must give the cells of the table and agree with their sources in Icarus, and `add4_and` is a listed miss (a strict expected failure) until the library has a logic cell of two inputs that ABC can use. The file also plants a buffer between two adders of `sub8`, which the chain check must find, and real-number delays in the inverter's model, which must make Yosys warn.
 
 ## Tests and run time
 
