@@ -217,7 +217,7 @@ The eight items that passed are printed with `-v` and stand in `build/signoff/ad
 
 A constant written in the Verilog (`1'b0` or `1'b1`) reaches OpenROAD as a net of type GROUND or POWER, which the router cannot route (`[ERROR DRT-0305] Net zero_ of signal type GROUND is not routable by TritonRoute`). With the tie cells left off, the flow therefore stops right after linking, with `block: net zero_ is of type GROUND, not SIGNAL`, on any such net. The `hilomap` step of the recipe above and the flow's `INSERT_TIE_CELLS=1` each give every constant a tie cell, whose output is an ordinary signal net.
 
-`tests/block/test_yosys.py` maps the six designs of the table above. Five must give the cells of the table and agree with their sources in Icarus, and `add4_and` is a listed miss (a strict expected failure) until the library has a logic cell of two inputs that ABC can use. The file also plants a buffer between two adders of `sub8`, which the chain check must find, and real-number delays in the inverter's model, which must make Yosys warn.
+`tests/block/test_yosys.py` maps the six designs of the table above. Five must give the cells of the table and agree with their sources in Icarus, and `add4_and` is a listed miss (a strict expected failure) until the library has a logic cell of two inputs that ABC can use. The file also plants a buffer between two adders of `sub8`, which the chain check must find, and real-number delays in the inverter's model, which must make Yosys warn. Its other cases read `add4.sv` through `read_slang` into the same cells and run `block/map.tcl` into its stops.
 
 ## Tests and run time
 
