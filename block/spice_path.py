@@ -11,17 +11,15 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from block.exhaustive import path, transient
+from block.exhaustive import path, period, transient
 from characterise import corners, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LOW, HIGH = 0.9, 1.1    # ngspice over OpenSTA
 SUPPLIES = ("VDD", "VSS")
-WAVES = "path.txt"
 
 SUMMARY = re.compile(r"^timing (\w+) (\w+): longest path (\S+) (rise|fall) to (\S+) (rise|fall), "
                      r"arrival ([-0-9.]+) ns, slack ([-0-9.]+) ns$")
@@ -35,19 +33,16 @@ class PathError(Exception):
 # OpenSTA
 def longest(design, out, sdc, corner):
     """(start, edge, end, edge, arrival in ns) that block/timing.tcl prints for the corner."""
-    environment = dict(os.environ, DESIGN_NAME=design, RESULTS_DIR=str(out), SDC_FILE=str(sdc))
+    commands = [f"set ::env(DESIGN_NAME) {{{design}}}",
+                f"set ::env(RESULTS_DIR) {{{Path(out).resolve()}}}",
+                f"set ::env(SDC_FILE) {{{Path(sdc).resolve()}}}",
+                f"source {{{ROOT / 'block' / 'timing.tcl'}}}"]
     try:
-        finished = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "block" / "timing.tcl")],
-                                  cwd=out, env=environment, stdin=subprocess.DEVNULL,
-                                  capture_output=True, text=True)
-    except FileNotFoundError:
-        raise PathError("sta (OpenSTA) is not installed") from None
-    (Path(out) / "timing.log").write_text(finished.stdout + finished.stderr)
-    if finished.returncode != 0:
-        # OpenSTA sends Tcl's stderr to its report on stdout, so the message is the last line of either
-        said = (finished.stdout + finished.stderr).strip().splitlines() or ["no message"]
-        raise PathError(f"block/timing.tcl exited with {finished.returncode}: {said[-1]}")
-    found = [match for match in map(SUMMARY.match, finished.stdout.splitlines())
+        report = period.sta(commands, f"block/timing.tcl on {design}")
+    except period.PeriodError as error:
+        # The error ends with the script's own message, after OpenSTA's banner when it stops early
+        raise PathError(str(error).strip().splitlines()[-1]) from None
+    found = [match for match in map(SUMMARY.match, report.splitlines())
              if match and match.group(1) == design and match.group(2) == corner]
     if len(found) != 1:
         raise PathError(f"block/timing.tcl printed {len(found)} longest paths of {design} at {corner}, not one")
@@ -91,21 +86,6 @@ def directions(verilog, design):
     return found["input"], found["output"]
 
 
-def subckt_ports(netlist, design):
-    """Ports of .subckt design in the order the extraction gives them."""
-    lines = Path(netlist).read_text().splitlines()
-    for number, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == design:
-            found = words[2:]
-            for following in lines[number + 1:]:
-                if not following.startswith("+"):
-                    break
-                found += following[1:].split()
-            return found
-    raise PathError(f"{netlist} has no .subckt {design}")
-
-
 # Held inputs
 def levels(holds, inputs):
     """Level of each input bit from NAME=VALUE words, a bus taking an integer whose bit 0 is NAME[0]."""
@@ -134,7 +114,7 @@ def levels(holds, inputs):
 
 
 # ngspice
-def deck(corner, netlist, design, order, inputs, outputs, held, route, drive_values, stop_ns):
+def deck(corner, netlist, design, order, inputs, outputs, held, route, drive_values, stop):
     start, edge, end, _ = route
     slew, load = drive_values
     nodes = {port: transient.node(port) for port in order}
@@ -152,7 +132,7 @@ def deck(corner, netlist, design, order, inputs, outputs, held, route, drive_val
         else:
             lines.append(f"vin_{nodes[port]} {nodes[port]} 0 {corner.vdd * held[port]:g}")
     lines += [f"cload_{nodes[port]} {nodes[port]} 0 {load:g}p" for port in outputs]
-    lines += transient.transient_run(corner, stop_ns, path.MAX_STEP_NS, WAVES, [start, end])
+    lines += transient.transient_run(corner, stop, path.MAX_STEP_NS, path.WAVES, [start, end])
     return "\n".join(lines)
 
 
@@ -188,11 +168,11 @@ def compare(root, design, out, holds, corner_name="tt_3p30V_27C", sdc=None):
             raise PathError(f"no {what} {file}")
     try:
         corner = corners.load(root, corner_name)
-    except corners.CornerError as error:
+        order = transient.subckt_ports(netlist, design)
+    except (corners.CornerError, transient.TransientError) as error:
         raise PathError(str(error)) from None
 
     inputs, outputs = directions(verilog, design)
-    order = subckt_ports(netlist, design)
     if sorted(order) != sorted(inputs + outputs + list(SUPPLIES)):
         raise PathError(f"{netlist}: .subckt {design} has ports {' '.join(order)}, not those of {verilog}")
     start, edge, end, end_edge, arrival = longest(design, out, sdc, corner.name)
@@ -207,7 +187,7 @@ def compare(root, design, out, holds, corner_name="tt_3p30V_27C", sdc=None):
     try:
         spice.run(folder, deck(corner, netlist, design, order, inputs, outputs, held, route, drive(sdc),
                                stop_ns(arrival)), what)
-        data = spice.read_table(folder / WAVES, 2, what)
+        data = spice.read_table(folder / path.WAVES, 2, what)
     except spice.SpiceError as error:
         raise PathError(str(error)) from None
     ngspice_ns = simulated(data, corner.vdd, route)

@@ -49,27 +49,30 @@ class TransientError(Exception):
 
 
 # Netlist ports
-def ports(netlist):
-    """Port names of .subckt ripple4, in the order the netlist gives them."""
+def subckt_ports(netlist, design):
+    """Port names of .subckt design, in the order the netlist gives them."""
     path = Path(netlist)
     try:
         lines = path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise TransientError(f"cannot read netlist {path}: {error}") from None
 
-    found = None
     for number, line in enumerate(lines):
         words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == "ripple4":
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == design.lower():
             found = words[2:]
             for following in lines[number + 1:]:
                 if not following.startswith("+"):
                     break
                 found += following[1:].split()
-            break
-    if found is None:
-        raise TransientError(f"{path} has no .subckt ripple4")
+            return found
+    raise TransientError(f"{path} has no .subckt {design}")
 
+
+def ports(netlist):
+    """Port names of .subckt ripple4, checked against the block's."""
+    path = Path(netlist)
+    found = subckt_ports(path, "ripple4")
     expected = set(INPUTS + OUTPUTS + SUPPLIES)
     missing = sorted(expected - set(found))
     unknown = sorted(set(found) - expected)

@@ -152,6 +152,12 @@ def test_drive_of_the_block_sdc():
     assert spice_path.drive(ROOT / "block" / "block.sdc") == (0.2, 0.01)
 
 
+def test_drive_just_above_zero(tmp_path):
+    sdc = tmp_path / "small.sdc"
+    sdc.write_text("set_input_transition 0.001 [all_inputs]\nset_load 0.001 [all_outputs]\n")
+    assert spice_path.drive(sdc) == (0.001, 0.001)
+
+
 @pytest.mark.parametrize("text, message", [
     ("set_load 0.01 [all_outputs]\n", "0 set_input_transition lines"),
     ("set_input_transition 0.2 [all_inputs]\nset_load 0.01 [all_outputs]\nset_load 0.02 [all_outputs]\n",
@@ -172,12 +178,24 @@ def test_directions_of_a_routed_netlist():
     assert outputs == ["CO"] + [f"D[{bit}]" for bit in range(5)] + [f"S[{bit}]" for bit in range(4)]
 
 
+@pytest.mark.parametrize("text, message", [
+    ("module ripple8 (A);\n  input A;\nendmodule\n", "has no module ripple4"),
+    ("module ripple4 (A, VDD);\n  input A;\n  inout VDD;\nendmodule\n", "inout ports ['VDD'], expected ['VDD', 'VSS']"),
+])
+def test_directions_of_a_garbled_netlist(tmp_path, text, message):
+    verilog = tmp_path / "ripple4.v"
+    verilog.write_text(text)
+    with pytest.raises(spice_path.PathError, match=re.escape(message)):
+        spice_path.directions(verilog, "ripple4")
+
+
 INPUTS = ["CI"] + [f"A[{bit}]" for bit in range(4)]
 
 
 def test_levels_of_buses_and_bits():
     assert spice_path.levels(["A=0xa", "CI=1"], INPUTS) == {"A[0]": 0, "A[1]": 1, "A[2]": 0, "A[3]": 1, "CI": 1}
     assert spice_path.levels(["A[2]=1"], INPUTS) == {"A[2]": 1}
+    assert spice_path.levels(["A=15", "CI=0"], INPUTS) == {"A[0]": 1, "A[1]": 1, "A[2]": 1, "A[3]": 1, "CI": 0}
 
 
 @pytest.mark.parametrize("hold, message", [
@@ -212,9 +230,75 @@ def test_simulated_refuses_a_path_the_holds_keep_shut():
         spice_path.simulated(data, 3.3, ("B[0]", "rise", "S[7]", "fall"))
 
 
+@pytest.mark.parametrize("end_edge", ["rise", "fall"])
+@pytest.mark.parametrize("moment, share, passes", [
+    ("before the edge", 0.099, True),
+    ("before the edge", 0.101, False),
+    ("at the end", 0.099, True),
+    ("at the end", 0.101, False),
+])
+def test_simulated_output_within_the_band_of_its_rails(end_edge, moment, share, passes):
+    times = [step * 1e-11 for step in range(1000)]
+    first, last = (0.0, 3.3) if end_edge == "rise" else (3.3, 0.0)
+    if moment == "before the edge":
+        first += share * (last - first)
+    else:
+        last += share * (first - last)
+    data = [times, ramp(times, 1e-9, 0, 3.3), [first if time < 3.5e-9 else last for time in times]]
+    route = ("B[0]", "rise", "S[7]", end_edge)
+    if passes:
+        assert spice_path.simulated(data, 3.3, route) == pytest.approx(2.5, abs=0.011)
+    else:
+        with pytest.raises(spice_path.PathError, match=rf"S\[7\] is at \S+ V {moment}, not within 10% of"):
+            spice_path.simulated(data, 3.3, route)
+
+
 def test_stop_follows_the_arrival():
     assert spice_path.stop_ns(0.5) == path.WINDOW_NS
+    assert spice_path.stop_ns(1.5) == path.WINDOW_NS
+    assert spice_path.stop_ns(1.51) == path.WINDOW_NS + 1
     assert spice_path.stop_ns(3.8) == 12
+
+
+def test_longest_is_the_line_of_the_script(results):
+    printed = SUMMARY.findall(timing(results, DESIGN_NAME="ripple4", RESULTS_DIR=str(results)).stdout)
+    assert len(printed) == 2
+    for corner, route, arrival, _ in printed:
+        found = spice_path.longest("ripple4", results, ROOT / "block" / "block.sdc", corner)
+        assert found == ("B[0]", "rise", "D[4]", "rise", float(arrival))
+
+
+@pytest.mark.parametrize("missing, corner, message", [
+    ("ripple4.spef", "tt_3p30V_27C", "timing ripple4: no SPEF {results}/ripple4.spef"),
+    (None, "nocorner", "block/timing.tcl printed 0 longest paths of ripple4 at nocorner, not one"),
+])
+def test_longest_stops_without_its_line(results, missing, corner, message):
+    if missing:
+        (results / missing).unlink()
+    with pytest.raises(spice_path.PathError) as error:
+        spice_path.longest("ripple4", results, ROOT / "block" / "block.sdc", corner)
+    assert str(error.value) == message.format(results=results)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no netlist", "no routed netlist {results}/ripple4.v"),
+    ("no extraction", "no extraction {results}/ripple4.spice"),
+    ("no SDC", "no SDC {results}/absent.sdc"),
+    ("another subckt", "{results}/ripple4.spice has no .subckt ripple4"),
+    ("no corner", "no corner nocorner in "),
+])
+def test_compare_stops_on_a_missing_or_garbled_input(results, case, message):
+    inputs, outputs = spice_path.directions(results / "ripple4.v", "ripple4")
+    name = "ripple8" if case == "another subckt" else "ripple4"
+    if case != "no extraction":
+        (results / "ripple4.spice").write_text(f".subckt {name} {' '.join(outputs + ['VDD', 'VSS'] + inputs)}\n.ends\n")
+    if case == "no netlist":
+        (results / "ripple4.v").unlink()
+    sdc = results / "absent.sdc" if case == "no SDC" else None
+    corner = "nocorner" if case == "no corner" else "tt_3p30V_27C"
+    with pytest.raises(spice_path.PathError) as error:
+        spice_path.compare(ROOT, "ripple4", results, ["A=0", "B=0", "CI=0"], corner, sdc)
+    assert str(error.value).startswith(message.format(results=results))
 
 
 def test_compare_wants_every_input_but_the_start_held(results):
