@@ -84,3 +84,27 @@ def test_command_names_the_gds_for_the_design(tmp_path, capsys):
     assert stream.main(["--def", str(routed)]) == 0
     assert (tmp_path / "ripple4.gds").is_file()
     assert f"stream: {tmp_path / 'ripple4.gds'} as ripple4 with " in capsys.readouterr().out
+
+
+# A DEF cut short
+@pytest.mark.parametrize("cut", ["half", "last word", "empty"])
+def test_def_cut_short_fails(tmp_path, capsys, cut):
+    text = (ROOT / "build" / "block" / "ripple4.def").read_text()
+    short = {"half": text[:len(text) // 2], "last word": text.rstrip()[:-len("DESIGN")], "empty": ""}[cut]
+    routed = tmp_path / "ripple4.def"
+    routed.write_text(short)
+    message = f"{routed} does not end with END DESIGN, so it was cut short; delete it and run the flow again"
+    for reader in (stream.design, stream.instances):
+        with pytest.raises(stream.StreamError) as error:
+            reader(routed)
+        assert str(error.value) == message
+    assert stream.main(["--def", str(routed)]) == 1
+    assert capsys.readouterr().err == f"stream: {message}\n"
+    assert not (tmp_path / "ripple4.gds").exists()
+
+
+def test_def_with_blank_lines_after_its_end_is_whole(tmp_path):
+    routed = tmp_path / "ripple4.def"
+    routed.write_text((ROOT / "build" / "block" / "ripple4.def").read_text() + "\n\n")
+    assert stream.design(routed) == "ripple4"
+    assert len(stream.instances(routed)) == len(stream.instances(ROOT / "build" / "block" / "ripple4.def"))
