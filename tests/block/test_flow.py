@@ -160,8 +160,6 @@ def test_ripple8_extracts_eight_adders(ripple8):
     assert len(re.findall(r"pre_layout=0$", netlist, re.MULTILINE)) == 8 * devices
 
 
-# The ngspice band of block/spice_path.py holds the routed wires on both sides, so it is narrower than
-# the 0.75 to 1.33 of ripple4's carry paths, whose OpenSTA side has no wires
 def test_ripple8_longest_path_agrees_with_ngspice(ripple8):
     figures = spice_path.compare(ROOT, "ripple8", ripple8.out, ["A=255", "B=0", "CI=0"])
     assert re.fullmatch(r"[AB]\[0\] fall to (S\[7\] rise|CO fall)", figures["path"]), figures["path"]
@@ -268,8 +266,8 @@ def test_constant_without_a_tie_cell_stops_the_flow(tmp_path, design, net, kind)
 
 # A crash while the results are written
 
-# The wrapper skips the router's pin access and stops halfway through writing the DEF, as a crash would
-CRASH = """rename detailed_route {{}}
+CRASH = """# Deliberate test bug: detailed routing skipped, and the run stopped halfway through writing the DEF
+rename detailed_route {{}}
 proc detailed_route {{args}} {{}}
 rename write_def real_write_def
 proc write_def {{path}} {{
@@ -304,6 +302,74 @@ def test_crash_while_writing_leaves_no_def_for_make(tmp_path):
     assert streamed.stderr.strip() == (f"stream: {partial} does not end with END DESIGN, so it was cut short; "
                                        "delete it and run the flow again")
     assert not (out / "ripple8.gds").exists()
+
+
+# The kit's wire RC and RCX rules
+
+def kit(folder, config=None, rules=True):
+    """The kit with its LibreLane configuration replaced by config, or left out when config is None."""
+    real = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    copy = folder / "kit" / "ihp-sg13g2"
+    librelane = copy / "libs.tech" / "librelane"
+    (librelane / "openrcx").mkdir(parents=True)
+    for path in real.iterdir():
+        if path.name != "libs.tech":
+            (copy / path.name).symlink_to(path)
+    for path in (real / "libs.tech").iterdir():
+        if path.name != "librelane":
+            (copy / "libs.tech" / path.name).symlink_to(path)
+    if rules:
+        shutil.copy(real / "libs.tech" / "librelane" / "openrcx" / "IHP_rcx_patterns.rules", librelane / "openrcx")
+    if config is not None:
+        (librelane / "config.tcl").write_text(config)
+    return SimpleNamespace(root=folder / "kit", config=librelane / "config.tcl",
+                           rules=librelane / "openrcx" / "IHP_rcx_patterns.rules")
+
+
+def kit_config(old, new):
+    text = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "librelane" / "config.tcl").read_text()
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"*" Metal3 cap 1.82832E-04', '"*" Metal3 cap 0', "gives Metal3 cap '0', not a positive number"),
+    ('"*" Via2 res 2.0E-3', '"*" Via2 res -2.0E-3', "gives Via2 res '-2.0E-3', not a positive number"),
+    ('"*" Metal4 res 6.31424E-04', '"*" Metal4 res fast', "gives Metal4 res 'fast', not a positive number"),
+    ('dict set ::env(VIAS_R) "*" Via3 res 2.0E-3\n', "", "gives no res for Via3"),
+    ('dict set ::env(LAYERS_RC) "*" Metal5 cap 8.57431E-05', '#dict set ::env(LAYERS_RC) "*" Metal5 cap 8.57431E-05',
+     "gives no cap for Metal5"),
+])
+def test_garbled_kit_wire_rc_stops_the_flow(tmp_path, old, new, message):
+    copy = kit(tmp_path, kit_config(old, new))
+    out = tmp_path / "out"
+    result = flow(tmp_path, PDK_ROOT=str(copy.root), RESULTS_DIR=str(out))
+    assert result.returncode != 0
+    assert f"block: {copy.config} {message}" in result.stdout + result.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("config, rules, message", [
+    (None, True, "the kit has no LibreLane configuration {config}"),
+    ("", False, "the kit has no RCX rules {rules}"),
+])
+def test_missing_kit_file_stops_the_flow(tmp_path, config, rules, message):
+    copy = kit(tmp_path, config, rules)
+    out = tmp_path / "out"
+    result = flow(tmp_path, PDK_ROOT=str(copy.root), RESULTS_DIR=str(out))
+    assert result.returncode != 0
+    assert f"block: {message.format(config=copy.config, rules=copy.rules)}" in result.stdout + result.stderr
+    assert not out.exists()
+
+
+def test_wire_rc_just_above_zero_passes_the_check(tmp_path):
+    copy = kit(tmp_path, kit_config('"*" Metal3 cap 1.82832E-04', '"*" Metal3 cap 1e-12'))
+    out = tmp_path / "out"
+    result = flow(tmp_path, PDK_ROOT=str(copy.root), DESIGN_NAME="constant_zero",
+                  VERILOG_FILES=str(CASES / "constant_carry.v"), CORE_ROWS="1", CORE_SITES="60", RESULTS_DIR=str(out))
+    assert result.returncode != 0
+    assert "block: net zero_ is of type GROUND, not SIGNAL" in result.stdout + result.stderr
+    assert "not a positive number" not in result.stdout + result.stderr
 
 
 # The routed ripple4 of make block
