@@ -18,7 +18,7 @@ Any design made of our cells is placed, routed, streamed and extracted by the sa
 
 With `INSERT_TIE_CELLS=1` the flow runs OpenROAD's `insert_tiecells` with `evt_tielo/LO` and `evt_tiehi/HI` right after linking, ahead of the check of the net types. Each constant net then gets one tie cell, which drives all of its loads through a net of type SIGNAL. This serves a netlist written by hand or by a tool that has no `hilomap` step, which does the same job in the Yosys recipe below. With `BUFFER_PORTS=1` the flow runs `buffer_ports` with `evt_buf_1` after global placement, so that every input port drives one buffer and every output port is driven by one, and then `repair_design`, which mends slew, capacitance and fanout against the Liberty's limits with the same buffer. The new buffers join VDD and VSS through a second `global_connect`. Without it their supply pins stay unconnected in the odb, and signoff's LVS of the routed block fails on them.
 
-The resizer estimates its wires from the resistance and capacitance a micron of the router's layers. The flow reads them on every run from the `LAYERS_RC` and `VIAS_R` entries of the kit's LibreLane configuration, `libs.tech/librelane/config.tcl` (the values that OpenROAD-flow-scripts keeps in its platform's `setRC.tcl`), sets them with `set_layer_rc` for Metal2 to Metal5 and Via1 to Via4, and gives the resizer their mean with `set_wire_rc -signal -layers`. Without them the resizer warns EST-0018 and EST-0027 and falls back on wire-load models. The two settings and the wire RC leave `ripple4` as it was. With every setting unset, the flow of commit 4f0f7e0 wrote the same `ripple4.def` and `ripple4.v`, byte for byte, as the flow of commit 97433e8 before them. Only the odb differs, because `set_layer_rc` also stores the values in its layers, and RCX on it gave the same SPEF as on the odb of commit 97433e8.
+The resizer estimates its wires from the resistance and capacitance a micron of the router's layers. The flow reads them on every run from the `LAYERS_RC` and `VIAS_R` entries of the kit's LibreLane configuration, `libs.tech/librelane/config.tcl` (the values that OpenROAD-flow-scripts keeps in its platform's `setRC.tcl`), sets every layer and via listed there with `set_layer_rc`, and gives the resizer the mean of Metal2 to Metal5 with `set_wire_rc -signal -layers`. Without these values the resizer warns EST-0018 and EST-0027 and falls back on wire-load models. The flow stops when a value is not a number above 0, or when Metal2 to Metal5 or Via1 to Via4 has none. The two settings and the wire RC leave `ripple4` as it was. With every setting unset, the flow of commit 4f0f7e0 wrote the same `ripple4.def` and `ripple4.v`, byte for byte, as the flow of commit 97433e8 before them. Only the odb differs, because `set_layer_rc` also stores the values in its layers, and RCX on it gave the same SPEF as on the odb of commit 97433e8.
 
 The flow writes its results under temporary names (`ripple4.def.partial` and the like) and moves them into place once all are written, the DEF last, because the DEF is the target of `make block`. A run also deletes the design's earlier results when it starts. A run that stops or crashes therefore leaves no DEF behind that make could take as up to date, and the next `make block` runs the flow again.
 
