@@ -306,8 +306,8 @@ def test_crash_while_writing_leaves_no_def_for_make(tmp_path):
 
 # The kit's wire RC and RCX rules
 
-def kit(folder, config=None, rules=True):
-    """The kit with its LibreLane configuration replaced by config, or left out when config is None."""
+def kit(folder, edit=None, config=True, rules=True):
+    """The kit with its LibreLane configuration edited (old, new) or left out, and its RCX rules left out."""
     real = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     copy = folder / "kit" / "ihp-sg13g2"
     librelane = copy / "libs.tech" / "librelane"
@@ -320,41 +320,31 @@ def kit(folder, config=None, rules=True):
             (copy / "libs.tech" / path.name).symlink_to(path)
     if rules:
         shutil.copy(real / "libs.tech" / "librelane" / "openrcx" / "IHP_rcx_patterns.rules", librelane / "openrcx")
-    if config is not None:
-        (librelane / "config.tcl").write_text(config)
+    if config:
+        text = (real / "libs.tech" / "librelane" / "config.tcl").read_text()
+        if edit:
+            assert text.count(edit[0]) == 1, edit[0]
+            text = text.replace(*edit)
+        (librelane / "config.tcl").write_text(text)
     return SimpleNamespace(root=folder / "kit", config=librelane / "config.tcl",
                            rules=librelane / "openrcx" / "IHP_rcx_patterns.rules")
 
 
-def kit_config(old, new):
-    text = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "librelane" / "config.tcl").read_text()
-    assert text.count(old) == 1, old
-    return text.replace(old, new)
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ('"*" Metal3 cap 1.82832E-04', '"*" Metal3 cap 0', "gives Metal3 cap '0', not a positive number"),
-    ('"*" Via2 res 2.0E-3', '"*" Via2 res -2.0E-3', "gives Via2 res '-2.0E-3', not a positive number"),
-    ('"*" Metal4 res 6.31424E-04', '"*" Metal4 res fast', "gives Metal4 res 'fast', not a positive number"),
-    ('dict set ::env(VIAS_R) "*" Via3 res 2.0E-3\n', "", "gives no res for Via3"),
-    ('dict set ::env(LAYERS_RC) "*" Metal5 cap 8.57431E-05', '#dict set ::env(LAYERS_RC) "*" Metal5 cap 8.57431E-05',
-     "gives no cap for Metal5"),
+@pytest.mark.parametrize("edit, config, rules, message", [
+    (('"*" Metal3 cap 1.82832E-04', '"*" Metal3 cap 0'), True, True,
+     "{config} gives Metal3 cap '0', not a positive number"),
+    (('"*" Via2 res 2.0E-3', '"*" Via2 res -2.0E-3'), True, True,
+     "{config} gives Via2 res '-2.0E-3', not a positive number"),
+    (('"*" Metal4 res 6.31424E-04', '"*" Metal4 res fast'), True, True,
+     "{config} gives Metal4 res 'fast', not a positive number"),
+    (('dict set ::env(VIAS_R) "*" Via3 res 2.0E-3\n', ""), True, True, "{config} gives no res for Via3"),
+    (('dict set ::env(LAYERS_RC) "*" Metal5 cap 8.57431E-05', '#dict set ::env(LAYERS_RC) "*" Metal5 cap 8.57431E-05'),
+     True, True, "{config} gives no cap for Metal5"),
+    (None, False, True, "the kit has no LibreLane configuration {config}"),
+    (None, True, False, "the kit has no RCX rules {rules}"),
 ])
-def test_garbled_kit_wire_rc_stops_the_flow(tmp_path, old, new, message):
-    copy = kit(tmp_path, kit_config(old, new))
-    out = tmp_path / "out"
-    result = flow(tmp_path, PDK_ROOT=str(copy.root), RESULTS_DIR=str(out))
-    assert result.returncode != 0
-    assert f"block: {copy.config} {message}" in result.stdout + result.stderr
-    assert not out.exists()
-
-
-@pytest.mark.parametrize("config, rules, message", [
-    (None, True, "the kit has no LibreLane configuration {config}"),
-    ("", False, "the kit has no RCX rules {rules}"),
-])
-def test_missing_kit_file_stops_the_flow(tmp_path, config, rules, message):
-    copy = kit(tmp_path, config, rules)
+def test_garbled_or_missing_kit_file_stops_the_flow(tmp_path, edit, config, rules, message):
+    copy = kit(tmp_path, edit, config, rules)
     out = tmp_path / "out"
     result = flow(tmp_path, PDK_ROOT=str(copy.root), RESULTS_DIR=str(out))
     assert result.returncode != 0
@@ -363,7 +353,7 @@ def test_missing_kit_file_stops_the_flow(tmp_path, config, rules, message):
 
 
 def test_wire_rc_just_above_zero_passes_the_check(tmp_path):
-    copy = kit(tmp_path, kit_config('"*" Metal3 cap 1.82832E-04', '"*" Metal3 cap 1e-12'))
+    copy = kit(tmp_path, ('"*" Metal3 cap 1.82832E-04', '"*" Metal3 cap 1e-12'))
     out = tmp_path / "out"
     result = flow(tmp_path, PDK_ROOT=str(copy.root), DESIGN_NAME="constant_zero",
                   VERILOG_FILES=str(CASES / "constant_carry.v"), CORE_ROWS="1", CORE_SITES="60", RESULTS_DIR=str(out))
