@@ -146,7 +146,7 @@ def test_sdc_without_a_clock_stops_the_script(results, tmp_path):
                                      "at tt_3p30V_27C")
 
 
-# The ngspice side of block/spice_path.py
+# block/spice_path.py short of its ngspice run
 
 def test_drive_of_the_block_sdc():
     assert spice_path.drive(ROOT / "block" / "block.sdc") == (0.2, 0.01)
