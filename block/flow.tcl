@@ -47,13 +47,7 @@ proc kit_layer_rc {path layers vias} {
     return $values
 }
 
-# An unset or empty variable takes the default, as in OpenROAD-flow-scripts
-proc setting {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $default
-}
+source [file join $root block setting.tcl]
 
 # Design parameters from the environment, ripple4 when none is set
 set design [setting DESIGN_NAME ""]

@@ -9,13 +9,7 @@ proc fail {message} {
     exit 1
 }
 
-# An unset or empty variable takes the default, as in the block flow
-proc setting {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $default
-}
+source [file join $root block setting.tcl]
 
 # Cells of a module whose type is not one of ours, as type and count
 proc foreign_cells {design library} {

@@ -63,13 +63,7 @@ proc edge {transition} {
     return [dict get {^ rise v fall} $transition]
 }
 
-# An unset or empty variable takes the default, as in block/flow.tcl
-proc setting {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $default
-}
+source [file join $root block setting.tcl]
 
 # Design, results and constraints, ripple4 in build/block when unset
 set design [setting DESIGN_NAME ripple4]

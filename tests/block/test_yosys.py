@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "block"
 SCRIPT = ROOT / "block" / "map.tcl"
 MODELS = sorted((ROOT / "verilog").glob("*.v"))
-TREE = ["block/map.tcl", "block/alu_map.v", "block/fa_map.v", "lib/evt_hv_tt_3p30V_27C.lib"]
+TREE = ["block/map.tcl", "block/setting.tcl", "block/alu_map.v", "block/fa_map.v", "lib/evt_hv_tt_3p30V_27C.lib"]
 
 # ABC's own notes, on a network without latches and on our Liberty, which has no two-input gate
 # and has multi-output adders
