@@ -18,6 +18,8 @@ Runs: `signoff run signoff/evertemp.toml` on commit 7aa039a, 2026-12-19, 8 cores
 
 The synthesiser reads each netlist strictly and stops with the cell, line and cause named. Besides the device model, sizes and body ties, it checks that every drain and source net goes somewhere. A net that is neither a port nor a rail must meet more than one drain or source, must be seen by a gate of another device if it joins NMOS and PMOS diffusion, and must reach a port or such a gate through device channels without passing a rail. So an inverter whose Y is left off the `.subckt` line stops on Y, while the inner nodes of a series stack (`n1`, `p2` in the EMA) load.
 
+SPICE reads names without regard to case, while the layout's labels and the LEF pins keep the case they are given. The synthesiser therefore never folds case and stops on two spellings of one name instead, naming both and their lines. A port listed twice on the `.subckt` line, two devices with one name (`XN1` and `XN1`, or `XN1` and `xn1`) and two nets that differ only in case (`xn` and `XN`, or a source on `vss` beside the port `VSS`) all stop the run. A device whose drain and source are the same net stops too, with the device and the net named.
+
 ## evt_inv_1
 
 A single inverter, NMOS 0.40 µm and PMOS 1.20 µm. The thick-oxide PMOS needs about three times the NMOS width for equal rise and fall into four inverters.
