@@ -72,6 +72,47 @@ The same measure on commit d4e67df (2026-12-20, `taskset -c 7`, while other jobs
 
 The EMA is well under the 60 s we allow it on one core. Most of its time is the router, which finished in 6 rounds. SMA takes longer than the EMA's 4.81 s of the older run with fewer devices. We have not measured the EMA again beside the same load, so the two figures are not a fair comparison.
 
+## Placement search
+
+The placement search counts one step for every partial column order it extends, and it stops after 20,000 steps with the best order found by then. Its cost is 1000 for each diffusion break plus the spans of the nets in columns. The steps of each built cell at that limit are the ones its synthesis line gives. For the two stopped searches the table adds a longer search, made by sourcing the synthesiser's stages into tclsh and calling `place::search` with `place::step_limit` raised to 2,000,000. These runs were on commit 427a730 (2026-12-20), one process a core on the shared 8-core machine beside other jobs, not pinned.
+
+| Cell | Devices | Columns | Steps at the limit | Cost | Longer search |
+| --- | --- | --- | --- | --- | --- |
+| `evt_inv_1` | 2 | 1 | 2, complete | 0 | |
+| `evt_tiehi`, `evt_tielo` | 3 | 2 | 8, complete | 2 | |
+| `evt_buf_1` | 4 | 3 | 51, complete | 3 | |
+| `evt_ama1_1` | 12 | 6 | 7,993, complete | 1008 | |
+| `evt_ama2_1` | 12 | 6 | 18,689, complete | 2007 | |
+| `evt_sma_1` | 18 | 9 | 20,000, stopped | 2029 | complete in 242,038 steps, cost 2027 |
+| `evt_ema_1` | 28 | 14 | 20,000, stopped | 1058 | stopped at 2,000,000 steps after 879 s, cost 1056 |
+
+Both stopped cells keep their breaks in the longer search and shorten their net spans by only 2 columns, so their layouts lose little by the limit. AMA2 uses 93 % of it. Chains of inverters, one column each, show the growth more cleanly (same commit, day and machine, the limit raised to 4,000,000).
+
+| Inverters | Devices | Steps of a complete search | Breaks, complete | Breaks at the 20,000 limit |
+| --- | --- | --- | --- | --- |
+| 2 | 4 | 11 | 0 | 0 |
+| 3 | 6 | 112 | 1 | 1 |
+| 4 | 8 | 593 | 1 | 1 |
+| 5 | 10 | 6,664 | 2 | 2 |
+| 6 | 12 | 38,455 | 2 | 2 |
+| 7 | 14 | 569,399 | 3 | 3 |
+| 8 | 16 | 3,494,888 | 3 | 5 |
+
+A complete search grows by a factor of 5 to 15 for each column added, so it fits in the limit only for the smallest cells, chains of up to 5 inverters and the 6 columns of AMA1 and AMA2. Beyond 7 columns the stopped search leaves more breaks than needed. The chain of 8 keeps 5 where the complete search finds 3, and the chains of 9 and 10 keep 6 and 7 where 4 are possible (an inverter shares a diffusion with at most one neighbour, so n inverters need at least ⌈n/2⌉ − 1 breaks). In chains of 20 to 100 inverters the last improvement came within the first 450 steps, so the search kept the first orders it completed. The next release's compressors have about twice the EMA's 28 devices, roughly 28 columns, and the EMA's 14 columns did not finish in 2,000,000 steps, so at compressor size the 20,000 steps cover only a small corner of the orders. The steps cost time as well. In Magic on the same commit the EMA's placement took 8.8 s and its routing 1.2 s of a 16 s run, and SMA's 6.8 s and 0.5 s (stages timed inside one Magic process a cell, same machine and day).
+
+## Runs that can't succeed
+
+A chain of inverters shows where a run that can't succeed spends its time. Before the width bound (commit 97433e8, tclsh with the synthesiser's stages, same machine, 2026-12-20) the placement search took 3.6 to 4.5 s at every chain length, and the router took the rest. Its rounds grow with the cell's width, because each net's search covers more of a wider grid.
+
+| Inverters | Devices | Sites | Node expansions a round | Time a round | Outcome |
+| --- | --- | --- | --- | --- | --- |
+| 10 | 20 | 36 | 4,800 to 9,000 | 0.17 to 0.62 s | nets still share nodes after 40 rounds, 11 s of routing |
+| 20 | 40 | 76 | 30,000 to 43,000 | 1.2 to 3.2 s | nets still share nodes after 40 rounds, 82 s of routing |
+| 40 | 80 | 156 | 145,000 to 184,000 | 10.5 to 11.8 s | stopped by hand after 3 rounds |
+| 100 | 200 | 396 | 1.0 to 1.3 million | 63 s and 89 s | stopped by hand after 2 rounds, about an hour for 40 rounds at that rate |
+
+The EMA's routing, for comparison, took 3,100 to 4,300 node expansions a round and 1.1 s for its 6 rounds in the same run. The run now stops on a cell wider than the 71 sites between two taps before routing. On commit 427a730 (Magic, same machine, 2026-12-20) the chain of 20 stopped on its 76 sites in 3.8 s and the chain of 100 on its 396 sites in 3.8 s. A cell within the width can still fail in the router, and the round limit bounds it. The chain of 18 inverters (36 devices, 68 sites) failed after 40 rounds in 65 s, the longest such run we have measured.
+
 ## Faults
 
 Each fault rebuilds only its own cell. The relaxed-spacing fault rebuilds `evt_inv_1` with the copied tech file, and signoff then runs drc on the copy. The AMA2 fault patches `cells/evt_ama2_1.spice`, rebuilds and extracts `evt_ama2_1` (8.4 s on 8 cores, including a 1 s wait that keeps the file times apart), and signoff then runs logic on the copy. Both together took 30 s of the faults check in the two-core CI run of commit 1ade78b.

@@ -28,6 +28,10 @@ A cell is a run of slots on the site pitch. Slot 0 and the last slot line up wit
 
 The inverter, for example, is four sites wide: VDD and VSS contacts in slot 1, the gate in slot 2, the output contacts in slot 3.
 
+The column order comes from a depth-first search that tries its candidates in a fixed order and stops after 20,000 steps, keeping the best order found by then. A stopped search is a result like any other, and the synthesis line in the log says which it was, for example `synth evt_ema_1: 32 sites, 1 breaks, placement search stopped at its 20000-step limit, routed in 6 rounds` or `synth evt_buf_1: 8 sites, 0 breaks, placement search complete in 51 steps, routed in 4 rounds`. A router stop after a stopped search names the search's limit as well. The document "Budget" gives the steps of every built cell under Placement search.
+
+A cell must fit between two taps. At the 36 µm pitch, left edge to left edge, that leaves 36 / 0.48 − 4 = 71 sites beside the four-site tap, and a wider placement stops before routing, with its width and breaks named. This also ends early a run that can't succeed, such as a chain of 100 inverters, whose routing would otherwise take over a minute a round for 40 rounds (the document "Budget", under Runs that can't succeed).
+
 The routing grid has a node at every slot and track. Metal1 runs both ways, Metal2 up and down (and across only where Metal1 can't finish), and Via1 joins them. Every Metal1 shape at a node reaches at most 0.145 µm across and 0.13 µm up from it, and wires between nodes are 0.16 µm wide, so two nets on different nodes keep M1.b (the only taller pads, diffusion contacts, never sit one track apart on two nets); Metal2 nodes of two nets are never vertically adjacent, which keeps M2.b between their Via1 end caps.
 
 ## The tap
