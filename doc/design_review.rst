@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design reviews of the library plan and, for each, the fix and the test or run in this project that would fail if the fault came back. Rows DR1 to DR13 come from the plan's design review, rows R2-1 to R2-3 from a second reading of the plan, whose cases each held for the plan as written, rows L1 to L11 from the first review of the synthesiser and cells that had landed, rows DR14 to DR18 from the review of the plan's proof and characterisation, and rows R3-1 to R3-8 from the third review, of the characteriser, the block and the comparison as they had landed.
+This table holds the findings of the design reviews of the library plan and, for each, the fix and the test or run in this project that would fail if the fault came back. Rows DR1 to DR13 come from the plan's design review, rows R2-1 to R2-3 from a second reading of the plan, whose cases each held for the plan as written, rows L1 to L11 from the first review of the synthesiser and cells that had landed, rows DR14 to DR18 from the review of the plan's proof and characterisation, rows R3-1 to R3-8 from the third review, of the characteriser, the block and the comparison as they had landed, rows DR19 to DR29 from the plan's reviews of the next release, of EXA and AXA3 without a boost supply and of the synthesiser at compressor size, and rows R4-1 to R4-12 from the fourth review, of the buffer, the tie cells, SMA and AMA1 and of the block recipe as a user meets it.
 
 A finding is high when a cell or the library is wrong or can't be built or signed off, medium when a check or figure can be wrong or can miss a fault, and low when only cost, budget or convenience is at stake.
 
@@ -216,3 +216,118 @@ Tests are tcltest cases in ``tests/synth/`` and ``tests/faults/`` and pytest cas
      - medium
      - The tests below were added while the two rows stood on ``signoff/pending``, each change was applied to a copy and failed its test, and the rows were removed.
      - ``test_pin_without_a_value_is_named`` in both orders (``tests/characterise/test_logic.py``) and ``test_report_first_line_is_the_committed_one`` (``tests/study/test_tables.py``).
+   * - DR19
+     - The landed synthesiser can't draw the fast-carry pair at its speed widths, because placement pairs fingers by gate net across devices and the router gives up after 160 rounds.
+     - high
+     - Fingers paired by device, a folded device's fingers side by side, and the carry devices and pins together, in the synthesiser's step before the pair.
+     - Not built yet. ``library:cell:evt_emaf_1`` and ``library:cell:evt_emafi_1`` stand on ``signoff/pending``.
+   * - DR20
+     - The carry goal of 0.15 ns a bit assumed almost no wiring on the carry nets, where the EMA's layout puts 8.3 fF.
+     - medium
+     - The goal is measured on an extracted eight-bit chain of the pair, with the wiring it leaves stated.
+     - Not built yet, as DR19.
+   * - DR21
+     - Characterising a pin of 16 side states at three points a state overruns the stage (about 1,890 transients a corner for the exact compressor).
+     - low
+     - Pins with more than four side states are probed at the middle of the table only, and each step enters its cost in the budget document before its cells land.
+     - Not built yet. ``library:cell:evt_cmp42_1`` stands on ``signoff/pending``.
+   * - DR22
+     - ``csel16`` and ``mult4`` in ngspice would take 15 to 53 minutes of a stage of 8.
+     - low
+     - Both run in ngspice only in their own make targets, and CI runs their Icarus vectors.
+     - Not built yet. ``library:block:csel16`` and ``library:block:mult4`` stand on ``signoff/pending``.
+   * - DR23
+     - signoff's routed check names one block that must use every row cell, and no planned block held every new cell.
+     - high
+     - Every new cell gets an instance in ``ripple4`` where it does real work, and ``evt_and2_1`` joins the release for the multiplier's partial products.
+     - signoff's routed check in CI, which fails a row cell that ``ripple4`` does not use. The new cells' rows stand on ``signoff/pending``.
+   * - DR24
+     - With the compressors and their buffers the block's exhaustive run would grow to about twice its 689 s, while both corners already fill both cores.
+     - medium
+     - The exhaustive run splits the block into sections that share only inputs and supplies, each over its own inputs' vectors, with a whole-block run once a release.
+     - Not built yet. It comes with the first compressor, ``library:cell:evt_cmp42_1``.
+   * - DR25
+     - Probing at the middle alone saves little while the energy mean needs every state swept.
+     - low
+     - As DR26, and every stage keeps both cores busy.
+     - Not built yet, as DR21.
+   * - DR26
+     - The mean energy over 16 states is undefined where only the middle is probed, and copying the middle mean is up to 20 % off.
+     - medium
+     - The middle mean is scaled by the energy-worst state's own sweep.
+     - Not built yet, as DR21.
+   * - DR27
+     - The approximate multiplier fails its own check as written, and an AMA1 compressor with X4 and CI tied low gives constant outputs.
+     - medium
+     - Each version is compared with its own gate-level source, its error against the exact product is reported, and approximate compressors go only where no input is tied.
+     - Not built yet, as DR22.
+   * - DR28
+     - A restorer with a keeper pulls its input to the rail too, so over the mismatch samples both the swing and the restorer-input level print one value and signoff refuses the sampled row.
+     - high
+     - The swing bench's ``--probe`` counts a node as railed when it comes within 1 % of the supply of both rails, and then prints the walk's slowest delay (``slowest_delay_ns``) in place of the node's levels. A node short of a rail still prints its levels.
+     - ``tests/swing/test_delays.py``, ``test_a_signal_is_railed_only_within_1_pct_of_both_rails`` and ``test_the_rail_margin_follows_the_supply`` (``tests/swing/test_levels.py``), and ``test_railed_probe_prints_the_slowest_delay_in_place_of_its_levels``, ``test_slowest_delay_moves_with_the_mismatch_seed_and_repeats_with_it``, ``test_probe_short_of_the_rail_prints_its_level_which_moves_with_the_seed`` and ``test_walk_delays_match_a_hand_written_deck`` on stand-in cells (``tests/swing/test_simulate.py``). EXA's sampled rows stand on ``signoff/pending`` until EXA is built.
+   * - DR29
+     - The synthesiser can't draw a cell beyond the EMA's size. The placement search opens every net before closing any, and a 20-device chain fails in the router after 40 rounds.
+     - high
+     - Open nets charged as they open, joined columns kept together, and a cell wider than the tap pitch refused, in the synthesiser's step before the compressor. The refusal of a wide cell landed with R4-9.
+     - ``place-width-one-site-over-stops`` and ``place-chain-of-100-ends`` for the refusal. The placement rewrite is not built yet, and the compressor's row ``library:cell:evt_cmp42_1`` stands on ``signoff/pending``.
+   * - R4-1
+     - ``signoff/pending`` held no row for the next release's cells (the four compressors, the fast-carry pair, the four two-input gates) or its blocks ``mult4`` and ``csel16``, so the printed list said less than what is not built.
+     - medium
+     - A ``library:cell:`` row for each cell and a ``library:block:`` row for each block, each with its reason.
+     - ``make pending``, which CI runs, prints them. These rows are our own keys, so no test fails if one is dropped.
+   * - R4-2
+     - The lock gained the compressors' swing rows, and the copies in ``signoff/`` lacked them.
+     - high
+     - The lock was copied, and each of ``swing_cmp42``, ``swing_cmp42s``, ``swing_cmp42a1`` and ``swing_cmp42a2`` stands on ``signoff/pending`` as ``evertemp*:spec:ROW`` with its reason.
+     - signoff's lock and spec checks in CI. A changed lock fails the lock check, and a spec row that is not met and not on the list ends the run in SIGNOFF FAIL.
+   * - R4-3
+     - Constants and port buffers needed a copy of ``block/flow.tcl``, and without ``set_wire_rc`` the resizer warned EST-0018 and EST-0027 and fell back on wire-load models.
+     - medium
+     - ``INSERT_TIE_CELLS=1`` runs ``insert_tiecells`` with the tie cells, ``BUFFER_PORTS=1`` runs ``buffer_ports`` and ``repair_design`` with ``evt_buf_1`` and a second ``global_connect`` for the new buffers' supplies, and every run takes the wire RC of the kit's LibreLane configuration.
+     - ``test_tie_cells_drive_the_constant_carries``, ``test_every_port_of_constant_carries_has_its_own_buffer``, ``test_resizer_of_constant_carries_takes_the_kit_wire_rc``, ``test_bad_setting_stops_the_flow``, ``test_garbled_or_missing_kit_file_stops_the_flow`` and ``test_wire_rc_just_above_zero_passes_the_check`` (``tests/block/test_flow.py``). ``ripple4``'s DEF was compared byte for byte with the flow's before the change.
+   * - R4-4
+     - The flow wrote no SPEF, a user had to write an RCX run, an SDC and an OpenSTA script to time a block, and no path through SMA, AMA1, the inverters or the buffer of ``ripple4`` was timed against the Liberty.
+     - medium
+     - The flow writes ``DESIGN.spef`` from RCX with the kit's rules, ``block/timing.tcl`` with ``block/block.sdc`` times any routed block at both CI corners, ``block/spice_path.py`` checks its longest path against ngspice on the extraction within 0.9 to 1.1, and the path comparison of ``make exhaustive`` adds B[1] to D[2] of chain 2, both edges.
+     - ``test_ripple8_parasitics_cover_every_signal_net`` and ``test_ripple8_longest_path_agrees_with_ngspice`` (``tests/block/test_flow.py``), ``tests/block/test_timing.py``, and the B[1] to D[2] rows of ``tests/block/test_path.py`` and ``tests/block/test_path_extracted.py`` with a hand sum of the Liberty arcs. In the run of commit 4f0f7e0 add8c's longest path took 3.790 ns in OpenSTA and 3.902 ns in ngspice, and in that of 1caa22a B[1] to D[2] gave ratios of 1.060 and 0.995.
+   * - R4-5
+     - The block document did not say how to run signoff's drawn checks on a user's block, whose ``uses/CELL`` items fail by design for every cell it does not use.
+     - low
+     - ``block/signoff.toml`` is a configuration for one's own block, and the section "Signoff of one's own block" of the document "Building a block" gives the worked example and says which items fail by design.
+     - The run of that example on commit 4f0f7e0, which the document quotes. No test runs it, because we do not test signoff's own checks.
+   * - R4-6
+     - Yosys turned ``A - B`` into ``~(~A + B)``, so ``sub8``'s carry chain held inverters and buffers between its adders.
+     - medium
+     - ``block/alu_map.v``, given to ``synth -extra-map``, lays every ``$alu`` out as one ripple of ``evt_ema_1``, a difference as ``A + ~B + 1`` with the inverters on B and the carry in from ``evt_tiehi``.
+     - ``test_difference_is_one_chain_with_b_inverted_and_a_tied_carry``, ``test_cell_between_adders_is_found``, ``test_complement_beside_the_sum_maps_onto_inverters_on_b`` and ``test_eight_bit_sum_is_one_chain`` (``tests/block/test_yosys.py``).
+   * - R4-7
+     - Yosys warned once for every ``specify`` delay of our models (145 lines), because the delays were real numbers.
+     - low
+     - ``characterise/specify.py`` writes whole picoseconds under `` `timescale 1ps/1ps``, and the committed Verilog was regenerated. Icarus gave the same 483 output events at the same times before and after.
+     - ``test_recipe_reads_every_model_without_warning``, ``test_model_with_a_real_delay_warns`` (``tests/block/test_yosys.py``) and the rounding and timescale cases of ``tests/characterise/test_specify.py``, with signoff's rebuilt check of the Verilog in CI.
+   * - R4-8
+     - Three changes of the review's fault draw survived every test: the second ``or`` to ``and`` and ``[-300:]`` to ``[-299:]`` in the tool check of ``block/exhaustive/power.py``, and the ``raise`` after a failed start-up file removed from the swing runner.
+     - medium
+     - The tests below were added while the rows stood on ``signoff/pending``, each change was applied to a copy and failed its test (commits f9865fd and a2855b4), and the rows were removed. The same two changes in the OpenSTA runner of ``block/exhaustive/period.py`` fail its new tests too.
+     - ``test_tool_that_warns_and_exits_0_fails``, ``test_tool_without_its_closing_line_fails`` and ``test_failed_tool_gives_the_last_300_characters`` (``tests/block/test_power.py``), their counterparts for ``sta`` in ``tests/block/test_period.py``, and ``test_a_kit_missing_from_pdk_root_is_named_and_ngspice_never_starts`` (``tests/swing/test_bench.py``).
+   * - R4-9
+     - Bad inputs of a new user that ran without a word or without an end: a port listed twice, two devices with one name, nets that differ only in case and a drain on its own source were drawn; a 200-device chain ran for over 600 s; a ``PDK_ROOT`` without the kit gave ``rules: no aliases section``; a failed ngspice run named neither its netlist nor ngspice's error; a DEF cut short stayed newer than its sources and trapped ``make block``.
+     - medium
+     - The netlist reader stops on each of the four netlists, naming both spellings or the device and net. A cell wider than the 71 sites between two taps stops after placement, before routing. The rule reader names the kit folder, the tech that Magic loaded and the kit's start-up file. The characteriser's and the swing bench's runners name the included netlists and ngspice's first error line. The flow writes its results under temporary names and moves them into place with the DEF last, and the stream stops on a DEF that does not end with ``END DESIGN``.
+     - ``netlist-port-listed-twice-stops``, ``netlist-device-named-twice-stops``, ``netlist-nets-differing-in-case-stop``, ``netlist-rail-differing-in-case-stops`` and ``netlist-drain-on-source-stops`` (``tests/synth/netlist.test``), ``place-chain-of-20-stops-on-width`` and ``place-chain-of-100-ends`` (``tests/synth/place.test``), ``views-missing-kit-names-kit-and-startup`` and ``rules-no-kit-folder-stops``, ``test_netlist_cut_short_names_the_netlist_and_the_error`` and ``test_unknown_model_names_the_netlist_and_the_error`` (``tests/characterise/test_spice.py``), ``test_a_netlist_cut_short_is_named_with_the_error`` (``tests/swing/test_bench.py``) and ``test_crash_while_writing_leaves_no_def_for_make`` (``tests/block/test_flow.py``). A cell within the width can still spend the router's 40 rounds before it stops (65 s for a chain of 18 inverters).
+   * - R4-10
+     - The README gave the exhaustive run's time from commit 6323312, before the 512-vector decks took ngspice's default ``trtol``.
+     - low
+     - The README names the run of the final CI of this change.
+     - None. It is a figure of the README, and the budget keeps the stage times with their runs.
+   * - R4-11
+     - The placement search stopped past its 20,000-step limit without a message and kept the best order found.
+     - medium
+     - The search stops at exactly its limit, the synthesis line says ``placement search complete in N steps`` or ``placement search stopped at its 20000-step limit``, and the budget document gives the steps of every built cell and of inverter chains (section "Placement search"). SMA and the EMA stop at the limit.
+     - ``place-search-complete-at-its-steps``, ``place-search-one-step-short-stopped`` (``tests/synth/place.test``), ``views-line-complete-search``, ``views-line-stopped-search`` and ``views-route-stop-after-stopped-search`` (``tests/synth/views.test``).
+   * - R4-12
+     - The fourth review's items had no rows in this table, and DR19 to DR29 of the plan's reviews had none either.
+     - low
+     - Rows DR19 to DR29 and R4-1 to R4-12.
+     - This table.
