@@ -34,7 +34,7 @@ Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.tom
 
 ## Timing and power views
 
-`lib/evt_hv_tt_3p30V_27C.lib` and `lib/evt_hv_ss_3p00V_125C.lib` are written by our characteriser from the netlists that `signoff extract` gives, with 5 × 5 tables of delay, slew and internal energy, input capacitance and leakage by state. `doc/characterise.md` describes how they are measured. `verilog/` holds a model for every cell, written by hand from the function table, whose `specify` block `characterise/specify.py` generates from the committed typical Liberty. In the `make check` run of commit 64f4bfe (2026-12-20, 8 cores), signoff's logic, liberty and arcs checks pass for `evt_inv_1`, `evt_ema_1` and `evt_ama2_1` at both CI corners, its rebuilt check passes for LEF, Liberty and Verilog, and its faults check catches A and CI swapped in AMA2. In `signoff run signoff/evertemp.toml --only logic,liberty,arcs,rebuilt,lef` on commit 10864aa (2026-12-20, 8 cores) the same checks pass for the buffer, the tie cells, SMA and AMA1 too. A tie cell has no arc, and its Liberty gives its constant function and a leakage bound.
+`lib/evt_hv_tt_3p30V_27C.lib` and `lib/evt_hv_ss_3p00V_125C.lib` are written by our characteriser from the netlists that `signoff extract` gives, with 5 × 5 tables of delay, slew and internal energy, input capacitance and leakage by state. `doc/characterise.md` describes how they are measured. `verilog/` holds a model for every cell, written by hand from the function table, whose `specify` block `characterise/specify.py` generates from the committed typical Liberty, in whole picoseconds under `` `timescale 1ps/1ps``. In the `make check` run of commit 64f4bfe (2026-12-20, 8 cores), signoff's logic, liberty and arcs checks pass for `evt_inv_1`, `evt_ema_1` and `evt_ama2_1` at both CI corners, its rebuilt check passes for LEF, Liberty and Verilog, and its faults check catches A and CI swapped in AMA2. In `signoff run signoff/evertemp.toml --only logic,liberty,arcs,rebuilt,lef` on commit 10864aa (2026-12-20, 8 cores) the same checks pass for the buffer, the tie cells, SMA and AMA1 too. A tie cell has no arc, and its Liberty gives its constant function and a leakage bound.
 
 ## The specification's limits
 
@@ -42,7 +42,7 @@ The locked limits state that S and CO of every adder swing at least 95 % of VDD 
 
 ## The routed block
 
-`ripple4` runs two ripple chains on the same 4-bit operands, placed and routed by OpenROAD from our cells. Chain 1 adds A + B + CI with the EMA in bits 0 and 3 and AMA2 in bits 1 and 2. Chain 2 gives D = A - B as a 5-bit two's-complement number, as A + ~B + 1 from four inverters, SMA and AMA1, with its carry in and the sign's constants from the tie cells, and every output leaves through a buffer, so the block uses every row cell built so far. `make block` runs `block/flow.tcl` (rows of `evt_hv_site`, taps, rails, placement, fill and routing), streams the result to GDS with `block/stream.py` (KLayout) and extracts it with `block/extract.tcl` (Magic). `make exhaustive` runs all 512 input vectors in Icarus Verilog on the routed netlist and in ngspice on the extraction at both CI corners, reads every output of both chains, and fails on any difference between them. In the run of commit 6323312 (2026-12-20, three cores of the shared 8-core machine) it took 2264 s, and all three runs agree on both chains. The document "ripple4" gives the design, the flow, signoff's routed check and the error figures of each chain, each with its run. The same flow builds any design of our cells, and the document "Building a block" describes how to build one's own block, from the Yosys mapping of a sum onto `evt_ema_1`, with its constants on tie cells, to the streamed GDS.
+`ripple4` runs two ripple chains on the same 4-bit operands, placed and routed by OpenROAD from our cells. Chain 1 adds A + B + CI with the EMA in bits 0 and 3 and AMA2 in bits 1 and 2. Chain 2 gives D = A - B as a 5-bit two's-complement number, as A + ~B + 1 from four inverters, SMA and AMA1, with its carry in and the sign's constants from the tie cells, and every output leaves through a buffer, so the block uses every row cell built so far. `make block` runs `block/flow.tcl` (rows of `evt_hv_site`, taps, rails, placement, fill, routing and the SPEF from RCX), streams the result to GDS with `block/stream.py` (KLayout) and extracts it with `block/extract.tcl` (Magic). `make exhaustive` runs all 512 input vectors in Icarus Verilog on the routed netlist and in ngspice on the extraction at both CI corners, reads every output of both chains, and fails on any difference between them. In the run of commit 6323312 (2026-12-20, three cores of the shared 8-core machine) it took 2264 s, and all three runs agree on both chains. The document "ripple4" gives the design, the flow, signoff's routed check and the error figures of each chain, each with its run. The same scripts build any design of our cells, and the document "Building a block" takes one's own block from plain Verilog to a routed, extracted and timed block: `block/map.tcl` maps it onto our cells with Yosys, `block/flow.tcl` places and routes it (with tie cells and port buffers on request), `block/timing.tcl` times it with OpenSTA at both CI corners, and `block/spice_path.py` checks its longest path against ngspice on the extraction.
 
 ## Corners
 
@@ -64,7 +64,7 @@ The kit on this machine has no `sg13g2_fa_1`, so our adders are compared with a 
 | `synth/` | the synthesiser: rules, row template, netlist, placement, routing, drawing, views |
 | `characterise/` | the characteriser, the Liberty reader, the `specify` generator and the datasheet generator |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog, checked against rebuilt copies |
-| `block/` | the block flow, stream and extraction, the routed block `ripple4`, the Yosys adder map and the exhaustive runs |
+| `block/` | the Yosys mapping script and its maps, the block flow, stream, extraction and timing script, the routed block `ripple4`, the path check against ngspice and the exhaustive runs |
 | `benches/` | our own SPICE benches: the comparison with the kit's cells, and the swing and level benches that signoff runs for the specification's swing and tie rows |
 | `study/` | the check of the study's Tables 1 and 2 |
 | `signoff/` | the sign-off configurations (CI and corners), the locked limits and the pending list |
