@@ -1,21 +1,21 @@
 # Budget
 
-CI must finish within 60 minutes on a two-core machine. The figures below are measured, and each names its run. The whole of `.ci/run` took 1622 s (27 minutes) on a clean clone of commit 7ff6928 pinned to two cores (`taskset -c 0,1`, empty HOME, 2026-12-20, beside a second CI run on the other six cores), and the table takes its stage times from that run unless it names another. The run before, of commit 5a94bcd, took 883 s with seven cells and the one-chain block.
+CI must finish within 60 minutes on a two-core machine. The figures below are measured, and each names its run. The whole of `.ci/run` took 1475 s (25 minutes) on a clean clone of commit eb351c9 pinned to two cores (`taskset -c 0,1`, empty HOME, 2026-12-20, while other jobs ran on the other six cores), and the table takes its stage times from that run unless it names another. The run before, of commit 7ff6928, took 1622 s with the same cells and block.
 
 | Stage | Budget on two cores | Measured | Run |
 | --- | --- | --- | --- |
 | set-up in `.ci/run` | 3 min | 0.05 s with every package present (apt-get and pip are not called); 75 s where Debian's python3 refuses pip and apt-get installs python3-pytest and python3-matplotlib | the package check of `.ci/run`, 2026-12-19, 8 cores; the fallback on 2026-12-20, its set-up part alone with `/usr/bin/python3` first on the PATH |
-| synthesise every cell | 4 min | 39 s for the twelve cells, one after another | the two-core CI run |
-| extract and characterise both corners | 14 min | 5 s extraction and 388 s characterisation | the two-core CI run |
-| route the block and run its exhaustive vectors | 8 min | 65 s block flow with stream and extraction, 644 s exhaustive runs with the energy check | the two-core CI run |
-| compare with the kit's cells | 1 min, taken from the reserve | 52 s, kit extraction included | the two-core CI run |
-| unit tests and study | 2 min | 196 s (202 tcltest and 802 pytest cases, one of them a listed miss), study under 1 s | the two-core CI run |
-| `signoff run` without faults | 12 min | 185 s, the spec rows included | the two-core CI run, its 229 s less the 44 s of the faults check |
-| spec rows | 6 min | 183 s for the spec check, beside signoff's other checks | the two-core CI run |
-| faults | 7 min | 44 s for both faults | the two-core CI run |
+| synthesise every cell | 4 min | 27 s for the twelve cells, one after another | the two-core CI run |
+| extract and characterise both corners | 14 min | 4 s extraction and 280 s characterisation | the two-core CI run |
+| route the block and run its exhaustive vectors | 8 min | 43 s block flow with its SPEF, stream and extraction, 517 s exhaustive runs with the path and energy checks | the two-core CI run |
+| compare with the kit's cells | 1 min, taken from the reserve | 36 s, kit extraction included | the two-core CI run |
+| unit tests and study | 2 min | 355 s (228 tcltest and 962 pytest cases, one of them a listed miss), study under 1 s | the two-core CI run |
+| `signoff run` without faults | 12 min | 167 s, the spec rows included | the two-core CI run, its 208 s less the 41 s of the faults check |
+| spec rows | 6 min | 165 s for the spec check, beside signoff's other checks | the two-core CI run |
+| faults | 7 min | 41 s for both faults | the two-core CI run |
 | reserve | 3 min, the plan's 4 less the comparison's minute | none left, see below | the two-core CI run |
 
-Two stages are over their lines. The block stage takes 709 s against its 8 minutes, 229 s over, because the two-chain block has 226 devices against 84 and its events switch both chains at different times (the document "ripple4" gives the cost under Run time). The unit tests take 196 s against their 2 minutes, 76 s over, and in a run of pytest alone with `--durations` on two cores of commit 2090bdd (2026-12-20) the slowest were the ripple8 build (55 s) and the two path tests, which simulate the larger block's paths at signoff's tolerances (25 s on the extraction, 20 s on the schematic). Together that is 305 s, more than the 3 minutes of reserve. The characterisation stage uses 393 s of its 14 minutes, so we take the rest from its unused time, and the whole run stays at 27 of its 60 minutes. The characterisation grew from 220 s to 388 s with the buffer, the tie cells, SMA and AMA1, as the per-cell table below predicts. The spec check grew from 97 s to 183 s with the four new rows, and it runs beside signoff's other checks.
+Two stages are over their lines. The block stage takes 560 s against its 8 minutes, 80 s over, because the two-chain block has 226 devices against 84 and its events switch both chains at different times (the document "ripple4" gives the cost under Run time). The unit tests take 355 s against their 2 minutes, 235 s over. They grew from 196 s with the block recipe's new tests. `tests/block/test_flow.py` now builds two blocks (ripple8, and a design with tie cells and port buffers) and times ripple8's longest path in ngspice, which took 53 s, 31 s and 22 s of its 119 s on two cores of commit 2c75244 (the document "Building a block" gives the run), and the synthesiser's tests grew by the refused chains of 100 and 20 inverters. Together the two stages are 315 s over, more than the 3 minutes of reserve. The characterisation stage uses 284 s of its 14 minutes, so we take the rest from its unused time, and the whole run stays at 25 of its 60 minutes.
 
 In the run of 1ade78b the synthesiser's tcltest cases took about 40 of the unit tests' 82 s. Most of it is `tests/synth/checks.test`, which draws every built cell twice without Magic (once with the kit's rules and once with TGO.c lowered), and the EMA's routing takes about 9 s of each drawing.
 
