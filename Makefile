@@ -4,7 +4,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # Cells built so far
-CELLS := evt_inv_1 evt_buf_1 evt_tiehi evt_tielo evt_tap evt_fill_1 evt_fill_2 evt_fill_4 evt_ema_1 evt_ama2_1 evt_sma_1 evt_ama1_1
+CELLS := evt_inv_1 evt_buf_1 evt_tiehi evt_tielo evt_tap evt_fill_1 evt_fill_2 evt_fill_4 evt_ema_1 evt_ama2_1 evt_sma_1 evt_ama1_1 evt_exa_1 evt_axa3_1
 
 SYNTH := $(wildcard synth/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
