@@ -15,6 +15,8 @@ FUNCTIONS = {
     "evt_sma_1": {"CO": "B+(A&CI)", "S": "CI&!(A^B)"},
     "evt_ama1_1": {"CO": "B+(A&CI)", "S": "!(B+(A&CI))"},
     "evt_ama2_1": {"CO": "A", "S": "CI&(!A+B)"},
+    "evt_exa_1": {"CO": "(A&B)+(CI&(A^B))", "S": "A^B^CI"},
+    "evt_axa3_1": {"CO": "(A&B)+(CI&(A^B))", "S": "CI&!(A^B)"},
 }
 
 # Cells without logic
