@@ -83,8 +83,8 @@ if {!$found} {
     fail "no module $design in VERILOG_FILES ([join $sources {, }])"
 }
 
-# Core of CORE_ROWS rows of CORE_SITES sites, four rows of 128 for ripple4
-set rows [setting CORE_ROWS 4]
+# Core of CORE_ROWS rows of CORE_SITES sites, six rows of 128 for ripple4
+set rows [setting CORE_ROWS 6]
 set sites [setting CORE_SITES 128]
 foreach {name value} [list CORE_ROWS $rows CORE_SITES $sites] {
     if {![regexp {^[1-9][0-9]*$} $value]} {

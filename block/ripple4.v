@@ -1,13 +1,16 @@
-// ripple4: a 4-bit sum and a 5-bit difference on the same operands, from the approximate adders.
+// ripple4: two 4-bit sums and a 5-bit difference on the same operands, from the approximate adders.
 // Chain 1 gives {CO, S} = A + B + CI with EMA in bits 0 and 3 and AMA2 in bits 1 and 2.
 // Chain 2 gives D = A - B in two's complement as A + ~B + 1, with SMA in bits 0 and 2,
-// AMA1 in bits 1 and 3, and a fifth AMA1 for the sign. Every output leaves through a buffer.
-module ripple4 (A, B, CI, S, CO, D);
+// AMA1 in bits 1 and 3, and a fifth AMA1 for the sign. Their outputs leave through buffers.
+// Chain 3 gives E = A + B + CI with EXA in bits 0 and 3 and AXA3 in bits 1 and 2, and its
+// outputs leave straight from the adders.
+module ripple4 (A, B, CI, S, CO, D, E);
   input [3:0] A, B;
   input CI;
   output [3:0] S;
   output CO;
   output [4:0] D;
+  output [4:0] E;
 
   wire c1, c2, c3, c4;
   wire sum0, sum1, sum2, sum3;
@@ -15,6 +18,7 @@ module ripple4 (A, B, CI, S, CO, D);
   wire one, zero;
   wire d1, d2, d3, d4;
   wire diff0, diff1, diff2, diff3, diff4;
+  wire x1, x2, x3;
 
   // chain 1
   evt_ema_1  bit0 (.A(A[0]), .B(B[0]), .CI(CI), .CO(c1), .S(sum0));
@@ -40,7 +44,13 @@ module ripple4 (A, B, CI, S, CO, D);
   // where it gives S = !d4. Its CO is not used.
   evt_ama1_1 sign (.A(d4), .B(zero), .CI(one), .CO(), .S(diff4));
 
-  // output buffers
+  // chain 3
+  evt_exa_1  xnor0 (.A(A[0]), .B(B[0]), .CI(CI), .CO(x1), .S(E[0]));
+  evt_axa3_1 xnor1 (.A(A[1]), .B(B[1]), .CI(x1), .CO(x2), .S(E[1]));
+  evt_axa3_1 xnor2 (.A(A[2]), .B(B[2]), .CI(x2), .CO(x3), .S(E[2]));
+  evt_exa_1  xnor3 (.A(A[3]), .B(B[3]), .CI(x3), .CO(E[4]), .S(E[3]));
+
+  // output buffers of chains 1 and 2
   evt_buf_1  s_buf0 (.A(sum0), .X(S[0]));
   evt_buf_1  s_buf1 (.A(sum1), .X(S[1]));
   evt_buf_1  s_buf2 (.A(sum2), .X(S[2]));

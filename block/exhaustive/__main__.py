@@ -45,8 +45,8 @@ def ngspice(root, corner, netlist, period_ns, folder):
 
 
 # Report
-CHAIN_TITLES = {"sum": "Chain 1, A + B + CI", "difference": "Chain 2, A - B"}
-EXACT = {"sum": "the exact sum", "difference": "the exact difference"}
+CHAIN_TITLES = {"sum": "Chain 1, A + B + CI", "difference": "Chain 2, A - B", "xnor_sum": "Chain 3, A + B + CI"}
+EXACT = {"sum": "the exact sum", "difference": "the exact difference", "xnor_sum": "the exact sum"}
 
 
 def figures_table(summaries):
@@ -114,23 +114,24 @@ def path_table(rows):
 
 
 def shown_result(result):
-    return f"{result[0]}, {vectors.value(result[1], 'difference')}"
+    return ", ".join(str(vectors.value(code, chain)) for chain, code in zip(vectors.CHAINS, result))
 
 
 def disagreement_table(runs, found):
     if not found:
-        return ["Every run gives the same result on both chains for all 512 vectors."]
+        return ["Every run gives the same result on all three chains for all 512 vectors."]
     names = list(runs)
     lines = [
-        f"The runs disagree on {count(len(found), 'vector')}. Each result is the sum (CO << 4) | S[3:0] "
-        "and then D read as a signed number, in decimal.",
+        f"The runs disagree on {count(len(found), 'vector')}. Each result is the sum (CO << 4) | S[3:0], "
+        "D read as a signed number and E, in decimal.",
         "",
         "| Vector | A | B | CI | Exact | " + " | ".join(title(run) for run in names) + " |",
         "| ---: | ---: | ---: | ---: | ---: | " + " | ".join("---:" for _ in names) + " |",
     ]
     for v, seen in found:
         a, b, ci = vectors.operands(v)
-        lines.append(f"| {v} | {a} | {b} | {ci} | {vectors.exact(v, 'sum')}, {vectors.exact(v, 'difference')} | "
+        exact = ", ".join(str(vectors.exact(v, chain)) for chain in vectors.CHAINS)
+        lines.append(f"| {v} | {a} | {b} | {ci} | {exact} | "
                      + " | ".join(shown_result(seen[run]) for run in names) + " |")
     return lines
 
@@ -160,7 +161,7 @@ def report(options, delay_ns, description, period_ns, runs, rows, energy):
         "Every one of the 512 input vectors v = (A << 5) | (B << 1) | CI was applied to ripple4 in "
         "Gray-code order (period k applies k ^ (k >> 1)), so one input moves at a time, "
         "one vector a period, and the outputs were read at the end of each period, "
-        "chain 1's as the sum (CO << 4) | S[3:0] and chain 2's as D[4:0]. "
+        "chain 1's as the sum (CO << 4) | S[3:0], chain 2's as D[4:0] and chain 3's as E[4:0]. "
         f"Icarus Verilog simulated {shown(options, options.verilog)} with the cells' specify delays, "
         f"and ngspice simulated {shown(options, options.spice)} at {corner_names}. No other corner was run. "
         f"In ngspice every input ramps with a {transient.SLEW_NS:g} ns 20-80 % slew and every output carries "
@@ -176,7 +177,8 @@ def report(options, delay_ns, description, period_ns, runs, rows, energy):
         "## Error figures",
         "",
         "The error distance of a vector is the absolute difference between the run's result and the exact one, "
-        "A + B + CI for chain 1's sum and A - B for chain 2's D, which is read as a signed 5-bit number. "
+        "A + B + CI for chain 1's sum and chain 3's E, and A - B for chain 2's D, which is read as a signed "
+        "5-bit number. "
         "The error rate counts the vectors whose distance is not zero, and the mean is taken over all 512.",
         "",
         *chain_figures(runs),

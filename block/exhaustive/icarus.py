@@ -20,7 +20,7 @@ STEP_NS = 0.001
 
 VCD = "ripple4.vcd"
 
-LINE = re.compile(r"^vector (\d+) CO (\S+) S (\S+) D (\S+)$")
+LINE = re.compile(r"^vector (\d+) CO (\S+) S (\S+) D (\S+) E (\S+)$")
 DONE = "bench done"
 VCD_OPENED = f"VCD info: dumpfile {VCD} opened for output."
 
@@ -61,18 +61,18 @@ def parse(text, where):
         if not match:
             raise IcarusError(f"{where} line {number}: cannot read {line!r}")
 
-        v, co, s, d = int(match.group(1)), match.group(2), match.group(3), match.group(4)
+        v, co, s, d, e = int(match.group(1)), *match.group(2, 3, 4, 5)
         if len(results) >= vectors.COUNT:
             raise IcarusError(f"{where} line {number}: vector {v} is beyond the last")
         due = vectors.applied(len(results))
         if v != due:
             raise IcarusError(f"{where} line {number}: vector {v} where vector {due} was due")
-        if len(co) != 1 or len(s) != 4 or len(d) != 5:
-            raise IcarusError(f"{where} line {number}: vector {v}: CO {co} S {s} D {d} "
-                              "are not 1, 4 and 5 bits wide")
-        if not set(co + s + d) <= {"0", "1"}:
-            raise IcarusError(f"{where}: vector {v}: output CO {co} S {s} D {d} is not 0 or 1 on every bit")
-        results[v] = (int(co + s, 2), int(d, 2))
+        if len(co) != 1 or len(s) != 4 or len(d) != 5 or len(e) != 5:
+            raise IcarusError(f"{where} line {number}: vector {v}: CO {co} S {s} D {d} E {e} "
+                              "are not 1, 4, 5 and 5 bits wide")
+        if not set(co + s + d + e) <= {"0", "1"}:
+            raise IcarusError(f"{where}: vector {v}: output CO {co} S {s} D {d} E {e} is not 0 or 1 on every bit")
+        results[v] = (int(co + s, 2), int(d, 2), int(e, 2))
 
     if not finished or len(results) != vectors.COUNT:
         raise IcarusError(f"{where}: the bench stopped after {len(results)} of {vectors.COUNT} vectors")

@@ -16,7 +16,7 @@ from pathlib import Path
 from characterise import corners, spice
 
 from . import icarus
-from .vectors import COUNT, applied, operands
+from .vectors import CHAINS, COUNT, applied, operands
 
 SLEW_NS = 0.2           # 20-80 %, middle of the Liberty slew axis
 LOAD_PF = 0.01          # every output, middle of the Liberty load axis
@@ -33,12 +33,13 @@ READ_EARLY_NS = 0.005   # read this long before the next vector's ramp starts
 DIGITS = 12
 
 INPUTS = [f"A[{bit}]" for bit in range(4)] + [f"B[{bit}]" for bit in range(4)] + ["CI"]
-OUTPUTS = [f"S[{bit}]" for bit in range(4)] + ["CO"] + [f"D[{bit}]" for bit in range(5)]
+OUTPUTS = ([f"S[{bit}]" for bit in range(4)] + ["CO"] + [f"D[{bit}]" for bit in range(5)]
+           + [f"E[{bit}]" for bit in range(5)])
 SUPPLIES = ["VDD", "VSS"]
 
 # Chain and bit of each output in a result
 RESULT_BIT = {**{f"S[{bit}]": (0, bit) for bit in range(4)}, "CO": (0, 4),
-              **{f"D[{bit}]": (1, bit) for bit in range(5)}}
+              **{f"D[{bit}]": (1, bit) for bit in range(5)}, **{f"E[{bit}]": (2, bit) for bit in range(5)}}
 WAVES = "outputs.txt"
 CHARGE = "vdd_charge"
 LOG_TIME = re.compile(r"\btime\s*=\s*([-+0-9.eE]+)")
@@ -226,7 +227,7 @@ def sample(times, rows, column, seconds):
 
 
 def results(path, vdd, period_ns, count=COUNT):
-    """Result ((CO << 4) | S, D) of each vector of the first count periods in a wrdata file."""
+    """Result ((CO << 4) | S, D, E) of each vector of the first count periods in a wrdata file."""
     times, rows = read_waves(path, period_ns)
     results = {}
     for slot in range(count):
@@ -235,7 +236,7 @@ def results(path, vdd, period_ns, count=COUNT):
         if not times or times[-1] < read_ns * 1e-9:
             end = f"ends at {times[-1] * 1e9:.4g} ns" if times else "is empty"
             raise TransientError(f"vector {v}: {Path(path).name} {end}, before the read at {read_ns:.4g} ns")
-        result = [0, 0]
+        result = [0] * len(CHAINS)
         for column, port in enumerate(OUTPUTS):
             value = sample(times, rows, column, read_ns * 1e-9)
             if abs(value) <= BAND * vdd:

@@ -39,6 +39,7 @@ def schematic(tmp_path_factory):
     parts.append("\n".join([
         ".subckt ripple4 VDD VSS CI A[0] A[1] A[2] A[3] B[0] B[1] B[2]",
         "+ B[3] S[0] S[1] S[2] S[3] CO D[4] D[3] D[2] D[1] D[0]",
+        "+ E[4] E[0] E[1] E[2] E[3]",
         *instances,
         ".ends ripple4",
     ]))
@@ -50,11 +51,12 @@ def schematic(tmp_path_factory):
 
 def test_schematic_holds_every_instance():
     instances, cells = schematic_instances()
-    assert len(instances) == 25
-    assert cells == ["evt_ama1_1", "evt_ama2_1", "evt_buf_1", "evt_ema_1", "evt_inv_1", "evt_sma_1",
-                     "evt_tiehi", "evt_tielo"]
+    assert len(instances) == 29
+    assert cells == ["evt_ama1_1", "evt_ama2_1", "evt_axa3_1", "evt_buf_1", "evt_ema_1", "evt_exa_1", "evt_inv_1",
+                     "evt_sma_1", "evt_tiehi", "evt_tielo"]
     assert "xsign d4 zero one sign_CO_open diff4 VDD VSS evt_ama1_1" in instances
     assert "xtie_one one VDD VSS evt_tiehi" in instances
+    assert "xxnor3 A[3] B[3] x3 E[4] E[3] VDD VSS evt_exa_1" in instances
 
 
 def row(ratio):
@@ -81,11 +83,11 @@ def level(edge, moved):
 def waves():
     """Each input steps 0.01 to 1 ns into its window and its output 1 to 2 ns in."""
     rows = []
-    sources = [source for source, _, _ in path.PATHS]
-    for source, _, edge, target_edge, start in path.windows():
-        column = 1 + 2 * sources.index(source)
+    paths = [(source, target) for source, target, _ in path.PATHS]
+    for source, target, edge, target_edge, start in path.windows():
+        column = 1 + 2 * paths.index((source, target))
         for offset, moved in [(0.01, (False, False)), (1, (True, False)), (2, (True, True)), (5, (True, True))]:
-            point = [(start + offset) * 1e-9] + [0.0] * (2 * len(sources))
+            point = [(start + offset) * 1e-9] + [0.0] * (2 * len(paths))
             point[column:column + 2] = [level(edge, moved[0]), level(target_edge, moved[1])]
             rows.append(point)
     return [list(column) for column in zip(*rows)]
@@ -95,12 +97,23 @@ def test_windows_in_the_order_of_the_deck():
     assert [window[:4] for window in path.windows()] == [
         ("CI", "S[1]", "rise", "rise"), ("CI", "S[1]", "fall", "fall"),
         ("A[2]", "CO", "rise", "rise"), ("A[2]", "CO", "fall", "fall"),
-        ("B[1]", "D[2]", "rise", "fall"), ("B[1]", "D[2]", "fall", "rise")]
-    assert [window[4] for window in path.windows()] == [0, 5, 10, 15, 20, 25]
+        ("B[1]", "D[2]", "rise", "fall"), ("B[1]", "D[2]", "fall", "rise"),
+        ("A[2]", "E[4]", "rise", "rise"), ("A[2]", "E[4]", "fall", "fall")]
+    assert [window[4] for window in path.windows()] == [0, 5, 10, 15, 20, 25, 30, 35]
 
 
 def test_delay_of_each_window():
-    assert path.simulated(waves(), 3.3) == pytest.approx([0.995] * 6)
+    assert path.simulated(waves(), 3.3) == pytest.approx([0.995] * 8)
+
+
+def test_second_path_from_one_input_reads_its_own_output():
+    # A[2] moves in the windows of CO and of E[4]; E[4] held low in its rise window must fail
+    data = waves()
+    for index, time in enumerate(data[0]):
+        if 30e-9 <= time < 35.005e-9:
+            data[8][index] = 0.0
+    with pytest.raises(path.PathError, match=r"A\[2\] rise to E\[4\] rise: E\[4\] ends its window at 0 V"):
+        path.simulated(data, 3.3)
 
 
 def test_output_at_the_wrong_rail_fails():
@@ -121,7 +134,7 @@ def test_inverting_path_with_the_output_in_phase_fails():
 
 def test_short_waveform_fails():
     data = [column[:-4] for column in waves()]
-    with pytest.raises(path.PathError, match=r"ends at 25 ns, before 30 ns"):
+    with pytest.raises(path.PathError, match=r"ends at 35 ns, before 40 ns"):
         path.simulated(data, 3.3)
 
 
@@ -135,7 +148,8 @@ def test_schematic_paths_at_typical(schematic, tmp_path):
     rows = path.compare(ROOT, "tt_3p30V_27C", schematic, tmp_path / "run")
     assert [(row["path"], row["edge"]) for row in rows] == [
         ("CI -> S[1]", "rise"), ("CI -> S[1]", "fall"), ("A[2] -> CO", "rise"), ("A[2] -> CO", "fall"),
-        ("B[1] -> D[2]", "rise to fall"), ("B[1] -> D[2]", "fall to rise")]
+        ("B[1] -> D[2]", "rise to fall"), ("B[1] -> D[2]", "fall to rise"),
+        ("A[2] -> E[4]", "rise"), ("A[2] -> E[4]", "fall")]
     for found in rows:
         assert path.LOW <= found["ratio"] <= path.HIGH
 
@@ -180,9 +194,9 @@ def test_liberty_sum_of_a2_to_co_by_hand(edge):
                          capacitance(library, "evt_buf_1", "A", edge))
     third, _ = stage(library, "evt_buf_1", "X", "A", edge, slew, transient.LOAD_PF)
 
-    sums = dict(zip([(source, edge_name) for source, _, edge_name, _, _ in path.windows()],
+    sums = dict(zip([(source, target, edge_name) for source, target, edge_name, _, _ in path.windows()],
                     path.liberty(TYPICAL, VERILOG)))
-    assert sums[("A[2]", edge)] == pytest.approx(first + second + third, rel=0.02)
+    assert sums[("A[2]", "CO", edge)] == pytest.approx(first + second + third, rel=0.02)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -199,9 +213,23 @@ def test_liberty_sum_of_b1_to_d2_by_hand(edge):
                         capacitance(library, "evt_buf_1", "A", inverse))
     fourth, _ = stage(library, "evt_buf_1", "X", "A", inverse, slew, transient.LOAD_PF)
 
-    sums = dict(zip([(source, edge_name) for source, _, edge_name, _, _ in path.windows()],
+    sums = dict(zip([(source, target, edge_name) for source, target, edge_name, _, _ in path.windows()],
                     path.liberty(TYPICAL, VERILOG)))
-    assert sums[("B[1]", edge)] == pytest.approx(first + second + third + fourth, rel=0.02)
+    assert sums[("B[1]", "D[2]", edge)] == pytest.approx(first + second + third + fourth, rel=0.02)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_liberty_sum_of_a2_to_e4_by_hand(edge):
+    library = libread.read(TYPICAL)
+
+    # xnor2 A to CO, then xnor3 CI to CO straight into the port's load
+    first, slew = stage(library, "evt_axa3_1", "CO", "A", edge, transient.SLEW_NS,
+                        capacitance(library, "evt_exa_1", "CI", edge))
+    second, _ = stage(library, "evt_exa_1", "CO", "CI", edge, slew, transient.LOAD_PF)
+
+    sums = dict(zip([(source, target, edge_name) for source, target, edge_name, _, _ in path.windows()],
+                    path.liberty(TYPICAL, VERILOG)))
+    assert sums[("A[2]", "E[4]", edge)] == pytest.approx(first + second, rel=0.02)
 
 
 def test_path_deck_keeps_signoff_trtol():

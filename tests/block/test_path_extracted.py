@@ -11,4 +11,5 @@ def test_extracted_paths_at_typical(tmp_path):
     rows = path.compare(ROOT, "tt_3p30V_27C", EXTRACTED, tmp_path / "run")
     assert [(row["path"], row["edge"]) for row in rows] == [
         ("CI -> S[1]", "rise"), ("CI -> S[1]", "fall"), ("A[2] -> CO", "rise"), ("A[2] -> CO", "fall"),
-        ("B[1] -> D[2]", "rise to fall"), ("B[1] -> D[2]", "fall to rise")]
+        ("B[1] -> D[2]", "rise to fall"), ("B[1] -> D[2]", "fall to rise"),
+        ("A[2] -> E[4]", "rise"), ("A[2] -> E[4]", "fall")]

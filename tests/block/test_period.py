@@ -46,11 +46,11 @@ def test_garbled_or_empty_report_fails(name):
 
 # OpenSTA runs
 def test_longest_path_on_the_slow_liberty():
-    # B[0] through its inverter, the four carries of chain 2, the sign and its buffer
+    # A[0] through xnor0's CO, the carries of xnor1 and xnor2 and xnor3's S, with no buffer
     delay, description = period.longest(ROOT, SLOW, "block/ripple4.v")
-    assert description == "B[0] rise to D[4] rise"
-    assert delay == pytest.approx(2.5127, abs=1e-4)
-    assert period.vector_period(delay) == 5.5
+    assert description == "A[0] fall to E[3] rise"
+    assert delay == pytest.approx(2.968, abs=1e-4)
+    assert period.vector_period(delay) == 6.0
 
 
 def test_open_pin_ends_no_path(tmp_path):
@@ -59,7 +59,7 @@ def test_open_pin_ends_no_path(tmp_path):
     commands.append("report_checks -unconstrained -path_delay max -group_path_count 1000 -digits 4")
     with pytest.raises(period.PeriodError, match=r"unparsed sta path"):
         period.paths(period.sta(commands, "every endpoint"))
-    assert period.longest(ROOT, SLOW, "block/ripple4.v")[1].endswith("to D[4] rise")
+    assert period.longest(ROOT, SLOW, "block/ripple4.v")[1].endswith("to E[3] rise")
 
 
 def test_missing_liberty_fails():

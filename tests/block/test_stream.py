@@ -19,8 +19,8 @@ def lefs():
 
 def test_components_of_the_routed_def():
     names = stream.components(ROOT / "build" / "block" / "ripple4.def")
-    assert names == {"evt_ema_1", "evt_ama2_1", "evt_sma_1", "evt_ama1_1", "evt_inv_1", "evt_buf_1", "evt_tiehi",
-                     "evt_tielo", "evt_tap", "evt_fill_1", "evt_fill_2", "evt_fill_4"}
+    assert names == {"evt_ema_1", "evt_ama2_1", "evt_sma_1", "evt_ama1_1", "evt_exa_1", "evt_axa3_1", "evt_inv_1",
+                     "evt_buf_1", "evt_tiehi", "evt_tielo", "evt_tap", "evt_fill_1", "evt_fill_2", "evt_fill_4"}
 
 
 def test_def_without_components_fails():

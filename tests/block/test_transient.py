@@ -17,8 +17,8 @@ def read(name):
 
 # Waveform reader
 def test_levels_just_inside_both_rails_read():
-    # Vector 0: S = 1010, CO = 0, D = 01010; vector 1: S = 0101, CO = 1, D = 10101
-    assert read("levels_inside.txt") == {0: (0b01010, 0b01010), 1: (0b10101, 0b10101)}
+    # Vector 0: S = 1010, CO = 0, D = 01010, E = 01010; vector 1: S = 0101, CO = 1, D = 10101, E = 10101
+    assert read("levels_inside.txt") == {0: (0b01010, 0b01010, 0b01010), 1: (0b10101, 0b10101, 0b10101)}
 
 
 @pytest.mark.parametrize("name, message", [
@@ -26,6 +26,8 @@ def test_levels_just_inside_both_rails_read():
     ("levels_high_outside.txt", r"^vector 1: CO is at 2.96 V"),
     ("levels_d_low_outside.txt", r"^vector 1: D\[3\] is at 0.34 V"),
     ("levels_d_high_outside.txt", r"^vector 1: D\[4\] is at 2.96 V"),
+    ("levels_e_low_outside.txt", r"^vector 1: E\[3\] is at 0.34 V"),
+    ("levels_e_high_outside.txt", r"^vector 1: E\[4\] is at 2.96 V"),
 ])
 def test_level_just_outside_a_band_on_either_chain_fails(name, message):
     with pytest.raises(transient.TransientError, match=message):
@@ -39,7 +41,7 @@ def test_short_waveform_names_the_vector():
 
 @pytest.mark.parametrize("name, message", [
     ("levels_garbled.txt", r"levels_garbled.txt line 5, in vector 1: not numeric"),
-    ("levels_columns.txt", r"levels_columns.txt line 5, in vector 1: 10 columns, not 11"),
+    ("levels_columns.txt", r"levels_columns.txt line 5, in vector 1: 15 columns, not 16"),
 ])
 def test_garbled_line_names_line_and_vector(name, message):
     with pytest.raises(transient.TransientError, match=message):
@@ -54,14 +56,18 @@ def test_missing_waveform_fails(tmp_path):
 # Netlist ports
 def test_ports_follow_a_continued_subckt_line():
     assert transient.ports(CASES / "ports_continued.spice")[8:] == [
-        "CI", "S[0]", "S[1]", "S[2]", "S[3]", "CO", "D[0]", "D[1]", "D[2]", "D[3]", "D[4]", "VDD", "VSS"]
+        "CI", "S[0]", "S[1]", "S[2]", "S[3]", "CO", "D[0]", "D[1]", "D[2]", "D[3]", "D[4]",
+        "E[0]", "E[1]", "E[2]", "E[3]", "E[4]", "VDD", "VSS"]
     assert transient.instance(CASES / "ports_continued.spice").split()[9:11] == ["ci", "s0"]
     assert transient.instance(CASES / "ports_continued.spice").split()[15:20] == ["d0", "d1", "d2", "d3", "d4"]
+    assert transient.instance(CASES / "ports_continued.spice").split()[20:25] == ["e0", "e1", "e2", "e3", "e4"]
 
 
 @pytest.mark.parametrize("name, message", [
     ("ports_missing.spice", r"missing \['CO'\]"),
     ("ports_no_d4.spice", r"missing \['D\[4\]'\]"),
+    ("ports_no_e4.spice", r"missing \['E\[4\]'\], unexpected none"),
+    ("ports_two_chains.spice", r"missing \['E\[0\]', 'E\[1\]', 'E\[2\]', 'E\[3\]', 'E\[4\]'\], unexpected none"),
     ("ports_plain.spice", r"unexpected \['A0'"),
     ("ports_repeated.spice", r"missing \['VSS'\], unexpected none"),
     ("ports_none.spice", r"has no .subckt ripple4"),
@@ -75,8 +81,9 @@ def test_wrong_ports_fail(name, message):
 def test_deck_loads_and_writes_every_output():
     deck = transient.deck(corners.load(ROOT, "tt_3p30V_27C"), CASES / "ports_continued.spice", 2.5).splitlines()
     loads = [line.split()[1] for line in deck if line.startswith("cload_")]
-    assert loads == ["s0", "s1", "s2", "s3", "co", "d0", "d1", "d2", "d3", "d4"]
-    assert "wrdata outputs.txt v(s0) v(s1) v(s2) v(s3) v(co) v(d0) v(d1) v(d2) v(d3) v(d4)" in deck
+    assert loads == ["s0", "s1", "s2", "s3", "co", "d0", "d1", "d2", "d3", "d4", "e0", "e1", "e2", "e3", "e4"]
+    assert ("wrdata outputs.txt v(s0) v(s1) v(s2) v(s3) v(co) v(d0) v(d1) v(d2) v(d3) v(d4) "
+            "v(e0) v(e1) v(e2) v(e3) v(e4)") in deck
 
 
 # Stimulus

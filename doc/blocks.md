@@ -8,7 +8,7 @@ Any design made of our cells is placed, routed, streamed and extracted by the sa
 | --- | --- | --- |
 | `DESIGN_NAME` | top module, which also names the results | `ripple4` |
 | `VERILOG_FILES` | gate-level Verilog of our cells, separated by spaces | `block/ripple4.v` |
-| `CORE_ROWS` | rows of `evt_hv_site` | 4 |
+| `CORE_ROWS` | rows of `evt_hv_site` | 6 |
 | `CORE_SITES` | sites in each row | 128 |
 | `INSERT_TIE_CELLS` | 1 gives every constant net its own `evt_tielo` or `evt_tiehi` | 0 |
 | `BUFFER_PORTS` | 1 puts an `evt_buf_1` on every input and output port and then runs `repair_design` | 0 |
