@@ -56,7 +56,8 @@ def test_longest_path_of_ripple4_at_both_corners(results):
     assert result.returncode == 0, result.stderr
     found = SUMMARY.findall(result.stdout)
     assert [row[0] for row in found] == ["tt_3p30V_27C", "ss_3p00V_125C"]
-    assert all(row[1] == "B[0] rise to D[4] rise" for row in found)
+    # Both end in chain 3, from B[0] at the typical corner and from A[0] at the slow one
+    assert [row[1] for row in found] == ["B[0] rise to E[3] rise", "A[0] fall to E[3] rise"]
     typical, slow = (float(row[2]) for row in found)
     assert 0 < typical < slow
     for row in found:
@@ -131,7 +132,7 @@ def test_error_of_opensta_stops_the_script(results):
 
 def test_spef_of_another_block_stops_the_script(results):
     spef = results / "ripple4.spef"
-    spef.write_text(spef.read_text().replace("\n*31 d4\n", "\n*31 d9\n"))
+    spef.write_text(spef.read_text().replace("\n*36 d4\n", "\n*36 d9\n"))
     result = timing(results, DESIGN_NAME="ripple4", RESULTS_DIR=str(results))
     assert result.returncode != 0
     assert last_line(result).startswith("timing ripple4: SPEF: Warning ")
@@ -175,7 +176,8 @@ def test_drive_of_a_garbled_sdc(tmp_path, text, message):
 def test_directions_of_a_routed_netlist():
     inputs, outputs = spice_path.directions(CASES / "ripple4_routed.v", "ripple4")
     assert inputs == ["CI"] + [f"A[{bit}]" for bit in range(4)] + [f"B[{bit}]" for bit in range(4)]
-    assert outputs == ["CO"] + [f"D[{bit}]" for bit in range(5)] + [f"S[{bit}]" for bit in range(4)]
+    assert outputs == (["CO"] + [f"D[{bit}]" for bit in range(5)] + [f"E[{bit}]" for bit in range(5)]
+                       + [f"S[{bit}]" for bit in range(4)])
 
 
 @pytest.mark.parametrize("text, message", [
@@ -263,9 +265,10 @@ def test_stop_follows_the_arrival():
 def test_longest_is_the_line_of_the_script(results):
     printed = SUMMARY.findall(timing(results, DESIGN_NAME="ripple4", RESULTS_DIR=str(results)).stdout)
     assert len(printed) == 2
+    starts = {"tt_3p30V_27C": ("B[0]", "rise"), "ss_3p00V_125C": ("A[0]", "fall")}
     for corner, route, arrival, _ in printed:
         found = spice_path.longest("ripple4", results, ROOT / "block" / "block.sdc", corner)
-        assert found == ("B[0]", "rise", "D[4]", "rise", float(arrival))
+        assert found == (*starts[corner], "E[3]", "rise", float(arrival))
 
 
 @pytest.mark.parametrize("missing, corner, message", [

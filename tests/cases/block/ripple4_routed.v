@@ -1,9 +1,10 @@
-// ripple4_routed: ripple4 in the shape of OpenROAD's write_verilog, with tap and fill instances
+// ripple4_routed: made on commit 4a43312 by make block from build/block/ripple4.v, with one instance of each fill and two taps kept, and this line added
 module ripple4 (CI,
     CO,
     A,
     B,
     D,
+    E,
     S,
     VDD,
     VSS);
@@ -12,6 +13,7 @@ module ripple4 (CI,
  input [3:0] A;
  input [3:0] B;
  output [4:0] D;
+ output [4:0] E;
  output [3:0] S;
  inout VDD;
  inout VSS;
@@ -38,13 +40,16 @@ module ripple4 (CI,
  wire sum1;
  wire sum2;
  wire sum3;
+ wire x1;
+ wire x2;
+ wire x3;
  wire zero;
 
- evt_fill_4 FILLER_0_104 ();
- evt_fill_1 FILLER_0_18 ();
- evt_fill_2 FILLER_1_12 ();
- evt_tap PHY_EDGE_ROW_0_Left_4 ();
- evt_tap TAP_TAPCELL_ROW_0_8 ();
+ evt_fill_1 FILLER_0_107 ();
+ evt_fill_4 FILLER_0_112 ();
+ evt_fill_2 FILLER_0_44 ();
+ evt_tap PHY_EDGE_ROW_0_Left_6 ();
+ evt_tap PHY_EDGE_ROW_0_Right_0 ();
  evt_inv_1 b_inv0 (.A(B[0]),
     .Y(b0_n));
  evt_inv_1 b_inv1 (.A(B[1]),
@@ -119,4 +124,24 @@ module ripple4 (CI,
     .S(diff3));
  evt_tiehi tie_one (.HI(one));
  evt_tielo tie_zero (.LO(zero));
+ evt_exa_1 xnor0 (.A(A[0]),
+    .B(B[0]),
+    .CI(CI),
+    .CO(x1),
+    .S(E[0]));
+ evt_axa3_1 xnor1 (.A(A[1]),
+    .B(B[1]),
+    .CI(x1),
+    .CO(x2),
+    .S(E[1]));
+ evt_axa3_1 xnor2 (.A(A[2]),
+    .B(B[2]),
+    .CI(x2),
+    .CO(x3),
+    .S(E[2]));
+ evt_exa_1 xnor3 (.A(A[3]),
+    .B(B[3]),
+    .CI(x3),
+    .CO(E[4]),
+    .S(E[3]));
 endmodule
