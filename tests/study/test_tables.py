@@ -67,7 +67,9 @@ def test_printed_tables_and_models():
     assert "model evt_ama2_1 (AMA2): matches" in output
     assert "model evt_sma_1 (SMA): matches" in output
     assert "model evt_ama1_1 (AMA1): matches" in output
-    assert "model evt_exa_1 (EXATO): not built yet" in output
+    assert "model evt_exa_1 (EXATO): matches" in output
+    assert "model evt_axa3_1 (AXA3): matches" in output
+    assert "study: PASS, models that match Table 1: 6" in output
 
 
 def test_report_is_current(tmp_path):

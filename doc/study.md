@@ -32,8 +32,8 @@ Each model in `verilog/` is compiled with Icarus Verilog (`iverilog -g2012`) and
 | Topology | Cell | Result | Detail |
 | --- | --- | --- | --- |
 | EXATO | `evt_ema_1` | matches | S and CO equal Table 1 on all 8 vectors |
-| EXATO | `evt_exa_1` | not built yet | no evt_exa_1.v, and library:cell:evt_exa_1 is on the pending list |
+| EXATO | `evt_exa_1` | matches | S and CO equal Table 1 on all 8 vectors |
 | SMA | `evt_sma_1` | matches | S and CO equal Table 1 on all 8 vectors |
 | AMA1 | `evt_ama1_1` | matches | S and CO equal Table 1 on all 8 vectors |
 | AMA2 | `evt_ama2_1` | matches | S and CO equal Table 1 on all 8 vectors |
-| AXA3 | `evt_axa3_1` | not built yet | no evt_axa3_1.v, and library:cell:evt_axa3_1 is on the pending list |
+| AXA3 | `evt_axa3_1` | matches | S and CO equal Table 1 on all 8 vectors |
