@@ -138,3 +138,29 @@ The worst delay is the largest `cell_rise` or `cell_fall` of any timing group of
 | Worst delay (ps) | 379 | 563 |
 | Worst arc | B to S rise | B to S rise |
 | Leakage (pW) | 1.66 | 217 |
+
+## evt_exa_1
+
+| Figure | tt_3p30V_27C | ss_3p00V_125C |
+| --- | --- | --- |
+| Area (µm²) | 76.608 | 76.608 |
+| Devices | 25 | 25 |
+| Capacitance of A (fF) | 3.33 | 3.24 |
+| Capacitance of B (fF) | 3.30 | 3.15 |
+| Capacitance of CI (fF) | 7.15 | 6.90 |
+| Worst delay (ps) | 955 | 1450 |
+| Worst arc | A to S fall, when `(!B&!CI)\|(B&CI)` | A to CO fall |
+| Leakage (pW) | 4.46 | 546 |
+
+## evt_axa3_1
+
+| Figure | tt_3p30V_27C | ss_3p00V_125C |
+| --- | --- | --- |
+| Area (µm²) | 76.608 | 76.608 |
+| Devices | 24 | 24 |
+| Capacitance of A (fF) | 3.24 | 3.11 |
+| Capacitance of B (fF) | 3.42 | 3.29 |
+| Capacitance of CI (fF) | 7.59 | 7.34 |
+| Worst delay (ps) | 888 | 1330 |
+| Worst arc | A to S fall, when `B&CI` | A to CO fall |
+| Leakage (pW) | 4.01 | 493 |
