@@ -9,7 +9,7 @@ CELLS := evt_inv_1 evt_buf_1 evt_tiehi evt_tielo evt_tap evt_fill_1 evt_fill_2 e
 SYNTH := $(wildcard synth/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all cells extract lib corners compare datasheet verilog lef views block exhaustive test study signoff caught check \
+.PHONY: all cells extract lib corners compare datasheet verilog lef views block exhaustive test study signoff check \
 	pending clean
 
 # A recipe that fails leaves no target behind
@@ -128,12 +128,7 @@ signoff: cells lib verilog block
 	signoff run signoff/evertemp.toml; status=$$?; \
 	echo "time signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Stands in for signoff's fault verdict while unbuilt cells leave drc errors
-caught: signoff
-	tclsh tests/faults/caught.tcl build/signoff/evertemp/faults/relaxed_spacing/run/report.json \
-		build/signoff/evertemp/report.json drc evt_inv_1 Cnt.f
-
-check: cells lib verilog block exhaustive compare test study signoff caught
+check: cells lib verilog block exhaustive compare test study signoff
 
 pending:
 	@echo "signoff/pending:"

@@ -5,7 +5,7 @@ This table holds the findings of the design reviews of the library plan and, for
 
 A finding is high when a cell or the library is wrong or can't be built or signed off, medium when a check or figure can be wrong or can miss a fault, and low when only cost, budget or convenience is at stake.
 
-Tests are tcltest cases in ``tests/synth/`` and ``tests/faults/`` and pytest cases in ``tests/characterise/``, ``tests/study/`` and ``tests/block/``, all run by ``make test``. Where a part is not built yet, the last column says so and names the part's row on ``signoff/pending``. The second review's rules belong to the descriptions of their parts, and each of its cases stays on the pending list until its part is built and the case is run.
+Tests are tcltest cases in ``tests/synth/`` and pytest cases in ``tests/characterise/``, ``tests/study/`` and ``tests/block/``, all run by ``make test``. Where a part is not built yet, the last column says so and names the part's row on ``signoff/pending``. The second review's rules belong to the descriptions of their parts, and each of its cases stays on the pending list until its part is built and the case is run.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ Tests are tcltest cases in ``tests/synth/`` and ``tests/faults/`` and pytest cas
      - The relaxed-spacing fault can catch nothing, because old views of ``evt_inv_1`` can stand in for a cell that was never rebuilt.
      - medium
      - The fault lowers only the thick-oxide Cnt.f statement, the synthesiser deletes a cell's views before it starts, and ``tests/faults/relaxed_tech.sh`` fails unless ``evt_inv_1`` was rebuilt.
-     - Tests ``rules-thick-oxide-cnt-f-lowered``, ``views-failed-run-leaves-none``, ``views-crash-after-gds-leaves-none``. The fault run fails drc on ``evt_inv_1``/Cnt.f, which ``make caught`` checks. Signoff's own verdict on the fault is pending (``evertemp:faults:relaxed_spacing``).
+     - Tests ``rules-thick-oxide-cnt-f-lowered``, ``views-failed-run-leaves-none``, ``views-crash-after-gds-leaves-none``. Signoff's faults check reports the fault caught by drc on ``evt_inv_1``/Cnt.f, which the clean run passes.
    * - DR6
      - ngspice can't load the kit's models, so no cell can be characterised.
      - high
@@ -74,8 +74,8 @@ Tests are tcltest cases in ``tests/synth/`` and ``tests/faults/`` and pytest cas
    * - DR12
      - Faults run late and whole, each rebuilding more than its own cell.
      - low
-     - Each fault rebuilds its own cell only. The relaxed-spacing fault rebuilds ``evt_inv_1``, and the AMA2 fault patches ``cells/evt_ama2_1.spice`` and rebuilds and extracts ``evt_ama2_1`` alone with ``tests/faults/rebuild_cell.sh``. ``doc/budget.md`` gives the faults check its own line.
-     - ``tests/faults/rebuild_cell.sh`` fails unless the GDS, LEF and extraction are new. Signoff's faults check reports the AMA2 fault caught by logic.
+     - Each fault rebuilds its own cell only. The relaxed-spacing fault rebuilds ``evt_inv_1``. The AMA2 fault patches ``cells/evt_ama2_1.spice`` and the EXA restorer cut patches ``cells/evt_exa_1.spice``, and each rebuilds and extracts its own cell alone with ``tests/faults/rebuild_cell.sh``. ``doc/budget.md`` gives the faults check its own line.
+     - ``tests/faults/rebuild_cell.sh`` fails unless the GDS, LEF and extraction are new. Signoff's faults check reports the AMA2 fault and the EXA restorer cut caught by logic.
    * - DR13
      - The exhaustive run's vector period has no margin over the block's delay, and the budget has no line for the block flow and the exhaustive runs.
      - medium

@@ -11,7 +11,7 @@ file mkdir [file join $scratch tmp] [file join $scratch logs]
 # One interpreter, so test files run one after another with one Magic at a time
 set passed 0
 set failed 0
-foreach folder {synth faults} {
+foreach folder {synth} {
     set log [file join $scratch logs $folder.out]
     configure -testdir [file join $here $folder] -tmpdir [file join $scratch tmp] -singleproc 1 -outfile $log {*}$argv
     set broken [runAllTests]

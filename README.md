@@ -10,7 +10,7 @@ The machine needs Magic, KLayout, Netgen, ngspice, Icarus Verilog, OpenROAD, Ope
 
 ```
 make          # synthesise every cell into build/
-make check    # everything CI runs: cells, Liberty, Verilog, the block and its 512 vectors, the comparison with the kit, tests, study, signoff run and the fault stand-in
+make check    # everything CI runs: cells, Liberty, Verilog, the block and its 512 vectors, the comparison with the kit, tests, study and signoff run
 ```
 
 `make lib` extracts every cell with `signoff extract` and characterises it into `build/lib/` at the two CI corners, and `make verilog` writes the Verilog models with their `specify` delays into `build/verilog/`. `make test` runs the unit tests alone (tcltest and pytest), and `make study` checks our models against the study's tables. `make lef` refreshes the committed LEF in `lef/` from a build, and `make views` refreshes the committed LEF, Liberty and Verilog. `make datasheet` writes `doc/datasheet.md` from the committed Liberty and LEF, with plots of delay against load in `build/datasheet/`. `make corners` characterises and signs off the four corners that CI does not run. `.ci/run` installs the Debian and Python packages the project uses (pytest and matplotlib among them) before it calls `make check` and prints the pending list.
@@ -34,7 +34,7 @@ Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.tom
 
 ## Timing and power views
 
-`lib/evt_hv_tt_3p30V_27C.lib` and `lib/evt_hv_ss_3p00V_125C.lib` are written by our characteriser from the netlists that `signoff extract` gives, with 5 × 5 tables of delay, slew and internal energy, input capacitance and leakage by state. `doc/characterise.md` describes how they are measured. `verilog/` holds a model for every cell, written by hand from the function table, whose `specify` block `characterise/specify.py` generates from the committed typical Liberty, in whole picoseconds under `` `timescale 1ps/1ps``. In the `make check` run of commit 64f4bfe (2026-12-20, 8 cores), signoff's logic, liberty and arcs checks pass for `evt_inv_1`, `evt_ema_1` and `evt_ama2_1` at both CI corners, its rebuilt check passes for LEF, Liberty and Verilog, and its faults check catches A and CI swapped in AMA2. In `signoff run signoff/evertemp.toml --only logic,liberty,arcs,rebuilt,lef` on commit 10864aa (2026-12-20, 8 cores) the same checks pass for the buffer, the tie cells, SMA and AMA1 too. A tie cell has no arc, and its Liberty gives its constant function and a leakage bound.
+`lib/evt_hv_tt_3p30V_27C.lib` and `lib/evt_hv_ss_3p00V_125C.lib` are written by our characteriser from the netlists that `signoff extract` gives, with 5 × 5 tables of delay, slew and internal energy, input capacitance and leakage by state. `doc/characterise.md` describes how they are measured. `verilog/` holds a model for every cell, written by hand from the function table, whose `specify` block `characterise/specify.py` generates from the committed typical Liberty, in whole picoseconds under `` `timescale 1ps/1ps``. In the `make check` run of commit 64f4bfe (2026-12-20, 8 cores), signoff's logic, liberty and arcs checks pass for `evt_inv_1`, `evt_ema_1` and `evt_ama2_1` at both CI corners, its rebuilt check passes for LEF, Liberty and Verilog, and its faults check catches A and CI swapped in AMA2. In `signoff run --only faults` on commit 7cd261d (2026-12-20, 2 cores), with EXA and AXA3 built, the faults check catches all three faults: the relaxed spacing by drc on `evt_inv_1`, and AMA2's swap and the EXA restorer cut by logic. In `signoff run signoff/evertemp.toml --only logic,liberty,arcs,rebuilt,lef` on commit 10864aa (2026-12-20, 8 cores) the same checks pass for the buffer, the tie cells, SMA and AMA1 too. A tie cell has no arc, and its Liberty gives its constant function and a leakage bound.
 
 ## The specification's limits
 

@@ -115,7 +115,18 @@ The EMA's routing, for comparison, took 3,100 to 4,300 node expansions a round a
 
 ## Faults
 
-Each fault rebuilds only its own cell. The relaxed-spacing fault rebuilds `evt_inv_1` with the copied tech file, and signoff then runs drc on the copy. The AMA2 fault patches `cells/evt_ama2_1.spice`, rebuilds and extracts `evt_ama2_1` (8.4 s on 8 cores, including a 1 s wait that keeps the file times apart), and signoff then runs logic on the copy. Both together took 30 s of the faults check in the two-core CI run of commit 1ade78b.
+Each fault rebuilds only its own cell. The relaxed-spacing fault rebuilds `evt_inv_1` with the copied tech file, and signoff then runs drc on the copy. The AMA2 fault and the EXA restorer cut each patch their cell's netlist and rebuild and extract that cell alone, and signoff then runs logic on the copy. Signoff also runs drc and logic once on a clean copy, which each fault's items are compared with. Every build includes a 1 s wait that keeps the file times apart.
+
+The three faults took 171 s of wall time in `signoff run --only faults -j 2` on commit 7cd261d (2026-12-20, 2 cores of the 8, beside other jobs). The configuration was `signoff/evertemp.toml` with the EXA fault's entry, run from an uncommitted copy so that its output folder was its own. Signoff ran two of these steps at a time, after about 11 s spent copying the project.
+
+| Step | Build | Check |
+| --- | --- | --- |
+| relaxed spacing | 2.1 s | drc, 32 s |
+| AMA2 with A and CI swapped | 8.5 s | logic, 45 s |
+| EXA restorer cut | 13.5 s | logic, 50 s |
+| clean copy | none | drc 26 s, logic 53 s |
+
+The line "faults" in the table above is from the two-core CI run of commit 7ff6928, before EXA was built.
 
 ## Characterisation per cell
 
