@@ -257,7 +257,7 @@ test views-lef-conventions {the built and committed LEF of every cell in the Mak
         }
     }
     list [llength [built_cells]] $faults
-} -result {12 {}}
+} -result {14 {}}
 
 test views-lef-conventions-classes {one class in place of the other is a fault, both ways round} -body {
     set build [file join $synthtest::root build lef]
