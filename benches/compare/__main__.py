@@ -91,7 +91,9 @@ def main(arguments=None):
         stale.unlink(missing_ok=True)
     shutil.rmtree(runs, ignore_errors=True)
 
+    # The tree is read before the run, because a commit made while it runs is not what ran
     start = time.monotonic()
+    tree = commit(options.root)
     try:
         our_side = bench.our_side(options.root)
         kit_side = bench.kit_side(options.kit)
@@ -106,7 +108,7 @@ def main(arguments=None):
         figures = {dut.name: report.Figures(dut, *found[dut.name]) for dut in duts}
         comparisons = [report.Comparison(figures[ours.name], figures[kit.name]) for ours, kit in pairs]
         run = {
-            "commit": commit(options.root),
+            "commit": tree,
             "date": datetime.date.today().isoformat(),
             "cores": cores,
             "workers": workers,

@@ -326,6 +326,8 @@ def our_dut(folder, name, side=SIDE):
     ("evt_sma_1", [("010", ["CO", "S"]), ("100", ["S"])]),
     ("evt_ama1_1", [("000", ["S"]), ("010", ["CO", "S"]), ("111", ["S"])]),
     ("evt_ama2_1", [("010", ["S"]), ("011", ["CO", "S"]), ("100", ["CO", "S"])]),
+    ("evt_exa_1", []),
+    ("evt_axa3_1", [("010", ["S"]), ("100", ["S"])]),
 ])
 def test_failing_vectors_by_hand(name, failing):
     found = bench.failing_vectors(["A", "B", "CI"], cells.FUNCTIONS[name], bench.EXACT)

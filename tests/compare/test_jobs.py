@@ -15,6 +15,7 @@ def pinned(monkeypatch, tmp_path):
 
     def measure_all(duts, folder, workers):
         seen["pool"] = workers
+        seen.setdefault("order", []).append("measure")
         return {dut.name: ([], None) for dut in duts}, JOBS
 
     monkeypatch.setattr(driver.os, "sched_getaffinity", lambda pid: {0, 1})
@@ -26,6 +27,7 @@ def pinned(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "our_area", lambda root, name: 1.0)
     monkeypatch.setattr(bench, "kit_area", lambda name: 1.0)
     monkeypatch.setattr(driver, "measure_all", measure_all)
+    monkeypatch.setattr(driver, "commit", lambda root: seen.setdefault("order", []).append("commit") or "abc1234")
     monkeypatch.setattr(report, "Figures", lambda dut, results, levels: dut)
     monkeypatch.setattr(report, "Comparison", lambda ours, kit: (ours, kit))
     monkeypatch.setattr(report, "write_markdown",
@@ -59,8 +61,15 @@ def test_workers_reported_are_no_more_than_the_jobs(pinned):
 
 
 def test_every_adder_against_the_reference_and_the_buffer_against_the_kit_buffer(pinned):
+    assert bench.ADDERS == ["evt_ema_1", "evt_sma_1", "evt_ama1_1", "evt_ama2_1", "evt_exa_1", "evt_axa3_1"]
     seen = pinned()
     pairs = [(ours.name, kit.name) for ours, kit in seen["comparisons"]]
     assert pairs == [(name, "reference") for name in bench.ADDERS] + [("evt_buf_1", "buffer")]
     assert [(row.name, row.kit_name, row.logic) for row in seen["ties"]] == [
         ("evt_tiehi", "sg13g2_tiehi", "area only"), ("evt_tielo", "sg13g2_tielo", "area only")]
+
+
+def test_commit_is_read_before_the_run(pinned):
+    seen = pinned()
+    assert seen["order"] == ["commit", "measure"]
+    assert seen["commit"] == "abc1234"
