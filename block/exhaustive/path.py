@@ -1,11 +1,11 @@
 """Four carry paths of ripple4 timed by ngspice against OpenSTA on the committed Liberty.
 
-One transient moves CI, then A[2], then B[1], then A[2] again, each up and then
+One transient moves CI, then A[2], then B[1], then CI again, each up and then
 down in a window of its own, with the side inputs held so that each input
 reaches one output. CI reaches S[1] through bit0's CO and bit1's S, A[2] reaches
 CO through bit2's CO and bit3's CO, and B[1] reaches D[2] of chain 2 through
 b_inv1, sub1's CO and sub2's S, each path ending in its output buffer. In chain
-3, A[2] reaches E[4] through xnor2's CO and xnor3's CO, with no buffer. OpenSTA
+3, CI reaches E[1] through xnor0's CO and xnor1's S, with no buffer. OpenSTA
 times the same edges with the same slew and loads. The ngspice figure holds the
 wire capacitance of the netlist it runs on (the routed layout's when it is the
 extraction), which the Liberty sum lacks.
@@ -20,14 +20,13 @@ from . import period, transient
 
 # Input, output and the sense from one to the other
 PATHS = [("CI", "S[1]", "positive"), ("A[2]", "CO", "positive"), ("B[1]", "D[2]", "negative"),
-         ("A[2]", "E[4]", "positive")]
+         ("CI", "E[1]", "positive")]
 EDGES = ["rise", "fall"]
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 
-# Side inputs: A[0] != B[0] passes CI to bit0 CO, A[1] = 0 opens bit1 S to its CI
-# and sets sub1's CO to its B, A[2] = ~B[2] opens sub2's S to its CI, A[3] != B[3]
-# passes bit3 CI to CO and xnor3 CI to E[4]. A[1] = B[1] = 0 clears xnor2's CI, so
-# with B[2] = 1 xnor2's CO follows A[2].
+# Side inputs: A[0] != B[0] passes CI to the CO of bit0 and xnor0, A[1] = 0 opens
+# bit1 S to its CI and sets sub1's CO to its B, A[1] = B[1] opens xnor1's S to its
+# CI, A[2] = ~B[2] opens sub2's S to its CI, A[3] != B[3] passes bit3 CI to CO
 SIDE = {"A[0]": 1, "B[0]": 0, "A[1]": 0, "B[1]": 0, "A[2]": 0, "B[2]": 1,
         "A[3]": 1, "B[3]": 0, "CI": 0}
 
@@ -90,7 +89,7 @@ def simulated(data, vdd):
     delays = []
     for source, target, edge, target_edge, start in windows():
         what = f"{source} {edge} to {target} {target_edge}"
-        # A[2] starts two paths, so the columns go by the path and not by its input
+        # CI starts two paths, so the columns go by the path and not by its input
         column = 1 + 2 * [path[:2] for path in PATHS].index((source, target))
         first = bisect.bisect_left(times, start * 1e-9)
         last = bisect.bisect_right(times, (start + WINDOW_NS) * 1e-9)

@@ -98,7 +98,7 @@ def test_windows_in_the_order_of_the_deck():
         ("CI", "S[1]", "rise", "rise"), ("CI", "S[1]", "fall", "fall"),
         ("A[2]", "CO", "rise", "rise"), ("A[2]", "CO", "fall", "fall"),
         ("B[1]", "D[2]", "rise", "fall"), ("B[1]", "D[2]", "fall", "rise"),
-        ("A[2]", "E[4]", "rise", "rise"), ("A[2]", "E[4]", "fall", "fall")]
+        ("CI", "E[1]", "rise", "rise"), ("CI", "E[1]", "fall", "fall")]
     assert [window[4] for window in path.windows()] == [0, 5, 10, 15, 20, 25, 30, 35]
 
 
@@ -107,12 +107,12 @@ def test_delay_of_each_window():
 
 
 def test_second_path_from_one_input_reads_its_own_output():
-    # A[2] moves in the windows of CO and of E[4]; E[4] held low in its rise window must fail
+    # CI moves in the windows of S[1] and of E[1]; E[1] held low in its rise window must fail
     data = waves()
     for index, time in enumerate(data[0]):
         if 30e-9 <= time < 35.005e-9:
             data[8][index] = 0.0
-    with pytest.raises(path.PathError, match=r"A\[2\] rise to E\[4\] rise: E\[4\] ends its window at 0 V"):
+    with pytest.raises(path.PathError, match=r"CI rise to E\[1\] rise: E\[1\] ends its window at 0 V"):
         path.simulated(data, 3.3)
 
 
@@ -149,9 +149,20 @@ def test_schematic_paths_at_typical(schematic, tmp_path):
     assert [(row["path"], row["edge"]) for row in rows] == [
         ("CI -> S[1]", "rise"), ("CI -> S[1]", "fall"), ("A[2] -> CO", "rise"), ("A[2] -> CO", "fall"),
         ("B[1] -> D[2]", "rise to fall"), ("B[1] -> D[2]", "fall to rise"),
-        ("A[2] -> E[4]", "rise"), ("A[2] -> E[4]", "fall")]
+        ("CI -> E[1]", "rise"), ("CI -> E[1]", "fall")]
     for found in rows:
         assert path.LOW <= found["ratio"] <= path.HIGH
+
+
+# The Liberty's A to CO arc of AXA3 takes, for each edge, the slower of the two side states (B = 1
+# with CI = 0, and B = 0 with CI = 1). Its CO falls twice as fast with B = 1 and CI = 0, where it follows
+# A's inverter, and that is the state in which A[2] reaches E[4] here.
+@pytest.mark.xfail(strict=True, raises=path.PathError,
+                   reason="A[2] fall to E[4] fall takes 0.64 ns in ngspice against 1.18 ns in the Liberty, "
+                          "ratio 0.54, because xnor2 sits in the fast state of its A to CO fall")
+def test_schematic_a2_to_e4_through_two_carries(schematic, tmp_path, monkeypatch):
+    monkeypatch.setattr(path, "PATHS", [("A[2]", "E[4]", "positive")])
+    path.compare(ROOT, "tt_3p30V_27C", schematic, tmp_path / "run")
 
 
 # Hand check of the Liberty sum
@@ -219,17 +230,20 @@ def test_liberty_sum_of_b1_to_d2_by_hand(edge):
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_liberty_sum_of_a2_to_e4_by_hand(edge):
+def test_liberty_sum_of_ci_to_e1_by_hand(edge):
     library = libread.read(TYPICAL)
 
-    # xnor2 A to CO, then xnor3 CI to CO straight into the port's load
-    first, slew = stage(library, "evt_axa3_1", "CO", "A", edge, transient.SLEW_NS,
-                        capacitance(library, "evt_exa_1", "CI", edge))
-    second, _ = stage(library, "evt_exa_1", "CO", "CI", edge, slew, transient.LOAD_PF)
+    # xnor0 CI to CO into xnor1's CI, then xnor1 CI to S straight into the port's load. OpenSTA carries
+    # the worst slew of all arcs into a pin, and at xnor0's CO that comes from A on the rise.
+    load = capacitance(library, "evt_axa3_1", "CI", edge)
+    first, _ = stage(library, "evt_exa_1", "CO", "CI", edge, transient.SLEW_NS, load)
+    slews = {pin: stage(library, "evt_exa_1", "CO", pin, edge, transient.SLEW_NS, load)[1] for pin in ("A", "B", "CI")}
+    assert max(slews, key=slews.get) == {"rise": "A", "fall": "CI"}[edge]
+    second, _ = stage(library, "evt_axa3_1", "S", "CI", edge, max(slews.values()), transient.LOAD_PF)
 
     sums = dict(zip([(source, target, edge_name) for source, target, edge_name, _, _ in path.windows()],
                     path.liberty(TYPICAL, VERILOG)))
-    assert sums[("A[2]", "E[4]", edge)] == pytest.approx(first + second, rel=0.02)
+    assert sums[("CI", "E[1]", edge)] == pytest.approx(first + second, rel=0.02)
 
 
 def test_path_deck_keeps_signoff_trtol():

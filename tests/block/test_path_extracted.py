@@ -12,4 +12,4 @@ def test_extracted_paths_at_typical(tmp_path):
     assert [(row["path"], row["edge"]) for row in rows] == [
         ("CI -> S[1]", "rise"), ("CI -> S[1]", "fall"), ("A[2] -> CO", "rise"), ("A[2] -> CO", "fall"),
         ("B[1] -> D[2]", "rise to fall"), ("B[1] -> D[2]", "fall to rise"),
-        ("A[2] -> E[4]", "rise"), ("A[2] -> E[4]", "fall")]
+        ("CI -> E[1]", "rise"), ("CI -> E[1]", "fall")]
