@@ -160,6 +160,6 @@ The tap and fill cells are only read for their area. The three cells take 398 s 
 
 ## The comparison and the corners
 
-`make compare` extracts the four kit cells (about 2 s) and runs 21 ngspice jobs, one static-level run and six transient runs for each of the three adders, with as many workers as the cores the process may use. It took 34 s in the two-core CI run of commit f2ec32e and 12 s on 8 cores (commit 275b79d). Each new adder adds seven jobs of about the size of AMA2's or the EMA's.
+`make compare` extracts the five kit cells (about 2 s) and runs 55 ngspice jobs, one static-level run and six transient runs for each of our six adders and `ref_adder`, and one static-level run and two transient runs for each of the two buffers, with as many workers as the cores the process may use. On commit fc22be1 it took 96 s on two cores (`taskset -c 6,7`, 2026-12-20, beside other jobs), 91 s of it in the driver. That is more than the comparison's 1 minute in the table above, and we have no time from the two-core CI run with EXA and AXA3 yet. With the 21 jobs of the first three adders it took 34 s in the two-core CI run of commit f2ec32e and 12 s on 8 cores (commit 275b79d). Each new adder adds seven jobs.
 
 `make corners` is not part of CI. On commit d920836 with 8 cores it took 186 s: 100 s to characterise the four corners, 39 s for `signoff run signoff/evertemp-corners.toml`, and the rest to extract the cells and build the block.
