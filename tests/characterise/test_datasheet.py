@@ -123,10 +123,10 @@ def test_ema_delay_by_hand(committed):
 
 
 def test_committed_plots(committed):
-    for cell in ("evt_ema_1", "evt_sma_1", "evt_ama1_1", "evt_ama2_1"):
+    for cell in ("evt_ema_1", "evt_sma_1", "evt_ama1_1", "evt_ama2_1", "evt_exa_1", "evt_axa3_1"):
         assert (committed / "plots" / f"{cell}.png").read_bytes().startswith(PNG)
     assert sorted(path.name for path in (committed / "plots").iterdir()) == [
-        "evt_ama1_1.png", "evt_ama2_1.png", "evt_ema_1.png", "evt_sma_1.png"]
+        "evt_ama1_1.png", "evt_ama2_1.png", "evt_axa3_1.png", "evt_ema_1.png", "evt_exa_1.png", "evt_sma_1.png"]
 
 
 def test_tie_by_hand(committed):
@@ -555,7 +555,7 @@ def test_corner_table_of_the_committed_files():
     assert status == 0, output
     lines = output.splitlines()
     assert lines[6] == "| `evt_ema_1` | 486 | 741 |"
-    assert lines[17] == "| `evt_ema_1` | 2.28 | 311 |"
+    assert lines[19] == "| `evt_ema_1` | 2.28 | 311 |"
     assert "evt_tiehi" not in output and "evt_tielo" not in output
 
 
