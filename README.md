@@ -38,7 +38,7 @@ Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.tom
 
 ## The specification's limits
 
-The locked limits state that S and CO of every adder swing at least 95 % of VDD into four `evt_inv_1`, taken 5 ns after each of the 56 changes between the eight input vectors, at -40, 27 and 125 °C at both CI corners, and that each tie cell holds its output within 5 % of its rail under 10 µA. signoff's spec check runs our bench `benches/swing` for every swing row and `benches/level` for the two tie rows. In the same run `swing_ema` and `swing_ama2` pass at all three temperatures of both CI corners, and the `make corners` run of the same commit passes them at its four corners. In the spec runs of commit 1e2a797, `swing_sma`, `swing_ama1`, `level_tiehi` and `level_tielo` pass as well, at both CI corners and at the four of `make corners`. The rows of the cells not built yet stand on `signoff/pending`, and `doc/corners.md` gives the levels.
+The locked limits state that S and CO of every adder swing at least 95 % of VDD into four `evt_inv_1`, taken 5 ns after each of the 56 changes between the eight input vectors, at -40, 27 and 125 °C at both CI corners, and that each tie cell holds its output within 5 % of its rail under 10 µA. signoff's spec check runs our bench `benches/swing` for every swing row and `benches/level` for the two tie rows. In the same run `swing_ema` and `swing_ama2` pass at all three temperatures of both CI corners, and the `make corners` run of the same commit passes them at its four corners. In the spec runs of commit 1e2a797, `swing_sma`, `swing_ama1`, `level_tiehi` and `level_tielo` pass as well, at both CI corners and at the four of `make corners`. EXA and AXA3 pass `swing_exa`, `swing_axa3` and their rows over 30 mismatch samples in both configurations (runs of commit 35927ab with the bench entries of commit 1d40b41), with a lowest swing of 99.9996 % (EXA at `ss_3p00V_125C` and 125 °C). Their benches also probe the pass nodes that feed their inverters, so that every sample prints the walk's slowest delay, which mismatch moves where the restored outputs do not. The rows of the cells not built yet stand on `signoff/pending`, and `doc/corners.md` gives the levels.
 
 ## The routed block
 

@@ -48,6 +48,8 @@ The tests in `tests/swing/` (61 cases, seven of them ngspice runs) took 17.5 s o
 
 With the SMA and AMA1 swing rows and the two level rows, `taskset -c 0,1 signoff run signoff/evertemp.toml --only spec -j 2` took 65 s on commit 1e2a797 (2026-12-20), all but 1 s of it in the spec check, for 36 runs. ngspice took 3.5 to 5.2 s for a swing run (the EMA's the longest) and about 0.5 s for a level run, whose circuit is three transistors and one load. The same rows of `signoff/evertemp-corners.toml` took 46 s on the same two cores (`-j 2`). The tests in `tests/level/` (47 cases, seven of them ngspice runs) took 2.2 s on two cores (`taskset -c 0,1`, same commit and day).
 
+With EXA and AXA3, `taskset -c 6,7 signoff run --only spec -j 2` on a copy of `signoff/evertemp.toml` took 1050 s on commit 35927ab with the bench entries of commit 1d40b41 (2026-12-20, two cores of the shared 8-core machine beside other jobs), 1049 s of it in the spec check and 1716 s of processor time, for 168 runs. Of these, 132 are EXA's and AXA3's, 66 a cell, of which six are at the three temperatures of the two corners and 60 are the mismatch row's (30 samples at -40 and at 125 °C). Their probes make every one of these runs write the pins' waveforms at the tighter tolerances, so it costs about 12 s of processor time against the 5.5 s of the estimate above. Outside signoff, EXA's run at tt and 27 °C took 10.0 s with its probes and 3.4 s without (one core each, same day). The spec rows therefore take 17.5 minutes against their 6, and the spec check alone is longer than the 12 minutes of the whole `signoff run` without faults. The plan's 7 minutes did not count the probes. The same rows of `signoff/evertemp-corners.toml` took 395 s on the same two cores, 394 s of it in the spec check and 768 s of processor time, for 92 runs, because signoff samples its mismatch rows at `tt_3p30V_m40C` alone.
+
 ## Synthesis per cell
 
 One Magic process pinned to one core (`taskset -c 0`), wall time of the whole run including Magic's start-up, commit 7aa039a, 2026-12-19.

@@ -62,7 +62,7 @@ The specification's swing rows (`swing_ema`, `swing_ama2`, `swing_sma`, `swing_a
 
 The bench is one transient. Every input of the adder is driven by an `evt_inv_1`, whose input is an ideal source with a 0.1 ns edge (0 to 100 %), and S and CO each carry four `evt_inv_1`. The inputs step through an Eulerian circuit of the complete directed graph on the eight vectors of (A, B, CI), so the run makes each of the 56 changes exactly once and starts and ends at A = B = CI = 0. The circuit is Hierholzer's walk from vector 0 that always takes the lowest unused successor, so it is the same on every run. The changes are 6 ns apart, and S and CO are sampled 5 ns after the source edge of each change. The adder's inputs cross half the supply about 0.08 ns after the source edge begins (tt, 27 °C), so the adder itself gets slightly less than 5 ns, which is the stricter reading. ngspice integrates with gear and a longest step of 0.2 ns, because trapezoidal integration rang on the settled levels at long steps (by 17 mV on the EMA's CO at 1 ns). Whether a sample is a high or a low comes from the output's function in `lib/evt_hv_tt_3p30V_27C.lib`, so an output at the wrong level drives the swing low or negative instead of being skipped. The swing is the lowest high less the highest low over both outputs, as a share of the supply. A missing or garbled measure, a failed ngspice run or a Liberty file without the cell stops the command with an error, and it prints no figure. `samples.csv` in each run folder lists every sample with its vector and expected level.
 
-The levels below are from the runs of commit 1e2a797 on 2026-12-20: `taskset -c 0,1 signoff run signoff/evertemp.toml --only spec -j 2` on two cores (the six CI rows of each cell), and `taskset -c 0,1 signoff run signoff/evertemp-corners.toml --only spec -j 2` on two cores (the `make corners` rows). Both ended in SIGNOFF PARTIAL with the spec check OPEN, where the four swing rows and the two level rows passed and the four failing rows (`swing_exa`, `swing_axa3` and their mismatch rows) belong to cells not designed yet. The EMA and AMA2 levels are the same to every printed digit as in the runs of commit 01d1afb. The corner Liberty files of `build/lib/corners/` are not needed for these rows. A high is given as its distance below VDD, in µV. ngspice prints a measure to 7 digits, so the highs are resolved to 1 µV.
+The levels below are from the runs of commit 1e2a797 on 2026-12-20: `taskset -c 0,1 signoff run signoff/evertemp.toml --only spec -j 2` on two cores (the six CI rows of each cell), and `taskset -c 0,1 signoff run signoff/evertemp-corners.toml --only spec -j 2` on two cores (the `make corners` rows). Both ended in SIGNOFF PARTIAL with the spec check OPEN, where the four swing rows and the two level rows passed and the four failing rows (`swing_exa`, `swing_axa3` and their mismatch rows) belong to cells not designed yet. The EMA and AMA2 levels are the same to every printed digit as in the runs of commit 01d1afb. The corner Liberty files of `build/lib/corners/` are not needed for these rows. The rows of EXA and AXA3 come from later runs, named after the table. A high is given as its distance below VDD, in µV. ngspice prints a measure to 7 digits, so the highs are resolved to 1 µV.
 
 | Cell | Corner | Temperature | S high (µV below VDD) | S low (µV) | CO high (µV below VDD) | CO low (µV) | Swing (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -106,8 +106,30 @@ The levels below are from the runs of commit 1e2a797 on 2026-12-20: `taskset -c 
 | `evt_ama1_1` | `tt_3p30V_125C` | 125 °C | 0 | 0.29 | 0 | 0.31 | 100.0000 |
 | `evt_ama1_1` | `ss_3p00V_m40C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
 | `evt_ama1_1` | `ff_3p60V_m40C` | -40 °C | 0 | 0.0017 | 0 | 0.0033 | 100.0000 |
+| `evt_exa_1` | `tt_3p30V_27C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_exa_1` | `tt_3p30V_27C` | 27 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_exa_1` | `tt_3p30V_27C` | 125 °C | 0 | 0.57 | 0 | 0.31 | 100.0000 |
+| `evt_exa_1` | `ss_3p00V_125C` | -40 °C | 0 | 0.0016 | 0 | < 0.001 | 100.0000 |
+| `evt_exa_1` | `ss_3p00V_125C` | 27 °C | 0 | 0.57 | 0 | 0.043 | 100.0000 |
+| `evt_exa_1` | `ss_3p00V_125C` | 125 °C | 0 | 13 | 0 | 1.3 | 99.9996 |
+| `evt_exa_1` | `tt_3p30V_m40C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_exa_1` | `tt_3p30V_125C` | 125 °C | 0 | 0.57 | 0 | 0.31 | 100.0000 |
+| `evt_exa_1` | `ss_3p00V_m40C` | -40 °C | 0 | 0.0016 | 0 | < 0.001 | 100.0000 |
+| `evt_exa_1` | `ff_3p60V_m40C` | -40 °C | 0 | 0.0017 | 0 | 0.0017 | 100.0000 |
+| `evt_axa3_1` | `tt_3p30V_27C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_axa3_1` | `tt_3p30V_27C` | 27 °C | 0 | < 0.001 | 0 | 0.0022 | 100.0000 |
+| `evt_axa3_1` | `tt_3p30V_27C` | 125 °C | 0 | 0.29 | 0 | 0.3 | 100.0000 |
+| `evt_axa3_1` | `ss_3p00V_125C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_axa3_1` | `ss_3p00V_125C` | 27 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_axa3_1` | `ss_3p00V_125C` | 125 °C | 0 | 0.13 | 0 | 0.14 | 100.0000 |
+| `evt_axa3_1` | `tt_3p30V_m40C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_axa3_1` | `tt_3p30V_125C` | 125 °C | 0 | 0.29 | 0 | 0.3 | 100.0000 |
+| `evt_axa3_1` | `ss_3p00V_m40C` | -40 °C | 0 | < 0.001 | 0 | < 0.001 | 100.0000 |
+| `evt_axa3_1` | `ff_3p60V_m40C` | -40 °C | 0 | 0.0018 | 0 | 0.0025 | 100.0000 |
 
 All four adders are static CMOS, so every output settles within microvolts of its rail long before the sample. The EMA's CO has the worst high and low, 9 µV below VDD and 8.7 µV above ground at `ss_3p00V_125C` and 125 °C. The levels follow leakage, so the hot runs are the worst. The rows at `tt_3p30V_m40C`, `tt_3p30V_125C` and `ss_3p00V_m40C` repeat the CI runs at the same process, supply and temperature, and agree with them to every printed digit.
+
+The EXA and AXA3 rows are from `taskset -c 6,7 signoff run CONFIG --only spec -j 2` on two copies of the configurations, each including the same limits and `signoff/evertemp-library.toml`, on commit 35927ab with the bench entries of commit 1d40b41 (2026-12-20, two cores). Every row of the two cells passed, mismatch rows included, in both runs, and both ended in SIGNOFF FAIL only because the four pending rows of these specification rows had nothing left to fail. Those rows have since left `signoff/pending`. Both cells end in restoring inverters, so their outputs reach the rails as the static adders do. Every high reads exactly VDD to the seven printed digits, and the highest low is EXA's S, 13 µV above ground at `ss_3p00V_125C` and 125 °C, a swing of 99.9996 %. As for the other adders, the `make corners` rows agree with the CI runs of the same process, supply and temperature to every printed digit.
 
 ### Probes for the sampled rows
 
@@ -118,6 +140,19 @@ A node is railed when its lowest high is within 1 % of the supply below VDD and 
 The delay of a change runs from the first of its changing inputs to cross half the supply to the last crossing of each output that the change moves, both taken before the next change, so a glitch ahead of the real edge is not counted. The inputs here are the cell's pins behind the drivers. An output that does not cross in time stops the bench with an error. `delays.csv` in the run folder lists every timed change, and `slowest_delay_ns` is the largest delay in it. A deck with probes writes the pins' waveforms and runs with `reltol=1e-4 trtol=1`, because at ngspice's default tolerances the delay's error is larger than the spread that mismatch gives it. On commit 01e8fd5 (2026-12-20, one core by `taskset -c 7`), the EMA schematic at tt and 27 °C with the probe on `con` gave a slowest delay (change 24, S rising) of 0.5916 ns at the defaults in 5.4 s, 0.5702 ns at these tolerances in 17.5 s and 0.5691 ns at the characteriser's in 34.4 s. The same walk without a probe took 6.2 s, so a probe roughly triples the run time.
 
 The tests use two stand-in cells in which an NMOS passes A to an inner node `n` and an `evt_inv_1` restores it, one with a weak PMOS keeper and one without. With the kit's `mos_tt_mismatch` section and seeds 1 and 2 (`.options seed=N` in the header), the kept cell printed a swing of 99.9999998 % both times and slowest delays of 0.3232 and 0.3178 ns, and the cell without a keeper printed `n_high` at 2.3911 and 2.4045 V. The stand-in's two delays agree within 1 % with those that ngspice's own `.measure` gives on a deck written by hand at the characteriser's tolerances.
+
+EXA and AXA3 probe the three pass nodes that feed an inverter. `xnor` is the XNOR of A and B, which the inverter to `x` reads and the keeper holds at VDD, `con` is the complement of CO and `sn` the complement of S. A command bench gets the extracted netlist without signoff's renaming of inner nodes, so each probe names its node as Magic's extraction does. The functions are `!(A^B)` for `xnor`, `!((A&B)+(CI&(A^B)))` for `con`, and `!(A^B^CI)` for EXA's `sn` or `!(CI&!(A^B))` for AXA3's. In every run of the table above and in every mismatch sample all three nodes were railed, so both benches printed the slowest delay and no probe levels. The farthest from its rail was EXA's `sn`, 1.7 mV below VDD at `ss_3p00V_125C` and 125 °C, against a margin of 30 mV at that supply.
+
+The sampled rows run at the typical corner with the kit's mismatch sections and seeds 1 to 30. The slowest delays in the CI run of the table above were:
+
+| Cell | Temperature | Without mismatch (ns) | Fastest sample (ns) | Slowest sample (ns) | Standard deviation (ps) | Lowest swing of the samples (%) |
+| --- | --- | --- | --- | --- | --- | --- |
+| `evt_exa_1` | -40 °C | 0.7880 | 0.7771 | 0.8069 | 5.6 | 100 in every sample |
+| `evt_exa_1` | 125 °C | 1.1359 | 1.1154 | 1.1651 | 9.8 | 99.9999787 |
+| `evt_axa3_1` | -40 °C | 0.7291 | 0.7183 | 0.7391 | 4.9 | 100 in every sample |
+| `evt_axa3_1` | 125 °C | 1.0515 | 1.0316 | 1.0692 | 8.6 | 99.9999888 |
+
+The swing moves by less than 0.00001 % at 125 °C and not at all at -40 °C, so the delay is the figure that shows mismatch acting. In the `make corners` configuration signoff samples these rows at `tt_3p30V_m40C` alone, not at `tt_3p30V_125C`, and its 30 samples repeat the CI samples at -40 °C to every printed digit. Mismatch at 125 °C is therefore sampled by the CI configuration only.
 
 ## Level
 
