@@ -81,6 +81,16 @@ def split_integral(times, values, split, before, after):
     return integral(times, values) - baseline
 
 
+def cut(times, values, end):
+    """The samples before end and one interpolated at end."""
+    if not times[0] < end <= times[-1]:
+        raise MeasureError(f"cut time {end:.4g} s lies outside the run")
+    index = next(index for index, time in enumerate(times) if time >= end)
+    share = (end - times[index - 1]) / (times[index] - times[index - 1])
+    value = values[index - 1] + share * (values[index] - values[index - 1])
+    return times[:index] + [end], values[:index] + [value]
+
+
 def supply_energy(times, current, vdd, split):
     # ngspice gives a source's current flowing into its positive terminal, so a
     # supply that delivers power reads negative

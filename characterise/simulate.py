@@ -2,9 +2,10 @@
 
 A job is one ngspice process that runs a list of transients in its control
 block, each from a settled start with one input on a straight ramp and the
-others held. Every output carries the same load. A transient whose outputs have
-not settled at its stop time is run again with twice the time, at most
-RETRIES times, and then stops the run with the cell, arc and point named.
+others held. Every output carries the same load. A transient whose outputs or
+supply energy have not settled at its stop time is run again with twice the
+time, at most RETRIES times, and then stops the run with the cell, arc and
+point named.
 """
 
 from pathlib import Path
@@ -23,6 +24,9 @@ SETTLE_BASE = 1e-9
 SETTLE_PER_PF = 60e-9
 SETTLED_SHARE = 0.01
 RETRIES = 3
+
+# Transient abstol, in amperes a volt of VDD
+ABSTOL_PER_VOLT = 1e-9
 
 
 class Transient:
@@ -86,7 +90,7 @@ def transient_deck(cell, corner, netlist, transients, stops, title):
     ]
     lines += [f"vin_{name.lower()} {name.lower()} 0 pwl(0 0 1000 0)" for name in cell.inputs]
     lines += [f"cload_{name.lower()} {name.lower()} 0 1f" for name in cell.outputs]
-    lines.append(".option " + spice.TRAN_OPTIONS.format(abstol=corner.vdd * 1e-9))
+    lines.append(".option " + spice.TRAN_OPTIONS.format(abstol=corner.vdd * ABSTOL_PER_VOLT))
     lines += [".control", "set wr_singlescale"]
     for index, (transient, stop) in enumerate(zip(transients, stops)):
         for name in cell.inputs:
@@ -151,7 +155,31 @@ def evaluate(cell, corner, transient, data):
             raise measure.MeasureError(f"{what}: {name} crosses before its input leaves the rail")
     result.energy = measure.supply_energy(times, supply_current, vdd, split)
     result.charge = measure.input_charge(times, input_current, split)
+    if not energy_settled(times, supply_current, vdd, split, RAMP_START + transient.ramp()):
+        return None
     return result
+
+
+def energy_settled(times, current, vdd, split, ramp_end):
+    """Whether the supply energy to the run's end agrees with that to halfway after the ramp.
+
+    A stage can draw a crowbar current for nanoseconds after the outputs are at
+    their rails (AXA3's sum at ss), and the last sample's current is taken as the
+    leakage after the edge, so the run must last until the supply has settled too.
+    The bound is SETTLED_SHARE of the energy that the supply moves either way, which
+    keeps a small net energy (charge handed back as much as drawn) from needing a
+    tighter tail than a large one, plus what the transient's abstol gives over the run.
+    """
+    # A made-up run can end before its ramp does, and has no tail to compare
+    check = (ramp_end + times[-1]) / 2
+    if not split < check < times[-1]:
+        return True
+    energy = measure.supply_energy(times, current, vdd, split)
+    early_times, early_current = measure.cut(times, current, check)
+    earlier = measure.supply_energy(early_times, early_current, vdd, split)
+    moved = vdd * measure.integral(times, [abs(value) for value in current])
+    bound = SETTLED_SHARE * moved + vdd * vdd * ABSTOL_PER_VOLT * (times[-1] - times[0])
+    return abs(energy - earlier) <= bound
 
 
 def until_settled(count, attempt):
@@ -193,7 +221,7 @@ def run_transients(cell, corner, netlist, folder, transients):
     results, seconds, waiting = until_settled(len(transients), attempt)
     if waiting:
         raise measure.MeasureError(f"{transients[waiting[0]].describe(cell, corner)}: "
-                                   f"outputs not settled after {RETRIES} longer runs")
+                                   f"outputs or supply energy not settled after {RETRIES} longer runs")
     return results, seconds
 
 

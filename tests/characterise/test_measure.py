@@ -111,6 +111,24 @@ def test_supply_energy_sign_follows_the_flow():
     assert measure.supply_energy(times, into_supply, VDD, 1e-9) < 0
 
 
+def test_cut_interpolates_at_its_end():
+    times, values = measure.cut([0.0, 1.0, 2.0, 3.0], [0.0, 10.0, 30.0, 60.0], 1.25)
+    assert times == [0.0, 1.0, 1.25]
+    assert values == pytest.approx([0.0, 10.0, 15.0], rel=1e-12, abs=0)
+
+
+def test_cut_on_a_sample_keeps_it_once():
+    times, values = measure.cut([0.0, 1.0, 2.0], [0.0, 10.0, 30.0], 2.0)
+    assert times == [0.0, 1.0, 2.0]
+    assert values == [0.0, 10.0, 30.0]
+
+
+@pytest.mark.parametrize("end", [0.0, 2.01])
+def test_cut_outside_the_run_fails(end):
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.cut([0.0, 1.0, 2.0], [0.0, 10.0, 30.0], end)
+
+
 def test_split_outside_the_run_fails():
     with pytest.raises(measure.MeasureError, match="outside"):
         measure.split_integral([0, 1e-9], [0, 0], 2e-9, 0, 0)

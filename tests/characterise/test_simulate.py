@@ -8,11 +8,37 @@ CORNER = corners.Corner("tt_3p30V_27C", "tt", VDD, 27, "build/lib/x.lib")
 TRANSIENT = simulate.Transient("A", "rise", {}, 0.2, 0.01)
 
 
-def waves(output, source=None):
+def waves(output, source=None, supply=None):
     times = [index * 1e-10 for index in range(len(output))]
     source = source or [0, 0, VDD] + [VDD] * (len(output) - 3)
     zeros = [0.0] * len(output)
-    return [times, source, output, zeros, zeros]
+    return [times, source, output, zeros, supply or zeros]
+
+
+def supply_run(tail):
+    """A settled inverter run of 1.9 ns whose supply delivers 100 uA at 0.3 ns and tail at 1.5 ns.
+
+    ngspice gives the supply's current into its positive terminal, so a delivered
+    current reads negative.
+    """
+    supply = [0.0] * 20
+    supply[3] = -100e-6
+    supply[15] = -tail
+    return waves([VDD, VDD, VDD] + [0.0] * 17, supply=supply)
+
+
+def tail_limit():
+    """The largest tail pulse that passes, from the rule written out by hand.
+
+    The edge moves 3.3 V x 100 uA x 0.1 ns = 33 fJ and a tail of peak p moves
+    3.3 V x p x 0.1 ns, either way. The check point is halfway from the ramp's end
+    (0.433 ns) to 1.9 ns, ahead of the tail, so the two energies differ by the
+    tail's. The bound is 1 % of all that the supply moves plus 3.3 V x 3.3 nA x 1.9 ns.
+    """
+    edge = VDD * 100e-6 * 1e-10
+    floor = VDD * VDD * 1e-9 * 1.9e-9
+    per_ampere = VDD * 1e-10
+    return (0.01 * edge + floor) / (per_ampere * 0.99)
 
 
 def test_falling_output_gives_delay_and_slew():
@@ -30,6 +56,38 @@ def test_output_short_of_the_rail_asks_for_a_longer_run():
 
 def test_output_just_inside_the_settled_share_measures():
     assert simulate.evaluate(CELL, CORNER, TRANSIENT, waves([VDD, VDD, VDD, 0.5 * VDD, 0.009 * VDD])) is not None
+
+
+def test_supply_still_drawing_at_the_end_asks_for_a_longer_run():
+    # The outputs are at their rails, but the supply still delivers 20 uA at the end, as AXA3's did
+    supply = [0.0] * 20
+    supply[3] = -100e-6
+    supply[-8:] = [-value * 1e-6 for value in (90, 75, 60, 50, 40, 30, 25, 20)]
+    assert simulate.evaluate(CELL, CORNER, TRANSIENT, waves([VDD, VDD, VDD] + [0.0] * 17, supply=supply)) is None
+
+
+def test_supply_settled_at_the_end_measures():
+    result = simulate.evaluate(CELL, CORNER, TRANSIENT, supply_run(0.0))
+    assert result.energy == pytest.approx(VDD * 100e-6 * 1e-10, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_late_supply_pulse_just_inside_the_bound_measures(sign):
+    assert simulate.evaluate(CELL, CORNER, TRANSIENT, supply_run(sign * 0.99 * tail_limit())) is not None
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_late_supply_pulse_just_past_the_bound_asks_for_a_longer_run(sign):
+    assert simulate.evaluate(CELL, CORNER, TRANSIENT, supply_run(sign * 1.01 * tail_limit())) is None
+
+
+def test_supply_pulse_ahead_of_the_check_point_is_part_of_the_edge():
+    # A pulse from 0.9 to 1.1 ns ends before the check point at 1.17 ns, so both energies hold it
+    supply = [0.0] * 20
+    supply[3] = -100e-6
+    supply[10] = -50e-6
+    result = simulate.evaluate(CELL, CORNER, TRANSIENT, waves([VDD, VDD, VDD] + [0.0] * 17, supply=supply))
+    assert result.energy == pytest.approx(VDD * 150e-6 * 1e-10, rel=1e-9, abs=0)
 
 
 def test_output_that_starts_at_the_wrong_rail_names_the_arc():
@@ -55,7 +113,27 @@ def test_output_that_never_settles_stops_after_the_retries(monkeypatch, tmp_path
         return "", 0.0
 
     monkeypatch.setattr(simulate.spice, "run", fake_run)
-    with pytest.raises(measure.MeasureError, match=r"evt_inv_1 .* A rise .*load 10 fF: outputs not settled"):
+    with pytest.raises(measure.MeasureError,
+                       match=r"evt_inv_1 .* A rise .*load 10 fF: outputs or supply energy not settled"):
+        simulate.run_transients(CELL, CORNER, tmp_path / "netlist.spice", tmp_path / "job", [TRANSIENT])
+    assert len(runs) == simulate.RETRIES + 1
+
+
+def test_supply_that_never_settles_stops_after_the_retries(monkeypatch, tmp_path):
+    runs = []
+
+    def fake_run(folder, deck, what):
+        runs.append(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        times, source, output, _, supply = supply_run(10e-6)
+        rows = [f"{time:g} {value:g} {level:g} 0 {current:g}"
+                for time, value, level, current in zip(times, source, output, supply)]
+        (folder / "run0.txt").write_text("\n".join(rows) + "\n")
+        return "", 0.0
+
+    monkeypatch.setattr(simulate.spice, "run", fake_run)
+    with pytest.raises(measure.MeasureError,
+                       match=r"evt_inv_1 .* A rise .*load 10 fF: outputs or supply energy not settled"):
         simulate.run_transients(CELL, CORNER, tmp_path / "netlist.spice", tmp_path / "job", [TRANSIENT])
     assert len(runs) == simulate.RETRIES + 1
 
