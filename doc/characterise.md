@@ -15,14 +15,14 @@ The numbers below are written into every Liberty header, and the measurements re
 | driver | a straight ramp from rail to rail lasting slew / 0.6 |
 | load | one capacitor on every output, all of the table's value |
 | tolerances | `method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=VDD·1e-9`, the same as signoff's re-simulation, with an adaptive step |
-| stop time | ramp end + 1 ns + 60 ns/pF × load, doubled at most three times until every output is within 1 % of its rail |
+| stop time | ramp end + 1 ns + 60 ns/pF × load, doubled at most three times until every output is within 1 % of its rail and the supply energy has settled |
 | table | 5 × 5, slews 0.02, 0.06, 0.2, 0.6 and 2 ns, loads 1, 3, 10, 30 and 100 fF |
 
 The table size was chosen from the measured cost in `doc/budget.md`. A 7 × 7 grid is also defined in `characterise/tables.py` and can be asked for with `--size 7`.
 
 A delay can be negative. At `ff_3p60V_m40C` a 2 ns input edge into AMA2's B, with the smallest load, moves S through 50 % about 40 ps before B gets there, because the stage that B drives switches while B is still well below half the supply. Liberty allows such entries, and signoff's arcs check compares them like any other. An output that crosses before its input has left the rail (by 1 % of VDD) can't be a response to it, so that stops the run.
 
-A missing netlist, an ngspice run that exits with an error or stops early, a `wrdata` file that can't be read, an output that starts at the wrong rail, and an output that has not settled after the retries each stop the run. The message names the cell, the corner, the input and its edge, the side state and the table point, and no Liberty file is written. When ngspice exits with an error, the message also names the netlist that the deck includes and the first error line of ngspice's log, such as `Error: Mismatch of .subckt ... .ends statements!` for an extraction cut short.
+A missing netlist, an ngspice run that exits with an error or stops early, a `wrdata` file that can't be read, an output that starts at the wrong rail, and an output or a supply energy that has not settled after the retries each stop the run. The message names the cell, the corner, the input and its edge, the side state and the table point, and no Liberty file is written. When ngspice exits with an error, the message also names the netlist that the deck includes and the first error line of ngspice's log, such as `Error: Mismatch of .subckt ... .ends statements!` for an extraction cut short.
 
 ## Arcs and side states
 
@@ -35,6 +35,8 @@ An EMA corner takes 600 transients (3 inputs, 4 side states, 2 edges and 25 entr
 ## Energy, capacitance and leakage
 
 Internal energy is the energy that the VDD supply delivers during the transition, less its leakage before and after the input's midpoint, and less VDD times the charge that reached the load of each output that rises. When the run has settled this is the load's CV². When one input edge switches two outputs, as in the EMA, the energy is shared equally between the two outputs, so that a power tool adding the outputs counts it once.
+
+A cell's supply can go on drawing current after its outputs have reached their rails, while inner nodes finish moving. At ss 3.0 V 125 °C AXA3's supply still drew 18.6 µA 0.3 ns after S had settled, and an energy taken there was 69 to 109 fJ low. A run therefore counts as settled only when its supply energy to the end of the run and to halfway between the ramp's end and the run's end agree within 1 % of all the energy the supply moves in either direction (plus VDD times `abstol` over the run), and otherwise it is doubled like a run whose output has not settled. The energy that moves both ways counts, because an edge can return nearly as much charge to the supply as it draws, as the EMA's A does with B and CI high at ss.
 
 Each output has one `internal_power` group for each input that moves it, without `when`. Its `rise_power` holds, at each entry, the mean of the output's share over the side states in which that input makes the output rise, and `fall_power` likewise. OpenSTA's `report_power` ignores `when` on an output's internal power and weights every group alike, so groups split by state would be mis-weighted whatever the states' probability. For AMA2's A to CO the mean is over four states. A moves S as well only with B=0 and CI=1, so one of the four shares is half of its event's energy. At tt, slew 2 ns and 30 fF the CO `rise_power` is 166 fJ, the mean of three whole energies near 177 fJ and one half share. An input gets its own `rise_power` and `fall_power` for the side states in which it moves no output (AMA2's B when CI is low, for example), taking the largest of those states at each slew and the smallest load.
 
