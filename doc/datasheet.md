@@ -94,7 +94,7 @@ The worst delay is the largest `cell_rise` or `cell_fall` of any timing group of
 | Area (µm²) | 64.512 | 64.512 |
 | Devices | 28 | 28 |
 | Capacitance of A (fF) | 18.9 | 18.2 |
-| Capacitance of B (fF) | 18.3 | 17.7 |
+| Capacitance of B (fF) | 18.3 | 17.8 |
 | Capacitance of CI (fF) | 12.5 | 12.1 |
 | Worst delay (ps) | 486 | 741 |
 | Worst arc | B to S rise, when `(!A&CI)\|(A&!CI)` | B to S rise, when `(!A&CI)\|(A&!CI)` |
@@ -119,8 +119,8 @@ The worst delay is the largest `cell_rise` or `cell_fall` of any timing group of
 | --- | --- | --- |
 | Area (µm²) | 48.384 | 48.384 |
 | Devices | 18 | 18 |
-| Capacitance of A (fF) | 7.37 | 7.14 |
-| Capacitance of B (fF) | 9.36 | 9.02 |
+| Capacitance of A (fF) | 7.37 | 7.13 |
+| Capacitance of B (fF) | 9.36 | 9.03 |
 | Capacitance of CI (fF) | 8.34 | 8.10 |
 | Worst delay (ps) | 442 | 657 |
 | Worst arc | A to S fall, when `!B&CI` | A to S fall, when `!B&CI` |
@@ -133,7 +133,7 @@ The worst delay is the largest `cell_rise` or `cell_fall` of any timing group of
 | Area (µm²) | 32.256 | 32.256 |
 | Devices | 12 | 12 |
 | Capacitance of A (fF) | 3.16 | 3.07 |
-| Capacitance of B (fF) | 4.19 | 4.01 |
+| Capacitance of B (fF) | 4.19 | 4.02 |
 | Capacitance of CI (fF) | 3.23 | 3.11 |
 | Worst delay (ps) | 379 | 563 |
 | Worst arc | B to S rise | B to S rise |
@@ -145,9 +145,9 @@ The worst delay is the largest `cell_rise` or `cell_fall` of any timing group of
 | --- | --- | --- |
 | Area (µm²) | 76.608 | 76.608 |
 | Devices | 25 | 25 |
-| Capacitance of A (fF) | 3.33 | 3.24 |
-| Capacitance of B (fF) | 3.30 | 3.15 |
-| Capacitance of CI (fF) | 7.15 | 6.90 |
+| Capacitance of A (fF) | 3.37 | 3.25 |
+| Capacitance of B (fF) | 3.31 | 3.19 |
+| Capacitance of CI (fF) | 7.18 | 6.99 |
 | Worst delay (ps) | 955 | 1450 |
 | Worst arc | A to S fall, when `(!B&!CI)\|(B&CI)` | A to CO fall |
 | Leakage (pW) | 4.46 | 546 |
@@ -158,7 +158,7 @@ The worst delay is the largest `cell_rise` or `cell_fall` of any timing group of
 | --- | --- | --- |
 | Area (µm²) | 76.608 | 76.608 |
 | Devices | 24 | 24 |
-| Capacitance of A (fF) | 3.24 | 3.11 |
+| Capacitance of A (fF) | 3.25 | 3.12 |
 | Capacitance of B (fF) | 3.42 | 3.29 |
 | Capacitance of CI (fF) | 7.59 | 7.34 |
 | Worst delay (ps) | 888 | 1330 |
