@@ -39,6 +39,7 @@ def schematic(tmp_path_factory):
     parts.append("\n".join([
         ".subckt ripple4 VDD VSS CI A[0] A[1] A[2] A[3] B[0] B[1] B[2]",
         "+ B[3] S[0] S[1] S[2] S[3] CO D[4] D[3] D[2] D[1] D[0]",
+        "+ E[4] E[0] E[1] E[2] E[3]",
         *instances,
         ".ends ripple4",
     ]))
@@ -50,11 +51,12 @@ def schematic(tmp_path_factory):
 
 def test_schematic_holds_every_instance():
     instances, cells = schematic_instances()
-    assert len(instances) == 25
-    assert cells == ["evt_ama1_1", "evt_ama2_1", "evt_buf_1", "evt_ema_1", "evt_inv_1", "evt_sma_1",
-                     "evt_tiehi", "evt_tielo"]
+    assert len(instances) == 29
+    assert cells == ["evt_ama1_1", "evt_ama2_1", "evt_axa3_1", "evt_buf_1", "evt_ema_1", "evt_exa_1", "evt_inv_1",
+                     "evt_sma_1", "evt_tiehi", "evt_tielo"]
     assert "xsign d4 zero one sign_CO_open diff4 VDD VSS evt_ama1_1" in instances
     assert "xtie_one one VDD VSS evt_tiehi" in instances
+    assert "xxnor3 A[3] B[3] x3 E[4] E[3] VDD VSS evt_exa_1" in instances
 
 
 def row(ratio):
@@ -81,11 +83,11 @@ def level(edge, moved):
 def waves():
     """Each input steps 0.01 to 1 ns into its window and its output 1 to 2 ns in."""
     rows = []
-    sources = [source for source, _, _ in path.PATHS]
-    for source, _, edge, target_edge, start in path.windows():
-        column = 1 + 2 * sources.index(source)
+    paths = [(source, target) for source, target, _ in path.PATHS]
+    for source, target, edge, target_edge, start in path.windows():
+        column = 1 + 2 * paths.index((source, target))
         for offset, moved in [(0.01, (False, False)), (1, (True, False)), (2, (True, True)), (5, (True, True))]:
-            point = [(start + offset) * 1e-9] + [0.0] * (2 * len(sources))
+            point = [(start + offset) * 1e-9] + [0.0] * (2 * len(paths))
             point[column:column + 2] = [level(edge, moved[0]), level(target_edge, moved[1])]
             rows.append(point)
     return [list(column) for column in zip(*rows)]
@@ -95,12 +97,23 @@ def test_windows_in_the_order_of_the_deck():
     assert [window[:4] for window in path.windows()] == [
         ("CI", "S[1]", "rise", "rise"), ("CI", "S[1]", "fall", "fall"),
         ("A[2]", "CO", "rise", "rise"), ("A[2]", "CO", "fall", "fall"),
-        ("B[1]", "D[2]", "rise", "fall"), ("B[1]", "D[2]", "fall", "rise")]
-    assert [window[4] for window in path.windows()] == [0, 5, 10, 15, 20, 25]
+        ("B[1]", "D[2]", "rise", "fall"), ("B[1]", "D[2]", "fall", "rise"),
+        ("CI", "E[1]", "rise", "rise"), ("CI", "E[1]", "fall", "fall")]
+    assert [window[4] for window in path.windows()] == [0, 5, 10, 15, 20, 25, 30, 35]
 
 
 def test_delay_of_each_window():
-    assert path.simulated(waves(), 3.3) == pytest.approx([0.995] * 6)
+    assert path.simulated(waves(), 3.3) == pytest.approx([0.995] * 8)
+
+
+def test_second_path_from_one_input_reads_its_own_output():
+    # CI moves in the windows of S[1] and of E[1]; E[1] held low in its rise window must fail
+    data = waves()
+    for index, time in enumerate(data[0]):
+        if 30e-9 <= time < 35.005e-9:
+            data[8][index] = 0.0
+    with pytest.raises(path.PathError, match=r"CI rise to E\[1\] rise: E\[1\] ends its window at 0 V"):
+        path.simulated(data, 3.3)
 
 
 def test_output_at_the_wrong_rail_fails():
@@ -121,7 +134,7 @@ def test_inverting_path_with_the_output_in_phase_fails():
 
 def test_short_waveform_fails():
     data = [column[:-4] for column in waves()]
-    with pytest.raises(path.PathError, match=r"ends at 25 ns, before 30 ns"):
+    with pytest.raises(path.PathError, match=r"ends at 35 ns, before 40 ns"):
         path.simulated(data, 3.3)
 
 
@@ -135,9 +148,21 @@ def test_schematic_paths_at_typical(schematic, tmp_path):
     rows = path.compare(ROOT, "tt_3p30V_27C", schematic, tmp_path / "run")
     assert [(row["path"], row["edge"]) for row in rows] == [
         ("CI -> S[1]", "rise"), ("CI -> S[1]", "fall"), ("A[2] -> CO", "rise"), ("A[2] -> CO", "fall"),
-        ("B[1] -> D[2]", "rise to fall"), ("B[1] -> D[2]", "fall to rise")]
+        ("B[1] -> D[2]", "rise to fall"), ("B[1] -> D[2]", "fall to rise"),
+        ("CI -> E[1]", "rise"), ("CI -> E[1]", "fall")]
     for found in rows:
         assert path.LOW <= found["ratio"] <= path.HIGH
+
+
+# The Liberty's A to CO arc of AXA3 takes, for each edge, the slower of the two side states (B = 1
+# with CI = 0, and B = 0 with CI = 1). Its CO falls twice as fast with B = 1 and CI = 0, where it follows
+# A's inverter, and that is the state in which A[2] reaches E[4] here.
+@pytest.mark.xfail(strict=True, raises=path.PathError,
+                   reason="A[2] fall to E[4] fall takes 0.64 ns in ngspice against 1.18 ns in the Liberty, "
+                          "ratio 0.54, because xnor2 sits in the fast state of its A to CO fall")
+def test_schematic_a2_to_e4_through_two_carries(schematic, tmp_path, monkeypatch):
+    monkeypatch.setattr(path, "PATHS", [("A[2]", "E[4]", "positive")])
+    path.compare(ROOT, "tt_3p30V_27C", schematic, tmp_path / "run")
 
 
 # Hand check of the Liberty sum
@@ -180,9 +205,9 @@ def test_liberty_sum_of_a2_to_co_by_hand(edge):
                          capacitance(library, "evt_buf_1", "A", edge))
     third, _ = stage(library, "evt_buf_1", "X", "A", edge, slew, transient.LOAD_PF)
 
-    sums = dict(zip([(source, edge_name) for source, _, edge_name, _, _ in path.windows()],
+    sums = dict(zip([(source, target, edge_name) for source, target, edge_name, _, _ in path.windows()],
                     path.liberty(TYPICAL, VERILOG)))
-    assert sums[("A[2]", edge)] == pytest.approx(first + second + third, rel=0.02)
+    assert sums[("A[2]", "CO", edge)] == pytest.approx(first + second + third, rel=0.02)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -199,9 +224,26 @@ def test_liberty_sum_of_b1_to_d2_by_hand(edge):
                         capacitance(library, "evt_buf_1", "A", inverse))
     fourth, _ = stage(library, "evt_buf_1", "X", "A", inverse, slew, transient.LOAD_PF)
 
-    sums = dict(zip([(source, edge_name) for source, _, edge_name, _, _ in path.windows()],
+    sums = dict(zip([(source, target, edge_name) for source, target, edge_name, _, _ in path.windows()],
                     path.liberty(TYPICAL, VERILOG)))
-    assert sums[("B[1]", edge)] == pytest.approx(first + second + third + fourth, rel=0.02)
+    assert sums[("B[1]", "D[2]", edge)] == pytest.approx(first + second + third + fourth, rel=0.02)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_liberty_sum_of_ci_to_e1_by_hand(edge):
+    library = libread.read(TYPICAL)
+
+    # xnor0 CI to CO into xnor1's CI, then xnor1 CI to S straight into the port's load. OpenSTA carries
+    # the worst slew of all arcs into a pin, and at xnor0's CO that comes from A on the rise.
+    load = capacitance(library, "evt_axa3_1", "CI", edge)
+    first, _ = stage(library, "evt_exa_1", "CO", "CI", edge, transient.SLEW_NS, load)
+    slews = {pin: stage(library, "evt_exa_1", "CO", pin, edge, transient.SLEW_NS, load)[1] for pin in ("A", "B", "CI")}
+    assert max(slews, key=slews.get) == {"rise": "A", "fall": "CI"}[edge]
+    second, _ = stage(library, "evt_axa3_1", "S", "CI", edge, max(slews.values()), transient.LOAD_PF)
+
+    sums = dict(zip([(source, target, edge_name) for source, target, edge_name, _, _ in path.windows()],
+                    path.liberty(TYPICAL, VERILOG)))
+    assert sums[("CI", "E[1]", edge)] == pytest.approx(first + second, rel=0.02)
 
 
 def test_path_deck_keeps_signoff_trtol():

@@ -10,7 +10,7 @@ The machine needs Magic, KLayout, Netgen, ngspice, Icarus Verilog, OpenROAD, Ope
 
 ```
 make          # synthesise every cell into build/
-make check    # everything CI runs: cells, Liberty, Verilog, the block and its 512 vectors, the comparison with the kit, tests, study, signoff run and the fault stand-in
+make check    # everything CI runs: cells, Liberty, Verilog, the block and its 512 vectors, the comparison with the kit, tests, study and signoff run
 ```
 
 `make lib` extracts every cell with `signoff extract` and characterises it into `build/lib/` at the two CI corners, and `make verilog` writes the Verilog models with their `specify` delays into `build/verilog/`. `make test` runs the unit tests alone (tcltest and pytest), and `make study` checks our models against the study's tables. `make lef` refreshes the committed LEF in `lef/` from a build, and `make views` refreshes the committed LEF, Liberty and Verilog. `make datasheet` writes `doc/datasheet.md` from the committed Liberty and LEF, with plots of delay against load in `build/datasheet/`. `make corners` characterises and signs off the four corners that CI does not run. `.ci/run` installs the Debian and Python packages the project uses (pytest and matplotlib among them) before it calls `make check` and prints the pending list.
@@ -34,15 +34,15 @@ Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.tom
 
 ## Timing and power views
 
-`lib/evt_hv_tt_3p30V_27C.lib` and `lib/evt_hv_ss_3p00V_125C.lib` are written by our characteriser from the netlists that `signoff extract` gives, with 5 × 5 tables of delay, slew and internal energy, input capacitance and leakage by state. `doc/characterise.md` describes how they are measured. `verilog/` holds a model for every cell, written by hand from the function table, whose `specify` block `characterise/specify.py` generates from the committed typical Liberty, in whole picoseconds under `` `timescale 1ps/1ps``. In the `make check` run of commit 64f4bfe (2026-12-20, 8 cores), signoff's logic, liberty and arcs checks pass for `evt_inv_1`, `evt_ema_1` and `evt_ama2_1` at both CI corners, its rebuilt check passes for LEF, Liberty and Verilog, and its faults check catches A and CI swapped in AMA2. In `signoff run signoff/evertemp.toml --only logic,liberty,arcs,rebuilt,lef` on commit 10864aa (2026-12-20, 8 cores) the same checks pass for the buffer, the tie cells, SMA and AMA1 too. A tie cell has no arc, and its Liberty gives its constant function and a leakage bound.
+`lib/evt_hv_tt_3p30V_27C.lib` and `lib/evt_hv_ss_3p00V_125C.lib` are written by our characteriser from the netlists that `signoff extract` gives, with 5 × 5 tables of delay, slew and internal energy, input capacitance and leakage by state. `doc/characterise.md` describes how they are measured. `verilog/` holds a model for every cell, written by hand from the function table, whose `specify` block `characterise/specify.py` generates from the committed typical Liberty, in whole picoseconds under `` `timescale 1ps/1ps``. In the `make check` run of commit 64f4bfe (2026-12-20, 8 cores), signoff's logic, liberty and arcs checks pass for `evt_inv_1`, `evt_ema_1` and `evt_ama2_1` at both CI corners, its rebuilt check passes for LEF, Liberty and Verilog, and its faults check catches A and CI swapped in AMA2. In `signoff run --only faults` on commit 7cd261d (2026-12-20, 2 cores), with EXA and AXA3 built, the faults check catches all three faults: the relaxed spacing by drc on `evt_inv_1`, and AMA2's swap and the EXA restorer cut by logic. In `signoff run signoff/evertemp.toml --only logic,liberty,arcs,rebuilt,lef` on commit 10864aa (2026-12-20, 8 cores) the same checks pass for the buffer, the tie cells, SMA and AMA1 too. A tie cell has no arc, and its Liberty gives its constant function and a leakage bound.
 
 ## The specification's limits
 
-The locked limits state that S and CO of every adder swing at least 95 % of VDD into four `evt_inv_1`, taken 5 ns after each of the 56 changes between the eight input vectors, at -40, 27 and 125 °C at both CI corners, and that each tie cell holds its output within 5 % of its rail under 10 µA. signoff's spec check runs our bench `benches/swing` for every swing row and `benches/level` for the two tie rows. In the same run `swing_ema` and `swing_ama2` pass at all three temperatures of both CI corners, and the `make corners` run of the same commit passes them at its four corners. In the spec runs of commit 1e2a797, `swing_sma`, `swing_ama1`, `level_tiehi` and `level_tielo` pass as well, at both CI corners and at the four of `make corners`. The rows of the cells not built yet stand on `signoff/pending`, and `doc/corners.md` gives the levels.
+The locked limits state that S and CO of every adder swing at least 95 % of VDD into four `evt_inv_1`, taken 5 ns after each of the 56 changes between the eight input vectors, at -40, 27 and 125 °C at both CI corners, and that each tie cell holds its output within 5 % of its rail under 10 µA. signoff's spec check runs our bench `benches/swing` for every swing row and `benches/level` for the two tie rows. In the same run `swing_ema` and `swing_ama2` pass at all three temperatures of both CI corners, and the `make corners` run of the same commit passes them at its four corners. In the spec runs of commit 1e2a797, `swing_sma`, `swing_ama1`, `level_tiehi` and `level_tielo` pass as well, at both CI corners and at the four of `make corners`. EXA and AXA3 pass `swing_exa`, `swing_axa3` and their rows over 30 mismatch samples in both configurations (runs of commit 35927ab with the bench entries of commit 1d40b41), with a lowest swing of 99.9996 % (EXA at `ss_3p00V_125C` and 125 °C). Their benches also probe the pass nodes that feed their inverters, so that every sample prints the walk's slowest delay, which mismatch moves where the restored outputs do not. The rows of the cells not built yet stand on `signoff/pending`, and `doc/corners.md` gives the levels.
 
 ## The routed block
 
-`ripple4` runs two ripple chains on the same 4-bit operands, placed and routed by OpenROAD from our cells. Chain 1 adds A + B + CI with the EMA in bits 0 and 3 and AMA2 in bits 1 and 2. Chain 2 gives D = A - B as a 5-bit two's-complement number, as A + ~B + 1 from four inverters, SMA and AMA1, with its carry in and the sign's constants from the tie cells, and every output leaves through a buffer, so the block uses every row cell built so far. `make block` runs `block/flow.tcl` (rows of `evt_hv_site`, taps, rails, placement, fill, routing and the SPEF from RCX), streams the result to GDS with `block/stream.py` (KLayout) and extracts it with `block/extract.tcl` (Magic). `make exhaustive` runs all 512 input vectors in Icarus Verilog on the routed netlist and in ngspice on the extraction at both CI corners, reads every output of both chains, and fails on any difference between them. The 512-vector decks take ngspice's default `trtol`, and in the `.ci/run` of commit cfc63ba (2026-12-20, 8 cores, beside other jobs) the whole of `make exhaustive` took 531 s, 506 s for each corner as two workers, and all three runs agree on both chains. The document "ripple4" gives the design, the flow, signoff's routed check and the error figures of each chain, each with its run. The same scripts build any design of our cells, and the document "Building a block" takes one's own block from plain Verilog to a routed, extracted and timed block: `block/map.tcl` maps it onto our cells with Yosys, `block/flow.tcl` places and routes it (with tie cells and port buffers on request), `block/timing.tcl` times it with OpenSTA at both CI corners, and `block/spice_path.py` checks its longest path against ngspice on the extraction.
+`ripple4` runs three ripple chains on the same 4-bit operands, placed and routed by OpenROAD from our cells. Chain 1 adds A + B + CI with the EMA in bits 0 and 3 and AMA2 in bits 1 and 2. Chain 2 gives D = A - B as a 5-bit two's-complement number, as A + ~B + 1 from four inverters, SMA and AMA1, with its carry in and the sign's constants from the tie cells, and the outputs of both chains leave through buffers. Chain 3 adds A + B + CI again into E with EXA in bits 0 and 3 and AXA3 in bits 1 and 2, and its outputs leave straight from the adders, so the block uses every row cell of the library. `make block` runs `block/flow.tcl` (rows of `evt_hv_site`, taps, rails, placement, fill, routing and the SPEF from RCX), streams the result to GDS with `block/stream.py` (KLayout) and extracts it with `block/extract.tcl` (Magic). `make exhaustive` runs all 512 input vectors in Icarus Verilog on the routed netlist and in ngspice on the extraction at both CI corners, reads every output of all three chains, and fails on any difference between them. The 512-vector decks take ngspice's default `trtol`. The two-chain block took 531 s for the whole of `make exhaustive`, 506 s for each corner as two workers, in the `.ci/run` of commit cfc63ba (2026-12-20, 8 cores, beside other jobs). With chain 3, on commit fb27c5d (2026-12-20, `taskset -c 4-7` on the shared 8-core machine, beside other jobs) it took 744 s, 703 s at tt and 631 s at ss, and all three runs agree on all three chains. The document "ripple4" gives the design, the flow, signoff's routed check and the error figures of each chain, each with its run. The same scripts build any design of our cells, and the document "Building a block" takes one's own block from plain Verilog to a routed, extracted and timed block: `block/map.tcl` maps it onto our cells with Yosys, `block/flow.tcl` places and routes it (with tie cells and port buffers on request), `block/timing.tcl` times it with OpenSTA at both CI corners, and `block/spice_path.py` checks its longest path against ngspice on the extraction.
 
 ## Corners
 

@@ -38,6 +38,8 @@ The energy comparison adds an OpenROAD run of RCX on the routed database and one
 
 The two-chain ripple4 adds chain 2, four inverters, ten buffers and the tie cells, which bring the extraction from 84 to 226 devices, and its longest path on the slow Liberty (2.513 ns, B[0] to D[4]) brings the vector period from 2.5 ns to 5.5 ns. On commit 6323312 (2026-12-20, `taskset -c 0-2 make exhaustive` on the shared 8-core machine) the whole of `make exhaustive` took 2264 s, with 2243 s for tt and 2030 s for ss as two workers side by side, under 0.1 s for Icarus and 0.5 s for the energy comparison. The block flow took 61 s on commit be393f6 (same day, same cores). That is about 38 minutes against the stage's 8. The 512-vector runs now take ngspice's default `trtol` of 7 in place of signoff's 0.15, which gave the same results at a third of the time (705 s at tt and 771 s at ss, each on a core of its own beside other jobs, 2026-12-20). The document "ripple4" gives the comparison under Run time.
 
+The three-chain ripple4 adds chain 3, two EXAs and two AXA3s without buffers, which bring the extraction from 226 to 324 devices, and its longest path on the slow Liberty (2.968 ns, A[0] to E[3]) brings the vector period from 5.5 ns to 6 ns. On commit fb27c5d (2026-12-20, `taskset -c 4-7 make exhaustive` on the shared 8-core machine, beside other jobs' ngspice runs) the whole of `make exhaustive` took 744 s, with 703 s for tt and 631 s for ss as two workers side by side, 0.1 s for Icarus and 0.4 s for the energy comparison. The block flow took 61 s on the sources of commit 4a43312 (same day, same cores), with six rows of 128 sites in place of four. The two-chain block took 506 s a corner in the `.ci/run` of commit cfc63ba on 8 cores, so chain 3 costs about 1.4 times (703 against 506 s at tt). Scaled by the same factor, the 644 s of the two-core CI run above would become about 900 s, and the block stage would stand about 8 minutes over its 8 in place of 4. We have not measured it in a two-core CI run.
+
 ## Specification rows
 
 The plan gives the spec rows 6 minutes on two cores, within the 12 minutes of `signoff run`. On commit 01d1afb (2026-12-20) `taskset -c 0,1 signoff run signoff/evertemp.toml --only spec` took 36.5 s, 35 s of it in the spec check, for the twelve runs of `swing_ema` and `swing_ama2` (two corners at three temperatures each). That is 66 s of processor time, about 5.5 s a run, nearly all of it ngspice's transient over the 56 changes. The same rows of `signoff/evertemp-corners.toml` took 17 s on three cores (`-j 3`, same commit and day).
@@ -47,6 +49,8 @@ The rows still to come will need 24 more runs of the same kind for SMA, AMA1, EX
 The tests in `tests/swing/` (61 cases, seven of them ngspice runs) took 17.5 s on two cores (`taskset -c 0,1`, same commit and day).
 
 With the SMA and AMA1 swing rows and the two level rows, `taskset -c 0,1 signoff run signoff/evertemp.toml --only spec -j 2` took 65 s on commit 1e2a797 (2026-12-20), all but 1 s of it in the spec check, for 36 runs. ngspice took 3.5 to 5.2 s for a swing run (the EMA's the longest) and about 0.5 s for a level run, whose circuit is three transistors and one load. The same rows of `signoff/evertemp-corners.toml` took 46 s on the same two cores (`-j 2`). The tests in `tests/level/` (47 cases, seven of them ngspice runs) took 2.2 s on two cores (`taskset -c 0,1`, same commit and day).
+
+With EXA and AXA3, `taskset -c 6,7 signoff run --only spec -j 2` on a copy of `signoff/evertemp.toml` took 1050 s on commit 35927ab with the bench entries of commit 1d40b41 (2026-12-20, two cores of the shared 8-core machine beside other jobs), 1049 s of it in the spec check and 1716 s of processor time, for 168 runs. Of these, 132 are EXA's and AXA3's, 66 a cell, of which six are at the three temperatures of the two corners and 60 are the mismatch row's (30 samples at -40 and at 125 °C). Their probes make every one of these runs write the pins' waveforms at the tighter tolerances, so it costs about 12 s of processor time against the 5.5 s of the estimate above. Outside signoff, EXA's run at tt and 27 °C took 10.0 s with its probes and 3.4 s without (one core each, same day). The spec rows therefore take 17.5 minutes against their 6, and the spec check alone is longer than the 12 minutes of the whole `signoff run` without faults. The plan's 7 minutes did not count the probes. The same rows of `signoff/evertemp-corners.toml` took 395 s on the same two cores, 394 s of it in the spec check and 768 s of processor time, for 92 runs, because signoff samples its mismatch rows at `tt_3p30V_m40C` alone.
 
 ## Synthesis per cell
 
@@ -115,7 +119,18 @@ The EMA's routing, for comparison, took 3,100 to 4,300 node expansions a round a
 
 ## Faults
 
-Each fault rebuilds only its own cell. The relaxed-spacing fault rebuilds `evt_inv_1` with the copied tech file, and signoff then runs drc on the copy. The AMA2 fault patches `cells/evt_ama2_1.spice`, rebuilds and extracts `evt_ama2_1` (8.4 s on 8 cores, including a 1 s wait that keeps the file times apart), and signoff then runs logic on the copy. Both together took 30 s of the faults check in the two-core CI run of commit 1ade78b.
+Each fault rebuilds only its own cell. The relaxed-spacing fault rebuilds `evt_inv_1` with the copied tech file, and signoff then runs drc on the copy. The AMA2 fault and the EXA restorer cut each patch their cell's netlist and rebuild and extract that cell alone, and signoff then runs logic on the copy. Signoff also runs drc and logic once on a clean copy, which each fault's items are compared with. Every build includes a 1 s wait that keeps the file times apart.
+
+The three faults took 171 s of wall time in `signoff run --only faults -j 2` on commit 7cd261d (2026-12-20, 2 cores of the 8, beside other jobs). The configuration was `signoff/evertemp.toml` with the EXA fault's entry, run from an uncommitted copy so that its output folder was its own. Signoff ran two of these steps at a time, after about 11 s spent copying the project.
+
+| Step | Build | Check |
+| --- | --- | --- |
+| relaxed spacing | 2.1 s | drc, 32 s |
+| AMA2 with A and CI swapped | 8.5 s | logic, 45 s |
+| EXA restorer cut | 13.5 s | logic, 50 s |
+| clean copy | none | drc 26 s, logic 53 s |
+
+The line "faults" in the table above is from the two-core CI run of commit 7ff6928, before EXA was built.
 
 ## Characterisation per cell
 
@@ -149,6 +164,6 @@ The tap and fill cells are only read for their area. The three cells take 398 s 
 
 ## The comparison and the corners
 
-`make compare` extracts the four kit cells (about 2 s) and runs 21 ngspice jobs, one static-level run and six transient runs for each of the three adders, with as many workers as the cores the process may use. It took 34 s in the two-core CI run of commit f2ec32e and 12 s on 8 cores (commit 275b79d). Each new adder adds seven jobs of about the size of AMA2's or the EMA's.
+`make compare` extracts the five kit cells (about 2 s) and runs 55 ngspice jobs, one static-level run and six transient runs for each of our six adders and `ref_adder`, and one static-level run and two transient runs for each of the two buffers, with as many workers as the cores the process may use. On commit fc22be1 it took 96 s on two cores (`taskset -c 6,7`, 2026-12-20, beside other jobs), 91 s of it in the driver. That is more than the comparison's 1 minute in the table above, and we have no time from the two-core CI run with EXA and AXA3 yet. With the 21 jobs of the first three adders it took 34 s in the two-core CI run of commit f2ec32e and 12 s on 8 cores (commit 275b79d). Each new adder adds seven jobs.
 
 `make corners` is not part of CI. On commit d920836 with 8 cores it took 186 s: 100 s to characterise the four corners, 39 s for `signoff run signoff/evertemp-corners.toml`, and the rest to extract the cells and build the block.
