@@ -1,6 +1,6 @@
 # evertemp-adders
 
-evertemp-adders is a 3.3 V standard-cell library for IHP SG13G2 built only from the kit's thick-oxide devices `sg13_hv_nmos` and `sg13_hv_pmos`. It serves a sensor-interface chip whose arithmetic runs straight from the 3.3 V supply between -40 and 125 °C, where the kit's 1.2 V cells can't go. Besides an inverter, a buffer, tie, tap and fill cells it holds full adders: the exact mirror adder (EMA) and the approximations SMA, AMA1 and AMA2 of the mirror-adder approximation study, and later the XNOR exact adder and AXA3 with restoring outputs.
+evertemp-adders is a 3.3 V standard-cell library for IHP SG13G2 built only from the kit's thick-oxide devices `sg13_hv_nmos` and `sg13_hv_pmos`. It serves a sensor-interface chip whose arithmetic runs straight from the 3.3 V supply between -40 and 125 °C, where the kit's 1.2 V cells can't go. Besides an inverter, a buffer, tie, tap and fill cells it holds full adders: the exact mirror adder (EMA) and the approximations SMA, AMA1 and AMA2 of the mirror-adder approximation study, and the XNOR exact adder (EXA) and its approximation AXA3, each with restoring outputs.
 
 Every layout is drawn by our own synthesiser in Magic 8.3 Tcl (`synth/`). It reads a hand-written netlist from `cells/`, places and routes it on the row template described in `doc/row.md`, and writes `.mag`, GDS and LEF into `build/`. Every width, space and enclosure comes from the kit's rule values, read from the tech file that Magic has loaded and from the kit's KLayout rule values.
 
@@ -29,8 +29,10 @@ make check    # everything CI runs: cells, Liberty, Verilog, the block and its 5
 | `evt_sma_1` | S = CI & !(A ^ B), CO = B \| (A & CI) | 18 | 24 | 48.384 |
 | `evt_ama1_1` | S = !(B \| (A & CI)), CO = B \| (A & CI) | 12 | 16 | 32.256 |
 | `evt_ama2_1` | S = CI & (!A \| B), CO = A | 12 | 18 | 36.288 |
+| `evt_exa_1` | exact full adder, XNOR pass network with restoring outputs | 25 | 38 | 76.608 |
+| `evt_axa3_1` | S = CI & !(A ^ B), CO = (A & B) \| (CI & (A ^ B)) | 24 | 38 | 76.608 |
 
-Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.toml` on commit 7aa039a, 2026-12-19, 8 cores, and for the buffer, the tie cells, SMA and AMA1 of `signoff run signoff/evertemp.toml --only drc,lvs,pex,lef,original` on the netlists of commit 194478a, 2026-12-20, 8 cores. `doc/cells.md` gives each cell's circuit and transistor count, and `doc/datasheet.md` its pin capacitances, delays and leakage. The EMA's 64.5 µm² meets our 66 µm² target and is 1.27 times the 50.8 µm² of the kit's four-cell 1.2 V adder.
+Areas are signoff's `CELL.area_um2` figures of `signoff run signoff/evertemp.toml` on commit 7aa039a, 2026-12-19, 8 cores, and for the buffer, the tie cells, SMA and AMA1 of `signoff run signoff/evertemp.toml --only drc,lvs,pex,lef,original` on the netlists of commit 194478a, 2026-12-20, 8 cores, and for EXA and AXA3 of `signoff run signoff/evertemp.toml --only drc,abutment,lvs,pex,lef,original` on commit 69c58e4, 2026-12-20, 8 cores. EXA and AXA3 take more devices than the study's 10 and 8 because every input goes through an inverter, the XNOR node gets an inverter and a keeper, the carry multiplexer uses transmission gates, and each output has an inverter of its own. `doc/cells.md` gives each cell's circuit and transistor count, and `doc/datasheet.md` its pin capacitances, delays and leakage. The EMA's 64.5 µm² meets our 66 µm² target and is 1.27 times the 50.8 µm² of the kit's four-cell 1.2 V adder.
 
 ## Timing and power views
 
