@@ -101,4 +101,4 @@ The table is Table 1 of the mirror-adder approximation study for the six adders 
 | 110 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 |
 | 111 | 1 1 | 1 1 | 1 0 | 1 1 | 1 1 | 1 1 |
 
-The project's check of these tables is signoff's logic check, which drives the extracted netlists through every input vector at both CI corners and compares each output with the Verilog model and the Liberty function. It passes for the EMA and AMA2 in the run of commit f26a972, and for SMA, AMA1, the buffer and the tie cells (whose one state is their constant) in `signoff run signoff/evertemp.toml --only logic,liberty,arcs,rebuilt,lef` on commit 10864aa (2026-12-20, 8 cores). For EXA and AXA3 it passes at both CI corners in `signoff run` with the checks logic, liberty, arcs and rebuilt on commit 35927ab (2026-12-20, 3 cores), and the swing runs above also compare every sample with the expected level of each output. `make study` also simulates the Verilog models against Table 1 of the study (`doc/study.md`). The EMA and AMA2 netlists were first tried in schematic-level ngspice runs that were not kept, so those runs are no check of the project.
+The project's check of these tables is signoff's logic check, which drives the extracted netlists through every input vector at both CI corners and compares each output with the Verilog model and the Liberty function. It passes for the EMA and AMA2 in the run of commit f26a972, and for SMA, AMA1, the buffer and the tie cells (whose one state is their constant) in `signoff run signoff/evertemp.toml --only logic,liberty,arcs,rebuilt,lef` on commit 10864aa (2026-12-20, 8 cores). For EXA and AXA3 it passes at both CI corners in a `signoff run --only logic,liberty,arcs,rebuilt` of the CI configuration without its faults, on commit 35927ab (2026-12-20, 3 cores), and the swing runs above also compare every sample with the expected level of each output. `make study` also simulates the Verilog models against Table 1 of the study (`doc/study.md`). The EMA and AMA2 netlists were first tried in schematic-level ngspice runs that were not kept, so those runs are no check of the project.
