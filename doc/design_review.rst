@@ -90,7 +90,7 @@ Tests are tcltest cases in ``tests/synth/`` and pytest cases in ``tests/characte
      - EXA and AXA3 inputs. The plan restores only the outputs of the XNOR adders. Where an input port drives the source of a pass transistor, that port's driver charges an internal node, and a Liberty arc measured from an ideal source can't show the delay this adds in a block.
      - medium
      - Rule: every input of EXA and AXA3 reaches transistor gates only, with inverters ahead of the pass network, and the added devices are reported with the reason.
-     - Not built yet, because EXA and AXA3 are not designed. Pending as ``library:review:exa_axa3_inputs``.
+     - ``cells/evt_exa_1.spice`` and ``cells/evt_axa3_1.spice``, where A, B and CI meet only gates (the inverters on every input, and CI also on the sum multiplexer's gates), and the section on each cell in ``doc/cells.md`` with its added devices. No test checks the rule on a changed netlist.
    * - R2-3
      - The block's exhaustive run. The extracted simulation of the routed block is the only proof that the block works after routing, and the plan only lists vectors where the runs disagree, so a missing output, a missing vector or a level between the rails would go unnoticed.
      - medium
@@ -265,7 +265,7 @@ Tests are tcltest cases in ``tests/synth/`` and pytest cases in ``tests/characte
      - A restorer with a keeper pulls its input to the rail too, so over the mismatch samples both the swing and the restorer-input level print one value and signoff refuses the sampled row.
      - high
      - The swing bench's ``--probe`` counts a node as railed when it comes within 1 % of the supply of both rails, and then prints the walk's slowest delay (``slowest_delay_ns``) in place of the node's levels. A node short of a rail still prints its levels.
-     - ``tests/swing/test_delays.py``, ``test_a_signal_is_railed_only_within_1_pct_of_both_rails`` and ``test_the_rail_margin_follows_the_supply`` (``tests/swing/test_levels.py``), and ``test_railed_probe_prints_the_slowest_delay_in_place_of_its_levels``, ``test_slowest_delay_moves_with_the_mismatch_seed_and_repeats_with_it``, ``test_probe_short_of_the_rail_prints_its_level_which_moves_with_the_seed`` and ``test_walk_delays_match_a_hand_written_deck`` on stand-in cells (``tests/swing/test_simulate.py``). EXA's sampled rows stand on ``signoff/pending`` until EXA is built.
+     - ``tests/swing/test_delays.py``, ``test_a_signal_is_railed_only_within_1_pct_of_both_rails`` and ``test_the_rail_margin_follows_the_supply`` (``tests/swing/test_levels.py``), and ``test_railed_probe_prints_the_slowest_delay_in_place_of_its_levels``, ``test_slowest_delay_moves_with_the_mismatch_seed_and_repeats_with_it``, ``test_probe_short_of_the_rail_prints_its_level_which_moves_with_the_seed`` and ``test_walk_delays_match_a_hand_written_deck`` on stand-in cells (``tests/swing/test_simulate.py``), and signoff's spec check in CI, whose rows ``swing_exa_mismatch`` and ``swing_axa3_mismatch`` print the slowest delay of every sample (EXA 0.777 to 0.807 ns at -40 °C over 30 samples, in the spec runs of commit 35927ab with the bench entries of commit 1d40b41).
    * - DR29
      - The synthesiser can't draw a cell beyond the EMA's size. The placement search opens every net before closing any, and a 20-device chain fails in the router after 40 rounds.
      - high
