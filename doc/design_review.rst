@@ -90,7 +90,7 @@ Tests are tcltest cases in ``tests/synth/`` and pytest cases in ``tests/characte
      - EXA and AXA3 inputs. The plan restores only the outputs of the XNOR adders. Where an input port drives the source of a pass transistor, that port's driver charges an internal node, and a Liberty arc measured from an ideal source can't show the delay this adds in a block.
      - medium
      - Rule: every input of EXA and AXA3 reaches transistor gates only, with inverters ahead of the pass network, and the added devices are reported with the reason.
-     - ``cells/evt_exa_1.spice`` and ``cells/evt_axa3_1.spice``, where A, B and CI meet only gates (the inverters on every input, and CI also on the sum multiplexer's gates), and the section on each cell in ``doc/cells.md`` with its added devices. No test checks the rule on a changed netlist.
+     - ``cells/evt_exa_1.spice`` and ``cells/evt_axa3_1.spice``, where A, B and CI meet only gates (the inverters on every input, and CI also on the sum multiplexer's gates), and the section on each cell in ``doc/cells.md`` with its added devices. Test ``test_inputs_reach_gates_only`` (``tests/cells/test_inputs.py``).
    * - R2-3
      - The block's exhaustive run. The extracted simulation of the routed block is the only proof that the block works after routing, and the plan only lists vectors where the runs disagree, so a missing output, a missing vector or a level between the rails would go unnoticed.
      - medium
