@@ -227,6 +227,6 @@ A second build, of `tests/cases/block/constant_carries.v` (two adders whose carr
 
 The other cases of the file give the flow a missing or garbled setting and expect it to stop before it reads a view. Others give it a copy of the kit whose LibreLane configuration has a value of 0, below 0 or not a number, or lacks a value, the whole file or the RCX rules, and expect the same. A value just above 0 takes the flow on to linking. Two give it an adder whose carry in is `1'b0` or `1'b1` (`tests/cases/block/constant_carry.v`) with the tie cells left off and expect it to stop after linking. One runs the flow through a wrapper that skips detailed routing and cuts the DEF short halfway through writing it, then expects no DEF under the design's name, the cut file beside it as `ripple8.def.partial`, and the stream's message above on that file. One reads the DEF of `make block` and checks that the nets of `ripple4`'s tie cells are routed signal nets.
 
-`tests/block/test_timing.py` runs `block/timing.tcl` on `tests/cases/block/ripple4_routed.v` and `ripple4_routed.spef`, a SPEF that `make block` wrote for `ripple4`. It expects the path B[0] rise to D[4] rise at both corners, slower at ss, and a longer arrival with the SPEF's capacitance than with it set to zero. It expects the script to stop on a garbled setting, a missing netlist, SPEF or SDC, a net without wires, a warning or an error from OpenSTA, and an SDC without a clock. The rest of the file checks the parts of `block/spice_path.py` that need no ngspice run, with cases on both sides of its limits and missing or garbled inputs.
+`tests/block/test_timing.py` runs `block/timing.tcl` on `tests/cases/block/ripple4_routed.v` and `ripple4_routed.spef`, a SPEF that `make block` wrote for `ripple4`. It expects the paths B[0] rise to E[3] rise at tt and A[0] fall to E[3] rise at ss, both through chain 3, the slower at ss, and a longer arrival with the SPEF's capacitance than with it set to zero. It expects the script to stop on a garbled setting, a missing netlist, SPEF or SDC, a net without wires, a warning or an error from OpenSTA, and an SDC without a clock. The rest of the file checks the parts of `block/spice_path.py` that need no ngspice run, with cases on both sides of its limits and missing or garbled inputs.
 
 A run of any block takes about a minute, nearly all of it in the detailed router's pin access. A design of one `evt_inv_1` took 61 s on one core, 57 s of it in pin access. In the run of commit 2c75244, 2026-12-20, on two cores (`taskset -c 6,7`, beside other jobs), `tests/block/test_flow.py` and `tests/block/test_timing.py` took 119 s together. Of that, the ripple8 build took 53 s, the constant_carries build 31 s and the ngspice path 22 s, and all the rest 13 s.
