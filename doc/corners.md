@@ -21,6 +21,8 @@ A fourth run on commit 81e7c6d (2026-12-20, two cores under `taskset -c 6,7`), t
 
 A fifth run on commit 6c1c859 (2026-12-20, 8 cores, beside two other ngspice runs, 430 s in all), with the two-chain `ripple4` that uses every built cell, ended in SIGNOFF OPEN. It took 67 s for the block flow, 269 s to characterise the four corners and 86 s for signoff. Every item of every built cell passed at all four corners, the routed check included, and every failing item belongs to EXA or AXA3 and is on `signoff/pending`. The corner tables below were the same to every printed digit.
 
+A sixth run on commit 46cf651 (2026-12-20, four cores under `taskset -c 4-7`, beside a CI run on all eight, 1406 s in all), the first with EXA, AXA3 and the three-chain `ripple4`, ended in SIGNOFF OPEN. It took 907 s to characterise the four corners and 396 s for signoff. Every other check passed with every item (drc, abutment, lvs, pex, lef, original, routed, logic, liberty and arcs), and the spec check passed 10 of its 14 rows. The four open rows are the compressors' swing rows, which stand on `signoff/pending` because the compressors are not designed yet. The corner rows `library:corners:*` stay until a run ends in SIGNOFF PASS, which needs the compressors.
+
 | Step | Time |
 | --- | --- |
 | characterise the four corners, 8 workers | 100 s |
@@ -30,7 +32,7 @@ At `ff_3p60V_m40C` two entries of AMA2's B to S rise table are negative (-42 ps 
 
 ## Delay and leakage
 
-The worst delay of a cell is the largest `cell_rise` or `cell_fall` of any of its timing groups at the middle entry of the table (slew 0.2 ns, load 10 fF), as in the datasheet. The tables below are the output of `python3 characterise/datasheet.py corners` in the run of `make corners` on commit 81e7c6d (2026-12-20, two cores under `taskset -c 6,7`), which characterised the buffer, SMA and AMA1 at the four corners beside the earlier cells. The two CI columns are the committed files, which the CI run of the same commit rebuilds and compares. The rows of the inverter, the EMA and AMA2 are those of the earlier runs to every printed digit. The tie cells have no timing group and are not listed, and their leakage is given in the datasheet.
+The worst delay of a cell is the largest `cell_rise` or `cell_fall` of any of its timing groups at the middle entry of the table (slew 0.2 ns, load 10 fF), as in the datasheet. The tables below are the output of `python3 characterise/datasheet.py corners` in the run of `make corners` on commit 46cf651 (2026-12-20, four cores), the first with EXA and AXA3. The rows of the other cells are those of the run on commit 81e7c6d to every printed digit. The two CI columns are the committed files, which the CI run of the same commit rebuilds and compares. The tie cells have no timing group and are not listed, and their leakage is given in the datasheet.
 
 Worst delay (ps) at a slew of 0.2 ns and a load of 10 fF:
 
@@ -42,6 +44,8 @@ Worst delay (ps) at a slew of 0.2 ns and a load of 10 fF:
 | `evt_ama2_1` | 388 | 560 | 345 | 457 | 428 | 289 |
 | `evt_sma_1` | 442 | 657 | 386 | 534 | 480 | 321 |
 | `evt_ama1_1` | 379 | 563 | 338 | 448 | 427 | 284 |
+| `evt_exa_1` | 955 | 1450 | 832 | 1160 | 1030 | 699 |
+| `evt_axa3_1` | 888 | 1330 | 775 | 1080 | 954 | 654 |
 
 Leakage (pW), the mean over the input vectors:
 
@@ -53,8 +57,10 @@ Leakage (pW), the mean over the input vectors:
 | `evt_ama2_1` | 1.67 | 197 | 0.122 | 639 | 0.0407 | 5.51 |
 | `evt_sma_1` | 1.92 | 258 | 0.134 | 772 | 0.0442 | 6.12 |
 | `evt_ama1_1` | 1.66 | 217 | 0.122 | 662 | 0.0402 | 5.58 |
+| `evt_exa_1` | 4.46 | 546 | 0.317 | 1710 | 0.105 | 14.2 |
+| `evt_axa3_1` | 4.01 | 493 | 0.291 | 1530 | 0.0932 | 13.4 |
 
-The slow hot corner is the slowest, as CI assumes, and the fast cold corner the fastest. Delay rises with temperature at both tt and ss, so heat, not the higher thresholds at -40 °C, sets the worst case for these cells at the middle entry. Leakage is set by temperature. It is highest at `tt_3p30V_125C`, three times the slow hot corner's, because the slow process has the higher thresholds. The library has no fast hot corner, which would leak more still.
+The slow hot corner is the slowest, as CI assumes, and the fast cold corner the fastest. Delay rises with temperature at both tt and ss, so heat, not the higher thresholds at -40 °C, sets the worst case for these cells at the middle entry. Leakage is set by temperature. It is highest at `tt_3p30V_125C`, three times the slow hot corner's, because the slow process has the higher thresholds. The library has no fast hot corner, which would leak more still. EXA and AXA3 are the slowest cells at every corner, at about twice the EMA's delay, because every path passes an input inverter, a pass network and an output inverter, and with 25 and 24 devices they leak about twice as much as the EMA.
 
 ## Swing
 
