@@ -49,7 +49,7 @@ def test_longest_path_on_the_slow_liberty():
     # A[0] through xnor0's CO, the carries of xnor1 and xnor2 and xnor3's S, with no buffer
     delay, description = period.longest(ROOT, SLOW, "block/ripple4.v")
     assert description == "A[0] fall to E[3] rise"
-    assert delay == pytest.approx(2.968, abs=1e-4)
+    assert delay == pytest.approx(2.9712, abs=1e-4)
     assert period.vector_period(delay) == 6.0
 
 

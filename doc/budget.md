@@ -38,7 +38,7 @@ The energy comparison adds an OpenROAD run of RCX on the routed database and one
 
 The two-chain ripple4 adds chain 2, four inverters, ten buffers and the tie cells, which bring the extraction from 84 to 226 devices, and its longest path on the slow Liberty (2.513 ns, B[0] to D[4]) brings the vector period from 2.5 ns to 5.5 ns. On commit 6323312 (2026-12-20, `taskset -c 0-2 make exhaustive` on the shared 8-core machine) the whole of `make exhaustive` took 2264 s, with 2243 s for tt and 2030 s for ss as two workers side by side, under 0.1 s for Icarus and 0.5 s for the energy comparison. The block flow took 61 s on commit be393f6 (same day, same cores). That is about 38 minutes against the stage's 8. The 512-vector runs now take ngspice's default `trtol` of 7 in place of signoff's 0.15, which gave the same results at a third of the time (705 s at tt and 771 s at ss, each on a core of its own beside other jobs, 2026-12-20). The document "ripple4" gives the comparison under Run time.
 
-The three-chain ripple4 adds chain 3, two EXAs and two AXA3s without buffers, which bring the extraction from 226 to 324 devices, and its longest path on the slow Liberty (2.968 ns, A[0] to E[3]) brings the vector period from 5.5 ns to 6 ns. On commit fb27c5d (2026-12-20, `taskset -c 4-7 make exhaustive` on the shared 8-core machine, beside other jobs' ngspice runs) the whole of `make exhaustive` took 744 s, with 703 s for tt and 631 s for ss as two workers side by side, 0.1 s for Icarus and 0.4 s for the energy comparison. The block flow took 61 s on the sources of commit 4a43312 (same day, same cores), with six rows of 128 sites in place of four. The two-chain block took 506 s a corner in the `.ci/run` of commit cfc63ba on 8 cores, so chain 3 costs about 1.4 times (703 against 506 s at tt). Scaled by the same factor, the 644 s of the two-core CI run above would become about 900 s, and the block stage would stand about 8 minutes over its 8 in place of 4. We have not measured it in a two-core CI run.
+The three-chain ripple4 adds chain 3, two EXAs and two AXA3s without buffers, which bring the extraction from 226 to 324 devices, and its longest path on the slow Liberty (2.971 ns, A[0] to E[3], on the Liberty characterised with the supply energy settled) brings the vector period from 5.5 ns to 6 ns. On commit fb27c5d (2026-12-20, `taskset -c 4-7 make exhaustive` on the shared 8-core machine, beside other jobs' ngspice runs) the whole of `make exhaustive` took 744 s, with 703 s for tt and 631 s for ss as two workers side by side, 0.1 s for Icarus and 0.4 s for the energy comparison. The block flow took 61 s on the sources of commit 4a43312 (same day, same cores), with six rows of 128 sites in place of four. The two-chain block took 506 s a corner in the `.ci/run` of commit cfc63ba on 8 cores, so chain 3 costs about 1.4 times (703 against 506 s at tt). Scaled by the same factor, the 644 s of the two-core CI run above would become about 900 s, and the block stage would stand about 8 minutes over its 8 in place of 4. We have not measured it in a two-core CI run.
 
 ## Specification rows
 

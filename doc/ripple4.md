@@ -49,7 +49,7 @@ We kept chain 1's places so that the figures of the two chains compare cell for 
 
 Both cells drive S and CO through an inverter of their own, so E leaves the block straight from the adders and carries the 10 fF port load of every output. A buffer would add a stage and 8 sites to each of the five outputs and do no other work, so chain 3 has none.
 
-The block's longest path on the slow Liberty now runs through chain 3. It starts at A[0], passes `xnor0`'s CO (1.41 ns of its 2.968 ns), the carries of `xnor1` and `xnor2` and `xnor3`'s S, and ends at E[3]. Chain 2's path from B[0] to D[4] still takes 2.513 ns.
+The block's longest path on the slow Liberty now runs through chain 3. It starts at A[0], passes `xnor0`'s CO (1.41 ns of its 2.971 ns), the carries of `xnor1` and `xnor2` and `xnor3`'s S, and ends at E[3]. Chain 2's path from B[0] to D[4] still takes 2.513 ns.
 
 ## Flow
 
@@ -89,7 +89,7 @@ The `[routed]` section of `signoff/evertemp-library.toml`, which `signoff/everte
 | ngspice tt_3p30V_27C | the extraction `build/block/ripple4.spice` | the kit's thick-oxide models |
 | ngspice ss_3p00V_125C | the same extraction | the kit's thick-oxide models |
 
-The two ngspice runs go in parallel as two workers, one thread each, with signoff's transient tolerances but for the truncation-error factor (`trtol` 7, ngspice's default, in place of signoff's 0.15, as under Run time), an adaptive step of at most 0.1 ns, 0.2 ns input slews and 10 fF on every output. The vector period comes from the slow Liberty. OpenSTA gives 2.968 ns for the longest path from an input to an output (A[0] fall to E[3] rise) on `lib/evt_hv_ss_3p00V_125C.lib`, and the period is twice that, rounded up to 6 ns. Before chain 3 the longest path was B[0] rise to D[4] rise, 2.513 ns, and the period 5.5 ns. The sign cell's open CO is left out as an endpoint, because no output of the block follows it. The run fails on an output of any chain that is not within 10 % of VDD of a rail at the read, a missing vector, a failed simulation, or any difference on any chain between Icarus and either ngspice corner, and it names the vector.
+The two ngspice runs go in parallel as two workers, one thread each, with signoff's transient tolerances but for the truncation-error factor (`trtol` 7, ngspice's default, in place of signoff's 0.15, as under Run time), an adaptive step of at most 0.1 ns, 0.2 ns input slews and 10 fF on every output. The vector period comes from the slow Liberty. OpenSTA gives 2.971 ns for the longest path from an input to an output (A[0] fall to E[3] rise) on `lib/evt_hv_ss_3p00V_125C.lib`, and the period is twice that, rounded up to 6 ns. Before chain 3 the longest path was B[0] rise to D[4] rise, 2.513 ns, and the period 5.5 ns. The sign cell's open CO is left out as an endpoint, because no output of the block follows it. The run fails on an output of any chain that is not within 10 % of VDD of a rail at the read, a missing vector, a failed simulation, or any difference on any chain between Icarus and either ngspice corner, and it names the vector.
 
 The error distance of a vector is computed from each run's outputs. For chain 1 it is the difference between the 5-bit result (CO << 4) | S and A + B + CI, for chain 2 the difference between D, read as a signed 5-bit number, and A - B, and for chain 3 the difference between E and A + B + CI. The error rate counts the vectors whose distance is not zero, and the mean is taken over all 512. In the run of commit fb27c5d (2026-12-20, `taskset -c 4-7 make exhaustive` on the shared 8-core machine) all three runs give the same 512 results on all three chains.
 
