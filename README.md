@@ -44,7 +44,7 @@ The locked limits state that S and CO of every adder swing at least 95 % of VDD 
 
 ## The routed block
 
-`ripple4` runs three ripple chains on the same 4-bit operands, placed and routed by OpenROAD from our cells. Chain 1 adds A + B + CI with the EMA in bits 0 and 3 and AMA2 in bits 1 and 2. Chain 2 gives D = A - B as a 5-bit two's-complement number, as A + ~B + 1 from four inverters, SMA and AMA1, with its carry in and the sign's constants from the tie cells, and the outputs of both chains leave through buffers. Chain 3 adds A + B + CI again into E with EXA in bits 0 and 3 and AXA3 in bits 1 and 2, and its outputs leave straight from the adders, so the block uses every row cell of the library. `make block` runs `block/flow.tcl` (rows of `evt_hv_site`, taps, rails, placement, fill, routing and the SPEF from RCX), streams the result to GDS with `block/stream.py` (KLayout) and extracts it with `block/extract.tcl` (Magic). `make exhaustive` runs all 512 input vectors in Icarus Verilog on the routed netlist and in ngspice on the extraction at both CI corners, reads every output of all three chains, and fails on any difference between them. The 512-vector decks take ngspice's default `trtol`. The two-chain block took 531 s for the whole of `make exhaustive`, 506 s for each corner as two workers, in the `.ci/run` of commit cfc63ba (2026-12-20, 8 cores, beside other jobs). With chain 3, on commit fb27c5d (2026-12-20, `taskset -c 4-7` on the shared 8-core machine, beside other jobs) it took 744 s, 703 s at tt and 631 s at ss, and all three runs agree on all three chains. The document "ripple4" gives the design, the flow, signoff's routed check and the error figures of each chain, each with its run. The same scripts build any design of our cells, and the document "Building a block" takes one's own block from plain Verilog to a routed, extracted and timed block: `block/map.tcl` maps it onto our cells with Yosys, `block/flow.tcl` places and routes it (with tie cells and port buffers on request), `block/timing.tcl` times it with OpenSTA at both CI corners, and `block/spice_path.py` checks its longest path against ngspice on the extraction.
+`ripple4` runs three ripple chains on the same 4-bit operands, placed and routed by OpenROAD from our cells. Chain 1 adds A + B + CI with the EMA in bits 0 and 3 and AMA2 in bits 1 and 2. Chain 2 gives D = A - B as a 5-bit two's-complement number, as A + ~B + 1 from four inverters, SMA and AMA1, with its carry in and the sign's constants from the tie cells, and the outputs of both chains leave through buffers. Chain 3 adds A + B + CI again into E with EXA in bits 0 and 3 and AXA3 in bits 1 and 2, and its outputs leave straight from the adders, so the block uses every row cell of the library. `make block` runs `block/flow.tcl` (rows of `evt_hv_site`, taps, rails, placement, fill, routing and the SPEF from RCX), streams the result to GDS with `block/stream.py` (KLayout) and extracts it with `block/extract.tcl` (Magic). `make exhaustive` runs all 512 input vectors in Icarus Verilog on the routed netlist and in ngspice on the extraction at both CI corners, reads every output of all three chains, and fails on any difference between them. The 512-vector decks take ngspice's default `trtol`. The two-chain block took 531 s for the whole of `make exhaustive`, 506 s for each corner as two workers, in the `.ci/run` of commit cfc63ba (2026-12-20, 8 cores, beside other jobs). With chain 3, in the `.ci/run` of commit e990e41 (2026-12-20, six cores under `taskset -c 2-7`, beside a two-core CI run) it took 1023 s, 953 s at tt and 878 s at ss, and all three runs agree on all three chains. The document "ripple4" gives the design, the flow, signoff's routed check and the error figures of each chain, each with its run. The same scripts build any design of our cells, and the document "Building a block" takes one's own block from plain Verilog to a routed, extracted and timed block: `block/map.tcl` maps it onto our cells with Yosys, `block/flow.tcl` places and routes it (with tie cells and port buffers on request), `block/timing.tcl` times it with OpenSTA at both CI corners, and `block/spice_path.py` checks its longest path against ngspice on the extraction.
 
 ## Corners
 
