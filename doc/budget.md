@@ -1,21 +1,21 @@
 # Budget
 
-CI must finish within 60 minutes on a two-core machine. The figures below are measured, and each names its run. The whole of `.ci/run` took 1475 s (25 minutes) on a clean clone of commit eb351c9 pinned to two cores (`taskset -c 0,1`, empty HOME, 2026-12-20, while other jobs ran on the other six cores), and the table takes its stage times from that run unless it names another. The run before, of commit 7ff6928, took 1622 s with the same cells and block.
+CI must finish within 60 minutes on a two-core machine. The figures below are measured, and each names its run. The whole of `.ci/run` took 3756 s (63 minutes) on a clean clone of commit e990e41 pinned to two cores (`taskset -c 0,1`, empty HOME, 2026-12-20, beside a second CI run on the other six cores), the first with EXA, AXA3 and the three-chain block, and the table takes its stage times from that run unless it names another. The run before, of commit eb351c9 without them, took 1475 s. The run is 156 s over the 60 minutes, and the row `library:budget:ci_two_cores` stands on `signoff/pending` until it fits again.
 
 | Stage | Budget on two cores | Measured | Run |
 | --- | --- | --- | --- |
 | set-up in `.ci/run` | 3 min | 0.05 s with every package present (apt-get and pip are not called); 75 s where Debian's python3 refuses pip and apt-get installs python3-pytest and python3-matplotlib | the package check of `.ci/run`, 2026-12-19, 8 cores; the fallback on 2026-12-20, its set-up part alone with `/usr/bin/python3` first on the PATH |
-| synthesise every cell | 4 min | 27 s for the twelve cells, one after another | the two-core CI run |
-| extract and characterise both corners | 14 min | 4 s extraction and 280 s characterisation | the two-core CI run |
-| route the block and run its exhaustive vectors | 8 min | 43 s block flow with its SPEF, stream and extraction, 517 s exhaustive runs with the path and energy checks | the two-core CI run |
-| compare with the kit's cells | 1 min, taken from the reserve | 36 s, kit extraction included | the two-core CI run |
-| unit tests and study | 2 min | 355 s (228 tcltest and 962 pytest cases, one of them a listed miss), study under 1 s | the two-core CI run |
-| `signoff run` without faults | 12 min | 167 s, the spec rows included | the two-core CI run, its 208 s less the 41 s of the faults check |
-| spec rows | 6 min | 165 s for the spec check, beside signoff's other checks | the two-core CI run |
-| faults | 7 min | 41 s for both faults | the two-core CI run |
+| synthesise every cell | 4 min | 61 s for the fourteen cells, one after another | the two-core CI run |
+| extract and characterise both corners | 14 min | 7 s extraction and 1019 s characterisation | the two-core CI run |
+| route the block and run its exhaustive vectors | 8 min | 55 s block flow with its SPEF, stream and extraction, 1033 s exhaustive runs with the path and energy checks | the two-core CI run |
+| compare with the kit's cells | 1 min, taken from the reserve | 65 s, kit extraction included | the two-core CI run |
+| unit tests and study | 2 min | 319 s (222 tcltest and 1023 pytest cases, two of them listed misses), study under 1 s | the two-core CI run |
+| `signoff run` without faults | 12 min | 1075 s, the spec rows included | the two-core CI run, its 1193 s less the 118 s of the faults check |
+| spec rows | 6 min | 1073 s for the spec check, beside signoff's other checks | the two-core CI run |
+| faults | 7 min | 118 s for the three faults | the two-core CI run |
 | reserve | 3 min, the plan's 4 less the comparison's minute | none left, see below | the two-core CI run |
 
-Two stages are over their lines. The block stage takes 560 s against its 8 minutes, 80 s over, because the two-chain block has 226 devices against 84 and its events switch both chains at different times (the document "ripple4" gives the cost under Run time). The unit tests take 355 s against their 2 minutes, 235 s over. They grew from 196 s with the block recipe's new tests. `tests/block/test_flow.py` now builds two blocks (ripple8, and a design with tie cells and port buffers) and times ripple8's longest path in ngspice, which took 53 s, 31 s and 22 s of its 119 s on two cores of commit 2c75244 (the document "Building a block" gives the run), and the synthesiser's tests grew by the refused chains of 100 and 20 inverters. Together the two stages are 315 s over, more than the 3 minutes of reserve. The characterisation stage uses 284 s of its 14 minutes, so we take the rest from its unused time, and the whole run stays at 25 of its 60 minutes.
+Four stages are over their lines, and together they take the whole run past its hour. The spec check takes 1073 s against 6 minutes, because the mismatch rows of EXA and AXA3 run 120 transients with probes, and a probe writes waveforms at tighter tolerances (section "Specification rows"). The block stage takes 1088 s against 8 minutes, because chain 3 brings the extraction to 324 devices and the period to 6 ns. The characterisation takes 1019 s against 14 minutes, because EXA and AXA3 add two large cells and every transient now runs until its supply energy has settled. The unit tests take 319 s against 2 minutes. The levers the plan names for these are not built yet: the exhaustive run split into sections that share only the block's inputs (measured for the compressors, and chain 3 would be a section of 512 vectors on its own), and probes only where a row samples. Until one of them lands, the next cells must not be added.
 
 In the run of 1ade78b the synthesiser's tcltest cases took about 40 of the unit tests' 82 s. Most of it is `tests/synth/checks.test`, which draws every built cell twice without Magic (once with the kit's rules and once with TGO.c lowered), and the EMA's routing takes about 9 s of each drawing.
 
